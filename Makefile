@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile  sneakpulse top level
+# ----------------------------------------------------------------------------
+CORNER     ?= tt
+CELLS      ?= dfxtp_4 dfxtp_1
+JOBS       ?= $(shell nproc)
+KIND       ?= extracted
+
+BUILD      := build
+CMAKE_DIR  := $(BUILD)/cmake
+SNEAKPULSE := $(CMAKE_DIR)/sneakpulse
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: deps build check lib sample plain netlists results liberty install-lib clean
+
+# ----------------------------------------------------------------------------
+# Tools and build
+# ----------------------------------------------------------------------------
+deps:
+	bash tools/install-deps.sh
+
+build: deps
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo > $(BUILD)/cmake.out 2>&1 \
+	  || { cat $(BUILD)/cmake.out; exit 1; }
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+check: build
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+netlists: $(CELLS:%=$(BUILD)/netlist/extracted/%.spice) $(CELLS:%=$(BUILD)/netlist/plain/%.spice)
+
+$(BUILD)/netlist/extracted/%.spice: extract/cell.tcl extract/cell.sh
+	bash extract/cell.sh $* $@
+
+$(BUILD)/netlist/plain/%.spice: extract/plain.tcl
+	tclsh extract/plain.tcl $* $@
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+$(BUILD)/jobs/$(CORNER)-$(KIND).mk: build FORCE
+	$(SNEAKPULSE) flow/jobs.tcl -corner $(CORNER) -kind $(KIND) -cells "$(CELLS)" \
+	  $(if $(JOB_KINDS),-jobs "$(JOB_KINDS)") -out $@
+
+results: $(BUILD)/jobs/$(CORNER)-$(KIND).mk netlists
+	$(MAKE) -f $< -j $(JOBS) all
+
+liberty: results
+	$(SNEAKPULSE) flow/write_liberty.tcl -corner $(CORNER) -kind $(KIND) -cells "$(CELLS)" \
+	  -out $(BUILD)/liberty/$(KIND)/$(CORNER)
+
+# Whole library of the extracted cells, installed as the committed product
+lib: liberty
+	mkdir -p liberty/$(CORNER)
+	cp $(CELLS:%=$(BUILD)/liberty/$(KIND)/$(CORNER)/%.lib) liberty/$(CORNER)/
+
+# CI sample: dfxtp_4's clock-to-Q table and pin capacitances, rebuilt under build/
+sample:
+	$(MAKE) liberty CELLS=dfxtp_4 JOB_KINDS="clock_to_q pin_capacitance"
+
+clean:
+	rm -rf $(BUILD)
+
+FORCE:

@@ -1,0 +1,212 @@
+Design review
+=============
+
+1 Scope
+-------
+
+The architecture was reviewed once before any work, by reviewers who had only
+the specification and the plan, and a second set of cases was later raised
+against the same plan. This table keeps each failing case, its severity, the
+fix that the plan took or the reason for none, and the test or run that covers
+it. A finding whose part is not built yet names the row of ``signoff/pending``
+that stands for it until it is.
+
+Severity is ``high`` where the case gives a wrong library or verdict without
+any error, ``medium`` where it stops a run or voids a gate, and ``low`` where
+it costs time or coverage only.
+
+2 First review
+--------------
+
+The findings of the first review are listed below by their number in the
+review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - L1
+     - Magic's ``extresist`` grounds every coupling cap and may still print
+       it, so a net read from its output has no coupling and every glitch
+       vanishes.
+     - high
+     - Coupling is taken from the capacitance-only pass and spread over the
+       resistor nodes; the coupling sum per aggressor is checked within 1%.
+     - Not built yet: pending ``unbuilt:step:rc_nets`` and
+       ``unbuilt:fault:coupling_to_ground``.
+   * - L2
+     - A D glitch with D opposite to the stored Q counted a normal capture as
+       an upset, so the narrowest upset had zero width.
+     - high
+     - D holds a level through the edge and an upset is Q ending opposite to
+       it; bracket order is checked.
+     - Not built yet: pending ``unbuilt:step:noise_immunity``.
+   * - L3
+     - A latch or a disabled clock gate has no clock-to-Q edge, so the flop's
+       pushout rule cannot judge it.
+     - medium
+     - A pass rule per cell kind (architecture Table 5).
+     - Not built yet: pending ``unbuilt:cell:dlxtp_1`` and
+       ``unbuilt:cell:sdlclkp_2``.
+   * - L4
+     - At ss the slews reach 5 ns, so a fixed 2 ns bracket and settling time
+       give the same verdict at both ends.
+     - medium
+     - Brackets and settling sized from the ramps, at most 3 doublings.
+     - Clock-to-Q deck: data placed its own ramp plus the clock's ramp plus
+       2 ns from each edge, the period sized from the ramps and Q's settling,
+       and a run whose Q has not settled stops with an error. The bisection
+       part is not built yet: pending ``unbuilt:arc:dfxtp_*/setup_rising``.
+   * - L5
+     - The lowest immunity height sat at the DC threshold, where no width
+       upsets the cell, so the bisection had no wide end.
+     - medium
+     - Heights strictly above the threshold, a widest width of 5 ns, a height
+       not upset at 5 ns written as immune.
+     - Not built yet: pending ``unbuilt:step:noise_immunity``.
+   * - L6
+     - The hdll derate is 0.75, so a fixed full swing of slew / 0.6 is wrong
+       for the second ring.
+     - medium
+     - Full swing is slew × derate / (upper − lower), all from the header.
+     - Unit test of the full swing on the hd header (derate 1.0) and the hdll
+       header (derate 0.75) in ``tests/liberty_reader_test.cpp``.
+   * - B1
+     - Each planted fault rebuilt the whole library, so five faults alone
+       passed the CI limit.
+     - medium
+     - A fault's build remakes only the job its patch touches.
+     - Not built yet: no fault is planted by this slice; pending
+       ``unbuilt:fault:*``. The CI step times are in ``doc/ci_times.rst``.
+   * - B2
+     - The run count was about a third too low.
+     - low
+     - Table 4 recounted, jobs split per search, 10 ps largest step, warm
+       starts, one D offset in CI.
+     - Transients per core-minute measured by ``bench/transients.sh``
+       (``doc/benchmark.rst``); CI step times in ``doc/ci_times.rst``.
+   * - B3
+     - A 3 by 3 constraint grid cannot hold 3 ps between points, because the
+       kit's own setup tables bend by up to 24 ps between 0.5 and 1.5 ns.
+     - high
+     - Constraint axes start at 5 points, with geometric and arithmetic
+       midpoints probed and up to 4 points added per axis.
+     - The refinement code is built and unit-tested on the clock-to-Q table
+       (``tests/refine_test.cpp``). Constraint tables are not built yet:
+       pending ``unbuilt:arc:dfxtp_*/setup_rising`` and
+       ``unbuilt:proof:unseen_points``.
+   * - B4
+     - Playing the sidecar back as a full re-bisection cost 13 to 21
+       core-minutes.
+     - low
+     - Playback at 5% either side of the curve's width, two transients a
+       point.
+     - Not built yet: pending ``unbuilt:output:noise_sidecar``.
+   * - B5
+     - The CLK-inverter fault was caught by clock-to-Q alone, whose effect
+       falls to 2 to 4% at large loads.
+     - medium
+     - The fault is caught by CLK's pin capacitance too.
+     - Not built yet: pending ``unbuilt:fault:clk_inverter_length``.
+   * - O1
+     - The net check compared grounded plus coupling capacitance with the
+       ``node`` lines, which hold capacitance to ground only, so every
+       coupled net was rejected.
+     - medium
+     - Grounded capacitance against ``node`` lines, coupling against ``cap``
+       lines, resistance against ``.res.ext``, with ``merge`` lines included.
+     - Not built yet: pending ``unbuilt:step:rc_nets``.
+   * - O2
+     - Pulse-width and recovery searches were planned on levels and edges
+       with no race, so ``make lib`` stopped on a bracket error.
+     - medium
+     - Each cell definition lists the edges and levels measured, following
+       the kit's groups.
+     - Not built yet: pending ``unbuilt:arc:dfxtp_*/min_pulse_width``.
+   * - O3
+     - Immunity could not bracket at the DC threshold, a transparent latch has
+       no state to flip, and D has no min_pulse_width to meet.
+     - medium
+     - Heights above the threshold, no curve for the transparent level, the
+       clock gate judged at GCLK, the full-height width gated only where a
+       pulse width exists.
+     - Not built yet: pending ``unbuilt:step:noise_immunity``.
+   * - O4
+     - One file per cell with the kit's library name makes OpenSTA warn, and
+       ``dfflibmap`` on one file with no latch stops.
+     - medium
+     - Every file has its own library name; Yosys maps with every file of a
+       corner at once, never with the kit's library.
+     - ``tests/scripts/read_all_sta.sh`` (no warning on the written files, a
+       failure on two files sharing a library name) and
+       ``tests/scripts/yosys_map.sh``; CI runs ``sta/read_all.tcl`` and
+       ``synth/map.tcl`` on the library it writes.
+   * - O5
+     - The plain netlist misses the kit median by 40 to 65%, so the plain
+       library is emptied and what extraction changes is never reported.
+     - medium
+     - Plain misses are listed by cell with their median error; what
+       extraction changes is reported from direct runs of both netlists;
+       ``make plain`` runs the plain configuration and CI does not.
+     - Not built yet: pending ``unbuilt:proof:plain_library``.
+
+3 Second review
+---------------
+
+The cases below were raised from the plan alone. Those that held are kept
+here. Two did not hold against the plan as it stands: the clock gate's setup
+with a falling GATE is already judged by GCLK staying below 10% of VDD through
+the pulse (architecture Table 5, disable cases), and the plain library's miss
+is the expected outcome of finding O5, listed by name and kept out of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R1
+     - The holding resistance is the secant at 10% of VDD, but a glitch that
+       matters reaches the DC threshold, where the transistor's secant
+       resistance is far higher, so the solver predicts dangerous glitches
+       too small. On dfxtp_4 with Q held low the secant is 399 Ω at 0.18 V
+       and 856 Ω at 0.9 V (``tests/cases/review/holding_resistance.sp``,
+       ngspice DC sweep on the extracted netlist at tt).
+     - high
+     - The holding resistance is tabulated against displacement up to VDD
+       and iterated to the solved peak; the far-end glitch peak and the
+       checker's verdict are gated against ngspice runs with transistor-level
+       drivers (``doc/method.rst``, section 5).
+     - Not built yet: pending ``unbuilt:review:holding_resistance_secant``.
+   * - R2
+     - Playback tests the measured heights and the midpoints between them,
+       but not the interval between the DC threshold and the lowest height,
+       where log-width interpolation can report 20 mV of margin for a glitch
+       that upsets the cell (first-order pin, 40 ps, 0.80 V threshold: a
+       boundary of 96 ps at 0.88 V against an interpolated 318 ps). The
+       propagation tables have no gate.
+     - high
+     - Playback covers every interval of the curve, the threshold interval
+       included, with the checker's own interpolation; heights are added
+       until width is within 5%; propagation tables are gated at unseen
+       points (``doc/method.rst``, section 5).
+     - Not built yet: pending ``unbuilt:review:playback_threshold_interval``
+       and ``unbuilt:review:propagation_gate``.
+   * - R3
+     - D glitch centres were swept only across the full-swing setup-to-hold
+       window, but a low glitch needs a longer setup, so the narrowest upset
+       lies outside the swept centres and is reported too wide.
+     - high
+     - At each height the glitch's trailing edge is searched around the
+       capturing edge (the falling GATE edge for dlxtp_1 D, the rising CLK
+       edge for sdlclkp_2 GATE) for the least width, and playback uses a
+       finer, independent alignment sweep (``doc/method.rst``, section 5).
+     - Not built yet: pending ``unbuilt:review:d_glitch_alignment``.

@@ -1,0 +1,2 @@
+# echo_args.tcl  prints argc and argv
+puts "$argc [join $argv]"

@@ -1,0 +1,58 @@
+# sneakpulse
+
+sneakpulse tells an open-PDK maintainer whether a routed wire can upset a
+sequential cell of sky130_fd_sc_hd: the slew that a wire gives CLK and D, what
+that slew does to clock-to-Q, setup and hold, and a coupled glitch on CLK, GATE
+or D. It characterises the cells in ngspice 45 (through libngspice) on netlists
+extracted by Magic 8.3 from the kit's layouts, and writes Liberty files that
+OpenSTA and Yosys read.
+
+## 1 Commands
+
+On a fresh machine two commands are needed. Both install what is missing first
+(Debian packages, by `tools/install-deps.sh`).
+
+| Command | Result |
+|---|---|
+| `make lib` | extracts the cells, characterises them at tt and writes `liberty/tt/<cell>.lib` |
+| `make check` | builds the program and passes the unit and script tests |
+
+`make sample` rebuilds the CI sample (dfxtp_4's clock-to-Q table and pin
+capacitances) under `build/liberty/extracted/tt/`. `make lib JOBS=N` runs N
+ngspice jobs at once, each a process of its own with one thread.
+
+## 2 Tools
+
+The build needs CMake, a C++17 compiler, tcl-dev, Eigen, GoogleTest and zlib
+from Debian, and the following tools already on the machine.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with libngspice (`ngspice/sharedspice.h`) | every transistor-level run |
+| Magic 8.3 | cell extraction |
+| OpenSTA (`sta`) | reads every Liberty file written |
+| Yosys | maps a register design onto the written library |
+| `signoff` | the project's sign-off |
+| sky130A in `$PDK_ROOT` (default `/opt/pdk`) | device models, layouts, the kit's Liberty headers |
+
+`signoff` judges the written library: `signoff run signoff/sneakpulse.toml`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands on `signoff/pending`, which lists every part of
+the specification that is not built or not met yet, each with its reason.
+
+## 3 Layout
+
+The repository is laid out by stage, as the following table shows.
+
+| Path | Contents |
+|---|---|
+| `src/` | C++ sources, one folder a stage, `src/shell` for the Tcl commands |
+| `flow/` | Tcl flows run by `sneakpulse` |
+| `cells/` | one Tcl definition per cell |
+| `decks/` | ngspice deck templates |
+| `extract/` | Magic scripts |
+| `sta/`, `synth/` | OpenSTA and Yosys scripts |
+| `liberty/` | the written library, generated files |
+| `signoff/` | sign-off configuration, locked limits and `pending` |
+| `tests/` | GoogleTest sources, script tests, `cases/` and `fixtures/` |
+| `doc/` | method, results and the design review |
