@@ -178,8 +178,8 @@ is the expected outcome of finding O5, listed by name and kept out of CI.
        matters reaches the DC threshold, where the transistor's secant
        resistance is far higher, so the solver predicts dangerous glitches
        too small. On dfxtp_4 with Q held low the secant is 399 Ω at 0.18 V
-       and 856 Ω at 0.9 V (``tests/cases/review/holding_resistance.sp``,
-       ngspice DC sweep on the extracted netlist at tt).
+       and 856 Ω at 0.9 V (``tests/cases/review/holding_resistance.sh``, an
+       ngspice DC sweep of Q on the extracted netlist at tt).
      - high
      - The holding resistance is tabulated against displacement up to VDD
        and iterated to the solved peak; the far-end glitch peak and the
