@@ -57,7 +57,11 @@ liberty: results
 # Whole library of the extracted cells, installed as the committed product
 lib: liberty
 	mkdir -p liberty/$(CORNER)
-	cp $(CELLS:%=$(BUILD)/liberty/$(KIND)/$(CORNER)/%.lib) liberty/$(CORNER)/
+	for cell in $(CELLS); do \
+	  written=$(BUILD)/liberty/$(KIND)/$(CORNER)/$$cell.lib; \
+	  if [ -f $$written ]; then cp $$written liberty/$(CORNER)/; \
+	  else rm -f liberty/$(CORNER)/$$cell.lib; echo "left out: $$cell"; fi; \
+	done
 
 # CI sample: dfxtp_4's clock-to-Q table and pin capacitances, rebuilt under build/
 sample:

@@ -1,0 +1,821 @@
+// ----------------------------------------------------------------------------
+// writer.cpp  Liberty file of one cell and corner
+// ----------------------------------------------------------------------------
+#include "liberty/writer.h"
+
+#include <tcl.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace sneakpulse {
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Tcl values
+// ----------------------------------------------------------------------------
+
+// Tcl objects need the library's subsystems, which the first interpreter
+// starts; the unit tests reach these readers without any shell around them.
+void tcl_ready() {
+  static Tcl_Interp *interp = Tcl_CreateInterp();
+  (void)interp;
+}
+
+class ObjectHold {
+ public:
+  explicit ObjectHold(Tcl_Obj *object) : object_(object) { Tcl_IncrRefCount(object_); }
+  ~ObjectHold() { Tcl_DecrRefCount(object_); }
+  ObjectHold(const ObjectHold &) = delete;
+  ObjectHold &operator=(const ObjectHold &) = delete;
+  Tcl_Obj *get() const { return object_; }
+
+ private:
+  Tcl_Obj *object_;
+};
+
+std::string join(const std::vector<std::string> &words, const std::string &separator) {
+  std::string text;
+  for (size_t i = 0; i < words.size(); ++i) {
+    if (i) text += separator;
+    text += words[i];
+  }
+  return text;
+}
+
+std::vector<Tcl_Obj *> list_elements(Tcl_Obj *object, const std::string &where) {
+  int count = 0;
+  Tcl_Obj **elements = nullptr;
+  if (Tcl_ListObjGetElements(nullptr, object, &count, &elements) != TCL_OK)
+    throw Error(where + ": not a well-formed Tcl list");
+  return std::vector<Tcl_Obj *>(elements, elements + count);
+}
+
+// A dict read with messages that name the file and the key path
+class DictView {
+ public:
+  DictView(Tcl_Obj *object, std::string source, std::string path)
+      : object_(object), source_(std::move(source)), path_(std::move(path)) {
+    int size = 0;
+    if (Tcl_DictObjSize(nullptr, object_, &size) != TCL_OK)
+      throw Error(where() + "not a well-formed Tcl dict");
+  }
+
+  const std::string &source() const { return source_; }
+
+  // "file: key refinement worst cell_rise", and the same with ": " to go on
+  std::string label(const std::string &key = "") const {
+    std::string path = path_;
+    if (!key.empty()) path += path.empty() ? key : " " + key;
+    return path.empty() ? source_ : source_ + ": key " + path;
+  }
+  std::string where(const std::string &key = "") const { return label(key) + ": "; }
+
+  bool has(const std::string &key) const { return find(key) != nullptr; }
+
+  Tcl_Obj *find(const std::string &key) const {
+    ObjectHold name(Tcl_NewStringObj(key.c_str(), -1));
+    Tcl_Obj *value = nullptr;
+    if (Tcl_DictObjGet(nullptr, object_, name.get(), &value) != TCL_OK) return nullptr;
+    return value;
+  }
+
+  Tcl_Obj *get(const std::string &key) const {
+    Tcl_Obj *value = find(key);
+    if (!value) throw Error(label(key) + " is missing");
+    return value;
+  }
+
+  std::string text(const std::string &key) const {
+    std::string value = Tcl_GetString(get(key));
+    if (value.empty()) throw Error(where(key) + "empty");
+    return value;
+  }
+
+  double number(const std::string &key) const { return to_number(get(key), where(key)); }
+
+  std::vector<double> numbers(const std::string &key) const {
+    std::vector<double> values;
+    for (Tcl_Obj *element : list_elements(get(key), label(key)))
+      values.push_back(to_number(element, where(key)));
+    return values;
+  }
+
+  std::vector<std::string> words(const std::string &key) const {
+    std::vector<std::string> values;
+    for (Tcl_Obj *element : list_elements(get(key), label(key)))
+      values.push_back(Tcl_GetString(element));
+    return values;
+  }
+
+  DictView dict(const std::string &key) const {
+    std::string path = path_.empty() ? key : path_ + " " + key;
+    return DictView(get(key), source_, path);
+  }
+
+  std::vector<std::pair<std::string, Tcl_Obj *>> entries() const {
+    std::vector<std::pair<std::string, Tcl_Obj *>> pairs;
+    std::vector<Tcl_Obj *> elements = list_elements(object_, label());
+    for (size_t i = 0; i + 1 < elements.size(); i += 2)
+      pairs.emplace_back(Tcl_GetString(elements[i]), elements[i + 1]);
+    return pairs;
+  }
+
+  static double to_number(Tcl_Obj *object, const std::string &where) {
+    double value = 0;
+    if (Tcl_GetDoubleFromObj(nullptr, object, &value) != TCL_OK || !std::isfinite(value))
+      throw Error(where + "'" + Tcl_GetString(object) + "' is not a number");
+    return value;
+  }
+
+ private:
+  Tcl_Obj *object_;
+  std::string source_;
+  std::string path_;
+};
+
+std::string number_text(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.10g", value);
+  return text;
+}
+
+bool contains(const std::vector<std::string> &words, const std::string &word) {
+  return std::find(words.begin(), words.end(), word) != words.end();
+}
+
+std::string read_file(const std::string &path) {
+  std::ifstream stream(path);
+  if (!stream) throw Error(path + ": cannot be read");
+  std::ostringstream text;
+  text << stream.rdbuf();
+  return text.str();
+}
+
+// ----------------------------------------------------------------------------
+// Cell definition
+// ----------------------------------------------------------------------------
+const std::set<std::string> kSupplyTypes = {"power", "ground", "nwell", "pwell"};
+const std::set<std::string> kStorageGroups = {"ff", "latch"};
+const std::set<std::string> kStorageAttributes = {
+    "clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
+    "clear_preset_var2", "enable", "data_in"};
+
+CellDefinition parse_cell_object(Tcl_Obj *object, const std::string &given_source) {
+  DictView first(object, given_source, "");
+  std::string source = first.has("file") ? first.text("file") : given_source;
+  DictView view(object, source, "");
+  CellDefinition cell;
+  cell.source = source;
+  cell.name = view.text("name");
+  cell.kit_cell = view.text("kit_cell");
+  cell.ports = view.words("ports");
+  cell.inputs = view.words("inputs");
+  cell.outputs = view.words("outputs");
+  cell.clock = view.text("clock");
+
+  // Supplies
+  std::vector<std::string> supplies = view.words("supplies");
+  if (supplies.empty() || supplies.size() % 2)
+    throw Error(view.where("supplies") + "needs pin and type pairs");
+  int power = 0, ground = 0;
+  for (size_t i = 0; i < supplies.size(); i += 2) {
+    if (!kSupplyTypes.count(supplies[i + 1]))
+      throw Error(view.where("supplies") + "type '" + supplies[i + 1] + "' of " + supplies[i] +
+                  " is not power, ground, nwell or pwell");
+    power += supplies[i + 1] == "power";
+    ground += supplies[i + 1] == "ground";
+    cell.supplies.emplace_back(supplies[i], supplies[i + 1]);
+  }
+  if (power != 1 || ground != 1)
+    throw Error(view.where("supplies") + "needs exactly one power and one ground pin");
+
+  // Ports against pins
+  for (const std::string &port : cell.ports) {
+    bool supply = std::any_of(cell.supplies.begin(), cell.supplies.end(),
+                              [&](const auto &entry) { return entry.first == port; });
+    if (!supply && !contains(cell.inputs, port) && !contains(cell.outputs, port))
+      throw Error(view.where("ports") + port + " is neither a supply, an input nor an output");
+  }
+  for (const std::string &pin : cell.inputs)
+    if (!contains(cell.ports, pin)) throw Error(view.where("inputs") + pin + " is not a port");
+  for (const std::string &pin : cell.outputs)
+    if (!contains(cell.ports, pin)) throw Error(view.where("outputs") + pin + " is not a port");
+  for (const auto &entry : cell.supplies)
+    if (!contains(cell.ports, entry.first))
+      throw Error(view.where("supplies") + entry.first + " is not a port");
+  if (cell.inputs.empty() || cell.outputs.empty())
+    throw Error(view.where() + "needs inputs and outputs");
+  if (!contains(cell.inputs, cell.clock))
+    throw Error(view.where("clock") + cell.clock + " is not an input");
+
+  // Storage group
+  DictView storage = view.dict("storage");
+  std::vector<std::pair<std::string, Tcl_Obj *>> entries = storage.entries();
+  if (entries.empty() || !kStorageGroups.count(entries.front().first))
+    throw Error(view.where("storage") + "must begin with an ff or latch group");
+  cell.storage_group = entries.front().first;
+  std::vector<Tcl_Obj *> variables =
+      list_elements(entries.front().second, view.label("storage " + cell.storage_group));
+  if (variables.size() != 2)
+    throw Error(view.where("storage " + cell.storage_group) + "needs two state variables");
+  cell.storage_variables = {Tcl_GetString(variables[0]), Tcl_GetString(variables[1])};
+  for (size_t i = 1; i < entries.size(); ++i) {
+    if (!kStorageAttributes.count(entries[i].first))
+      throw Error(view.where("storage " + entries[i].first) + "is not a storage attribute");
+    cell.storage_attributes.emplace_back(entries[i].first, Tcl_GetString(entries[i].second));
+  }
+
+  // Output functions
+  for (const auto &[pin, function] : view.dict("functions").entries()) {
+    if (!contains(cell.outputs, pin))
+      throw Error(view.where("functions " + pin) + "is not an output");
+    cell.functions[pin] = Tcl_GetString(function);
+  }
+  for (const std::string &pin : cell.outputs)
+    if (!cell.functions.count(pin)) throw Error(view.where("functions " + pin) + "is missing");
+
+  // Arcs
+  std::vector<Tcl_Obj *> arcs = list_elements(view.get("arcs"), view.label("arcs"));
+  if (arcs.empty()) throw Error(view.where("arcs") + "holds no arc");
+  for (size_t i = 0; i < arcs.size(); ++i) {
+    DictView arc_view(arcs[i], source, "arcs " + std::to_string(i));
+    CellArc arc;
+    arc.kind = arc_view.text("kind");
+    arc.related = arc_view.text("related");
+    arc.pin = arc_view.text("pin");
+    if (arc_view.has("data")) arc.data = arc_view.text("data");
+    arc.timing_type = arc_view.text("timing_type");
+    arc.timing_sense = arc_view.text("timing_sense");
+    if (!contains(cell.inputs, arc.related))
+      throw Error(arc_view.where("related") + arc.related + " is not an input");
+    if (!contains(cell.outputs, arc.pin) && !contains(cell.inputs, arc.pin))
+      throw Error(arc_view.where("pin") + arc.pin + " is not a pin");
+    cell.arcs.push_back(arc);
+  }
+  return cell;
+}
+
+// ----------------------------------------------------------------------------
+// Results
+// ----------------------------------------------------------------------------
+const std::vector<std::string> kClockToQTables = {"cell_rise", "cell_fall", "rise_transition",
+                                                  "fall_transition"};
+
+std::vector<double> read_axis(const DictView &view, const std::string &key) {
+  std::vector<double> axis = view.numbers(key);
+  if (axis.size() < 2) throw Error(view.where(key) + "needs at least two points");
+  for (size_t i = 0; i < axis.size(); ++i) {
+    if (axis[i] <= 0) throw Error(view.where(key) + "point " + std::to_string(i) + " is not positive");
+    if (i && axis[i] <= axis[i - 1])
+      throw Error(view.where(key) + "point " + std::to_string(i) + " does not increase");
+  }
+  return axis;
+}
+
+bool on_axis(const std::vector<double> &axis, double value) {
+  return std::any_of(axis.begin(), axis.end(), [&](double point) {
+    return std::fabs(point - value) <= 1e-9 * std::max(std::fabs(point), std::fabs(value));
+  });
+}
+
+std::string worst_text(const DictView &worst) {
+  std::vector<double> at = worst.numbers("at");
+  if (at.size() != 2) throw Error(worst.where("at") + "needs a slew and a load");
+  char text[160];
+  std::snprintf(text, sizeof text, "error %.4g ps (%.4g%%) at %.6g ns, %.6g pF",
+                worst.number("error_ps"), worst.number("error_pct"), at[0], at[1]);
+  return text;
+}
+
+ClockToQResult parse_clock_to_q(const DictView &view) {
+  ClockToQResult result;
+  result.source = view.source();
+  result.corner = view.text("corner");
+  result.netlist = view.text("netlist");
+  result.cell = view.text("cell");
+  result.related = view.text("related");
+  result.pin = view.text("pin");
+  result.index_1 = read_axis(view, "index_1");
+  result.index_2 = read_axis(view, "index_2");
+
+  // Tables, rows along index_1
+  for (const std::string &name : kClockToQTables) {
+    Table2D table;
+    table.index1 = result.index_1;
+    table.index2 = result.index_2;
+    std::vector<Tcl_Obj *> rows = list_elements(view.get(name), view.label(name));
+    if (rows.size() != result.index_1.size())
+      throw Error(view.where(name) + "holds " + std::to_string(rows.size()) + " rows, index_1 holds " +
+                  std::to_string(result.index_1.size()));
+    for (size_t i = 0; i < rows.size(); ++i) {
+      std::string row_label = view.label(name + " row " + std::to_string(i));
+      std::string row_where = row_label + ": ";
+      std::vector<double> values;
+      for (Tcl_Obj *element : list_elements(rows[i], row_label))
+        values.push_back(DictView::to_number(element, row_where));
+      if (values.size() != result.index_2.size())
+        throw Error(row_where + "holds " + std::to_string(values.size()) + " values, index_2 holds " +
+                    std::to_string(result.index_2.size()));
+      bool transition = name.find("transition") != std::string::npos;
+      for (size_t j = 0; j < values.size(); ++j)
+        if (transition && values[j] <= 0)
+          throw Error(row_where + "value " + std::to_string(j) + " is not a positive transition");
+      table.values.push_back(values);
+    }
+    result.tables.emplace_back(name, table);
+  }
+
+  // Refinement
+  DictView refinement = view.dict("refinement");
+  for (const std::string &axis : {std::string("added_1"), std::string("added_2")}) {
+    const std::vector<double> &index = axis == "added_1" ? result.index_1 : result.index_2;
+    for (double point : refinement.numbers(axis))
+      if (!on_axis(index, point))
+        throw Error(refinement.where(axis) + "point " + number_text(point) + " is not on index_" +
+                    axis.substr(6));
+  }
+  result.misses = refinement.words("misses");
+  for (const std::string &name : result.misses) {
+    if (!contains(kClockToQTables, name))
+      throw Error(refinement.where("misses") + name + " is not a clock_to_q table");
+    if (std::count(result.misses.begin(), result.misses.end(), name) > 1)
+      throw Error(refinement.where("misses") + name + " is listed twice");
+    result.worst[name] = worst_text(refinement.dict("worst").dict(name));
+  }
+  return result;
+}
+
+PinCapacitanceResult parse_pin_capacitance(const DictView &view) {
+  PinCapacitanceResult result;
+  result.source = view.source();
+  result.corner = view.text("corner");
+  result.netlist = view.text("netlist");
+  result.cell = view.text("cell");
+  result.slew = view.number("slew");
+  if (result.slew <= 0) throw Error(view.where("slew") + "is not positive");
+  DictView pins = view.dict("pins");
+  for (const auto &entry : pins.entries()) {
+    DictView pin = pins.dict(entry.first);
+    PinCapacitance capacitance;
+    capacitance.rise = pin.number("rise_capacitance");
+    capacitance.fall = pin.number("fall_capacitance");
+    capacitance.capacitance = pin.number("capacitance");
+    for (const auto &[key, value] : {std::pair<std::string, double>{"rise_capacitance", capacitance.rise},
+                                     {"fall_capacitance", capacitance.fall},
+                                     {"capacitance", capacitance.capacitance}})
+      if (value <= 0) throw Error(pin.where(key) + "is not positive");
+    result.pins[entry.first] = capacitance;
+  }
+  if (result.pins.empty()) throw Error(view.where("pins") + "holds no pin");
+  return result;
+}
+
+// ----------------------------------------------------------------------------
+// Liberty text
+// ----------------------------------------------------------------------------
+std::string numbers_text(const std::vector<double> &values) {
+  std::vector<std::string> words;
+  for (double value : values) words.push_back(number_text(value));
+  return "\"" + join(words, ", ") + "\"";
+}
+
+std::string in_quotes(const std::string &text) { return "\"" + text + "\""; }
+
+std::string template_name(size_t rows, size_t columns) {
+  return "sneakpulse_delay_" + std::to_string(rows) + "x" + std::to_string(columns);
+}
+
+class LibertyStream {
+ public:
+  void line(int depth, const std::string &text) {
+    out_ << std::string(2 * depth, ' ') << text << "\n";
+  }
+  void attribute(int depth, const std::string &name, const std::string &value) {
+    line(depth, name + " : " + value + ";");
+  }
+  void open(int depth, const std::string &group) { line(depth, group + " {"); }
+  void close(int depth) { line(depth, "}"); }
+  void blank() { out_ << "\n"; }
+  std::string text() const { return out_.str(); }
+
+  void table(int depth, const std::string &name, const Table2D &table) {
+    open(depth, name + " (" + in_quotes(template_name(table.index1.size(), table.index2.size())) + ")");
+    line(depth + 1, "index_1 (" + numbers_text(table.index1) + ");");
+    line(depth + 1, "index_2 (" + numbers_text(table.index2) + ");");
+    for (size_t i = 0; i < table.values.size(); ++i) {
+      std::string head = i ? "        " : "values (";
+      std::string tail = i + 1 < table.values.size() ? ", \\" : ");";
+      line(depth + 1, head + numbers_text(table.values[i]) + tail);
+    }
+    close(depth);
+  }
+
+ private:
+  std::ostringstream out_;
+};
+
+void check_header(const KitHeader &header, const std::string &conditions) {
+  const Thresholds &t = header.thresholds;
+  const std::string where = header.file + ": ";
+  for (const auto &[name, value] :
+       {std::pair<std::string, double>{"input_threshold_pct_rise", t.input_rise_pct},
+        {"input_threshold_pct_fall", t.input_fall_pct},
+        {"output_threshold_pct_rise", t.output_rise_pct},
+        {"output_threshold_pct_fall", t.output_fall_pct}})
+    if (!(value > 0 && value < 100))
+      throw Error(where + name + " " + number_text(value) + " is not within (0, 100)");
+  if (!(t.slew_lower_rise_pct >= 0 && t.slew_lower_rise_pct < t.slew_upper_rise_pct &&
+        t.slew_upper_rise_pct <= 100))
+    throw Error(where + "slew thresholds of the rising edge (" + number_text(t.slew_lower_rise_pct) +
+                ", " + number_text(t.slew_upper_rise_pct) + ") are not ordered within 0 to 100");
+  if (!(t.slew_lower_fall_pct >= 0 && t.slew_lower_fall_pct < t.slew_upper_fall_pct &&
+        t.slew_upper_fall_pct <= 100))
+    throw Error(where + "slew thresholds of the falling edge (" + number_text(t.slew_lower_fall_pct) +
+                ", " + number_text(t.slew_upper_fall_pct) + ") are not ordered within 0 to 100");
+  if (!(t.slew_derate > 0)) throw Error(where + "slew_derate_from_library is not positive");
+
+  // Results are in ns and pF and are written as they stand
+  if (header.units.time != "1ns")
+    throw Error(where + "time_unit '" + header.units.time + "' is not 1ns, the unit of the results");
+  std::string load_unit = header.units.capacitive_load_unit;
+  std::transform(load_unit.begin(), load_unit.end(), load_unit.begin(), ::tolower);
+  if (header.units.capacitive_load_scale != 1.0 || load_unit != "pf")
+    throw Error(where + "capacitive_load_unit (" + number_text(header.units.capacitive_load_scale) + ", " +
+                header.units.capacitive_load_unit + ") is not (1, pf), the unit of the results");
+  if (header.units.voltage.empty()) throw Error(where + "voltage_unit is missing");
+
+  if (header.operating_conditions.name != conditions)
+    throw Error(where + "operating_conditions '" + header.operating_conditions.name +
+                "' differ from the conditions asked for, '" + conditions + "'");
+  if (header.default_operating_conditions.empty())
+    throw Error(where + "default_operating_conditions is missing");
+  if (header.voltage_map.empty()) throw Error(where + "voltage_map is missing");
+  if (!(header.nom_voltage > 0)) throw Error(where + "nom_voltage is not positive");
+}
+
+// Arc of the cell definition that a clock-to-Q result belongs to
+const CellArc &arc_of(const CellDefinition &cell, const ClockToQResult &result) {
+  for (const CellArc &arc : cell.arcs)
+    if (arc.kind == "clock_to_q" && arc.related == result.related && arc.pin == result.pin) return arc;
+  throw Error(result.source + ": arc " + result.related + " to " + result.pin + " is not a clock_to_q arc of " +
+              cell.source);
+}
+
+void check_results(const LibertyCell &input) {
+  const CellDefinition &cell = input.cell;
+  const CellResults &results = input.results;
+  if (results.pin_capacitance.size() != 1)
+    throw Error(cell.name + ": needs exactly one pin_capacitance result, has " +
+                std::to_string(results.pin_capacitance.size()));
+  const PinCapacitanceResult &capacitance = results.pin_capacitance.front();
+
+  // One corner, netlist and cell throughout
+  std::string corner = capacitance.corner;
+  std::string netlist = capacitance.netlist;
+  auto same = [&](const std::string &source, const std::string &key, const std::string &value,
+                  const std::string &expected) {
+    if (value != expected)
+      throw Error(source + ": key " + key + ": '" + value + "' differs from '" + expected + "'");
+  };
+  same(capacitance.source, "cell", capacitance.cell, cell.name);
+  for (const ClockToQResult &result : results.clock_to_q) {
+    same(result.source, "cell", result.cell, cell.name);
+    same(result.source, "corner", result.corner, corner);
+    same(result.source, "netlist", result.netlist, netlist);
+  }
+  if (input.conditions.rfind(corner + "_", 0) != 0)
+    throw Error(capacitance.source + ": key corner: '" + corner + "' is not the corner of conditions " +
+                input.conditions);
+
+  // Every input has a capacitance, and no other pin does
+  for (const std::string &pin : cell.inputs)
+    if (!capacitance.pins.count(pin)) throw Error(capacitance.source + ": key pins " + pin + " is missing");
+  for (const auto &entry : capacitance.pins)
+    if (!contains(cell.inputs, entry.first))
+      throw Error(capacitance.source + ": key pins " + entry.first + ": not an input of " + cell.name);
+
+  // Exactly one result for each clock-to-Q arc
+  for (const CellArc &arc : cell.arcs) {
+    if (arc.kind != "clock_to_q")
+      throw Error(cell.source + ": arc " + arc.related + " to " + arc.pin + ": kind '" + arc.kind +
+                  "' is not one the writer knows");
+    int count = 0;
+    for (const ClockToQResult &result : results.clock_to_q)
+      count += result.related == arc.related && result.pin == arc.pin;
+    if (count != 1)
+      throw Error(cell.name + ": arc " + arc.related + " to " + arc.pin + " has " + std::to_string(count) +
+                  " clock_to_q results, needs exactly one");
+  }
+  for (const ClockToQResult &result : results.clock_to_q) arc_of(cell, result);
+}
+
+const Table2D &table_named(const ClockToQResult &result, const std::string &name) {
+  for (const auto &entry : result.tables)
+    if (entry.first == name) return entry.second;
+  throw Error(result.source + ": key " + name + " is missing");
+}
+
+std::string supply_of(const CellDefinition &cell, const std::string &type) {
+  for (const auto &[pin, supply_type] : cell.supplies)
+    if (supply_type == type) return pin;
+  throw Error(cell.source + ": key supplies: no " + type + " pin");
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Reading
+// ----------------------------------------------------------------------------
+CellDefinition parse_cell_definition(const std::string &dict_text, const std::string &source) {
+  tcl_ready();
+  ObjectHold object(Tcl_NewStringObj(dict_text.c_str(), -1));
+  return parse_cell_object(object.get(), source);
+}
+
+CellDefinition read_cell_definition(const std::string &path) {
+  tcl_ready();
+  if (!std::filesystem::exists(path)) throw Error(path + ": cannot be read");
+  Tcl_Interp *interp = Tcl_CreateInterp();
+  if (Tcl_EvalFile(interp, path.c_str()) != TCL_OK) {
+    std::string message = Tcl_GetStringResult(interp);
+    Tcl_DeleteInterp(interp);
+    throw Error(path + ": " + message);
+  }
+  Tcl_Obj *value = Tcl_GetVar2Ex(interp, "cell", nullptr, TCL_GLOBAL_ONLY);
+  if (!value) {
+    Tcl_DeleteInterp(interp);
+    throw Error(path + ": sets no variable 'cell'");
+  }
+  ObjectHold object(value);
+  Tcl_DeleteInterp(interp);
+  return parse_cell_object(object.get(), path);
+}
+
+ResultText read_result_text(const std::string &path) { return {path, read_file(path)}; }
+
+CellResults parse_results(const std::vector<ResultText> &results) {
+  tcl_ready();
+  CellResults parsed;
+  for (const ResultText &result : results) {
+    ObjectHold object(Tcl_NewStringObj(result.text.c_str(), -1));
+    DictView first(object.get(), result.source, "");
+    std::string source = first.has("file") ? first.text("file") : result.source;
+    DictView view(object.get(), source, "");
+    std::string kind = view.text("kind");
+    if (kind == "clock_to_q")
+      parsed.clock_to_q.push_back(parse_clock_to_q(view));
+    else if (kind == "pin_capacitance")
+      parsed.pin_capacitance.push_back(parse_pin_capacitance(view));
+    else
+      throw Error(view.where("kind") + "'" + kind + "' is not a result kind that the writer knows");
+  }
+  return parsed;
+}
+
+double read_lef_area(const std::string &lef_path, const std::string &macro) {
+  std::ifstream stream(lef_path);
+  if (!stream) throw Error(lef_path + ": cannot be read");
+  std::string word;
+  bool inside = false;
+  while (stream >> word) {
+    if (!inside) {
+      if (word == "MACRO" && stream >> word && word == macro) inside = true;
+      continue;
+    }
+    if (word == "END" && stream >> word && word == macro) break;
+    if (word != "SIZE") continue;
+
+    std::string width_text, by, height_text, end;
+    stream >> width_text >> by >> height_text >> end;
+    char *width_end = nullptr, *height_end = nullptr;
+    double width = std::strtod(width_text.c_str(), &width_end);
+    double height = std::strtod(height_text.c_str(), &height_end);
+    if (by != "BY" || end != ";" || width_text.empty() || *width_end || height_text.empty() ||
+        *height_end || !(width > 0) || !(height > 0))
+      throw Error(lef_path + ": MACRO " + macro + ": SIZE '" + width_text + " " + by + " " + height_text +
+                  " " + end + "' is not 'SIZE width BY height ;'");
+    return width * height;
+  }
+  if (!inside) throw Error(lef_path + ": MACRO " + macro + " is missing");
+  throw Error(lef_path + ": MACRO " + macro + " has no SIZE");
+}
+
+// ----------------------------------------------------------------------------
+// Writing
+// ----------------------------------------------------------------------------
+std::string liberty_library_name(const std::string &cell, const std::string &conditions) {
+  return "sneakpulse_" + cell + "_" + conditions;
+}
+
+LibertyText render_liberty(const LibertyCell &input) {
+  const KitHeader &header = input.header;
+  const CellDefinition &cell = input.cell;
+  check_header(header, input.conditions);
+  check_results(input);
+  if (!(input.area > 0)) throw Error(cell.name + ": area " + number_text(input.area) + " is not positive");
+
+  LibertyText written;
+  written.library_name = liberty_library_name(cell.name, input.conditions);
+
+  // Arcs kept and left out
+  std::vector<const ClockToQResult *> kept;
+  for (const CellArc &arc : cell.arcs) {
+    for (const ClockToQResult &result : input.results.clock_to_q) {
+      if (result.related != arc.related || result.pin != arc.pin) continue;
+      if (result.misses.empty()) {
+        kept.push_back(&result);
+        continue;
+      }
+      std::vector<std::string> misses;
+      for (const std::string &name : result.misses) misses.push_back(name + " " + result.worst.at(name));
+      written.left_out.push_back(cell.name + " " + input.conditions + ": arc " + arc.related + " to " +
+                                 arc.pin + " " + arc.timing_type + " left out, " + join(misses, "; "));
+    }
+  }
+  if (kept.empty())
+    throw CellLeftOut(cell.name, cell.name + " at " + input.conditions +
+                                     " is not written, because every arc is left out: " +
+                                     join(written.left_out, " | "));
+
+  // Limits from the written tables
+  double largest_slew = 0;
+  std::map<std::string, double> largest_transition, largest_load;
+  std::set<std::pair<size_t, size_t>> sizes;
+  for (const ClockToQResult *result : kept) {
+    largest_slew = std::max(largest_slew, result->index_1.back());
+    largest_load[result->pin] = std::max(largest_load[result->pin], result->index_2.back());
+    for (const auto &[name, table] : result->tables) {
+      sizes.insert({table.index1.size(), table.index2.size()});
+      if (name.find("transition") == std::string::npos) continue;
+      for (const auto &row : table.values)
+        for (double value : row)
+          largest_transition[result->pin] = std::max(largest_transition[result->pin], value);
+    }
+  }
+
+  LibertyStream out;
+
+  // Generated-file notice
+  out.line(0, "/* ----------------------------------------------------------------------------");
+  out.line(0, "   " + written.library_name);
+  out.line(0, "   Generated file: written by flow/write_liberty.tcl with the sneakpulse");
+  out.line(0, "   Liberty writer. It must not be edited by hand.");
+  out.line(0, "   Tables from ngspice runs on the " + input.results.pin_capacitance.front().netlist +
+                  " netlist; conventions from the");
+  out.line(0, "   kit Liberty header " + header.library_name + ".");
+  for (const std::string &line : written.left_out) out.line(0, "   Left out: " + line);
+  out.line(0, "   ---------------------------------------------------------------------------- */");
+
+  // Library header
+  out.open(0, "library (" + in_quotes(written.library_name) + ")");
+  out.line(1, "technology (\"cmos\");");
+  out.attribute(1, "delay_model", in_quotes("table_lookup"));
+  out.blank();
+  out.attribute(1, "time_unit", in_quotes(header.units.time));
+  out.attribute(1, "voltage_unit", in_quotes(header.units.voltage));
+  if (!header.units.current.empty()) out.attribute(1, "current_unit", in_quotes(header.units.current));
+  if (!header.units.pulling_resistance.empty())
+    out.attribute(1, "pulling_resistance_unit", in_quotes(header.units.pulling_resistance));
+  if (!header.units.leakage_power.empty())
+    out.attribute(1, "leakage_power_unit", in_quotes(header.units.leakage_power));
+  out.line(1, "capacitive_load_unit (" + number_text(header.units.capacitive_load_scale) + ", " +
+                  in_quotes(header.units.capacitive_load_unit) + ");");
+  out.blank();
+
+  const Thresholds &t = header.thresholds;
+  out.attribute(1, "input_threshold_pct_rise", number_text(t.input_rise_pct));
+  out.attribute(1, "input_threshold_pct_fall", number_text(t.input_fall_pct));
+  out.attribute(1, "output_threshold_pct_rise", number_text(t.output_rise_pct));
+  out.attribute(1, "output_threshold_pct_fall", number_text(t.output_fall_pct));
+  out.attribute(1, "slew_lower_threshold_pct_rise", number_text(t.slew_lower_rise_pct));
+  out.attribute(1, "slew_lower_threshold_pct_fall", number_text(t.slew_lower_fall_pct));
+  out.attribute(1, "slew_upper_threshold_pct_rise", number_text(t.slew_upper_rise_pct));
+  out.attribute(1, "slew_upper_threshold_pct_fall", number_text(t.slew_upper_fall_pct));
+  out.attribute(1, "slew_derate_from_library", number_text(t.slew_derate));
+  out.blank();
+
+  out.attribute(1, "nom_process", number_text(header.nom_process));
+  out.attribute(1, "nom_temperature", number_text(header.nom_temperature));
+  out.attribute(1, "nom_voltage", number_text(header.nom_voltage));
+  const OperatingConditions &conditions = header.operating_conditions;
+  out.open(1, "operating_conditions (" + in_quotes(conditions.name) + ")");
+  out.attribute(2, "process", number_text(conditions.process));
+  out.attribute(2, "temperature", number_text(conditions.temperature));
+  out.attribute(2, "voltage", number_text(conditions.voltage));
+  if (!conditions.tree_type.empty()) out.attribute(2, "tree_type", in_quotes(conditions.tree_type));
+  out.close(1);
+  out.attribute(1, "default_operating_conditions", in_quotes(header.default_operating_conditions));
+  out.blank();
+
+  for (const auto &[name, voltage] : header.voltage_map)
+    out.line(1, "voltage_map (" + in_quotes(name) + ", " + number_text(voltage) + ");");
+  out.blank();
+
+  // Templates, one for each table size written
+  for (const auto &[rows, columns] : sizes) {
+    out.open(1, "lu_table_template (" + in_quotes(template_name(rows, columns)) + ")");
+    out.attribute(2, "variable_1", "input_net_transition");
+    out.attribute(2, "variable_2", "total_output_net_capacitance");
+    out.close(1);
+  }
+  out.blank();
+
+  // Cell
+  out.open(1, "cell (" + in_quotes(cell.kit_cell) + ")");
+  out.attribute(2, "area", number_text(input.area));
+
+  static const std::map<std::string, std::string> pg_types = {
+      {"power", "primary_power"}, {"ground", "primary_ground"}, {"nwell", "nwell"}, {"pwell", "pwell"}};
+  for (const auto &[pin, type] : cell.supplies) {
+    bool mapped = std::any_of(header.voltage_map.begin(), header.voltage_map.end(),
+                              [&](const auto &entry) { return entry.first == pin; });
+    if (!mapped) throw Error(header.file + ": voltage_map has no " + pin + " for pg_pin " + pin);
+    out.open(2, "pg_pin (" + in_quotes(pin) + ")");
+    out.attribute(3, "pg_type", pg_types.at(type));
+    out.attribute(3, "voltage_name", in_quotes(pin));
+    out.close(2);
+  }
+
+  out.open(2, cell.storage_group + " (" + in_quotes(cell.storage_variables.first) + ", " +
+                  in_quotes(cell.storage_variables.second) + ")");
+  for (const auto &[name, value] : cell.storage_attributes) out.attribute(3, name, in_quotes(value));
+  out.close(2);
+
+  std::string power_pin = supply_of(cell, "power");
+  std::string ground_pin = supply_of(cell, "ground");
+  const PinCapacitanceResult &capacitance = input.results.pin_capacitance.front();
+
+  for (const std::string &pin : cell.inputs) {
+    const PinCapacitance &value = capacitance.pins.at(pin);
+    out.open(2, "pin (" + in_quotes(pin) + ")");
+    out.attribute(3, "direction", "input");
+    if (pin == cell.clock) out.attribute(3, "clock", "true");
+    out.attribute(3, "capacitance", number_text(value.capacitance));
+    out.attribute(3, "rise_capacitance", number_text(value.rise));
+    out.attribute(3, "fall_capacitance", number_text(value.fall));
+    out.attribute(3, "max_transition", number_text(largest_slew));
+    out.attribute(3, "related_power_pin", in_quotes(power_pin));
+    out.attribute(3, "related_ground_pin", in_quotes(ground_pin));
+    out.close(2);
+  }
+
+  for (const std::string &pin : cell.outputs) {
+    out.open(2, "pin (" + in_quotes(pin) + ")");
+    out.attribute(3, "direction", "output");
+    out.attribute(3, "function", in_quotes(cell.functions.at(pin)));
+    if (largest_load.count(pin)) {
+      out.attribute(3, "max_capacitance", number_text(largest_load.at(pin)));
+      out.attribute(3, "max_transition", number_text(largest_transition.at(pin)));
+    }
+    out.attribute(3, "related_power_pin", in_quotes(power_pin));
+    out.attribute(3, "related_ground_pin", in_quotes(ground_pin));
+    for (const ClockToQResult *result : kept) {
+      if (result->pin != pin) continue;
+      const CellArc &arc = arc_of(cell, *result);
+      out.open(3, "timing ()");
+      out.attribute(4, "related_pin", in_quotes(arc.related));
+      out.attribute(4, "timing_type", arc.timing_type);
+      out.attribute(4, "timing_sense", arc.timing_sense);
+      for (const std::string &name : kClockToQTables) out.table(4, name, table_named(*result, name));
+      out.close(3);
+    }
+    out.close(2);
+  }
+
+  out.close(1);
+  out.close(0);
+  written.text = out.text();
+  return written;
+}
+
+LibertyText write_liberty(const LibertyCell &input, const std::string &path) {
+  namespace fs = std::filesystem;
+  std::error_code ignored;
+  try {
+    LibertyText written = render_liberty(input);
+    fs::path target(path);
+    if (target.has_parent_path()) fs::create_directories(target.parent_path());
+    std::string partial = path + ".partial";
+    {
+      std::ofstream stream(partial);
+      stream << written.text;
+      if (!stream.flush()) throw Error(partial + ": cannot be written");
+    }
+    fs::rename(partial, target);
+    return written;
+  } catch (...) {
+    fs::remove(path, ignored);
+    fs::remove(path + ".partial", ignored);
+    throw;
+  }
+}
+
+}  // namespace sneakpulse

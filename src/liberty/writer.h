@@ -1,0 +1,132 @@
+// ----------------------------------------------------------------------------
+// writer.h  Liberty file of one cell and corner
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "common/error.h"
+#include "common/table.h"
+#include "liberty/kit_header.h"
+
+namespace sneakpulse {
+
+// ----------------------------------------------------------------------------
+// Cell definition (cells/<cell>.tcl)
+// ----------------------------------------------------------------------------
+struct CellArc {
+  std::string kind;           // clock_to_q
+  std::string related;
+  std::string pin;
+  std::string data;
+  std::string timing_type;
+  std::string timing_sense;
+};
+
+struct CellDefinition {
+  std::string source;
+  std::string name;
+  std::string kit_cell;
+  std::vector<std::string> ports;
+  std::vector<std::pair<std::string, std::string>> supplies;  // pin, power/ground/nwell/pwell
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+  std::string clock;
+  std::string storage_group;                                   // ff or latch
+  std::pair<std::string, std::string> storage_variables;      // IQ, IQ_N
+  std::vector<std::pair<std::string, std::string>> storage_attributes;
+  std::map<std::string, std::string> functions;
+  std::vector<CellArc> arcs;
+};
+
+// ----------------------------------------------------------------------------
+// Characterisation results (build/results/<kind>/<corner>/<cell>/*.tcl)
+// ----------------------------------------------------------------------------
+struct ClockToQResult {
+  std::string source;
+  std::string corner;
+  std::string netlist;
+  std::string cell;
+  std::string related;
+  std::string pin;
+  std::vector<double> index_1;                               // input slew (ns)
+  std::vector<double> index_2;                               // output load (pF)
+  std::vector<std::pair<std::string, Table2D>> tables;      // in written order
+  std::vector<std::string> misses;
+  std::map<std::string, std::string> worst;                 // table -> its worst miss
+};
+
+struct PinCapacitance {
+  double rise = 0;
+  double fall = 0;
+  double capacitance = 0;
+};
+
+struct PinCapacitanceResult {
+  std::string source;
+  std::string corner;
+  std::string netlist;
+  std::string cell;
+  double slew = 0;
+  std::map<std::string, PinCapacitance> pins;
+};
+
+struct CellResults {
+  std::vector<ClockToQResult> clock_to_q;
+  std::vector<PinCapacitanceResult> pin_capacitance;
+};
+
+// A result text is a Tcl dict; source names it in messages. A dict that
+// carries a `file` key is named by that key instead.
+struct ResultText {
+  std::string source;
+  std::string text;
+};
+
+// ----------------------------------------------------------------------------
+// Writing
+// ----------------------------------------------------------------------------
+struct LibertyCell {
+  KitHeader header;
+  std::string conditions;     // tt_025C_1v80
+  CellDefinition cell;
+  CellResults results;
+  double area = 0;            // um2, from the kit LEF
+};
+
+struct LibertyText {
+  std::string library_name;
+  std::string text;
+  std::vector<std::string> left_out;   // one line per arc left out, with its miss
+};
+
+// Thrown when every arc of a cell is left out, so no file is written
+class CellLeftOut : public Error {
+ public:
+  CellLeftOut(const std::string &cell, const std::string &message)
+      : Error(message), cell_(cell) {}
+  const std::string &cell() const { return cell_; }
+
+ private:
+  std::string cell_;
+};
+
+// Parsing and reading; each throws Error naming the file and the key
+CellDefinition parse_cell_definition(const std::string &dict_text, const std::string &source);
+CellDefinition read_cell_definition(const std::string &path);
+CellResults parse_results(const std::vector<ResultText> &results);
+ResultText read_result_text(const std::string &path);
+double read_lef_area(const std::string &lef_path, const std::string &macro);
+
+std::string liberty_library_name(const std::string &cell, const std::string &conditions);
+
+// Text of the library; throws CellLeftOut or Error
+LibertyText render_liberty(const LibertyCell &input);
+
+// Renders and writes path; on any failure an older file at path is removed
+LibertyText write_liberty(const LibertyCell &input, const std::string &path);
+
+}  // namespace sneakpulse
