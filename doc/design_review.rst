@@ -210,3 +210,78 @@ is the expected outcome of finding O5, listed by name and kept out of CI.
        edge for sdlclkp_2 GATE) for the least width, and playback uses a
        finer, independent alignment sweep (``doc/method.rst``, section 5).
      - Not built yet: pending ``unbuilt:review:d_glitch_alignment``.
+
+4 Review of the amendments
+--------------------------
+
+The rules of ``doc/method.rst``, section 5, which answer the second review,
+were reviewed once more before any of them is built. The reviewer worked each
+case in ngspice at tt on the extracted dfxtp_4 and the plain sdlclkp_2, with a
+10-segment RC victim line and an ideal aggressor ramp, and found no fault in
+the clock gate's disable rule. The rules were changed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - A1
+     - A secant resistance iterated to the solved peak settles too high,
+       because the device carries more current than V/R(Vp) below the peak.
+       Against the transistor-level driver the far-end peak was 67 to 217 mV
+       high on four nets (400 Ω, 25 fF, 40 fF, 50 ps: 0.714 V against
+       0.647 V).
+     - medium
+     - The holding resistance carries the same charge as the device up to
+       the peak, Vp² / (2 ∫ I dV), with the driver's output capacitance
+       added; on the same nets the error fell to −4 to −21 mV.
+     - Not built yet: the four nets become cases with a transistor-level
+       reference; pending ``unbuilt:review:holding_resistance_secant``.
+   * - A2
+     - A verdict gate with no band fails a model that meets every figure: a
+       net at 0.861 V in ngspice and 0.857 V in the solver against a
+       0.859 V boundary gives opposite verdicts 4 mV apart.
+     - medium
+     - Verdicts are compared only where the ngspice margin exceeds 15 mV
+       plus the height of 5% width; inside the band the margins are compared
+       and the net is listed.
+     - Not built yet: unit test of margins +4 and −2 mV (pass) and +25 and
+       −5 mV (fail); pending ``unbuilt:review:holding_resistance_secant``.
+   * - A3
+     - Playback refinement in the threshold interval never ends: on
+       dfxtp_4 CLK, low level, the DC trip is 0.8016 V but 5 ns upsets only
+       from about 0.816 V, so every added height misses and new heights
+       crowd towards the trip.
+     - medium
+     - The curve starts at its measured 5 ns height; at most 4 heights are
+       added per interval and a miss is listed.
+     - Not built yet: playback of dfxtp_4 CLK at 0.864, 0.833 and 0.8172 V;
+       pending ``unbuilt:review:playback_threshold_interval``.
+   * - A4
+     - A fine alignment sweep in playback against a one-offset sample fails
+       every CI run (dfxtp_4 D: 168.6 ps on the edge against 144.1 ps at
+       the best alignment), and running the search in CI instead costs about
+       72 minutes on 2 cores.
+     - medium
+     - D and GATE curves run at one level in CI, each height warm-started
+       from its neighbour's optimum (±30 ps), and the playback sweep is kept
+       to two search intervals about the optimum; Table 4 and Table 11 are
+       recounted before the part is built.
+     - Not built yet: the timed CI run; pending
+       ``unbuilt:review:d_glitch_alignment``.
+   * - A5
+     - The alignment search had no bracket, count or stop rule: at full
+       height every trailing edge at −60 ps or earlier gives no upset at
+       5 ns, so the existing rule writes the height as immune while +20 ps
+       upsets at 144 ps.
+     - high
+     - The earliest upsetting position at 5 ns is found by bisection, then a
+       golden-section search of at most 12 probes to 10 ps; a height is
+       immune only when no position upsets at 5 ns.
+     - Not built yet: unit test that a probe at −60 ps does not mark the
+       height immune; dfxtp_4 D at full height within 5% of 144 ps; pending
+       ``unbuilt:review:d_glitch_alignment``.

@@ -94,23 +94,44 @@ is built.
 5.1 Holding resistance
 ~~~~~~~~~~~~~~~~~~~~~~
 
-A quiet victim driver is modelled by its secant resistance tabulated against
-output displacement from 10% of VDD up to VDD, for each cell output and
-level, with the inputs held. The solver starts from the resistance at 10% and
-iterates the resistance to the solved peak until the peak moves by less than
-1 mV, at most 10 times. The far-end glitch peak and the checker's verdict are
-gated against ngspice runs of the same net driven by the transistor-level
-cell, within 15 mV and with the same verdict.
+A quiet victim driver is modelled from a DC sweep of its output in ngspice,
+from 0 V to VDD with the inputs held, for each cell output and level. The
+holding resistance at a peak displacement Vp is the one that carries the same
+charge as the device up to that peak, Vp² / (2 ∫₀^Vp I dV), and the driver's
+own output capacitance, measured in ngspice, is added at its pin. The solver
+starts from the resistance at 10% of VDD and iterates it to the solved peak at
+the driver pin until the peak moves by less than 1 mV, at most 10 times; a
+peak below 10% of VDD keeps the first resistance. A secant resistance at the
+peak is not used, because the device carries more current than V/R(Vp) at
+every voltage below the peak and the secant model overshoots (the review of
+these rules, ``doc/design_review.rst``, section 4).
+
+The solver is held to ngspice with the same linear driver within 15 mV, the
+specification's bound. The far-end glitch peak is also gated against ngspice
+runs of the same nets driven by the transistor-level cell within 15 mV. Where
+the measured class needs more, the bound is one figure for the class, at most
+twice the specification's, with its measured reason written beside it. The
+checker's verdict is compared with the transistor-level run wherever the
+ngspice margin exceeds 15 mV plus the height that 5% of width is worth at that
+point. Inside that band only the margins are compared, within the band, and
+the net is listed.
 
 5.2 Immunity playback
 ~~~~~~~~~~~~~~~~~~~~~
 
-Playback covers every interval of a curve, including the one between the DC
-threshold and the lowest height. Within each interval, heights that no
-characterisation used are played back with the checker's own interpolation,
-and a height is added to the curve where the played-back boundary lies more
-than 5% in width from the interpolated one. The propagation tables are gated
-at unseen points of height, width and load in the same way.
+A curve starts at its 5 ns height, which is found by bisection on height at a
+width of 5 ns, and not at the DC threshold, where no finite width upsets the
+cell. The 8 heights are spaced from there to the full swing. A glitch below
+the 5 ns height is safe up to 5 ns, and a wider one is judged against the DC
+threshold.
+
+Playback covers every interval of a curve, the lowest one included. Within
+each interval, heights that no characterisation used are played back with the
+checker's own interpolation, and a height is added where the played-back
+boundary lies more than 5% in width from the interpolated one. At most 4
+heights are added per interval, and an interval that still misses is listed
+with its error. The propagation tables are gated at unseen points of height,
+width and load in the same way.
 
 5.3 Glitch alignment on D and GATE
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -120,7 +141,20 @@ the capturing or closing edge for the least upsetting width: the rising CLK
 edge for a flip-flop's D, the falling GATE edge for dlxtp_1's D, and the
 rising CLK edge for sdlclkp_2's GATE. The search is not bounded by the
 full-swing setup-to-hold window, because a low glitch needs a longer setup
-than a full-swing edge. Playback uses a finer alignment sweep of its own.
+than a full-swing edge.
+
+The search is bounded by count. The earliest trailing-edge position at which a
+5 ns glitch upsets the cell is found first, by bisection on position. A
+golden-section search then runs from there over 400 ps, to an interval of
+10 ps, in at most 12 probes, each a bisection on width. A probe that does not
+upset the cell at 5 ns lies outside the window and is not a result. A height
+is written as immune only when no position upsets the cell at 5 ns. Each
+height starts from the optimum of its neighbour with a bracket of ±30 ps.
+
+Playback sweeps the alignment in 5 ps steps over two search intervals either
+side of the optimum found. CI runs the D and GATE curves at one level only,
+and Table 4 and Table 11 of the plan are recounted at the measured 0.23 s a
+transient before the part is built.
 
 5.4 Clock gate disable cases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
