@@ -1,10 +1,248 @@
 // ----------------------------------------------------------------------------
 // commands_char.cpp  characterisation commands
 // ----------------------------------------------------------------------------
+#include <cmath>
+#include <cstdlib>
+#include <exception>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "char/clock_to_q.h"
+#include "char/deck.h"
+#include "char/job.h"
+#include "char/pin_capacitance.h"
+#include "common/error.h"
+#include "liberty/kit_header.h"
 #include "shell/commands.h"
 
 namespace sneakpulse {
 
-int register_char_commands(Tcl_Interp *) { return TCL_OK; }
+namespace {
+
+// ----------------------------------------------------------------------------
+// Tcl values
+// ----------------------------------------------------------------------------
+Tcl_Obj *text_object(const std::string &text) {
+  return Tcl_NewStringObj(text.c_str(), static_cast<int>(text.size()));
+}
+
+std::vector<std::string> read_list(Tcl_Obj *list, const std::string &what) {
+  int count = 0;
+  Tcl_Obj **items = nullptr;
+  if (Tcl_ListObjGetElements(nullptr, list, &count, &items) != TCL_OK)
+    throw Error(what + " is not a list");
+  std::vector<std::string> words;
+  for (int i = 0; i < count; ++i) words.push_back(Tcl_GetString(items[i]));
+  return words;
+}
+
+Tcl_Obj *dict_value(Tcl_Obj *dict, const std::string &key, const std::string &what) {
+  Tcl_Obj *value = nullptr;
+  if (Tcl_DictObjGet(nullptr, dict, text_object(key), &value) != TCL_OK)
+    throw Error(what + " is not a dict");
+  if (!value) throw Error(what + " has no " + key);
+  return value;
+}
+
+std::string dict_text(Tcl_Obj *dict, const std::string &key, const std::string &what) {
+  return Tcl_GetString(dict_value(dict, key, what));
+}
+
+// -name value pairs; every name is required
+std::map<std::string, std::string> read_options(int objc, Tcl_Obj *const objv[],
+                                                const std::vector<std::string> &names) {
+  std::string command = Tcl_GetString(objv[0]);
+  std::map<std::string, std::string> options;
+  for (int i = 1; i < objc; i += 2) {
+    std::string name = Tcl_GetString(objv[i]);
+    bool known = false;
+    for (const std::string &option : names) known = known || option == name;
+    if (!known) throw Error(command + ": unknown option '" + name + "'");
+    if (i + 1 >= objc) throw Error(command + ": " + name + " needs a value");
+    options[name] = Tcl_GetString(objv[i + 1]);
+  }
+  for (const std::string &name : names)
+    if (!options.count(name)) throw Error(command + ": " + name + " is missing");
+  return options;
+}
+
+double option_number(const std::map<std::string, std::string> &options, const std::string &name) {
+  const std::string &text = options.at(name);
+  char *end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || !std::isfinite(value))
+    throw Error("run_char_job: " + name + " '" + text + "' is not a number");
+  return value;
+}
+
+// ----------------------------------------------------------------------------
+// Cell definition and kit
+// ----------------------------------------------------------------------------
+struct CellPins {
+  std::string kit_cell;
+  std::string clock;
+  std::string data;
+  std::string output;
+  std::vector<std::string> inputs;
+  std::string ports;            // testbench nodes in port order
+};
+
+CellPins read_cell(Tcl_Obj *cell, const std::string &file) {
+  std::string what = "cell definition " + file;
+  CellPins pins;
+  pins.kit_cell = dict_text(cell, "kit_cell", what);
+  pins.clock = dict_text(cell, "clock", what);
+  pins.inputs = read_list(dict_value(cell, "inputs", what), what + " inputs");
+
+  bool found = false;
+  for (const std::string &arc : read_list(dict_value(cell, "arcs", what), what + " arcs")) {
+    Tcl_Obj *arc_dict = text_object(arc);
+    Tcl_IncrRefCount(arc_dict);
+    std::string kind = dict_text(arc_dict, "kind", what + " arc");
+    if (kind == "clock_to_q" && !found) {
+      if (dict_text(arc_dict, "related", what + " arc") != pins.clock) {
+        Tcl_DecrRefCount(arc_dict);
+        throw Error(what + ": clock_to_q arc is not related to the clock " + pins.clock);
+      }
+      pins.output = dict_text(arc_dict, "pin", what + " arc");
+      pins.data = dict_text(arc_dict, "data", what + " arc");
+      found = true;
+    }
+    Tcl_DecrRefCount(arc_dict);
+  }
+  if (!found) throw Error(what + " has no clock_to_q arc");
+
+  std::set<std::string> expected{pins.clock, pins.data};
+  std::set<std::string> inputs(pins.inputs.begin(), pins.inputs.end());
+  if (inputs != expected || pins.inputs.size() != 2)
+    throw Error(what + ": inputs {" + Tcl_GetString(dict_value(cell, "inputs", what)) +
+                "} are not exactly the clock and the data pin, which these decks drive");
+
+  // Supplies by role; wells sit at their rails
+  std::vector<std::string> supplies = read_list(dict_value(cell, "supplies", what), what + " supplies");
+  std::map<std::string, std::string> node;
+  for (size_t i = 0; i + 1 < supplies.size(); i += 2) {
+    const std::string &role = supplies[i + 1];
+    if (role == "power" || role == "nwell") node[supplies[i]] = "vpwr";
+    else if (role == "ground" || role == "pwell") node[supplies[i]] = "vgnd";
+    else throw Error(what + ": supply " + supplies[i] + " has unknown role '" + role + "'");
+  }
+  node[pins.clock] = "clk";
+  node[pins.data] = "d";
+  node[pins.output] = "q";
+  for (const std::string &port : read_list(dict_value(cell, "ports", what), what + " ports")) {
+    auto mapped = node.find(port);
+    if (mapped == node.end()) throw Error(what + ": port " + port + " has no testbench node");
+    pins.ports += (pins.ports.empty() ? "" : " ") + mapped->second;
+  }
+  return pins;
+}
+
+// The rising-edge clock-to-Q group of the kit cell, whose four tables must
+// share one grid
+const KitTimingGroup &clock_to_q_group(const std::vector<KitTimingGroup> &groups,
+                                       const CellPins &pins, const std::string &kit_lib) {
+  const KitTimingGroup *match = nullptr;
+  for (const KitTimingGroup &group : groups)
+    if (group.pin == pins.output && group.related_pin == pins.clock &&
+        group.timing_type == "rising_edge")
+      match = &group;
+  if (!match)
+    throw Error(kit_lib + ": cell " + pins.kit_cell + " has no rising_edge group from " +
+                pins.clock + " to " + pins.output);
+  for (const char *table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    if (!match->index_1.count(table) || !match->index_2.count(table))
+      throw Error(kit_lib + ": cell " + pins.kit_cell + " " + pins.clock + " to " +
+                  pins.output + " has no two-axis " + table + " table");
+    if (match->index_1.at(table) != match->index_1.at("cell_rise") ||
+        match->index_2.at(table) != match->index_2.at("cell_rise"))
+      throw Error(kit_lib + ": cell " + pins.kit_cell + " " + table +
+                  " is indexed unlike cell_rise");
+  }
+  return *match;
+}
+
+void check_kit(const KitHeader &header, double vdd, double temp) {
+  if (header.units.time != "1ns")
+    throw Error(header.file + ": time_unit is '" + header.units.time + "', results are in 1ns");
+  if (header.units.capacitive_load_scale != 1.0 || header.units.capacitive_load_unit != "pf")
+    throw Error(header.file + ": capacitive_load_unit is not (1, pf), results are in pF");
+  if (std::fabs(header.nom_voltage - vdd) > 1e-9)
+    throw Error(header.file + ": nom_voltage " + std::to_string(header.nom_voltage) +
+                " differs from the corner's vdd " + std::to_string(vdd));
+  if (std::fabs(header.nom_temperature - temp) > 1e-9)
+    throw Error(header.file + ": nom_temperature " + std::to_string(header.nom_temperature) +
+                " differs from the corner's temp " + std::to_string(temp));
+}
+
+// ----------------------------------------------------------------------------
+// run_char_job -job clock_to_q|pin_capacitance -name NAME -run_dir DIR
+//   -deck TEMPLATE -kit_lib FILE -spinit FILE -models FILE -section S
+//   -netlist FILE -cell DICT -cell_file FILE -vdd V -temp T
+// ----------------------------------------------------------------------------
+int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+  try {
+    std::map<std::string, std::string> options = read_options(
+        objc, objv,
+        {"-job", "-name", "-run_dir", "-deck", "-kit_lib", "-spinit", "-models", "-section",
+         "-netlist", "-cell", "-cell_file", "-vdd", "-temp"});
+    Tcl_Obj *cell = text_object(options["-cell"]);
+    Tcl_IncrRefCount(cell);
+    CellPins pins;
+    try {
+      pins = read_cell(cell, options["-cell_file"]);
+    } catch (...) {
+      Tcl_DecrRefCount(cell);
+      throw;
+    }
+    Tcl_DecrRefCount(cell);
+
+    JobSetup setup;
+    setup.job = options["-name"];
+    setup.run_dir = options["-run_dir"];
+    setup.deck_template = options["-deck"];
+    setup.vdd = option_number(options, "-vdd");
+    double temp = option_number(options, "-temp");
+    setup.settings = read_spinit(options["-spinit"]);
+
+    KitHeader header = read_kit_header(options["-kit_lib"]);
+    check_kit(header, setup.vdd, temp);
+    setup.thresholds = header.thresholds;
+    std::vector<KitTimingGroup> groups = read_kit_timing_groups(options["-kit_lib"], pins.kit_cell);
+    const KitTimingGroup &group = clock_to_q_group(groups, pins, options["-kit_lib"]);
+
+    setup.placeholders = {{"MODELS", options["-models"]},   {"SECTION", options["-section"]},
+                          {"NETLIST", options["-netlist"]}, {"CELL", pins.kit_cell},
+                          {"PORTS", pins.ports},            {"VDD", options["-vdd"]},
+                          {"TEMP", options["-temp"]}};
+
+    std::string body;
+    const std::string &job = options["-job"];
+    if (job == "clock_to_q") {
+      ClockToQArc arc{pins.clock, pins.output, group.index_1.at("cell_rise"),
+                      group.index_2.at("cell_rise")};
+      body = clock_to_q_dict(arc, run_clock_to_q(setup, arc));
+    } else if (job == "pin_capacitance") {
+      double slew = group.index_1.at("cell_rise").front();
+      body = pin_capacitance_dict(run_pin_capacitance(setup, pins.clock, pins.data, slew));
+    } else {
+      throw Error("run_char_job: unknown job '" + job + "'");
+    }
+    Tcl_SetObjResult(interp, text_object(body));
+    return TCL_OK;
+  } catch (const std::exception &error) {
+    Tcl_SetObjResult(interp, text_object(error.what()));
+    return TCL_ERROR;
+  }
+}
+
+}  // namespace
+
+int register_char_commands(Tcl_Interp *interp) {
+  Tcl_CreateObjCommand(interp, "run_char_job", run_char_job_command, nullptr, nullptr);
+  return TCL_OK;
+}
 
 }  // namespace sneakpulse

@@ -1,0 +1,71 @@
+// ----------------------------------------------------------------------------
+// spice_worker.h  one libngspice instance running a job
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <chrono>
+#include <fstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "char/measure.h"
+
+namespace sneakpulse {
+
+struct WorkerStats {
+  int transients = 0;
+  double load_seconds = 0;       // wall time of the deck load
+  double analysis_seconds = 0;   // ngspice's own transient analysis time, summed
+};
+
+using Parameters = std::vector<std::pair<std::string, double>>;
+
+// libngspice keeps global state, so a process holds one worker in its life
+class SpiceWorker {
+ public:
+  SpiceWorker(const std::string &job, const std::string &run_dir);
+  ~SpiceWorker();
+  SpiceWorker(const SpiceWorker &) = delete;
+  SpiceWorker &operator=(const SpiceWorker &) = delete;
+
+  // Kit settings first, then the deck with its models and cell
+  void load(const std::string &deck_path, const std::vector<std::string> &settings);
+
+  // alterparam for each parameter, reset, then tran to stop (seconds)
+  void transient(const Parameters &parameters, double stop, const std::string &context);
+
+  // A vector of the last transient, such as v(q) or i(vclk)
+  Waveform vector(const std::string &name, const std::string &context) const;
+
+  // A line of the job's own in the log
+  void note(const std::string &text);
+
+  // Error naming the job, the context (arc and point) and the run folder
+  [[noreturn]] void fail(const std::string &context, const std::string &reason) const;
+
+  const WorkerStats &stats() const { return stats_; }
+  double wall_seconds() const;
+  const std::string &job() const { return job_; }
+  const std::string &run_dir() const { return run_dir_; }
+
+  // Output callback target; public for the C callbacks only
+  void output(const std::string &line);
+  void controlled_exit(int status);
+
+ private:
+  void command(const std::string &text, const std::string &context);
+
+  std::string job_;
+  std::string run_dir_;
+  std::ofstream log_;
+  std::chrono::steady_clock::time_point start_;
+  WorkerStats stats_;
+  std::vector<std::string> errors_;
+  std::vector<std::string> recent_;
+  bool loaded_ = false;
+  bool exited_ = false;
+  int exit_status_ = 0;
+};
+
+}  // namespace sneakpulse

@@ -1,0 +1,159 @@
+// ----------------------------------------------------------------------------
+// refine_test.cpp  midpoint refinement on synthetic tables
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+
+#include "char/refine.h"
+#include "common/error.h"
+
+using namespace sneakpulse;
+
+namespace {
+
+const std::vector<std::string> names{"cell_rise", "cell_fall", "rise_transition",
+                                     "fall_transition"};
+
+// Every table takes the same function, so one table's miss is every table's
+PointMeasure all_tables(const std::function<double(double, double)> &function) {
+  return [function](double x1, double x2) {
+    PointValues values;
+    for (const std::string &name : names) values[name] = function(x1, x2);
+    return values;
+  };
+}
+
+// Zero up to the kink, then rising with the given slope
+double kink(double x, double at, double slope) { return x > at ? slope * (x - at) : 0; }
+
+}  // namespace
+
+TEST(Refine, BilinearFunctionNeedsNoPoint) {
+  auto function = [](double x1, double x2) { return 0.3 + 0.1 * x1 + 2 * x2 + 0.5 * x1 * x2; };
+  RefineResult result = measure_and_refine({1, 2, 4, 8}, {0.1, 0.2, 0.4}, names,
+                                           all_tables(function), RefineLimits());
+  EXPECT_TRUE(result.added_1.empty());
+  EXPECT_TRUE(result.added_2.empty());
+  EXPECT_TRUE(result.misses.empty());
+  // 3 intervals by 3 lines, 2 by 4, 6 centres, each geometric and arithmetic
+  EXPECT_EQ(result.checked, 2 * (9 + 8 + 6));
+  EXPECT_EQ(result.measured, 12 + result.checked);
+  EXPECT_NEAR(result.tables.at("cell_rise").values[3][2], function(8, 0.4), 1e-12);
+}
+
+TEST(Refine, KinkNeedsExactlyOnePointOnAxis1) {
+  auto function = [](double x1, double x2) { return 1.0 + kink(x1, 3, 0.2) + 0.1 * x2; };
+  RefineResult result = measure_and_refine({1, 2, 4, 8}, {0.1, 0.2, 0.4}, names,
+                                           all_tables(function), RefineLimits());
+  ASSERT_EQ(result.added_1.size(), 1u);
+  EXPECT_DOUBLE_EQ(result.added_1[0], 3.0);
+  EXPECT_TRUE(result.added_2.empty());
+  EXPECT_TRUE(result.misses.empty());
+  EXPECT_EQ(result.index_1, (std::vector<double>{1, 2, 3, 4, 8}));
+  EXPECT_EQ(result.tables.at("fall_transition").values.size(), 5u);
+}
+
+TEST(Refine, StopsAtFourPointsAndReportsMiss) {
+  auto function = [](double x1, double) { return std::exp(x1); };
+  RefineResult result = measure_and_refine({1, 5, 9, 13}, {0.1, 0.2}, names,
+                                           all_tables(function), RefineLimits());
+  EXPECT_EQ(result.added_1.size(), 4u);
+  EXPECT_TRUE(result.added_2.empty());
+  EXPECT_EQ(result.misses, names);
+  const RefineError &worst = result.worst.at("cell_rise");
+  EXPECT_GT(worst.error, worst.bound);
+  EXPECT_NEAR(worst.simulated, std::exp(worst.x1), 1e-9 * worst.simulated);
+}
+
+TEST(Refine, JustPastFloorBoundAddsPoint) {
+  // Arithmetic midpoint 2 misses by c, the geometric one by 0.93 c; 2 ps floor
+  auto bump = [](double c) {
+    return [c](double x1, double) { return 0.01 + c * (x1 - 1) * (3 - x1); };
+  };
+  RefineResult past = measure_and_refine({1, 3}, {0.1, 0.2}, names, all_tables(bump(0.00201)),
+                                         RefineLimits());
+  RefineResult inside = measure_and_refine({1, 3}, {0.1, 0.2}, names,
+                                           all_tables(bump(0.00199)), RefineLimits());
+  ASSERT_EQ(past.added_1.size(), 1u);
+  EXPECT_DOUBLE_EQ(past.added_1[0], 2.0);
+  EXPECT_TRUE(inside.added_1.empty());
+  EXPECT_TRUE(inside.misses.empty());
+  EXPECT_NEAR(inside.worst.at("cell_fall").error, 0.00199, 1e-12);
+  EXPECT_DOUBLE_EQ(inside.worst.at("cell_fall").bound, 0.002);
+}
+
+TEST(Refine, JustPastRelativeBoundAddsPoint) {
+  // With 1 ns the bound is 5% of 1 + c, so the edge is c = 0.05 / 0.95
+  double edge = 0.05 / 0.95;
+  auto bump = [](double c) {
+    return [c](double x1, double) { return 1.0 + c * (x1 - 1) * (3 - x1); };
+  };
+  RefineResult past = measure_and_refine({1, 3}, {0.1, 0.2}, names,
+                                         all_tables(bump(1.01 * edge)), RefineLimits());
+  RefineResult inside = measure_and_refine({1, 3}, {0.1, 0.2}, names,
+                                           all_tables(bump(0.99 * edge)), RefineLimits());
+  EXPECT_EQ(past.added_1.size(), 1u);
+  EXPECT_TRUE(inside.added_1.empty());
+}
+
+TEST(Refine, LargerMissTakenFirstAxis1) {
+  auto function = [](double x1, double x2) {
+    return 1.0 + kink(x1, 3, 0.4) + kink(x2, 0.3, 2.0);
+  };
+  RefineResult result = measure_and_refine({1, 2, 4}, {0.1, 0.2, 0.4}, names,
+                                           all_tables(function), RefineLimits());
+  ASSERT_EQ(result.steps.size(), 2u);
+  EXPECT_EQ(result.steps[0].axis, 1);
+  EXPECT_DOUBLE_EQ(result.steps[0].value, 3.0);
+  EXPECT_EQ(result.steps[1].axis, 2);
+  EXPECT_DOUBLE_EQ(result.steps[1].value, 0.3);
+  EXPECT_TRUE(result.misses.empty());
+}
+
+TEST(Refine, LargerMissTakenFirstAxis2) {
+  auto function = [](double x1, double x2) {
+    return 1.0 + kink(x1, 3, 0.2) + kink(x2, 0.3, 4.0);
+  };
+  RefineResult result = measure_and_refine({1, 2, 4}, {0.1, 0.2, 0.4}, names,
+                                           all_tables(function), RefineLimits());
+  ASSERT_EQ(result.steps.size(), 2u);
+  EXPECT_EQ(result.steps[0].axis, 2);
+  EXPECT_DOUBLE_EQ(result.steps[0].value, 0.3);
+  EXPECT_EQ(result.steps[1].axis, 1);
+  EXPECT_DOUBLE_EQ(result.steps[1].value, 3.0);
+}
+
+TEST(Refine, FullAxisDoesNotSpendOtherAxis) {
+  // Curvature on axis 1 only: once axis 1 is full, its cell-centre misses
+  // must not add load points
+  auto function = [](double x1, double x2) { return std::exp(x1) + x2; };
+  RefineResult result = measure_and_refine({1, 5, 9}, {0.1, 0.2, 0.4}, names,
+                                           all_tables(function), RefineLimits());
+  EXPECT_EQ(result.added_1.size(), 4u);
+  EXPECT_TRUE(result.added_2.empty());
+}
+
+TEST(Refine, MissingTableValueThrows) {
+  PointMeasure partial = [](double, double) { return PointValues{{"cell_rise", 1.0}}; };
+  try {
+    measure_and_refine({1, 2}, {0.1, 0.2}, names, partial, RefineLimits());
+    FAIL() << "no error";
+  } catch (const Error &error) {
+    EXPECT_NE(std::string(error.what()).find("cell_fall"), std::string::npos) << error.what();
+  }
+}
+
+TEST(Refine, GarbledAxisThrows) {
+  auto function = [](double, double) { return 1.0; };
+  EXPECT_THROW(measure_and_refine({0, 1}, {0.1, 0.2}, names, all_tables(function),
+                                  RefineLimits()),
+               Error);
+  EXPECT_THROW(measure_and_refine({1, 1}, {0.1, 0.2}, names, all_tables(function),
+                                  RefineLimits()),
+               Error);
+  EXPECT_THROW(measure_and_refine({1, 2}, {}, names, all_tables(function), RefineLimits()),
+               Error);
+}

@@ -1,0 +1,158 @@
+// ----------------------------------------------------------------------------
+// spice_worker_test.cpp  ngspice worker on a small RC deck
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <sstream>
+#include <string>
+
+#include "char/measure.h"
+#include "char/spice_worker.h"
+#include "common/error.h"
+
+using namespace sneakpulse;
+
+namespace {
+
+const std::string cases = SNEAKPULSE_ROOT "/tests/cases/char/";
+const std::string runs = SNEAKPULSE_ROOT "/build/test/char/";
+
+struct ChildResult {
+  int status;
+  std::string text;
+};
+
+// libngspice holds global state, so each worker runs in a child process of
+// its own and sends back one line
+ChildResult in_child(const std::function<std::string()> &body) {
+  int pipe_ends[2];
+  if (pipe(pipe_ends) != 0) return {-1, "pipe failed"};
+  pid_t child = fork();
+  if (child == 0) {
+    close(pipe_ends[0]);
+    std::string text;
+    int status = 0;
+    try {
+      text = body();
+    } catch (const std::exception &error) {
+      text = error.what();
+      status = 1;
+    }
+    ssize_t written = write(pipe_ends[1], text.data(), text.size());
+    close(pipe_ends[1]);
+    _exit(written == static_cast<ssize_t>(text.size()) ? status : 3);
+  }
+  close(pipe_ends[1]);
+  std::string text;
+  char buffer[512];
+  ssize_t count;
+  while ((count = read(pipe_ends[0], buffer, sizeof buffer)) > 0) text.append(buffer, count);
+  close(pipe_ends[0]);
+  int status = 0;
+  waitpid(child, &status, 0);
+  return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, text};
+}
+
+double rc_delay(SpiceWorker &worker, double resistance, double capacitance) {
+  std::ostringstream point;
+  point << "point r " << resistance << " ohm c " << capacitance << " F";
+  worker.transient({{"r", resistance}, {"c", capacitance}}, 10e-9, point.str());
+  Waveform drive = worker.vector("v(drive)", point.str());
+  Waveform far = worker.vector("v(far)", point.str());
+  double start = crossing(drive, 0.5, Edge::rise, 0, 10e-9);
+  return crossing(far, 0.5, Edge::rise, start, 10e-9) - start;
+}
+
+}  // namespace
+
+TEST(SpiceWorker, AlterparamFollowsRcFormula) {
+  ChildResult result = in_child([] {
+    SpiceWorker worker("rc-alterparam", runs + "alterparam");
+    worker.load(cases + "rc_delay.sp", {"set ngbehavior=hsa", "set ng_nomodcheck"});
+    std::ostringstream text;
+    text << rc_delay(worker, 1e3, 1e-12) << " " << rc_delay(worker, 2e3, 1e-12) << " "
+         << rc_delay(worker, 1e3, 0.25e-12) << " " << worker.stats().transients;
+    return text.str();
+  });
+  ASSERT_EQ(result.status, 0) << result.text;
+
+  std::istringstream text(result.text);
+  double first, second, third;
+  int transients;
+  text >> first >> second >> third >> transients;
+  double ln2 = std::log(2.0);
+  EXPECT_NEAR(first, ln2 * 1e-9, 0.01 * ln2 * 1e-9);
+  EXPECT_NEAR(second, ln2 * 2e-9, 0.01 * ln2 * 2e-9);
+  EXPECT_NEAR(third, ln2 * 0.25e-9, 0.01 * ln2 * 0.25e-9);
+  EXPECT_EQ(transients, 3);
+}
+
+TEST(SpiceWorker, MeasureThatDoesNotTriggerNamesPoint) {
+  ChildResult result = in_child([]() -> std::string {
+    SpiceWorker worker("rc-no-trigger", runs + "no_trigger");
+    worker.load(cases + "rc_delay.sp", {});
+    std::string point = "arc drive to far, point r 1000 ohm";
+    worker.transient({{"r", 1e3}}, 10e-9, point);
+    Waveform far = worker.vector("v(far)", point);
+    try {
+      crossing(far, 0.5, Edge::rise, 0, 1.2e-9);
+    } catch (const Error &error) {
+      worker.fail(point, error.what());
+    }
+    return "measure triggered";
+  });
+  EXPECT_EQ(result.status, 1);
+  EXPECT_NE(result.text.find("job rc-no-trigger, arc drive to far, point r 1000 ohm"),
+            std::string::npos)
+      << result.text;
+  EXPECT_NE(result.text.find("build/test/char/no_trigger"), std::string::npos) << result.text;
+}
+
+TEST(SpiceWorker, DeckWithErrorThrows) {
+  ChildResult result = in_child([]() -> std::string {
+    SpiceWorker worker("rc-bad-deck", runs + "bad_deck");
+    worker.load(cases + "rc_unknown_cell.sp", {});
+    return "deck loaded";
+  });
+  EXPECT_EQ(result.status, 1);
+  EXPECT_NE(result.text.find("job rc-bad-deck, load: ngspice"), std::string::npos)
+      << result.text;
+}
+
+TEST(SpiceWorker, UnknownParameterThrows) {
+  ChildResult result = in_child([]() -> std::string {
+    SpiceWorker worker("rc-bad-parameter", runs + "bad_parameter");
+    worker.load(cases + "rc_delay.sp", {});
+    worker.transient({{"no_such_parameter", 1}}, 10e-9, "point none");
+    return "transient ran";
+  });
+  EXPECT_EQ(result.status, 1);
+  EXPECT_NE(result.text.find("no_such_parameter"), std::string::npos) << result.text;
+}
+
+TEST(SpiceWorker, FailedTransientThrows) {
+  ChildResult result = in_child([]() -> std::string {
+    SpiceWorker worker("rc-source-loop", runs + "source_loop");
+    worker.load(cases + "rc_source_loop.sp", {});
+    worker.transient({{"r", 2e3}}, 10e-9, "point r 2000 ohm");
+    return "transient ran";
+  });
+  EXPECT_EQ(result.status, 1);
+  EXPECT_NE(result.text.find("job rc-source-loop, point r 2000 ohm: ngspice"), std::string::npos)
+      << result.text;
+}
+
+TEST(SpiceWorker, SecondWorkerInProcessThrows) {
+  ChildResult result = in_child([]() -> std::string {
+    SpiceWorker first("rc-first", runs + "first");
+    SpiceWorker second("rc-second", runs + "second");
+    return "two workers";
+  });
+  EXPECT_EQ(result.status, 1);
+  EXPECT_NE(result.text.find("already run a job"), std::string::npos) << result.text;
+}
