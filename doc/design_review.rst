@@ -81,8 +81,10 @@ review of the architecture.
        passed the CI limit.
      - medium
      - A fault's build remakes only the job its patch touches.
-     - Not built yet: no fault is planted by this slice; pending
-       ``unbuilt:fault:*``. The CI step times are in ``doc/ci_times.rst``.
+     - The ``clk_inverter_length`` fault remakes dfxtp_4's clock-to-Q and
+       pin-capacitance jobs only, with ``make -o build``, so the program is
+       not rebuilt; its time is in ``doc/ci_times.rst``. The other faults are
+       not built yet: pending ``unbuilt:fault:*``.
    * - B2
      - The run count was about a third too low.
      - low
@@ -112,7 +114,10 @@ review of the architecture.
        falls to 2 to 4% at large loads.
      - medium
      - The fault is caught by CLK's pin capacitance too.
-     - Not built yet: pending ``unbuilt:fault:clk_inverter_length``.
+     - The ``clk_inverter_length`` fault of ``signoff/sneakpulse.toml``,
+       whose build remakes only dfxtp_4's two jobs and names the item
+       ``arcs:sky130_fd_sc_hd__dfxtp_4/tt/capacitance/CLK``; its time is in
+       ``doc/ci_times.rst``.
    * - O1
      - The net check compared grounded plus coupling capacitance with the
        ``node`` lines, which hold capacitance to ground only, so every

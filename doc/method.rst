@@ -67,8 +67,12 @@ Q rises and falls in one transient. Three rising clock edges capture D low
 (which sets a known state), D high and D low. Each D edge is placed its own
 full ramp plus the clock's full ramp plus 2 ns before the edge that captures
 it, and is held as long after it. The clock period is sized from the ramps and
-from Q's settling at the load, and a run in which Q has not settled within 1%
-of its rail before the next D edge stops with an error.
+from Q's settling at the load. Before the table, Q's settling time is measured
+at the largest slew and at the smallest and largest load, each from an
+allowance of 2 ns plus 20 ns/pF that doubles at most 3 times. Every point then
+allows 1.5 times the settling fitted as a straight line in load, plus 0.2 ns.
+A run in which Q has not settled within 1% of its rail before the next D edge
+stops with an error.
 
 The table starts on the kit's 7 by 7 grid of clock slew and Q load. Its value
 at the geometric and the arithmetic midpoint of every interval is then
