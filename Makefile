@@ -22,6 +22,7 @@ deps:
 	bash tools/install-deps.sh
 
 build: deps
+	mkdir -p $(BUILD)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo > $(BUILD)/cmake.out 2>&1 \
 	  || { cat $(BUILD)/cmake.out; exit 1; }
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
