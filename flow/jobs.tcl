@@ -46,6 +46,11 @@ foreach job $jobs {
     if {![file exists [file join $root decks $job.sp]]} { fail "no deck template decks/$job.sp for job '$job'" }
 }
 
+# Every job reads an empty start-up file of its own instead
+foreach file [user_spiceinit_files] {
+    puts "jobs: ngspice start-up file $file is not read by the jobs"
+}
+
 set binary [relative [info nameofexecutable]]
 set flow_files {flow/run_job.tcl flow/corners.tcl flow/jobs.tcl}
 

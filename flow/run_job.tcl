@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 # sneakpulse flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4
 #     -job clock_to_q|pin_capacitance -out FILE [-netlist FILE] [-run_root DIR]
+#     [-step_check_only 1]
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
@@ -13,10 +14,12 @@ proc fail {message} {
 }
 
 # Arguments
-set options [list -netlist {} -run_root [file join $root build run]]
+set options [list -netlist {} -run_root [file join $root build run] -step_check_only 0]
 if {[llength $argv] % 2} { fail "options come in -name value pairs: $argv" }
 foreach {name value} $argv {
-    if {$name ni {-corner -kind -cell -job -out -netlist -run_root}} { fail "unknown option '$name'" }
+    if {$name ni {-corner -kind -cell -job -out -netlist -run_root -step_check_only}} {
+        fail "unknown option '$name'"
+    }
     dict set options $name $value
 }
 foreach name {-corner -kind -cell -job -out} {
@@ -49,19 +52,26 @@ foreach file [list $netlist $deck $models $spinit [dict get $corner kit_lib]] {
 
 # Job
 set name $kind-$corner_name-$cell_name-$job
+set step_check_only [dict get $options -step_check_only]
+if {$step_check_only} { append name -step_check }
 set run_dir [file join [file normalize [dict get $options -run_root]] $name]
+puts "$name: started"
+flush stdout
 if {[catch {
     run_char_job -job $job -name $name -run_dir $run_dir -deck $deck \
         -kit_lib [dict get $corner kit_lib] -spinit $spinit -models $models \
         -section [dict get $corner section] -netlist $netlist \
         -cell $cell -cell_file $cell_file \
-        -vdd [dict get $corner vdd] -temp [dict get $corner temp]
+        -vdd [dict get $corner vdd] -temp [dict get $corner temp] \
+        -step_check_only $step_check_only
 } body]} {
     fail $body
 }
 
 # Result, written whole or not at all
-set header [list kind $job corner $corner_name netlist $kind cell $cell_name]
+set result_kind $job
+if {$step_check_only} { set result_kind ${job}_step_check }
+set header [list kind $result_kind corner $corner_name netlist $kind cell $cell_name]
 if {[catch {dict size [concat $header $body]}]} { fail "job $name gave a result that is not a dict" }
 file mkdir [file dirname [file normalize $out]]
 set temporary $out.[pid].tmp
@@ -71,10 +81,11 @@ foreach {key value} $header { puts $channel [list $key $value] }
 puts -nonewline $channel $body
 close $channel
 file rename -force $temporary $out
-puts "$name: wrote $out"
+puts "$name: wrote $out ([dict get $body transients] transients,\
+      [dict get $body wall_seconds] s)"
 
 # A table that misses between grid points is left out by the writer
-if {$job eq "clock_to_q"} {
+if {$job eq "clock_to_q" && !$step_check_only} {
     set refinement [dict get $body refinement]
     foreach table [dict get $refinement misses] {
         set worst [dict get $refinement worst $table]

@@ -157,3 +157,32 @@ TEST(Refine, GarbledAxisThrows) {
   EXPECT_THROW(measure_and_refine({1, 2}, {}, names, all_tables(function), RefineLimits()),
                Error);
 }
+
+TEST(Refine, ProgressCountsEveryPointDownToNoneLeft) {
+  auto function = [](double x1, double x2) { return 0.3 + 0.1 * x1 + 2 * x2 + 0.5 * x1 * x2; };
+  std::vector<std::pair<int, int>> calls;
+  RefineProgress progress = [&](int done, int left) { calls.push_back({done, left}); };
+  RefineResult result = measure_and_refine({1, 2, 4, 8}, {0.1, 0.2, 0.4}, names,
+                                           all_tables(function), RefineLimits(), progress);
+  ASSERT_EQ(static_cast<int>(calls.size()), result.measured);
+  EXPECT_EQ(calls.front(), std::make_pair(1, result.measured - 1));
+  EXPECT_EQ(calls.back(), std::make_pair(result.measured, 0));
+  for (size_t i = 1; i < calls.size(); ++i) EXPECT_EQ(calls[i].first, calls[i - 1].first + 1);
+}
+
+TEST(Refine, ProgressGrowsWhenAPointIsAdded) {
+  auto function = [](double x1, double x2) { return 1.0 + kink(x1, 3, 0.2) + 0.1 * x2; };
+  int most_planned = 0;
+  int last_left = -1;
+  RefineProgress progress = [&](int done, int left) {
+    most_planned = std::max(most_planned, done + left);
+    last_left = left;
+  };
+  RefineResult result = measure_and_refine({1, 2, 4, 8}, {0.1, 0.2, 0.4}, names,
+                                           all_tables(function), RefineLimits(), progress);
+  ASSERT_EQ(result.added_1.size(), 1u);
+  EXPECT_EQ(last_left, 0);
+  // 12 grid points and 46 midpoints before the point at 3 is added
+  EXPECT_GT(most_planned, 58);
+  EXPECT_EQ(most_planned, result.measured);
+}

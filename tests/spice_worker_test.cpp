@@ -7,6 +7,8 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <sstream>
 #include <string>
@@ -155,4 +157,97 @@ TEST(SpiceWorker, SecondWorkerInProcessThrows) {
   });
   EXPECT_EQ(result.status, 1);
   EXPECT_NE(result.text.find("already run a job"), std::string::npos) << result.text;
+}
+
+// ----------------------------------------------------------------------------
+// Step control and start-up files
+// ----------------------------------------------------------------------------
+namespace {
+
+std::string read_text(const std::string &path) {
+  std::ifstream file(path);
+  std::stringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+void write_text(const std::string &path, const std::string &text) {
+  std::filesystem::create_directories(std::filesystem::path(path).parent_path());
+  std::ofstream file(path, std::ios::trunc);
+  file << text;
+}
+
+}  // namespace
+
+TEST(SpiceWorker, StepControlReachesTran) {
+  std::string run = runs + "step_control";
+  ChildResult result = in_child([&] {
+    SpiceWorker worker("rc-step", run);
+    worker.load(cases + "rc_delay.sp", {});
+    StepControl step;
+    step.max_step = 2e-11;
+    worker.transient({{"r", 1e3}}, 10e-9, "point r 1000 ohm", step.halved());
+    return std::string("ran");
+  });
+  ASSERT_EQ(result.status, 0) << result.text;
+  std::string log = read_text(run + "/ngspice.log");
+  EXPECT_NE(log.find("> option trtol=0.125 reltol=0.0001 chgtol=1.25e-18"), std::string::npos)
+      << log;
+  EXPECT_NE(log.find("> tran 1e-12 1e-08 0 1e-11"), std::string::npos) << log;
+}
+
+// A user's start-up file in the working folder would be read by ngSpice_Init;
+// the worker's own empty one in its run folder is read instead
+TEST(SpiceWorker, UserStartUpFileIsNotRead) {
+  std::string place = runs + "start_up/user";
+  std::string run = runs + "start_up/run";
+  write_text(place + "/.spiceinit", "echo USER_START_UP_FILE_READ\n");
+  ChildResult result = in_child([&] {
+    std::filesystem::current_path(place);
+    std::vector<std::string> found = user_spiceinit_files();
+    SpiceWorker worker("rc-start-up", run);
+    worker.load(cases + "rc_delay.sp", {});
+    double delay = rc_delay(worker, 1e3, 1e-12);
+    std::ostringstream text;
+    text << found.size() << " " << delay << " " << std::filesystem::current_path().string();
+    return text.str();
+  });
+  ASSERT_EQ(result.status, 0) << result.text;
+  std::string log = read_text(run + "/ngspice.log");
+  EXPECT_EQ(log.find("USER_START_UP_FILE_READ"), std::string::npos) << log;
+  EXPECT_NE(log.find("# user start-up file " +
+                     std::filesystem::weakly_canonical(place + "/.spiceinit").string() +
+                     " is not read"),
+            std::string::npos)
+      << log;
+  EXPECT_TRUE(std::filesystem::exists(run + "/.spiceinit"));
+
+  // The worker returns to the caller's folder after ngspice starts
+  std::istringstream text(result.text);
+  int found = 0;
+  double delay = 0;
+  std::string folder;
+  text >> found >> delay >> folder;
+  EXPECT_GE(found, 1);
+  EXPECT_NEAR(delay, std::log(2.0) * 1e-9, 0.01e-9);
+  EXPECT_EQ(folder, std::filesystem::weakly_canonical(place).string());
+}
+
+TEST(SpiceWorker, HomeStartUpFileIsListed) {
+  std::string home = runs + "start_up/home";
+  std::string clean = runs + "start_up/clean";
+  write_text(home + "/.spiceinit", "echo USER_START_UP_FILE_READ\n");
+  std::filesystem::create_directories(clean);
+  ChildResult result = in_child([&] {
+    std::filesystem::current_path(clean);
+    setenv("HOME", home.c_str(), 1);
+    std::string listed;
+    for (const std::string &file : user_spiceinit_files()) listed += file + "\n";
+    return listed;
+  });
+  ASSERT_EQ(result.status, 0) << result.text;
+  EXPECT_NE(result.text.find(std::filesystem::weakly_canonical(home + "/.spiceinit").string()),
+            std::string::npos)
+      << result.text;
+  EXPECT_EQ(result.text.find(clean), std::string::npos) << result.text;
 }

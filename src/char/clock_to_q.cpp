@@ -27,6 +27,7 @@ constexpr double settle_floor = 0.2 * nano;
 constexpr double first_guess = 2 * nano;       // calibration allowance at no load
 constexpr double first_guess_per_pf = 20 * nano;
 constexpr int doublings = 3;
+constexpr int progress_every = 25;            // points a progress line
 
 const std::vector<std::string> table_names{"cell_rise", "cell_fall", "rise_transition",
                                            "fall_transition"};
@@ -57,7 +58,8 @@ class PointRunner {
     data_fall_ramp_ = ramp_full_swing(setup.thresholds, data_slew, false) * nano;
   }
 
-  PointOutcome run(double slew, double load, double settle, bool calibrating) {
+  PointOutcome run(double slew, double load, double settle, bool calibrating,
+                   const StepControl &control = StepControl()) {
     std::string context = point_context(arc_, slew, load);
     const Thresholds &thresholds = setup_.thresholds;
     double vdd = setup_.vdd;
@@ -83,7 +85,7 @@ class PointRunner {
                           {"t_f3", timing.clock_fall[2]},
                           {"t_dr", timing.data_rise},
                           {"t_df", timing.data_fall}};
-    worker_.transient(parameters, timing.stop, context);
+    worker_.transient(parameters, timing.stop, context, control);
     Waveform clock = worker_.vector("v(clk)", context);
     Waveform q = worker_.vector("v(q)", context);
 
@@ -213,7 +215,8 @@ double SettleFit::allowance(double load) const {
 // ----------------------------------------------------------------------------
 // Job
 // ----------------------------------------------------------------------------
-ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc) {
+ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc,
+                              bool step_check_only) {
   if (arc.slews.empty() || arc.loads.empty())
     throw Error("job " + setup.job + ": arc " + arc.related + " to " + arc.pin +
                 " has an empty slew or load index");
@@ -231,12 +234,59 @@ ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc) {
   PointMeasure measure = [&](double slew, double load) {
     return runner.run(slew, load, fit.allowance(load), false).values;
   };
-  try {
-    result.tables = measure_and_refine(arc.slews, arc.loads, table_names, measure, RefineLimits());
-  } catch (const Error &error) {
-    std::string text = error.what();
-    if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
-    worker.fail("arc " + arc.related + " to " + arc.pin + ", refinement", text);
+  RefineProgress progress = [&](int done, int left) {
+    if (done % progress_every == 0 || left == 0) {
+      std::printf("%s: %d points done, %d left\n", setup.job.c_str(), done, left);
+      std::fflush(stdout);
+    }
+  };
+  if (!step_check_only) {
+    try {
+      result.tables =
+          measure_and_refine(arc.slews, arc.loads, table_names, measure, RefineLimits(), progress);
+    } catch (const Error &error) {
+      std::string text = error.what();
+      if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
+      worker.fail("arc " + arc.related + " to " + arc.pin + ", refinement", text);
+    }
+  }
+
+  // Corners of the grid again at half the step
+  StepControl step;
+  result.step_check.control = step.describe();
+  for (double slew : {arc.slews.front(), arc.slews.back()}) {
+    for (double load : {arc.loads.front(), arc.loads.back()}) {
+      PointValues values = step_check_only ? measure(slew, load) : PointValues();
+      PointValues halved =
+          runner.run(slew, load, fit.allowance(load), false, step.halved()).values;
+      for (const std::string &name : table_names) {
+        double value = 0;
+        if (step_check_only) {
+          value = values.at(name);
+        } else {
+          const Table2D &table = result.tables.tables.at(name);
+          size_t row = slew == arc.slews.front() ? 0 : table.index1.size() - 1;
+          size_t column = load == arc.loads.front() ? 0 : table.index2.size() - 1;
+          value = table.values[row][column];
+        }
+        std::string figure = name + " at " + number(slew) + " ns " + number(load) + " pF";
+        try {
+          result.step_check.figures.push_back(
+              judge_step(figure, value, halved.at(name), kTimeStepBound));
+        } catch (const Error &error) {
+          worker.fail("arc " + arc.related + " to " + arc.pin + ", step check", error.what());
+        }
+      }
+    }
+  }
+  std::vector<StepFigure> misses = result.step_check.misses();
+  if (!misses.empty()) {
+    const StepFigure &worst = result.step_check.worst();
+    worker.fail("arc " + arc.related + " to " + arc.pin + ", step check",
+                std::to_string(misses.size()) + " figures move at half the step (" +
+                    result.step_check.control + "), worst " + worst.name + " by " +
+                    number(worst.change() * 1000, "%.4g") + " ps against " +
+                    number(worst.bound * 1000, "%.4g") + " ps");
   }
 
   result.stats = worker.stats();
@@ -285,9 +335,18 @@ std::string clock_to_q_dict(const ClockToQArc &arc, const ClockToQResult &result
   for (size_t i = 0; i < tables.misses.size(); ++i) out << (i ? " " : "") << tables.misses[i];
   out << "}}\n";
 
+  out << step_check_dict(result.step_check);
   out << "transients " << result.stats.transients << "\n";
   out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
   out << "analysis_seconds " << number(result.stats.analysis_seconds, "%.1f") << "\n";
+  return out.str();
+}
+
+std::string step_check_only_dict(const ClockToQResult &result) {
+  std::ostringstream out;
+  out << step_check_dict(result.step_check);
+  out << "transients " << result.stats.transients << "\n";
+  out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
   return out.str();
 }
 

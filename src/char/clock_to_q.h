@@ -9,6 +9,7 @@
 #include "char/job.h"
 #include "char/refine.h"
 #include "char/spice_worker.h"
+#include "char/step_check.h"
 
 namespace sneakpulse {
 
@@ -52,13 +53,18 @@ struct SettleFit {
 struct ClockToQResult {
   RefineResult tables;          // ns, pF
   SettleFit settle;
+  StepCheck step_check;         // the grid's four corners at half the step
   WorkerStats stats;
   double wall_seconds = 0;
 };
 
-ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc);
+// With step_check_only, the table is not measured and only the four corners
+// are run, at the job's step and at half of it
+ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc,
+                              bool step_check_only = false);
 
 // Result lines (Tcl dict body) in the kit's units
 std::string clock_to_q_dict(const ClockToQArc &arc, const ClockToQResult &result);
+std::string step_check_only_dict(const ClockToQResult &result);
 
 }  // namespace sneakpulse

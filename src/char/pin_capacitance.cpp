@@ -71,53 +71,90 @@ PinCapacitanceResult run_pin_capacitance(const JobSetup &setup, const std::strin
                         {"t_set_rise", timing.set_rise},   {"t_set_fall", timing.set_fall},
                         {"t_clk_rise", timing.clock_rise}, {"t_clk_fall", timing.clock_fall},
                         {"t_d_rise", timing.data_rise},    {"t_d_fall", timing.data_fall}};
-  worker.transient(parameters, timing.stop, context);
-  Waveform q = worker.vector("v(q)", context);
-  Waveform clock_current = worker.vector("i(vclk)", context);
-  Waveform data_current = worker.vector("i(vd)", context);
 
-  // Q holds low through every measured edge; ngspice may stop a rounding
-  // short of the stop time
-  try {
-    check_held(q, 0, state_band * setup.vdd, timing.clock_rise - timing.rise_ramp,
-               std::min(timing.stop, q.time.back()));
-  } catch (const Error &error) {
-    worker.fail(context, std::string("Q is not held low: ") + error.what());
-  }
+  // Charge over swing of both pins from one transient
+  auto run = [&](const StepControl &step) {
+    worker.transient(parameters, timing.stop, context, step);
+    Waveform q = worker.vector("v(q)", context);
+    Waveform clock_current = worker.vector("i(vclk)", context);
+    Waveform data_current = worker.vector("i(vd)", context);
 
-  // A source's branch current flows into its positive node from the circuit,
-  // so the charge that the pin draws is its negative
-  auto capacitance = [&](const std::string &pin, const Waveform &current, double at,
-                         double ramp, bool rising) {
-    double from = at - ramp / 2;
-    double to = at + ramp / 2 + timing.settle;
-    double tail_from = to - tail_share * (to - from);
-    std::string where = context + ", " + pin + (rising ? " rising" : " falling");
-    double drawn = 0;
-    double tail = 0;
+    // Q holds low through every measured edge; ngspice may stop a rounding
+    // short of the stop time
     try {
-      drawn = -charge(current, from, to);
-      tail = -charge(current, tail_from, to);
+      check_held(q, 0, state_band * setup.vdd, timing.clock_rise - timing.rise_ramp,
+                 std::min(timing.stop, q.time.back()));
     } catch (const Error &error) {
-      worker.fail(where, error.what());
+      worker.fail(context, std::string("Q is not held low: ") + error.what());
     }
-    if (std::fabs(tail) > tail_limit * std::fabs(drawn))
-      worker.fail(where, "pin current has not settled: " + number(tail) + " C of " +
-                             number(drawn) + " C flows in the last " +
-                             number(tail_share * 100, "%.0f") + "% of the window");
-    double value = (rising ? drawn : -drawn) / setup.vdd * 1e12;
-    if (!(value > 0))
-      worker.fail(where, "charge over swing gives " + number(value) + " pF, not a capacitance");
-    return value;
+
+    // A source's branch current flows into its positive node from the circuit,
+    // so the charge that the pin draws is its negative
+    auto capacitance = [&](const std::string &pin, const Waveform &current, double at,
+                           double ramp, bool rising) {
+      double from = at - ramp / 2;
+      double to = at + ramp / 2 + timing.settle;
+      double tail_from = to - tail_share * (to - from);
+      std::string where = context + ", " + pin + (rising ? " rising" : " falling");
+      double drawn = 0;
+      double tail = 0;
+      try {
+        drawn = -charge(current, from, to);
+        tail = -charge(current, tail_from, to);
+      } catch (const Error &error) {
+        worker.fail(where, error.what());
+      }
+      if (std::fabs(tail) > tail_limit * std::fabs(drawn))
+        worker.fail(where, "pin current has not settled: " + number(tail) + " C of " +
+                               number(drawn) + " C flows in the last " +
+                               number(tail_share * 100, "%.0f") + "% of the window");
+      double value = (rising ? drawn : -drawn) / setup.vdd * 1e12;
+      if (!(value > 0))
+        worker.fail(where, "charge over swing gives " + number(value) + " pF, not a capacitance");
+      return value;
+    };
+
+    PinCapacitance clock_pin{
+        capacitance(clock, clock_current, timing.clock_rise, timing.rise_ramp, true),
+        capacitance(clock, clock_current, timing.clock_fall, timing.fall_ramp, false)};
+    PinCapacitance data_pin{
+        capacitance(data, data_current, timing.data_rise, timing.rise_ramp, true),
+        capacitance(data, data_current, timing.data_fall, timing.fall_ramp, false)};
+    return std::vector<std::pair<std::string, PinCapacitance>>{{clock, clock_pin},
+                                                               {data, data_pin}};
   };
 
   PinCapacitanceResult result;
   result.slew = slew;
-  PinCapacitance clock_pin{capacitance(clock, clock_current, timing.clock_rise, timing.rise_ramp, true),
-                           capacitance(clock, clock_current, timing.clock_fall, timing.fall_ramp, false)};
-  PinCapacitance data_pin{capacitance(data, data_current, timing.data_rise, timing.rise_ramp, true),
-                          capacitance(data, data_current, timing.data_fall, timing.fall_ramp, false)};
-  result.pins = {{clock, clock_pin}, {data, data_pin}};
+  StepControl step;
+  result.pins = run(step);
+
+  // Every figure again at half the step
+  std::vector<std::pair<std::string, PinCapacitance>> halved = run(step.halved());
+  result.step_check.control = step.describe();
+  for (size_t i = 0; i < result.pins.size(); ++i) {
+    const std::string &pin = result.pins[i].first;
+    try {
+      result.step_check.figures.push_back(judge_step(pin + " rise_capacitance",
+                                                     result.pins[i].second.rise,
+                                                     halved[i].second.rise, kCapacitanceStepBound));
+      result.step_check.figures.push_back(judge_step(pin + " fall_capacitance",
+                                                     result.pins[i].second.fall,
+                                                     halved[i].second.fall, kCapacitanceStepBound));
+    } catch (const Error &error) {
+      worker.fail(context + ", step check", error.what());
+    }
+  }
+  std::vector<StepFigure> misses = result.step_check.misses();
+  if (!misses.empty()) {
+    const StepFigure &worst = result.step_check.worst();
+    worker.fail(context + ", step check",
+                std::to_string(misses.size()) + " figures move at half the step (" +
+                    result.step_check.control + "), worst " + worst.name + " by " +
+                    number(worst.change() * 1000, "%.4g") + " fF against " +
+                    number(worst.bound * 1000, "%.4g") + " fF");
+  }
+
   result.stats = worker.stats();
   result.wall_seconds = worker.wall_seconds();
   return result;
@@ -134,6 +171,7 @@ std::string pin_capacitance_dict(const PinCapacitanceResult &result) {
         << " capacitance " << number(pin.mean(), "%.6g") << "}";
   }
   out << "}\n";
+  out << step_check_dict(result.step_check);
   out << "transients " << result.stats.transients << "\n";
   out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
   out << "analysis_seconds " << number(result.stats.analysis_seconds, "%.1f") << "\n";

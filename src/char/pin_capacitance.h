@@ -9,6 +9,7 @@
 
 #include "char/job.h"
 #include "char/spice_worker.h"
+#include "char/step_check.h"
 
 namespace sneakpulse {
 
@@ -37,6 +38,7 @@ struct PinCapacitance {
 struct PinCapacitanceResult {
   double slew = 0;                                        // ns
   std::vector<std::pair<std::string, PinCapacitance>> pins;  // clock first, then data
+  StepCheck step_check;                                   // every figure at half the step
   WorkerStats stats;
   double wall_seconds = 0;
 };

@@ -77,8 +77,17 @@ struct Verdict {
 class Refiner {
  public:
   Refiner(const std::vector<std::string> &names, const PointMeasure &measure,
-          const RefineLimits &limits, RefineResult &result)
-      : names_(names), measure_(measure), limits_(limits), result_(result) {}
+          const RefineLimits &limits, const RefineProgress &progress, RefineResult &result)
+      : names_(names), measure_(measure), limits_(limits), progress_(progress), result_(result) {}
+
+  // Grid and midpoints of the present grid
+  void plan() {
+    planned_.clear();
+    for (double x1 : result_.index_1)
+      for (double x2 : result_.index_2) planned_.insert({x1, x2});
+    for (const Midpoint &point : midpoints(result_.index_1, result_.index_2))
+      planned_.insert({point.x1, point.x2});
+  }
 
   const PointValues &at(double x1, double x2) {
     Key key{x1, x2};
@@ -87,6 +96,7 @@ class Refiner {
 
     PointValues values = measure_(x1, x2);
     ++result_.measured;
+    planned_.insert(key);
     for (const std::string &name : names_) {
       auto value = values.find(name);
       if (value == values.end())
@@ -95,7 +105,13 @@ class Refiner {
         throw Error("measure at " + number(x1) + ", " + number(x2) + " gave " + name +
                     " that is not finite");
     }
-    return cache_.emplace(key, std::move(values)).first->second;
+    const PointValues &kept = cache_.emplace(key, std::move(values)).first->second;
+    if (progress_) {
+      int left = 0;
+      for (const Key &point : planned_) left += cache_.count(point) ? 0 : 1;
+      progress_(result_.measured, left);
+    }
+    return kept;
   }
 
   void build_tables() {
@@ -139,6 +155,7 @@ class Refiner {
     std::vector<double> &index = axis == 1 ? result_.index_1 : result_.index_2;
     index.insert(std::upper_bound(index.begin(), index.end(), value), value);
     (axis == 1 ? result_.added_1 : result_.added_2).push_back(value);
+    plan();
     build_tables();
   }
 
@@ -148,8 +165,10 @@ class Refiner {
   const std::vector<std::string> &names_;
   const PointMeasure &measure_;
   const RefineLimits &limits_;
+  const RefineProgress &progress_;
   RefineResult &result_;
   std::map<Key, PointValues> cache_;
+  std::set<Key> planned_;
   std::set<Key> checked_;
 };
 
@@ -167,7 +186,8 @@ struct Candidate {
 RefineResult measure_and_refine(const std::vector<double> &index_1,
                                 const std::vector<double> &index_2,
                                 const std::vector<std::string> &names,
-                                const PointMeasure &measure, const RefineLimits &limits) {
+                                const PointMeasure &measure, const RefineLimits &limits,
+                                const RefineProgress &progress) {
   check_axis(index_1, 1);
   check_axis(index_2, 2);
   if (names.empty()) throw Error("no table names to measure");
@@ -177,7 +197,8 @@ RefineResult measure_and_refine(const std::vector<double> &index_1,
   RefineResult result;
   result.index_1 = index_1;
   result.index_2 = index_2;
-  Refiner refiner(names, measure, limits, result);
+  Refiner refiner(names, measure, limits, progress, result);
+  refiner.plan();
   refiner.build_tables();
 
   std::map<std::string, RefineError> worst;

@@ -16,6 +16,10 @@ namespace sneakpulse {
 using PointValues = std::map<std::string, double>;
 using PointMeasure = std::function<PointValues(double x1, double x2)>;
 
+// Called after every new point with the points measured and those planned
+// but not measured yet (grid and midpoints of the present grid)
+using RefineProgress = std::function<void(int done, int left)>;
+
 struct RefineLimits {
   int max_added_per_axis = 4;
   double relative = 0.05;   // share of the simulated value
@@ -58,6 +62,7 @@ struct RefineResult {
 RefineResult measure_and_refine(const std::vector<double> &index_1,
                                 const std::vector<double> &index_2,
                                 const std::vector<std::string> &names,
-                                const PointMeasure &measure, const RefineLimits &limits);
+                                const PointMeasure &measure, const RefineLimits &limits,
+                                const RefineProgress &progress = nullptr);
 
 }  // namespace sneakpulse

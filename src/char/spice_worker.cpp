@@ -47,27 +47,58 @@ std::string lower(std::string text) {
   return text;
 }
 
-// A user's .spiceinit is read by ngSpice_Init and would change the kit
-// settings. ngSpice_nospiceinit crashes when called before ngSpice_Init in
-// ngspice 45, so the file is refused instead.
-void refuse_spiceinit(const std::string &job) {
-  std::vector<std::string> places{".spiceinit"};
-  if (const char *home = std::getenv("HOME")) places.push_back(std::string(home) + "/.spiceinit");
-  if (const passwd *entry = getpwuid(getuid()))
-    places.push_back(std::string(entry->pw_dir) + "/.spiceinit");
-  for (const std::string &place : places)
-    if (std::filesystem::exists(place))
-      throw Error("job " + job + ": " + place +
-                  " would be read by ngspice over the kit settings; remove it");
+std::string canonical(const std::string &path) {
+  std::error_code failure;
+  std::filesystem::path resolved = std::filesystem::weakly_canonical(path, failure);
+  return failure ? path : resolved.string();
+}
+
+// ngspice reads .spiceinit from the working folder in preference to the home
+// one, so an empty file in the run folder shadows every user's file
+void write_own_spiceinit(const std::string &job, const std::string &run_dir) {
+  std::ofstream file(run_dir + "/.spiceinit", std::ios::trunc);
+  file << "* Start-up file of this run, empty so that no user's .spiceinit is read\n";
+  if (!file.flush()) throw Error("job " + job + ": " + run_dir + "/.spiceinit cannot be written");
 }
 
 }  // namespace
+
+// ----------------------------------------------------------------------------
+// Step control and start-up files
+// ----------------------------------------------------------------------------
+StepControl StepControl::halved() const {
+  StepControl half = *this;
+  half.max_step = max_step / 2;
+  half.trtol = trtol / 8;
+  half.chgtol = chgtol / 8;
+  return half;
+}
+
+std::string StepControl::describe() const {
+  return "max step " + format(max_step) + " s, trtol " + format(trtol) + ", reltol " +
+         format(reltol) + ", chgtol " + format(chgtol) + " C";
+}
+
+std::vector<std::string> user_spiceinit_files() {
+  std::vector<std::string> places{".spiceinit"};
+  if (const passwd *entry = getpwuid(getuid()))
+    places.push_back(std::string(entry->pw_dir) + "/.spiceinit");
+  if (const char *home = std::getenv("HOME")) places.push_back(std::string(home) + "/.spiceinit");
+
+  std::vector<std::string> found;
+  for (const std::string &place : places) {
+    if (!std::filesystem::exists(place)) continue;
+    std::string path = canonical(place);
+    if (std::find(found.begin(), found.end(), path) == found.end()) found.push_back(path);
+  }
+  return found;
+}
 
 SpiceWorker::SpiceWorker(const std::string &job, const std::string &run_dir)
     : job_(job), run_dir_(run_dir), start_(std::chrono::steady_clock::now()) {
   if (process_used)
     throw Error("job " + job + ": libngspice has already run a job in this process");
-  refuse_spiceinit(job);
+  std::vector<std::string> ignored = user_spiceinit_files();
 
   std::error_code failure;
   std::filesystem::create_directories(run_dir, failure);
@@ -77,8 +108,17 @@ SpiceWorker::SpiceWorker(const std::string &job, const std::string &run_dir)
   log_.open(run_dir + "/ngspice.log", std::ios::trunc);
   if (!log_) throw Error("job " + job + ": " + run_dir + "/ngspice.log cannot be written");
 
+  for (const std::string &file : ignored) log_ << "# user start-up file " << file << " is not read\n";
+  write_own_spiceinit(job, run_dir);
+
+  // ngspice reads its start-up file once, at init, from the working folder
+  std::filesystem::path caller = std::filesystem::current_path();
+  std::filesystem::current_path(run_dir, failure);
+  if (failure) throw Error("job " + job + ": cannot enter run folder " + run_dir + ": " + failure.message());
   process_used = true;
   ngSpice_Init(send_char, send_status, exit_request, nullptr, nullptr, thread_running, this);
+  std::filesystem::current_path(caller, failure);
+  if (failure) throw Error("job " + job + ": cannot return to " + caller.string() + ": " + failure.message());
 }
 
 SpiceWorker::~SpiceWorker() { log_.flush(); }
@@ -166,7 +206,7 @@ void SpiceWorker::load(const std::string &deck_path, const std::vector<std::stri
 }
 
 void SpiceWorker::transient(const Parameters &parameters, double stop,
-                            const std::string &context) {
+                            const std::string &context, const StepControl &step) {
   if (!loaded_) fail(context, "no deck is loaded");
   if (!(stop > 0)) fail(context, "transient stop time " + format(stop) + " s is not positive");
 
@@ -174,7 +214,12 @@ void SpiceWorker::transient(const Parameters &parameters, double stop,
   for (const auto &parameter : parameters)
     command("alterparam " + parameter.first + "=" + format(parameter.second), context);
   command("reset", context);
-  command("tran 1p " + format(stop) + " 0 10p", context);
+  command("option trtol=" + format(step.trtol) + " reltol=" + format(step.reltol) +
+              " chgtol=" + format(step.chgtol),
+          context);
+  command("tran " + format(step.max_step / 10) + " " + format(stop) + " 0 " +
+              format(step.max_step),
+          context);
 
   std::string plot = ngSpice_CurPlot() ? ngSpice_CurPlot() : "";
   if (plot.compare(0, 4, "tran") != 0)

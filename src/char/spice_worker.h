@@ -21,6 +21,26 @@ struct WorkerStats {
 
 using Parameters = std::vector<std::pair<std::string, double>>;
 
+// Time-step control of a transient. The charge tolerance sits far below
+// ngspice's 1e-14 C default, because a few femtofarads on Q hold less charge
+// than that and the truncation-error control would never act on them.
+struct StepControl {
+  double max_step = 10e-12;     // s
+  double trtol = 1;
+  double reltol = 1e-4;
+  double chgtol = 1e-17;        // C
+
+  // The trapezoidal rule's local error goes with the cube of the step, so an
+  // eighth of each tolerance halves every step that the error sets
+  StepControl halved() const;
+  std::string describe() const;
+};
+
+// .spiceinit files that ngspice would read at start-up: the working folder's,
+// else the one in the password entry's home (ngspice does not use HOME), and
+// HOME's where it differs
+std::vector<std::string> user_spiceinit_files();
+
 // libngspice keeps global state, so a process holds one worker in its life
 class SpiceWorker {
  public:
@@ -33,7 +53,8 @@ class SpiceWorker {
   void load(const std::string &deck_path, const std::vector<std::string> &settings);
 
   // alterparam for each parameter, reset, then tran to stop (seconds)
-  void transient(const Parameters &parameters, double stop, const std::string &context);
+  void transient(const Parameters &parameters, double stop, const std::string &context,
+                 const StepControl &step = StepControl());
 
   // A vector of the last transient, such as v(q) or i(vclk)
   Waveform vector(const std::string &name, const std::string &context) const;

@@ -295,8 +295,8 @@ std::string worst_text(const DictView &worst) {
   return text;
 }
 
-ClockToQResult parse_clock_to_q(const DictView &view) {
-  ClockToQResult result;
+ClockToQRecord parse_clock_to_q(const DictView &view) {
+  ClockToQRecord result;
   result.source = view.source();
   result.corner = view.text("corner");
   result.netlist = view.text("netlist");
@@ -353,8 +353,8 @@ ClockToQResult parse_clock_to_q(const DictView &view) {
   return result;
 }
 
-PinCapacitanceResult parse_pin_capacitance(const DictView &view) {
-  PinCapacitanceResult result;
+PinCapacitanceRecord parse_pin_capacitance(const DictView &view) {
+  PinCapacitanceRecord result;
   result.source = view.source();
   result.corner = view.text("corner");
   result.netlist = view.text("netlist");
@@ -364,7 +364,7 @@ PinCapacitanceResult parse_pin_capacitance(const DictView &view) {
   DictView pins = view.dict("pins");
   for (const auto &entry : pins.entries()) {
     DictView pin = pins.dict(entry.first);
-    PinCapacitance capacitance;
+    PinCapacitanceFigures capacitance;
     capacitance.rise = pin.number("rise_capacitance");
     capacitance.fall = pin.number("fall_capacitance");
     capacitance.capacitance = pin.number("capacitance");
@@ -462,7 +462,7 @@ void check_header(const KitHeader &header, const std::string &conditions) {
 }
 
 // Arc of the cell definition that a clock-to-Q result belongs to
-const CellArc &arc_of(const CellDefinition &cell, const ClockToQResult &result) {
+const CellArc &arc_of(const CellDefinition &cell, const ClockToQRecord &result) {
   for (const CellArc &arc : cell.arcs)
     if (arc.kind == "clock_to_q" && arc.related == result.related && arc.pin == result.pin) return arc;
   throw Error(result.source + ": arc " + result.related + " to " + result.pin + " is not a clock_to_q arc of " +
@@ -475,7 +475,7 @@ void check_results(const LibertyCell &input) {
   if (results.pin_capacitance.size() != 1)
     throw Error(cell.name + ": needs exactly one pin_capacitance result, has " +
                 std::to_string(results.pin_capacitance.size()));
-  const PinCapacitanceResult &capacitance = results.pin_capacitance.front();
+  const PinCapacitanceRecord &capacitance = results.pin_capacitance.front();
 
   // One corner, netlist and cell throughout
   std::string corner = capacitance.corner;
@@ -486,7 +486,7 @@ void check_results(const LibertyCell &input) {
       throw Error(source + ": key " + key + ": '" + value + "' differs from '" + expected + "'");
   };
   same(capacitance.source, "cell", capacitance.cell, cell.name);
-  for (const ClockToQResult &result : results.clock_to_q) {
+  for (const ClockToQRecord &result : results.clock_to_q) {
     same(result.source, "cell", result.cell, cell.name);
     same(result.source, "corner", result.corner, corner);
     same(result.source, "netlist", result.netlist, netlist);
@@ -508,16 +508,16 @@ void check_results(const LibertyCell &input) {
       throw Error(cell.source + ": arc " + arc.related + " to " + arc.pin + ": kind '" + arc.kind +
                   "' is not one the writer knows");
     int count = 0;
-    for (const ClockToQResult &result : results.clock_to_q)
+    for (const ClockToQRecord &result : results.clock_to_q)
       count += result.related == arc.related && result.pin == arc.pin;
     if (count != 1)
       throw Error(cell.name + ": arc " + arc.related + " to " + arc.pin + " has " + std::to_string(count) +
                   " clock_to_q results, needs exactly one");
   }
-  for (const ClockToQResult &result : results.clock_to_q) arc_of(cell, result);
+  for (const ClockToQRecord &result : results.clock_to_q) arc_of(cell, result);
 }
 
-const Table2D &table_named(const ClockToQResult &result, const std::string &name) {
+const Table2D &table_named(const ClockToQRecord &result, const std::string &name) {
   for (const auto &entry : result.tables)
     if (entry.first == name) return entry.second;
   throw Error(result.source + ": key " + name + " is missing");
@@ -626,9 +626,9 @@ LibertyText render_liberty(const LibertyCell &input) {
   written.library_name = liberty_library_name(cell.name, input.conditions);
 
   // Arcs kept and left out
-  std::vector<const ClockToQResult *> kept;
+  std::vector<const ClockToQRecord *> kept;
   for (const CellArc &arc : cell.arcs) {
-    for (const ClockToQResult &result : input.results.clock_to_q) {
+    for (const ClockToQRecord &result : input.results.clock_to_q) {
       if (result.related != arc.related || result.pin != arc.pin) continue;
       if (result.misses.empty()) {
         kept.push_back(&result);
@@ -649,7 +649,7 @@ LibertyText render_liberty(const LibertyCell &input) {
   double largest_slew = 0;
   std::map<std::string, double> largest_transition, largest_load;
   std::set<std::pair<size_t, size_t>> sizes;
-  for (const ClockToQResult *result : kept) {
+  for (const ClockToQRecord *result : kept) {
     largest_slew = std::max(largest_slew, result->index_1.back());
     largest_load[result->pin] = std::max(largest_load[result->pin], result->index_2.back());
     for (const auto &[name, table] : result->tables) {
@@ -751,10 +751,10 @@ LibertyText render_liberty(const LibertyCell &input) {
 
   std::string power_pin = supply_of(cell, "power");
   std::string ground_pin = supply_of(cell, "ground");
-  const PinCapacitanceResult &capacitance = input.results.pin_capacitance.front();
+  const PinCapacitanceRecord &capacitance = input.results.pin_capacitance.front();
 
   for (const std::string &pin : cell.inputs) {
-    const PinCapacitance &value = capacitance.pins.at(pin);
+    const PinCapacitanceFigures &value = capacitance.pins.at(pin);
     out.open(2, "pin (" + in_quotes(pin) + ")");
     out.attribute(3, "direction", "input");
     if (pin == cell.clock) out.attribute(3, "clock", "true");
@@ -777,7 +777,7 @@ LibertyText render_liberty(const LibertyCell &input) {
     }
     out.attribute(3, "related_power_pin", in_quotes(power_pin));
     out.attribute(3, "related_ground_pin", in_quotes(ground_pin));
-    for (const ClockToQResult *result : kept) {
+    for (const ClockToQRecord *result : kept) {
       if (result->pin != pin) continue;
       const CellArc &arc = arc_of(cell, *result);
       out.open(3, "timing ()");

@@ -45,7 +45,7 @@ struct CellDefinition {
 // ----------------------------------------------------------------------------
 // Characterisation results (build/results/<kind>/<corner>/<cell>/*.tcl)
 // ----------------------------------------------------------------------------
-struct ClockToQResult {
+struct ClockToQRecord {
   std::string source;
   std::string corner;
   std::string netlist;
@@ -59,24 +59,24 @@ struct ClockToQResult {
   std::map<std::string, std::string> worst;                 // table -> its worst miss
 };
 
-struct PinCapacitance {
+struct PinCapacitanceFigures {
   double rise = 0;
   double fall = 0;
   double capacitance = 0;
 };
 
-struct PinCapacitanceResult {
+struct PinCapacitanceRecord {
   std::string source;
   std::string corner;
   std::string netlist;
   std::string cell;
   double slew = 0;
-  std::map<std::string, PinCapacitance> pins;
+  std::map<std::string, PinCapacitanceFigures> pins;
 };
 
 struct CellResults {
-  std::vector<ClockToQResult> clock_to_q;
-  std::vector<PinCapacitanceResult> pin_capacitance;
+  std::vector<ClockToQRecord> clock_to_q;
+  std::vector<PinCapacitanceRecord> pin_capacitance;
 };
 
 // A result text is a Tcl dict; source names it in messages. A dict that

@@ -50,11 +50,12 @@ std::string dict_text(Tcl_Obj *dict, const std::string &key, const std::string &
   return Tcl_GetString(dict_value(dict, key, what));
 }
 
-// -name value pairs; every name is required
-std::map<std::string, std::string> read_options(int objc, Tcl_Obj *const objv[],
-                                                const std::vector<std::string> &names) {
+// -name value pairs; every name is required unless it has a default
+std::map<std::string, std::string> read_options(
+    int objc, Tcl_Obj *const objv[], const std::vector<std::string> &names,
+    const std::map<std::string, std::string> &defaults = {}) {
   std::string command = Tcl_GetString(objv[0]);
-  std::map<std::string, std::string> options;
+  std::map<std::string, std::string> options = defaults;
   for (int i = 1; i < objc; i += 2) {
     std::string name = Tcl_GetString(objv[i]);
     bool known = false;
@@ -180,14 +181,19 @@ void check_kit(const KitHeader &header, double vdd, double temp) {
 // ----------------------------------------------------------------------------
 // run_char_job -job clock_to_q|pin_capacitance -name NAME -run_dir DIR
 //   -deck TEMPLATE -kit_lib FILE -spinit FILE -models FILE -section S
-//   -netlist FILE -cell DICT -cell_file FILE -vdd V -temp T
+//   -netlist FILE -cell DICT -cell_file FILE -vdd V -temp T ?-step_check_only 0|1?
 // ----------------------------------------------------------------------------
 int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
   try {
     std::map<std::string, std::string> options = read_options(
         objc, objv,
         {"-job", "-name", "-run_dir", "-deck", "-kit_lib", "-spinit", "-models", "-section",
-         "-netlist", "-cell", "-cell_file", "-vdd", "-temp"});
+         "-netlist", "-cell", "-cell_file", "-vdd", "-temp", "-step_check_only"},
+        {{"-step_check_only", "0"}});
+    const std::string &only = options["-step_check_only"];
+    if (only != "0" && only != "1")
+      throw Error("run_char_job: -step_check_only '" + only + "' is not 0 or 1");
+    bool step_check_only = only == "1";
     Tcl_Obj *cell = text_object(options["-cell"]);
     Tcl_IncrRefCount(cell);
     CellPins pins;
@@ -223,7 +229,8 @@ int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *cons
     if (job == "clock_to_q") {
       ClockToQArc arc{pins.clock, pins.output, group.index_1.at("cell_rise"),
                       group.index_2.at("cell_rise")};
-      body = clock_to_q_dict(arc, run_clock_to_q(setup, arc));
+      ClockToQResult result = run_clock_to_q(setup, arc, step_check_only);
+      body = step_check_only ? step_check_only_dict(result) : clock_to_q_dict(arc, result);
     } else if (job == "pin_capacitance") {
       double slew = group.index_1.at("cell_rise").front();
       body = pin_capacitance_dict(run_pin_capacitance(setup, pins.clock, pins.data, slew));
@@ -238,10 +245,25 @@ int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *cons
   }
 }
 
+// user_spiceinit_files: the start-up files that ngspice would read
+int user_spiceinit_files_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+  if (objc != 1) {
+    Tcl_WrongNumArgs(interp, 1, objv, "");
+    return TCL_ERROR;
+  }
+  Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
+  for (const std::string &file : user_spiceinit_files())
+    Tcl_ListObjAppendElement(interp, list, text_object(file));
+  Tcl_SetObjResult(interp, list);
+  return TCL_OK;
+}
+
 }  // namespace
 
 int register_char_commands(Tcl_Interp *interp) {
   Tcl_CreateObjCommand(interp, "run_char_job", run_char_job_command, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "user_spiceinit_files", user_spiceinit_files_command, nullptr,
+                       nullptr);
   return TCL_OK;
 }
 
