@@ -101,7 +101,8 @@ review of the architecture.
      - The refinement code is built and unit-tested on the clock-to-Q table
        (``tests/refine_test.cpp``). Constraint tables are not built yet:
        pending ``unbuilt:arc:dfxtp_*/setup_rising`` and
-       ``unbuilt:proof:unseen_points``.
+       ``unbuilt:arc:dfxtp_*/hold_rising``, whose rows carry the check at
+       unseen points.
    * - B4
      - Playing the sidecar back as a full re-bisection cost 13 to 21
        core-minutes.
@@ -158,7 +159,7 @@ review of the architecture.
      - Plain misses are listed by cell with their median error; what
        extraction changes is reported from direct runs of both netlists;
        ``make plain`` runs the plain configuration and CI does not.
-     - Not built yet: pending ``unbuilt:proof:plain_library``.
+     - Not built yet: pending ``unbuilt:output:plain_library``.
 
 3 Second review
 ---------------
@@ -204,7 +205,8 @@ is the expected outcome of finding O5, listed by name and kept out of CI.
        until width is within 5%; propagation tables are gated at unseen
        points (``doc/method.rst``, section 5).
      - Not built yet: pending ``unbuilt:review:playback_threshold_interval``
-       and ``unbuilt:review:propagation_gate``.
+       and ``unbuilt:step:noise_propagation``, whose row carries the check
+       at unseen points.
    * - R3
      - D glitch centres were swept only across the full-swing setup-to-hold
        window, but a low glitch needs a longer setup, so the narrowest upset
