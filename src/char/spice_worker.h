@@ -25,7 +25,7 @@ using Parameters = std::vector<std::pair<std::string, double>>;
 // ngspice's 1e-14 C default, because a few femtofarads on Q hold less charge
 // than that and the truncation-error control would never act on them.
 struct StepControl {
-  double max_step = 10e-12;     // s
+  double max_step = 20e-12;     // s
   double trtol = 1;
   double reltol = 1e-4;
   double chgtol = 1e-17;        // C
