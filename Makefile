@@ -38,7 +38,7 @@ netlists: $(CELLS:%=$(BUILD)/netlist/extracted/%.spice) $(CELLS:%=$(BUILD)/netli
 $(BUILD)/netlist/extracted/%.spice: extract/cell.tcl extract/cell.sh
 	bash extract/cell.sh $* $@
 
-$(BUILD)/netlist/plain/%.spice: extract/plain.tcl
+$(BUILD)/netlist/plain/%.spice: extract/plain.tcl flow/corners.tcl
 	tclsh extract/plain.tcl $* $@
 
 # ----------------------------------------------------------------------------
@@ -55,13 +55,23 @@ liberty: results
 	$(SNEAKPULSE) flow/write_liberty.tcl -corner $(CORNER) -kind $(KIND) -cells "$(CELLS)" \
 	  -out $(BUILD)/liberty/$(KIND)/$(CORNER)
 
-# Whole library of the extracted cells, installed as the committed product
+# Whole library of the extracted cells, installed as the committed product.
+# A cell is removed only when the run listed it as left out. A cell neither
+# written nor listed stops the install, so that no committed file is lost.
 lib: liberty
 	mkdir -p liberty/$(CORNER)
+	@written=$(BUILD)/liberty/$(KIND)/$(CORNER); \
 	for cell in $(CELLS); do \
-	  written=$(BUILD)/liberty/$(KIND)/$(CORNER)/$$cell.lib; \
-	  if [ -f $$written ]; then cp $$written liberty/$(CORNER)/; \
-	  else rm -f liberty/$(CORNER)/$$cell.lib; echo "left out: $$cell"; fi; \
+	  if [ -f $$written/$$cell.lib ]; then \
+	    cp $$written/$$cell.lib liberty/$(CORNER)/$$cell.lib.tmp \
+	      && mv liberty/$(CORNER)/$$cell.lib.tmp liberty/$(CORNER)/$$cell.lib \
+	      && echo "installed liberty/$(CORNER)/$$cell.lib"; \
+	  elif grep -q "^$$cell " $$written/left_out.txt 2> /dev/null; then \
+	    rm -f liberty/$(CORNER)/$$cell.lib; echo "left out: $$cell"; \
+	  else \
+	    echo "lib: $$cell has no $$written/$$cell.lib and is not in $$written/left_out.txt" >&2; \
+	    exit 1; \
+	  fi || exit 1; \
 	done
 
 # CI sample: dfxtp_4's clock-to-Q table and pin capacitances, rebuilt under build/

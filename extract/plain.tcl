@@ -14,12 +14,9 @@ if {[llength $argv] != 2} {
 lassign $argv cell out
 set kit_cell sky130_fd_sc_hd__$cell
 
-if {[info exists env(PDK_ROOT)]} {
-    set pdk_root $env(PDK_ROOT)
-} else {
-    set pdk_root /opt/pdk
-}
-set kit_spice $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+source [file join [file dirname [file normalize [info script]]] .. flow corners.tcl]
+if {[catch {kit_root} kit]} { fail $kit }
+set kit_spice $kit/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # Kit netlist
 if {[catch {open $kit_spice r} channel]} {
@@ -62,9 +59,10 @@ if {$inside} {
 
 # Output
 file mkdir [file dirname $out]
-set channel [open $out.tmp w]
+set temporary $out.[pid].tmp
+set channel [open $temporary w]
 puts $channel "* $kit_cell, the kit's own netlist"
 puts $channel [join $body \n]
 close $channel
-file rename -force $out.tmp $out
+file rename -force $temporary $out
 puts "copied $kit_cell: [expr {[llength $body] - 2}] lines, $out"

@@ -2,7 +2,7 @@
 # jobs.tcl  make file of the characterisation jobs
 # ----------------------------------------------------------------------------
 # sneakpulse flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1"
-#     [-jobs "clock_to_q pin_capacitance"] -out build/jobs/tt-extracted.mk
+#     [-jobs "clock_to_q pin_capacitance"] [-cell_dir DIR] -out build/jobs/tt-extracted.mk
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
@@ -20,10 +20,10 @@ proc relative {path} {
     return $path
 }
 
-set options {-jobs {clock_to_q pin_capacitance}}
+set options [list -jobs {clock_to_q pin_capacitance} -cell_dir [file join $root cells]]
 if {[llength $argv] % 2} { fail "options come in -name value pairs: $argv" }
 foreach {name value} $argv {
-    if {$name ni {-corner -kind -cells -jobs -out}} { fail "unknown option '$name'" }
+    if {$name ni {-corner -kind -cells -jobs -out -cell_dir}} { fail "unknown option '$name'" }
     dict set options $name $value
 }
 foreach name {-corner -kind -cells -out} {
@@ -34,20 +34,25 @@ set kind        [dict get $options -kind]
 set cells       [dict get $options -cells]
 set jobs        [dict get $options -jobs]
 set out         [dict get $options -out]
+set cell_dir    [relative [dict get $options -cell_dir]]
 
 source [file join $flow_dir corners.tcl]
+source [file join $flow_dir cells.tcl]
 if {[catch {corner_info $corner_name} message]} { fail $message }
 if {$kind ni {extracted plain}} { fail "unknown netlist kind '$kind'" }
 if {![llength $cells]} { fail "no cells" }
+
+# Each cell file is read here too, so that a fault in one stops the run before any job
 foreach cell $cells {
-    if {![file exists [file join $root cells $cell.tcl]]} { fail "no cell definition cells/$cell.tcl" }
+    if {[catch {read_cell_file [file join $root $cell_dir] $cell} message]} { fail $message }
 }
 foreach job $jobs {
     if {![file exists [file join $root decks $job.sp]]} { fail "no deck template decks/$job.sp for job '$job'" }
 }
 
 set binary [relative [info nameofexecutable]]
-set flow_files {flow/run_job.tcl flow/corners.tcl flow/jobs.tcl}
+set flow_files {flow/run_job.tcl flow/corners.tcl flow/cells.tcl flow/jobs.tcl}
+set cell_option [expr {$cell_dir eq "cells" ? "" : " -cell_dir $cell_dir"}]
 
 # Rules
 set targets {}
@@ -56,9 +61,9 @@ foreach cell $cells {
     foreach job $jobs {
         set target build/results/$kind/$corner_name/$cell/$job.tcl
         lappend targets $target
-        append rules "\n$target: \$(SNEAKPULSE) build/netlist/$kind/$cell.spice decks/$job.sp cells/$cell.tcl \$(FLOW)\n"
+        append rules "\n$target: \$(SNEAKPULSE) build/netlist/$kind/$cell.spice decks/$job.sp $cell_dir/$cell.tcl \$(FLOW)\n"
         append rules "\t@mkdir -p \$(dir \$@)\n"
-        append rules "\t\$(SNEAKPULSE) flow/run_job.tcl -corner $corner_name -kind $kind -cell $cell -job $job -out \$@\n"
+        append rules "\t\$(SNEAKPULSE) flow/run_job.tcl -corner $corner_name -kind $kind -cell $cell -job $job$cell_option -out \$@\n"
     }
 }
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 # sneakpulse flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4
 #     -job clock_to_q|pin_capacitance -out FILE [-netlist FILE] [-run_root DIR]
+#     [-cell_dir DIR]
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
@@ -13,10 +14,10 @@ proc fail {message} {
 }
 
 # Arguments
-set options [list -netlist {} -run_root [file join $root build run]]
+set options [list -netlist {} -run_root [file join $root build run] -cell_dir [file join $root cells]]
 if {[llength $argv] % 2} { fail "options come in -name value pairs: $argv" }
 foreach {name value} $argv {
-    if {$name ni {-corner -kind -cell -job -out -netlist -run_root}} { fail "unknown option '$name'" }
+    if {$name ni {-corner -kind -cell -job -out -netlist -run_root -cell_dir}} { fail "unknown option '$name'" }
     dict set options $name $value
 }
 foreach name {-corner -kind -cell -job -out} {
@@ -31,11 +32,10 @@ if {$kind ni {extracted plain}} { fail "unknown netlist kind '$kind'" }
 
 # Corner, cell and inputs
 source [file join $flow_dir corners.tcl]
+source [file join $flow_dir cells.tcl]
 if {[catch {corner_info $corner_name} corner]} { fail $corner }
-set cell_file [file join $root cells $cell_name.tcl]
-if {![file exists $cell_file]} { fail "no cell definition $cell_file" }
-source $cell_file
-if {[dict get $cell name] ne $cell_name} { fail "$cell_file defines [dict get $cell name]" }
+if {[catch {read_cell_file [dict get $options -cell_dir] $cell_name} cell]} { fail $cell }
+set cell_file [file normalize [file join [dict get $options -cell_dir] $cell_name.tcl]]
 
 set netlist [dict get $options -netlist]
 if {$netlist eq ""} { set netlist [file join $root build netlist $kind $cell_name.spice] }

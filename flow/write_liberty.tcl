@@ -2,39 +2,40 @@
 # write_liberty.tcl  Liberty files of one corner from the results
 # ----------------------------------------------------------------------------
 # sneakpulse flow/write_liberty.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1" \
-#     -out build/liberty/extracted/tt ?-results build/results?
+#     -out build/liberty/extracted/tt ?-results build/results? ?-cell_dir cells?
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow corners.tcl]
+source [file join $root flow cells.tcl]
+
+# Messages of the write_liberty command carry its name already
+proc fail {message} {
+    if {![string match "write_liberty: *" $message]} { set message "write_liberty: $message" }
+    puts stderr $message
+    exit 1
+}
 
 # ----------------------------------------------------------------------------
 # Arguments
 # ----------------------------------------------------------------------------
 set options [dict create -corner tt -kind extracted -cells {} -out {} \
-                 -results [file join $root build results]]
-if {[llength $argv] % 2} { error "write_liberty.tcl: options come in pairs: $argv" }
+                 -results [file join $root build results] -cell_dir [file join $root cells]]
+if {[llength $argv] % 2} { fail "options come in pairs: $argv" }
 foreach {name value} $argv {
-    if {![dict exists $options $name]} { error "write_liberty.tcl: unknown option '$name'" }
+    if {![dict exists $options $name]} { fail "unknown option '$name'" }
     dict set options $name $value
 }
 foreach name {-cells -out} {
-    if {[dict get $options $name] eq ""} { error "write_liberty.tcl: $name is missing" }
+    if {[dict get $options $name] eq ""} { fail "$name is missing" }
 }
 set corner   [dict get $options -corner]
 set kind     [dict get $options -kind]
 set out      [dict get $options -out]
-set info     [corner_info $corner]
+if {[catch {corner_info $corner} info]} { fail $info }
 set lef      [file join [dict get $info kit_lef_dir] sky130_fd_sc_hd.lef]
 
 # ----------------------------------------------------------------------------
 # Inputs of one cell
 # ----------------------------------------------------------------------------
-proc read_cell {path} {
-    if {![file readable $path]} { error "write_liberty.tcl: cell definition $path is missing" }
-    source $path
-    dict set cell file $path
-    return $cell
-}
-
 # Every kind of arc needs its own result file beside the pin capacitances
 proc read_results {folder cell} {
     set needed [list pin_capacitance]
@@ -44,7 +45,7 @@ proc read_results {folder cell} {
     }
     foreach result_kind $needed {
         set path [file join $folder $result_kind.tcl]
-        if {![file exists $path]} { error "write_liberty.tcl: result file $path is missing" }
+        if {![file exists $path]} { error "result file $path is missing" }
     }
 
     set results {}
@@ -62,30 +63,52 @@ proc read_results {folder cell} {
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
-file mkdir $out
+# Each file is written under a temporary name first. Only when every cell is
+# done are the files moved into place, so that a run that fails part way
+# leaves the earlier library exactly as it was.
+set written {}
 set left_out {}
-foreach name [dict get $options -cells] {
-    set cell [read_cell [file join $root cells $name.tcl]]
-    if {[dict get $cell name] ne $name} {
-        error "write_liberty.tcl: cells/$name.tcl defines [dict get $cell name]"
+set failure [catch {
+    file mkdir $out
+    foreach name [dict get $options -cells] {
+        set cell [read_cell_file [dict get $options -cell_dir] $name]
+        dict set cell file [file normalize [file join [dict get $options -cell_dir] $name.tcl]]
+        set results [read_results [file join [dict get $options -results] $kind $corner $name] $cell]
+        set target [file join $out $name.lib]
+        set temporary $target.[pid].tmp
+        try {
+            set library [write_liberty -kit_lib [dict get $info kit_lib] -lef $lef -cell $cell \
+                             -results $results -conditions [dict get $info conditions] -out $temporary]
+            lappend written [list $temporary $target $library]
+        } trap {SNEAKPULSE LEFT_OUT} message {
+            puts stderr $message
+            lappend left_out [list $name $message]
+        }
     }
-    set results [read_results [file join [dict get $options -results] $kind $corner $name] $cell]
-    set target [file join $out $name.lib]
-    try {
-        set library [write_liberty -kit_lib [dict get $info kit_lib] -lef $lef -cell $cell \
-                         -results $results -conditions [dict get $info conditions] -out $target]
-        puts "wrote $target ($library)"
-    } trap {SNEAKPULSE LEFT_OUT} message {
-        puts stderr $message
-        lappend left_out [list $name $message]
-    }
+} message]
+if {$failure} {
+    foreach entry $written { file delete [lindex $entry 0] }
+    fail $message
 }
 
-# A cell left out stands in the list with its misses, and the run goes on
-set channel [open [file join $out left_out.txt] w]
+# ----------------------------------------------------------------------------
+# Files in place
+# ----------------------------------------------------------------------------
+foreach entry $written {
+    lassign $entry temporary target library
+    file rename -force $temporary $target
+    puts "wrote $target ($library)"
+}
+
+# A cell left out is no part of the library, so an older file of it goes
+foreach entry $left_out { file delete [file join $out [lindex $entry 0].lib] }
+
+set list_file [file join $out left_out.txt]
+set channel [open $list_file.[pid].tmp w]
 foreach entry $left_out { puts $channel [join $entry "  "] }
 close $channel
+file rename -force $list_file.[pid].tmp $list_file
 if {[llength $left_out]} {
     puts "left out at $corner: [join [lmap entry $left_out {lindex $entry 0}] {, }]\
-          (listed in [file join $out left_out.txt])"
+          (listed in $list_file)"
 }

@@ -308,9 +308,32 @@ TEST(LibertyWriter, CellWithEveryArcLeftOutIsNotWritten) {
   EXPECT_FALSE(std::filesystem::exists(path));
 }
 
+// An error, unlike a cell left out, keeps the older file byte for byte
+TEST(LibertyWriter, FailedWriteKeepsOlderFile) {
+  const std::string path = kOut + "/failed/dfxtp_4.lib";
+  std::filesystem::create_directories(kOut + "/failed");
+  std::ofstream(path) << "older\n";
+
+  LibertyCell input = dfxtp_4_input();
+  input.conditions = "ss_n40C_1v44";
+  EXPECT_NE(error_of([&] { write_liberty(input, path); }).find("differ from the conditions asked for"),
+            std::string::npos);
+  EXPECT_EQ(text_of(path), "older\n");
+  EXPECT_FALSE(std::filesystem::exists(path + ".partial"));
+
+  // A folder in the way of the temporary file
+  std::filesystem::create_directories(path + ".partial/blocked");
+  EXPECT_NE(error_of([&] { write_liberty(dfxtp_4_input(), path); }).find("cannot be written"),
+            std::string::npos);
+  EXPECT_EQ(text_of(path), "older\n");
+  std::filesystem::remove_all(path + ".partial");
+}
+
 TEST(LibertyWriter, FlowListsALeftOutCellAndGoesOn) {
   const std::string out = kOut + "/flow_missed";
   std::filesystem::remove_all(out);
+  std::filesystem::create_directories(out);
+  std::ofstream(out + "/dfxtp_4.lib") << "older\n";
   std::string output;
   int status = run(std::string(SNEAKPULSE_BINARY) +
                        " flow/write_liberty.tcl -corner tt -kind extracted -cells dfxtp_4"
@@ -497,13 +520,16 @@ TEST(LibertyWriter, CommandReportsLeftOutArcOnStderr) {
   EXPECT_EQ(file.library.name(), "sneakpulse_dfxbp_1_ff_100C_1v95");
   EXPECT_EQ(file.library.attribute("default_operating_conditions")->values.at(0), "ff_100C_1v95");
 
-  // A stray option and a kit Liberty of another corner fail, and leave no file
+  // A stray option and a kit Liberty of another corner fail, and leave the
+  // file of the earlier call as it was
+  const std::string earlier = text_of(out);
   EXPECT_NE(run(script + " -slew 0.1", output), 0);
   EXPECT_NE(output.find("write_liberty: bad option '-slew'"), std::string::npos) << output;
-  EXPECT_FALSE(std::filesystem::exists(out));
+  EXPECT_EQ(text_of(out), earlier);
   EXPECT_NE(run(std::string(SNEAKPULSE_BINARY) + " tests/cases/liberty_writer/write_dfxbp.tcl " + hd_tt_lib() +
                     " " + out,
                 output),
             0);
   EXPECT_NE(output.find("differ from the conditions asked for, 'ff_100C_1v95'"), std::string::npos) << output;
+  EXPECT_EQ(text_of(out), earlier);
 }

@@ -799,11 +799,11 @@ LibertyText render_liberty(const LibertyCell &input) {
 LibertyText write_liberty(const LibertyCell &input, const std::string &path) {
   namespace fs = std::filesystem;
   std::error_code ignored;
+  std::string partial = path + ".partial";
   try {
     LibertyText written = render_liberty(input);
     fs::path target(path);
     if (target.has_parent_path()) fs::create_directories(target.parent_path());
-    std::string partial = path + ".partial";
     {
       std::ofstream stream(partial);
       stream << written.text;
@@ -811,9 +811,11 @@ LibertyText write_liberty(const LibertyCell &input, const std::string &path) {
     }
     fs::rename(partial, target);
     return written;
-  } catch (...) {
+  } catch (const CellLeftOut &) {
     fs::remove(path, ignored);
-    fs::remove(path + ".partial", ignored);
+    throw;
+  } catch (...) {
+    fs::remove(partial, ignored);
     throw;
   }
 }

@@ -126,7 +126,8 @@ std::string liberty_library_name(const std::string &cell, const std::string &con
 // Text of the library; throws CellLeftOut or Error
 LibertyText render_liberty(const LibertyCell &input);
 
-// Renders and writes path; on any failure an older file at path is removed
+// Renders and writes path through a temporary file. An error leaves an older
+// file at path as it was, while a cell left out removes it.
 LibertyText write_liberty(const LibertyCell &input, const std::string &path);
 
 }  // namespace sneakpulse

@@ -56,12 +56,8 @@ int write_liberty_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
   for (const char *option : {"-kit_lib", "-cell", "-results", "-conditions", "-out"})
     if (usage_error.empty() && !options.count(option)) usage_error = std::string(option) + " is missing";
 
-  // A failed call never leaves an older file behind at -out
+  // A usage error leaves an older file at -out as it was
   if (!usage_error.empty()) {
-    if (options.count("-out")) {
-      std::error_code ignored;
-      std::filesystem::remove(Tcl_GetString(options["-out"]), ignored);
-    }
     std::string message = "write_liberty: " + usage_error + "; usage: " + kWriteLibertyUsage;
     Tcl_SetObjResult(interp, Tcl_NewStringObj(message.c_str(), -1));
     Tcl_SetErrorCode(interp, "SNEAKPULSE", "WRITE_LIBERTY", nullptr);
@@ -96,14 +92,10 @@ int write_liberty_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
     Tcl_SetObjResult(interp, Tcl_NewStringObj(written.library_name.c_str(), -1));
     return TCL_OK;
   } catch (const CellLeftOut &left_out) {
-    std::error_code ignored;
-    std::filesystem::remove(out, ignored);
     Tcl_SetObjResult(interp, Tcl_ObjPrintf("write_liberty: %s", left_out.what()));
     Tcl_SetErrorCode(interp, "SNEAKPULSE", "LEFT_OUT", left_out.cell().c_str(), nullptr);
     return TCL_ERROR;
   } catch (const std::exception &error) {
-    std::error_code ignored;
-    std::filesystem::remove(out, ignored);
     Tcl_SetObjResult(interp, Tcl_ObjPrintf("write_liberty: %s: %s", cell_name.c_str(), error.what()));
     Tcl_SetErrorCode(interp, "SNEAKPULSE", "WRITE_LIBERTY", nullptr);
     return TCL_ERROR;

@@ -1,0 +1,198 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# failed_run.sh  failed flow steps keep every earlier result
+# ----------------------------------------------------------------------------
+set -uo pipefail
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+
+: "${SNEAKPULSE:?set SNEAKPULSE to the sneakpulse binary}"
+work=build/test/failed_run
+cases=tests/cases/liberty_writer
+cell_cases=tests/cases/cell_files
+rm -rf "$work"
+mkdir -p "$work"
+failures=0
+
+pass() { echo "ok   $*"; }
+fail() {
+  echo "FAIL $*"
+  failures=$((failures + 1))
+}
+
+# expect_failure NAME FIRST_LINE COMMAND...: non-zero exit, and exactly this
+# first line on stderr
+expect_failure() {
+  local name=$1 expected=$2 status first
+  shift 2
+  "$@" > "$work/stdout" 2> "$work/stderr"
+  status=$?
+  first=$(head -n 1 "$work/stderr")
+  if ((status == 0)); then
+    fail "$name: passed, expected a failure"
+  elif [[ $first != "$expected" ]]; then
+    fail "$name: first error line is '$first', expected '$expected'"
+  else
+    pass "$name: $first"
+  fi
+}
+
+# ----------------------------------------------------------------------------
+# Earlier results
+# ----------------------------------------------------------------------------
+netlist=$work/netlist/extracted/dfxtp_4.spice
+plain=$work/netlist/plain/dfxtp_4.spice
+job_file=$work/jobs/tt-extracted.mk
+results=$work/results
+result=$results/extracted/tt/dfxtp_4/pin_capacitance.tcl
+liberty=$work/liberty
+
+bash extract/cell.sh dfxtp_4 "$netlist" > /dev/null || fail "earlier netlist"
+tclsh extract/plain.tcl dfxtp_4 "$plain" > /dev/null || fail "earlier plain netlist"
+"$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1" -out "$job_file" \
+  > /dev/null || fail "earlier job file"
+mkdir -p "$results/extracted/tt"
+cp -r "$cases/results/extracted/tt/dfxtp_4" "$cases/results/extracted/tt/dfxtp_1" "$results/extracted/tt/"
+"$SNEAKPULSE" flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" -results "$results" -out "$liberty" \
+  > /dev/null || fail "earlier library"
+for file in "$netlist" "$plain" "$job_file" "$result" "$liberty/dfxtp_4.lib" "$liberty/dfxtp_1.lib"; do
+  [[ -s $file ]] || fail "earlier $file was not written"
+done
+
+snapshot() { (cd "$work" && find netlist jobs results liberty -type f | sort | xargs md5sum); }
+snapshot > "$work/earlier.md5"
+
+unchanged() {
+  if snapshot | cmp -s - "$work/earlier.md5"; then
+    pass "$1: every earlier result unchanged"
+  else
+    fail "$1: earlier results changed"
+    snapshot | diff "$work/earlier.md5" -
+  fi
+  local left
+  left=$(find "$work/netlist" "$work/jobs" "$work/results" "$work/liberty" -name '*.tmp' -o -name '*.partial')
+  [[ -z $left ]] || fail "$1: temporary files left: $left"
+}
+
+# ----------------------------------------------------------------------------
+# No kit at PDK_ROOT
+# ----------------------------------------------------------------------------
+mkdir -p "$work/empty_pdk"
+: > "$work/file_pdk"
+for root in /nonexistent "$work/empty_pdk" "$work/file_pdk"; do
+  kit="PDK_ROOT=$root: no sky130A kit at $root/sky130A"
+  expect_failure "cell.sh, $root" "cell.sh: $kit" \
+    env PDK_ROOT="$root" bash extract/cell.sh dfxtp_4 "$netlist"
+  expect_failure "plain.tcl, $root" "plain.tcl: $kit" \
+    env PDK_ROOT="$root" tclsh extract/plain.tcl dfxtp_4 "$plain"
+  expect_failure "jobs.tcl, $root" "jobs: $kit" \
+    env PDK_ROOT="$root" "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted \
+    -cells "dfxtp_4 dfxtp_1" -out "$job_file"
+  expect_failure "run_job.tcl, $root" "run_job: $kit" \
+    env PDK_ROOT="$root" "$SNEAKPULSE" flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 \
+    -job pin_capacitance -netlist "$netlist" -run_root "$work/run" -out "$result"
+  expect_failure "write_liberty.tcl, $root" "write_liberty: $kit" \
+    env PDK_ROOT="$root" "$SNEAKPULSE" flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" \
+    -results "$results" -out "$liberty"
+  unchanged "PDK_ROOT=$root"
+done
+
+# A trailing slash is the same kit, and an empty PDK_ROOT is the default
+if env PDK_ROOT="$PDK_ROOT/" "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells dfxtp_4 \
+    -out "$work/slash.mk" > /dev/null 2>&1 \
+    && env PDK_ROOT="$PDK_ROOT/" tclsh extract/plain.tcl dfxtp_4 "$work/slash.spice" > /dev/null 2>&1; then
+  pass "PDK_ROOT with a trailing slash"
+else
+  fail "PDK_ROOT with a trailing slash refused"
+fi
+if [[ -d /opt/pdk/sky130A ]]; then
+  env PDK_ROOT= "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells dfxtp_4 \
+    -out "$work/default.mk" > /dev/null 2>&1 \
+    && pass "empty PDK_ROOT reads /opt/pdk" || fail "empty PDK_ROOT does not read /opt/pdk"
+else
+  expect_failure "empty PDK_ROOT, no kit at /opt/pdk" \
+    "jobs: PDK_ROOT=/opt/pdk (default): no sky130A kit at /opt/pdk/sky130A" \
+    env PDK_ROOT= "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells dfxtp_4 \
+    -out "$work/default.mk"
+fi
+
+# ----------------------------------------------------------------------------
+# Faults in a cell file
+# ----------------------------------------------------------------------------
+brace="$cell_cases/dfxtp_4.tcl:4: missing close-brace"
+expect_failure "jobs.tcl, unbalanced brace" "jobs: $brace" \
+  "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1" \
+  -cell_dir "$cell_cases" -out "$job_file"
+expect_failure "run_job.tcl, unbalanced brace" "run_job: $brace" \
+  "$SNEAKPULSE" flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 -job pin_capacitance \
+  -cell_dir "$cell_cases" -netlist "$netlist" -run_root "$work/run" -out "$result"
+expect_failure "write_liberty.tcl, unbalanced brace" "write_liberty: $brace" \
+  "$SNEAKPULSE" flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" -cell_dir "$cell_cases" \
+  -results "$results" -out "$liberty"
+
+cell_fault() {
+  expect_failure "cell file $1" "jobs: $2" \
+    "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "$1" -cell_dir "$cell_cases" \
+    -out "$job_file"
+}
+cell_fault bad_command "$cell_cases/bad_command.tcl:5: invalid command name \"kit_cell_of\""
+cell_fault no_cell "$cell_cases/no_cell.tcl: sets no variable cell"
+cell_fault not_dict "$cell_cases/not_dict.tcl: cell is not a dict"
+cell_fault wrong_name "$cell_cases/wrong_name.tcl defines dfxtp_1, not wrong_name"
+cell_fault absent "no cell definition $cell_cases/absent.tcl"
+unchanged "cell file faults"
+
+# The default folder named, and a copy of it elsewhere
+"$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1" -cell_dir cells \
+  -out "$work/named.mk" > /dev/null 2>&1
+if cmp -s "$work/named.mk" "$job_file"; then
+  pass "-cell_dir cells gives the default job file"
+else
+  fail "-cell_dir cells changes the job file"
+fi
+cp -r cells "$work/cells"
+"$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells dfxtp_4 -cell_dir "$work/cells" \
+  -out "$work/copy.mk" > /dev/null 2>&1
+if grep -q -- "-job clock_to_q -cell_dir $work/cells -out" "$work/copy.mk" \
+    && grep -q " $work/cells/dfxtp_4.tcl " "$work/copy.mk"; then
+  pass "another cell folder reaches the job rules"
+else
+  fail "another cell folder is missing from the job rules"
+fi
+
+# ----------------------------------------------------------------------------
+# Writer failing on the second cell
+# ----------------------------------------------------------------------------
+mixed=$work/mixed
+mkdir -p "$mixed/extracted/tt/dfxtp_1"
+# dfxtp_4's capacitance differs from the earlier one, so that a file written
+# for it before the failure would show
+cp -r "$cases/results/extracted/tt/dfxtp_4" "$mixed/extracted/tt/"
+sed -i 's/capacitance 0.0015846}/capacitance 0.0015847}/' "$mixed/extracted/tt/dfxtp_4/pin_capacitance.tcl"
+cp "$cases/results/extracted/tt/dfxtp_1/pin_capacitance.tcl" "$mixed/extracted/tt/dfxtp_1/"
+cp "$cases/garbled/bad_number.tcl" "$mixed/extracted/tt/dfxtp_1/clock_to_q.tcl"
+expect_failure "write_liberty.tcl, garbled result of the second cell" \
+  "write_liberty: dfxtp_1: $mixed/extracted/tt/dfxtp_1/clock_to_q.tcl: key rise_transition row 2: '0.18x73' is not a number" \
+  "$SNEAKPULSE" flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" -results "$mixed" -out "$liberty"
+unchanged "garbled second cell"
+
+# ----------------------------------------------------------------------------
+# A cell left out is removed
+# ----------------------------------------------------------------------------
+if "$SNEAKPULSE" flow/write_liberty.tcl -cells dfxtp_4 -results "$cases/missed" -out "$liberty" \
+    > "$work/missed.out" 2>&1; then
+  [[ ! -e $liberty/dfxtp_4.lib ]] && pass "left-out dfxtp_4 has its earlier file removed" \
+    || fail "left-out dfxtp_4 kept its earlier file"
+  grep -q '^dfxtp_4  ' "$liberty/left_out.txt" && pass "left-out dfxtp_4 listed" \
+    || fail "left-out dfxtp_4 not in left_out.txt"
+  grep -qxF "$(cd "$work" && md5sum liberty/dfxtp_1.lib)" "$work/earlier.md5" \
+    && pass "dfxtp_1, not asked for, kept" || fail "dfxtp_1 changed"
+else
+  fail "write_liberty.tcl stopped on a left-out cell"
+  cat "$work/missed.out"
+fi
+
+if ((failures)); then
+  echo "$failures failed-run checks failed"
+  exit 1
+fi
+echo "every failed-run check passed"
