@@ -3,9 +3,51 @@
 // ----------------------------------------------------------------------------
 #include <tcl.h>
 
+#include <cstdio>
+#include <cstring>
+
 #include "shell/commands.h"
 
 namespace {
+
+const char *kUsage = "usage: sneakpulse [SCRIPT [ARGS ...]] | --help";
+
+const char *kHelp = R"(sneakpulse  characterisation of sky130_fd_sc_hd flip-flops in ngspice
+
+usage: sneakpulse SCRIPT [ARGS ...]   run a Tcl script, ARGS in argv
+       sneakpulse                     interactive Tcl prompt
+       sneakpulse --help | help       this text
+
+The kit is read from $PDK_ROOT/sky130A (default /opt/pdk). Every flow runs from
+the project root, and make lib runs the first three in the order given.
+
+Flows
+  flow/jobs.tcl            make file of the characterisation jobs
+      -corner tt|ss|ff -kind extracted|plain -cells "CELL ..." -out FILE
+      [-jobs "clock_to_q pin_capacitance"] [-cell_dir DIR (cells)]
+  flow/run_job.tcl         one characterisation job of one cell
+      -corner tt|ss|ff -kind extracted|plain -cell CELL
+      -job clock_to_q|pin_capacitance -out FILE
+      [-netlist FILE (build/netlist/KIND/CELL.spice)] [-run_root DIR (build/run)]
+      [-cell_dir DIR (cells)]
+  flow/write_liberty.tcl   Liberty files of one corner from the results
+      -cells "CELL ..." -out DIR [-corner tt] [-kind extracted]
+      [-results DIR (build/results)] [-cell_dir DIR (cells)]
+  flow/kit_histograms.tcl  error against the kit per arc class, run by tclsh
+      tclsh flow/kit_histograms.tcl REFERENCE_CSV
+
+Tcl commands
+  read_kit_header FILE
+  read_kit_timing_groups FILE CELL
+  read_liberty_table FILE CELL PIN RELATED_PIN TIMING_TYPE TABLE
+  ramp_full_swing -header DICT|-file FILE -slew SLEW -edge rise|fall
+  lookup_table -index_1 LIST [-index_2 LIST] -values ROWS -at {X [Y]}
+  run_char_job -job clock_to_q|pin_capacitance -name NAME -run_dir DIR
+      -deck FILE -kit_lib FILE -spinit FILE -models FILE -section SECTION
+      -netlist FILE -cell DICT -cell_file FILE -vdd V -temp C
+  write_liberty -kit_lib FILE -cell DICT -results {DICT ...}
+      -conditions CONDITIONS -out FILE [-lef FILE]
+)";
 
 int app_init(Tcl_Interp *interp) {
   if (Tcl_Init(interp) == TCL_ERROR) return TCL_ERROR;
@@ -19,6 +61,19 @@ int app_init(Tcl_Interp *interp) {
 }  // namespace
 
 int main(int argc, char **argv) {
+  // Tcl_Main would take help for a script file and open a prompt on an option
+  if (argc > 1) {
+    const char *first = argv[1];
+    if (!std::strcmp(first, "--help") || !std::strcmp(first, "-h") || !std::strcmp(first, "help")) {
+      std::fputs(kHelp, stdout);
+      return 0;
+    }
+    if (first[0] == '-') {
+      std::fprintf(stderr, "sneakpulse: unknown option '%s'\n%s\n", first, kUsage);
+      return 2;
+    }
+  }
+
   Tcl_Main(argc, argv, app_init);
   return 0;
 }
