@@ -27,8 +27,13 @@ build: deps
 	  || { cat $(BUILD)/cmake.out; exit 1; }
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
+# CHECK_EXCLUDE is a ctest -E pattern of tests to skip. JOBS is passed on to
+# the fresh-clone test, whose own make runs use it.
+CHECK_EXCLUDE ?=
+
 check: build
-	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+	cd $(CMAKE_DIR) && JOBS=$(JOBS) ctest --output-on-failure -j $(JOBS) \
+	  $(if $(CHECK_EXCLUDE),-E '$(CHECK_EXCLUDE)')
 
 # ----------------------------------------------------------------------------
 # Netlists
