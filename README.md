@@ -9,17 +9,39 @@ OpenSTA and Yosys read.
 
 ## 1 Commands
 
-On a fresh machine two commands are needed. Both install what is missing first
-(Debian packages, by `tools/install-deps.sh`).
+On a fresh clone two commands are needed, and nothing has to be made by hand
+first. Both install what is missing (Debian packages, by
+`tools/install-deps.sh`).
 
 | Command | Result |
 |---|---|
 | `make lib` | extracts the cells, characterises them at tt and writes `liberty/tt/<cell>.lib` |
 | `make check` | builds the program and passes the unit and script tests |
 
+The make variables in the following table select what is run.
+
+| Variable | Default | Use |
+|---|---|---|
+| `CELLS` | `dfxtp_4 dfxtp_1` | cells characterised by `make lib` |
+| `JOBS` | `nproc` (every core) | ngspice jobs run at once, each a process with one thread, and tests run at once by `make check` |
+| `PDK_ROOT` | `/opt/pdk` | folder that holds the `sky130A` kit |
+| `CHECK_EXCLUDE` | empty | ctest `-E` pattern of tests that `make check` skips |
+
+One cell is characterised with `make lib CELLS=dfxtp_1`, and the files of the
+other cells are left as they are. The script test `fresh_clone` runs both
+commands on a clone of the last commit, so uncommitted changes are not part of
+it.
+
+A failed run leaves every earlier netlist, result table and Liberty file as it
+was, because each is written under a temporary name and moved into place only
+when complete. A cell whose model misses its bound is left out of the library,
+and its file is removed. The first error line names the fault, for example
+`PDK_ROOT=/nonexistent: no sky130A kit at /nonexistent/sky130A` or the cell
+file and line of a Tcl error (`cells/dfxtp_4.tcl:4: missing close-brace`).
+
+`sneakpulse --help` lists the flows and the Tcl commands with their options.
 `make sample` rebuilds the CI sample (dfxtp_4's clock-to-Q table and pin
-capacitances) under `build/liberty/extracted/tt/`. `make lib JOBS=N` runs N
-ngspice jobs at once, each a process of its own with one thread.
+capacitances) under `build/liberty/extracted/tt/`.
 
 ## 2 Tools
 
