@@ -7,9 +7,10 @@ Transient benchmark
 The benchmark runs one whole clock-to-Q job of dfxtp_4 at tt on its extracted
 netlist, as the flow runs it: one ngspice process on one thread, the models
 and the cell loaded once, and every transient made by ``alterparam``,
-``reset`` and ``tran`` with a 10 ps largest step. The job measures the kit's
-7 by 7 grid, two settling calibrations and the 240 midpoint checks of the
-refinement. Wall time is taken from the worker's start to the end of the
+``reset``, ``option`` and ``tran`` with the step control of
+``doc/method.rst``, section 3.1. The job measures the kit's 7 by 7 grid, two
+settling calibrations, the 240 midpoint checks of the refinement and the four
+grid corners again at half the step. Wall time is taken from the worker's start to the end of the
 last measure. Analysis time is the sum of ngspice's own ``Transient analysis
 time`` over the transients of the job.
 
@@ -23,29 +24,38 @@ process running, by this command:
 2 Results
 ---------
 
-The following table gives the figures that the command printed.
+The following table gives the figures that the command printed, on commit
+e455354 with the present step control, beside those of commit 8bb3631 with a
+10 ps largest step and ngspice's default tolerances. Both were run on this
+8-core machine with no other ngspice process running.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - present step control
+     - 10 ps, defaults
    * - transients
+     - 295
      - 291
    * - wall time
+     - 157.8 s
      - 108.0 s
    * - ngspice analysis time
+     - 142.1 s
      - 91.1 s
    * - seconds per transient
+     - 0.535
      - 0.371
    * - transients per core-minute
+     - 112
      - 162
    * - wall over analysis time
+     - 1.11
      - 1.19
 
-The time outside the analysis is mostly the model load (about 4 s) and the
-``reset`` before each transient (about 0.03 s each). A job run beside a
-second ngspice process took 122 s for the same 291 transients.
+Four of the 295 transients run at half the step, and each of them costs
+about three transients at the job's own step.
 
 3 Notes
 -------
@@ -54,4 +64,5 @@ The job's transients last from 14 ns (fast slews, small loads) to 52 ns
 (1.5 ns slews at 0.5466 pF), because the clock period follows Q's settling at
 the load. The per-transient figure is therefore an average over the grid and
 the midpoints, and a job with a shorter grid or smaller loads runs faster
-(dfxtp_1, whose largest load is 0.1621 pF, took 0.30 s a transient).
+(dfxtp_1, whose largest load is 0.1621 pF, took 0.45 s a transient in the
+``make lib`` run of commit e455354, beside three other jobs).

@@ -54,11 +54,113 @@ A job is one corner, one cell and one table or search. Each job is a process
 of its own with one libngspice instance, one thread and its own run folder
 ``build/run/<kind>-<corner>-<cell>-<job>/``, which keeps the rendered deck and
 every line that ngspice printed. The models and the cell are loaded once, and
-every transient is made by ``alterparam``, ``reset`` and ``tran`` with a 10 ps
-largest step. A failed transient, a measure that does not trigger or an
-operating point that does not converge stops the job with an error that names
-the arc and the point. No value is defaulted. ``flow/jobs.tcl`` writes the job
-list of a corner as a make file, so ``make -j N`` runs it.
+every transient is made by ``alterparam``, ``reset``, ``option`` and ``tran``.
+A failed transient, a measure that does not trigger or an operating point that
+does not converge stops the job with an error that names the arc and the
+point. No value is defaulted. ``flow/jobs.tcl`` writes the job list of a
+corner as a make file, so ``make -j N`` runs it. Each job prints a line when
+it starts and when it ends, and a table job prints its points done and left
+after every 25 points.
+
+ngspice reads a ``.spiceinit`` from its working folder at start-up, or else
+from the home folder of the user's password entry (not from ``HOME``), and a
+user's file could change the kit's settings. Each worker therefore writes an
+empty ``.spiceinit`` into its run folder and starts ngspice there, so that no
+user's file is read. The job's log names every user file that was passed
+over, and ``flow/jobs.tcl`` prints each once.
+
+3.1 Time step
+~~~~~~~~~~~~~
+
+The following table gives the step control of every transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Default of ngspice
+   * - largest step
+     - 20 ps
+     - from the print step
+   * - ``trtol``
+     - 1
+     - 7
+   * - ``reltol``
+     - 1e-4
+     - 1e-3
+   * - ``chgtol``
+     - 1e-17 C
+     - 1e-14 C
+
+At ngspice's default charge tolerance the truncation-error control never acts
+on Q, because a few femtofarads swinging 1.8 V hold less than 1e-14 C. Every
+step is then the largest step, and a Q edge of 20 ps sampled at 10 ps made
+the written transitions at small loads 1 to 2 ps too slow. With the
+tolerances of the table the control shortens the step on the edges, and the
+largest step only bounds the quiet stretches between them.
+
+Every figure is checked at half the step. The half-step run halves the
+largest step and takes an eighth of ``trtol`` and ``chgtol``, because the
+trapezoidal rule's local error goes with the cube of the step. A figure may
+move by at most 0.5% or 0.1 ps, whichever is larger (0.5% for a capacitance).
+Each clock-to-Q job runs the four corners of its grid again at half the step,
+and each pin capacitance job runs its transient twice. A figure that moves
+more stops the job with the figure named. ``flow/run_job.tcl
+-step_check_only 1`` runs the settling calibration and the four corners
+alone, which the script test ``step_convergence`` does for both cells.
+
+The settings were chosen in a trial at the four grid corners of dfxtp_4,
+made with ngspice batch decks outside the flow (not committed) that carried the clock-to-Q
+testbench and the job's own edge times. A run at a 0.25 ps largest step with
+ngspice's default tolerances was the reference. The following table gives
+what each setting did to dfxtp_4's rise_transition at 0.01 ns and 0.0005 pF
+(25.09 ps in the reference), the hardest figure of the trial, and the analysis
+time summed over the four corners against the earlier 10 ps setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - rise_transition (ps)
+     - Moved at half the step (ps)
+     - Analysis time
+   * - 10 ps, ngspice defaults (earlier)
+     - 26.74
+     - 1.22
+     - 1.00
+   * - 5 ps, ngspice defaults
+     - 25.53
+     - 0.40
+     - 1.7
+   * - 1 ps, ngspice defaults
+     - 25.11
+     - 0.02
+     - 8.1
+   * - 10 ps, tolerances of the table
+     - 25.16
+     - 0.06
+     - 1.62
+   * - 20 ps, tolerances of the table
+     - 25.13
+     - 0.02
+     - 1.21
+   * - 20 ps, ``chgtol`` 1e-16
+     - 25.18
+     - 0.07 (0.10 at 1.5 ns, bound 0.126)
+     - 0.87
+   * - 40 ps, tolerances of the table
+     - 25.18
+     - 0.09
+     - 1.00
+
+A largest step alone had to come down to 1 ps to hold the bound, at 8 times
+the analysis time. The 20 ps setting of the table holds it with the
+widest margin for its cost. The two cheaper settings move by 0.07 to 0.10 ps
+at the corners, close to the 0.126 ps bound, and a grid point between the
+corners could move by more. Over a whole clock-to-Q job the chosen setting
+costs 112 transients per core-minute against 162 before, which includes the
+four half-step runs (``doc/benchmark.rst``).
 
 4 Clock-to-Q and pin capacitance
 --------------------------------

@@ -7,133 +7,193 @@ Results at tt
 The library holds dfxtp_4 and dfxtp_1 at tt_025C_1v80, each with its pin
 capacitances and its rising_edge CLK-to-Q arc (cell_rise, cell_fall,
 rise_transition, fall_transition) on the kit's 7 by 7 grid. The files in
-``liberty/tt/`` were written by ``make lib JOBS=4`` on 2026-12-22 (commit
-8bb3631). Setup, hold and min_pulse_width are not written yet and stand on
-``signoff/pending``.
+``liberty/tt/`` were written by ``make lib`` on commit e455354, with the step
+control of ``doc/method.rst``, section 3.1. Setup, hold and min_pulse_width
+are not written yet and stand on ``signoff/pending``.
 
-2 Midpoint refinement
----------------------
-
-Every table was checked at 240 midpoints, geometric and arithmetic, against
-direct ngspice runs, and no index point had to be added. The following table
-gives the worst midpoint of each table, from the ``refinement`` entry of the
-job results of the same ``make lib`` run. The bound is 5% or 2 ps, whichever is
-larger.
+The earlier files were written by ``make lib JOBS=4`` on commit 8bb3631,
+with a 10 ps largest step and ngspice's default tolerances. Their figures are
+kept beside the present ones below. The new step moved every delay by less
+than 0.4 ps and shortened the transitions at small loads by up to 2.1 ps
+(10% of dfxtp_1's fall_transition at 0.0005 pF), as the following table
+gives from a comparison of the two sets of files.
 
 .. list-table::
    :header-rows: 1
 
    * - Table
-     - dfxtp_4 worst (ps, %)
-     - dfxtp_1 worst (ps, %)
+     - dfxtp_4, present less earlier (ps)
+     - dfxtp_1, present less earlier (ps)
    * - cell_rise
-     - 7.82, 1.55
-     - 7.30, 1.59
+     - −0.26 to +0.29
+     - −0.38 to +0.24
    * - cell_fall
-     - 9.26, 1.69
-     - 7.98, 1.62
+     - −0.25 to +0.24
+     - −0.31 to +0.28
    * - rise_transition
-     - 0.74, 2.57
-     - 0.80, 3.00
+     - −1.91 to +0.18
+     - −1.80 to +0.28
    * - fall_transition
-     - 0.72, 1.77
-     - 1.18, 6.21 (under the 2 ps floor)
+     - −1.10 to +0.14
+     - −2.09 to +0.30
 
-Each clock-to-Q job made 291 transients: 49 on the grid, 2 settling
-calibrations and 240 midpoints. dfxtp_4's took 101 s and dfxtp_1's 87 s.
+2 Time step
+-----------
 
-3 Sign-off
+Every clock-to-Q job of the ``make lib`` run checked the four corners of its
+grid at half the step, and every pin capacitance job its whole transient. No
+figure moved by more than its bound of 0.5% or 0.1 ps. The following table
+gives the worst figure of each job, from the ``step_check`` entry of its
+result and from the script test ``step_convergence`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Worst figure
+     - Moved
+     - Bound
+   * - dfxtp_4 clock-to-Q
+     - rise_transition at 0.01 ns, 0.0005 pF
+     - 0.040 ps
+     - 0.126 ps
+   * - dfxtp_1 clock-to-Q
+     - rise_transition at 0.01 ns, 0.0005 pF
+     - 0.062 ps
+     - 0.128 ps
+   * - dfxtp_4 pin capacitance
+     - CLK rise_capacitance
+     - 0.00014 fF
+     - 0.0102 fF
+   * - dfxtp_1 pin capacitance
+     - CLK rise_capacitance
+     - 0.00015 fF
+     - 0.0102 fF
+
+3 Midpoint refinement
+---------------------
+
+Every table was checked at 240 midpoints, geometric and arithmetic, against
+direct ngspice runs, and no index point had to be added, as before. Each
+clock-to-Q job made 295 transients: 49 on the grid, 2 settling calibrations,
+240 midpoints and 4 at half the step. In the ``make lib`` run, with four jobs
+at once, dfxtp_4's took 163 s and dfxtp_1's 134 s (101 s and 87 s with the
+earlier step).
+
+4 Sign-off
 ----------
 
-``signoff run signoff/sneakpulse.toml -j 4`` (signoff 1.6c) on the same
-library gave SIGNOFF PASS. The following table gives every gated arcs item of
-that run, from its ``report.json``, as the table value against signoff's own
-ngspice run of the extracted layout.
+``signoff run signoff/sneakpulse.toml -j 4`` (signoff 1.6c) on the library of
+commit e455354 gave SIGNOFF PASS, with the CLK-inverter fault caught on CLK's
+capacitance (2.854 fF against 2.035 to 2.037 fF). The following table gives
+every gated arcs item of that run, from its ``report.json``, as the table
+value less signoff's own ngspice run of the extracted layout, beside the same
+item of the earlier run.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
-     - dfxtp_4 table / ngspice (ps)
-     - error
-     - dfxtp_1 table / ngspice (ps)
-     - error
+     - dfxtp_4 present
+     - dfxtp_4 earlier
+     - dfxtp_1 present
+     - dfxtp_1 earlier
    * - delay CLK-Q fall
-     - 368.71 / 368.57
-     - +0.04%
-     - 371.83 / 371.62
-     - +0.05%
+     - −0.02 ps
+     - +0.14 ps
+     - −0.03 ps
+     - +0.21 ps
    * - slew CLK-Q fall
-     - 30.02 / 29.09
+     - −0.03 ps
      - +0.93 ps
-     - 19.17 / 18.28
+     - −0.03 ps
      - +0.89 ps
    * - delay CLK-Q fall, between points
-     - 499.71 / 506.68
+     - −1.42%
      - −1.38%
-     - 352.24 / 354.65
+     - −0.72%
      - −0.68%
    * - slew CLK-Q fall, between points
-     - 28.62 / 28.11
+     - −0.07 ps
      - +0.50 ps
-     - 21.27 / 20.18
+     - −0.08 ps
      - +1.08 ps
    * - delay CLK-Q rise
-     - 346.06 / 346.31
-     - −0.07%
-     - 383.24 / 382.98
-     - +0.07%
+     - −0.16 ps
+     - −0.25 ps
+     - −0.11 ps
+     - +0.26 ps
    * - slew CLK-Q rise
-     - 63.19 / 62.75
-     - +0.71%
-     - 54.34 / 53.95
-     - +0.73%
+     - −0.11 ps
+     - +0.44 ps
+     - −0.09 ps
+     - +0.39 ps
    * - delay CLK-Q rise, between points
-     - 378.54 / 379.48
-     - −0.25%
-     - 403.21 / 403.70
-     - −0.12%
+     - −0.77 ps
+     - −0.94 ps
+     - −0.41 ps
+     - −0.49 ps
    * - slew CLK-Q rise, between points
-     - 108.69 / 107.72
-     - +0.90%
-     - 187.17 / 187.32
-     - −0.08%
+     - +0.73 ps
+     - +0.97 ps
+     - −0.11 ps
+     - −0.15 ps
 
-The pin capacitances agree with signoff's charge over swing within 0.3%
-(dfxtp_4 CLK 2.033 fF against 2.035 to 2.037 fF, D 1.690 fF against 1.693 to
-1.694 fF; dfxtp_1 CLK 2.033 fF, D 1.825 fF against 1.829 fF). Signoff
-compares capacitance to a factor of 1.35 only, so its own check is rough.
+The worst delay item is still dfxtp_4's falling delay between points, which
+is the table's interpolation and not the step. The on-grid slews now lie
+within 0.11 ps of signoff's runs, where the earlier ones lay up to 0.93 ps
+above them. The pin capacitances agree with signoff's charge over swing
+within 0.1% (dfxtp_4 CLK 2.037 fF, D 1.694 fF; dfxtp_1 CLK 2.037 fF, D
+1.829 fF). Signoff compares capacitance to a factor of 1.35 only, so its own
+check is rough.
 
-4 Against the kit
+5 Against the kit
 -----------------
 
 The median error of the 392 delay and slew entries against the kit's tt
-tables is 4.06% (signoff's reference check of the same run, bound 10%), and
-dfxtp_1 lies furthest at 5.58%. The following table gives the median
-magnitude of the error per cell and table, computed from that run's
-``models/reference.tt.csv``. ``tclsh flow/kit_histograms.tcl`` prints the
-histogram of each arc class from the same file, and CI prints it on every run.
+tables is 3.80% (signoff's reference check of the same run, bound 10%),
+against 4.06% before. dfxtp_1 lies furthest at 5.09% (5.58% before). The
+following table gives the median magnitude of the error per cell and table,
+with its range, computed from each run's ``models/reference.tt.csv``.
+``tclsh flow/kit_histograms.tcl`` prints the histogram of each arc class from
+the same file, and CI prints it on every run.
 
 .. list-table::
    :header-rows: 1
 
    * - Table
-     - dfxtp_4
-     - dfxtp_1
+     - dfxtp_4 present
+     - dfxtp_4 earlier
+     - dfxtp_1 present
+     - dfxtp_1 earlier
    * - cell_rise
+     - 1.95% (−5.9 to −0.4)
      - 1.91% (−5.8 to −0.4)
+     - 3.21% (−5.5 to +12.1)
      - 3.17% (−5.5 to +12.1)
    * - cell_fall
+     - 3.05% (−2.9 to +6.5)
      - 3.09% (−2.9 to +6.4)
+     - 3.76% (−2.1 to +8.2)
      - 3.82% (−2.1 to +8.1)
    * - rise_transition
+     - 3.43% (−4.0 to −0.4)
      - 3.48% (−4.0 to +6.5)
+     - 14.58% (+9.0 to +15.6)
      - 14.97% (+13.7 to +16.9)
    * - fall_transition
+     - 6.05% (−8.1 to +8.8)
      - 6.40% (−8.1 to +13.2)
+     - 4.39% (−5.6 to +7.6)
      - 4.66% (−5.6 to +19.9)
 
-dfxtp_1's rise_transition lies 14 to 17% above the kit's at every point,
-while signoff's own ngspice runs of the same extracted layout agree with it
-within 1%. The offset is therefore between the kit's tables and this
-netlist, not in the measurement, and its cause has not been found.
+Per arc class, over both cells, the medians of the present run are 2.11%
+(cell_rise), 3.46% (cell_fall), 6.49% (rise_transition) and 4.83%
+(fall_transition).
+
+dfxtp_1's rise_transition still lies 9 to 16% above the kit's at every point.
+The new step moved its range from +13.7 to +16.9% to +9.0 to +15.6%, while
+signoff's own ngspice runs of the same extracted layout agree with the table
+within 0.2%. The offset is therefore
+between the kit's tables and this netlist, not in the measurement or its
+step, and its cause has not been found.

@@ -76,18 +76,18 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
     pin ("CLK") {
       direction : input;
       clock : true;
-      capacitance : 0.00203253;
-      rise_capacitance : 0.00202967;
-      fall_capacitance : 0.0020354;
+      capacitance : 0.00203734;
+      rise_capacitance : 0.00203742;
+      fall_capacitance : 0.00203725;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00182502;
-      rise_capacitance : 0.00182402;
-      fall_capacitance : 0.00182601;
+      capacitance : 0.00182949;
+      rise_capacitance : 0.00182952;
+      fall_capacitance : 0.00182947;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
       direction : output;
       function : "IQ";
       max_capacitance : 0.162058;
-      max_transition : 1.715355;
+      max_transition : 1.715361;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -106,46 +106,46 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
         cell_rise ("sneakpulse_delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values ("0.2718106, 0.2791088, 0.2962126, 0.3384936, 0.4471404, 0.7293986, 1.467336", \
-                  "0.2767194, 0.2838531, 0.301, 0.3432528, 0.4519236, 0.7341784, 1.472123", \
-                  "0.2878187, 0.2951157, 0.3122228, 0.3545033, 0.463147, 0.7454007, 1.483334", \
-                  "0.3131389, 0.3204332, 0.337452, 0.3797759, 0.4884308, 0.7706672, 1.508594", \
-                  "0.3588344, 0.3661315, 0.3832405, 0.4255182, 0.5341762, 0.8163796, 1.554303", \
-                  "0.4214559, 0.4287544, 0.4458733, 0.4881445, 0.5967875, 0.8790031, 1.616908", \
-                  "0.4942669, 0.5015605, 0.5187037, 0.5609581, 0.6696171, 0.9518262, 1.689715");
+          values ("0.2719066, 0.279124, 0.296252, 0.3386299, 0.4473802, 0.7296191, 1.467539", \
+                  "0.2766516, 0.2838698, 0.3009982, 0.3433869, 0.4521183, 0.7343734, 1.472284", \
+                  "0.2876788, 0.2948956, 0.3120226, 0.3543988, 0.4631532, 0.7453827, 1.483303", \
+                  "0.3129167, 0.3201365, 0.3372655, 0.3796409, 0.4883796, 0.7706215, 1.508519", \
+                  "0.3585341, 0.3657526, 0.3828773, 0.4252564, 0.5339951, 0.8162128, 1.554107", \
+                  "0.4211833, 0.4284106, 0.4455385, 0.4879145, 0.5966374, 0.8788578, 1.616742", \
+                  "0.4939975, 0.5012331, 0.5183729, 0.5607453, 0.6694533, 0.951694, 1.689557");
         }
         cell_fall ("sneakpulse_delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values ("0.28674, 0.292092, 0.3033143, 0.3258831, 0.3754865, 0.4987573, 0.8206342", \
-                  "0.2914052, 0.2968259, 0.3079623, 0.3306013, 0.3802248, 0.5034849, 0.8253669", \
-                  "0.3025338, 0.3078684, 0.3190832, 0.3416684, 0.3912724, 0.5145425, 0.8364194", \
-                  "0.327498, 0.3326405, 0.3438409, 0.3665098, 0.4161104, 0.5393817, 0.8612614", \
-                  "0.3718257, 0.377001, 0.3882141, 0.4108705, 0.4604615, 0.5837356, 0.9056121", \
-                  "0.4317688, 0.4370258, 0.4482185, 0.4708741, 0.5204878, 0.6437528, 0.9656243", \
-                  "0.499281, 0.5047362, 0.5158755, 0.5384655, 0.588082, 0.7113432, 1.033212");
+          values ("0.2869879, 0.2922809, 0.3033719, 0.3259707, 0.3755885, 0.4988857, 0.8207699", \
+                  "0.2916865, 0.2969805, 0.3080732, 0.330664, 0.3802885, 0.5035814, 0.8254674", \
+                  "0.3025347, 0.3078328, 0.3189265, 0.3415178, 0.3911399, 0.514463, 0.8363295", \
+                  "0.3272948, 0.3325889, 0.343683, 0.3662759, 0.4158989, 0.5392115, 0.8610707", \
+                  "0.3715924, 0.3768827, 0.3879729, 0.4105682, 0.460194, 0.5834914, 0.9053616", \
+                  "0.4315858, 0.4368828, 0.4479845, 0.4705722, 0.5201977, 0.6434854, 0.9653734", \
+                  "0.4991686, 0.5044662, 0.5155661, 0.5381637, 0.5877899, 0.7110813, 1.03295");
         }
         rise_transition ("sneakpulse_delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values ("0.02724798, 0.03412785, 0.0543347, 0.1109993, 0.2633671, 0.6640777, 1.715355", \
-                  "0.0268808, 0.03422522, 0.05436399, 0.1109488, 0.2633796, 0.6641053, 1.715338", \
-                  "0.02726054, 0.03413814, 0.05433814, 0.110998, 0.2633656, 0.6640789, 1.715298", \
-                  "0.0265814, 0.03409002, 0.05412516, 0.1110419, 0.2633306, 0.6640947, 1.715162", \
-                  "0.02727507, 0.03415007, 0.05434243, 0.1109979, 0.2633825, 0.6640773, 1.715178", \
-                  "0.02735177, 0.03421205, 0.05437341, 0.1109519, 0.2633882, 0.6641231, 1.715187", \
-                  "0.02752624, 0.03434474, 0.05442543, 0.1109986, 0.2634177, 0.6640881, 1.715184");
+          values ("0.02560231, 0.03314177, 0.05385772, 0.1110277, 0.2635568, 0.6642221, 1.715361", \
+                  "0.02559422, 0.03315102, 0.0538423, 0.1110187, 0.2635216, 0.6641438, 1.715342", \
+                  "0.02556897, 0.03315927, 0.05386388, 0.1109593, 0.2634704, 0.664224, 1.715292", \
+                  "0.0255728, 0.03316205, 0.05383873, 0.1109628, 0.2635441, 0.6642315, 1.715143", \
+                  "0.02561552, 0.0331727, 0.05386596, 0.1109437, 0.263517, 0.6642315, 1.715169", \
+                  "0.02564007, 0.03320363, 0.05389417, 0.1109209, 0.263669, 0.6641787, 1.715175", \
+                  "0.02572883, 0.03330157, 0.05394841, 0.1110458, 0.2636276, 0.6641231, 1.715179");
         }
         fall_transition ("sneakpulse_delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-          values ("0.02014654, 0.0229603, 0.03205388, 0.05301291, 0.1103607, 0.2691734, 0.6921375", \
-                  "0.02007786, 0.02341358, 0.03166553, 0.05301654, 0.1105442, 0.269204, 0.6921158", \
-                  "0.02009521, 0.02300193, 0.03205179, 0.05302955, 0.1103736, 0.2691769, 0.692138", \
-                  "0.01893646, 0.02356265, 0.03166673, 0.05317207, 0.1105358, 0.2692159, 0.6921394", \
-                  "0.01916882, 0.02340147, 0.03188664, 0.05314797, 0.1104895, 0.2692064, 0.6921409", \
-                  "0.01938829, 0.02362246, 0.03146584, 0.05314936, 0.1104405, 0.2691513, 0.6921327", \
-                  "0.02036926, 0.02295018, 0.03206141, 0.05292143, 0.1103929, 0.2691531, 0.6921334");
+          values ("0.01824866, 0.02195339, 0.03077664, 0.05251544, 0.1103039, 0.2694468, 0.6922597", \
+                  "0.01824901, 0.02195489, 0.03075911, 0.05252767, 0.1103466, 0.2694488, 0.6922559", \
+                  "0.01825794, 0.02195545, 0.03074434, 0.05251428, 0.1103277, 0.2693862, 0.6921733", \
+                  "0.01826081, 0.02195199, 0.03077738, 0.05250703, 0.1103584, 0.2694248, 0.6922597", \
+                  "0.01825443, 0.02194725, 0.03077455, 0.05254316, 0.1103308, 0.2694366, 0.6922592", \
+                  "0.01825997, 0.02195461, 0.03076098, 0.05253601, 0.1102933, 0.2694495, 0.6922036", \
+                  "0.01827486, 0.0219674, 0.0307931, 0.05253059, 0.1103344, 0.2694394, 0.6922409");
         }
       }
     }

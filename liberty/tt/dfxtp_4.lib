@@ -76,18 +76,18 @@ library ("sneakpulse_dfxtp_4_tt_025C_1v80") {
     pin ("CLK") {
       direction : input;
       clock : true;
-      capacitance : 0.00203253;
-      rise_capacitance : 0.00202967;
-      fall_capacitance : 0.00203539;
+      capacitance : 0.00203722;
+      rise_capacitance : 0.00203716;
+      fall_capacitance : 0.00203728;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00169029;
-      rise_capacitance : 0.00168948;
-      fall_capacitance : 0.0016911;
+      capacitance : 0.0016944;
+      rise_capacitance : 0.00169434;
+      fall_capacitance : 0.00169445;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -96,7 +96,7 @@ library ("sneakpulse_dfxtp_4_tt_025C_1v80") {
       direction : output;
       function : "IQ";
       max_capacitance : 0.54658;
-      max_transition : 1.446946;
+      max_transition : 1.446955;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -106,46 +106,46 @@ library ("sneakpulse_dfxtp_4_tt_025C_1v80") {
         cell_rise ("sneakpulse_delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
-          values ("0.3021453, 0.3059182, 0.3159506, 0.3412506, 0.411031, 0.6281883, 1.321269", \
-                  "0.306994, 0.3106454, 0.3207124, 0.3460605, 0.4158319, 0.6329699, 1.326065", \
-                  "0.3180589, 0.3218384, 0.3318718, 0.3571744, 0.4269535, 0.6441023, 1.337176", \
-                  "0.3430508, 0.3468592, 0.3568833, 0.3822125, 0.4519872, 0.6691171, 1.362185", \
-                  "0.3875163, 0.3913463, 0.4013664, 0.4266771, 0.4964537, 0.7135761, 1.406633", \
-                  "0.4475601, 0.4512996, 0.4613553, 0.4867192, 0.5564641, 0.7736199, 1.466639", \
-                  "0.5157923, 0.5194498, 0.5295238, 0.5548488, 0.624626, 0.8417672, 1.534768");
+          values ("0.30242, 0.306129, 0.3161225, 0.3414126, 0.411257, 0.6284815, 1.321542", \
+                  "0.3071537, 0.3108588, 0.3208554, 0.3461424, 0.4159994, 0.6332022, 1.326249", \
+                  "0.3181074, 0.3218176, 0.3318138, 0.3571027, 0.4269523, 0.6441663, 1.337201", \
+                  "0.3430571, 0.3467676, 0.3567636, 0.3820558, 0.4518862, 0.6690796, 1.362157", \
+                  "0.3874184, 0.3911258, 0.4011226, 0.4264169, 0.496265, 0.7134726, 1.406477", \
+                  "0.4474627, 0.4511802, 0.4611828, 0.4864695, 0.5563148, 0.7735286, 1.466512", \
+                  "0.5156042, 0.5193218, 0.5293358, 0.5546467, 0.6244903, 0.841687, 1.534647");
         }
         cell_fall ("sneakpulse_delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
-          values ("0.3245053, 0.3279801, 0.3372814, 0.3579517, 0.401122, 0.5037099, 0.8070039", \
-                  "0.3291776, 0.332759, 0.3420253, 0.3627134, 0.4058571, 0.5084441, 0.8117312", \
-                  "0.3403075, 0.3437798, 0.3530828, 0.3737518, 0.4169211, 0.5195084, 0.8228021", \
-                  "0.3651283, 0.3687056, 0.3780061, 0.3986566, 0.4417769, 0.5443736, 0.8476582", \
-                  "0.4085612, 0.4121383, 0.421446, 0.4421012, 0.4852289, 0.587826, 0.8911068", \
-                  "0.4663704, 0.4698984, 0.4791676, 0.4998562, 0.543034, 0.6456069, 0.9488859", \
-                  "0.5294965, 0.5330558, 0.5423216, 0.5630129, 0.6061753, 0.7087558, 1.012034");
+          values ("0.3246402, 0.32821, 0.337523, 0.3581883, 0.4013087, 0.5038981, 0.8071995", \
+                  "0.3293306, 0.3329012, 0.3422113, 0.3628521, 0.4059999, 0.5085803, 0.8118847", \
+                  "0.3401926, 0.3437632, 0.3530718, 0.3737242, 0.416851, 0.5194363, 0.8227487", \
+                  "0.3649852, 0.3685563, 0.3778649, 0.3985116, 0.4416441, 0.5442349, 0.8475418", \
+                  "0.40837, 0.4119426, 0.4212558, 0.4419145, 0.4850304, 0.5876207, 0.8909244", \
+                  "0.4661193, 0.4696908, 0.4789997, 0.4996656, 0.5427924, 0.6453785, 0.9486547", \
+                  "0.5292652, 0.5328345, 0.5421515, 0.562799, 0.6059458, 0.7085338, 1.011825");
         }
         rise_transition ("sneakpulse_delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
-          values ("0.0267407, 0.02935147, 0.03709494, 0.06301378, 0.1542987, 0.4603201, 1.446946", \
-                  "0.02667176, 0.02879553, 0.03732386, 0.06319009, 0.1542749, 0.460283, 1.446884", \
-                  "0.02673466, 0.02935625, 0.03708968, 0.06301212, 0.1542989, 0.4603188, 1.446743", \
-                  "0.02635133, 0.02963262, 0.03697367, 0.0630757, 0.154255, 0.4603029, 1.44676", \
-                  "0.02613017, 0.02962235, 0.03685704, 0.06292806, 0.1542887, 0.4602982, 1.446756", \
-                  "0.02653276, 0.02953545, 0.03705044, 0.06318329, 0.1543266, 0.46032, 1.446775", \
-                  "0.02714194, 0.02879575, 0.03749982, 0.06314696, 0.1543255, 0.4602984, 1.446775");
+          values ("0.02514259, 0.02785854, 0.03612996, 0.062626, 0.1542911, 0.4604717, 1.446955", \
+                  "0.02514716, 0.02787266, 0.03613666, 0.06263563, 0.1542195, 0.4604415, 1.446879", \
+                  "0.02519534, 0.02787436, 0.03612617, 0.06259734, 0.1542436, 0.4604802, 1.446748", \
+                  "0.02519682, 0.02787694, 0.03613476, 0.06261595, 0.1542994, 0.4603408, 1.44678", \
+                  "0.02514813, 0.02784795, 0.03613302, 0.06263395, 0.1542903, 0.4604752, 1.446788", \
+                  "0.02521137, 0.02789673, 0.03616095, 0.06266435, 0.1543005, 0.4604644, 1.446777", \
+                  "0.02523467, 0.02799309, 0.03621153, 0.06270173, 0.1543058, 0.46048, 1.446779");
         }
         fall_transition ("sneakpulse_delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00160479, 0.00515068, 0.0165315, 0.053059, 0.170297, 0.54658");
-          values ("0.02811993, 0.02940773, 0.03490937, 0.04817941, 0.08383927, 0.1979635, 0.588893", \
-                  "0.02733583, 0.03001613, 0.03522405, 0.04812534, 0.08383897, 0.1979372, 0.5888856", \
-                  "0.0281368, 0.02944398, 0.03491691, 0.04820149, 0.08384615, 0.1979613, 0.5888939", \
-                  "0.02782935, 0.03001996, 0.03506131, 0.04842172, 0.08388433, 0.1978673, 0.5889013", \
-                  "0.02791224, 0.02998946, 0.03505246, 0.04842125, 0.08388841, 0.1978769, 0.5889015", \
-                  "0.02753157, 0.02966825, 0.03532639, 0.04799441, 0.08390328, 0.1978944, 0.5889016", \
-                  "0.02734192, 0.02993337, 0.03529612, 0.04803068, 0.08383603, 0.1979519, 0.5888791");
+          values ("0.02702401, 0.02906431, 0.03442453, 0.04761627, 0.08352953, 0.1979799, 0.5890108", \
+                  "0.02703778, 0.02908309, 0.03442662, 0.04761251, 0.08353553, 0.1979306, 0.5889868", \
+                  "0.02703997, 0.02904868, 0.0344178, 0.04760288, 0.08358799, 0.1979411, 0.5890127", \
+                  "0.02703967, 0.02906744, 0.03442128, 0.04760358, 0.08357371, 0.1979004, 0.5890118", \
+                  "0.0270397, 0.02905368, 0.03443504, 0.04761348, 0.08358332, 0.1979506, 0.5890308", \
+                  "0.02701569, 0.02908287, 0.03442696, 0.04762516, 0.08356132, 0.1979489, 0.5890426", \
+                  "0.02701987, 0.02907485, 0.03443502, 0.04762499, 0.0835724, 0.1979628, 0.5890104");
         }
       }
     }

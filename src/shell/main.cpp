@@ -29,7 +29,8 @@ Flows
       -corner tt|ss|ff -kind extracted|plain -cell CELL
       -job clock_to_q|pin_capacitance -out FILE
       [-netlist FILE (build/netlist/KIND/CELL.spice)] [-run_root DIR (build/run)]
-      [-cell_dir DIR (cells)]
+      [-cell_dir DIR (cells)] [-step_check_only 0|1 (0): grid corners at half
+      the step, without the table]
   flow/write_liberty.tcl   Liberty files of one corner from the results
       -cells "CELL ..." -out DIR [-corner tt] [-kind extracted]
       [-results DIR (build/results)] [-cell_dir DIR (cells)]
@@ -45,6 +46,8 @@ Tcl commands
   run_char_job -job clock_to_q|pin_capacitance -name NAME -run_dir DIR
       -deck FILE -kit_lib FILE -spinit FILE -models FILE -section SECTION
       -netlist FILE -cell DICT -cell_file FILE -vdd V -temp C
+      [-step_check_only 0|1]
+  user_spiceinit_files   ngspice start-up files that the jobs do not read
   write_liberty -kit_lib FILE -cell DICT -results {DICT ...}
       -conditions CONDITIONS -out FILE [-lef FILE]
 )";
