@@ -28,7 +28,19 @@ The make variables in the following table select what is run.
 | `CHECK_EXCLUDE` | empty | ctest `-E` pattern of tests that `make check` skips |
 
 One cell is characterised with `make lib CELLS=dfxtp_1`, and the files of the
-other cells are left as they are. The script test `fresh_clone` runs both
+other cells are left as they are. Each job prints a line when it starts and
+ends, and a table job prints its points done and left every 25 points.
+
+On a fresh clone of commit bbbf388 on this 8-core machine, with the Debian
+packages already installed, `make lib` took 164 s (build, extraction and the
+four jobs of the two cells) and `make check` took 206 s, of which the
+`fresh_clone` test took 192 s. A clock-to-Q job runs on one core and takes 2
+to 3 minutes, so two cores take about as long as eight for the default
+cells.
+
+ngspice would read a `.spiceinit` from the working folder or the user's home
+folder at start-up. Every job reads an empty one of its own run folder
+instead, and the job list names each user file that was passed over. The script test `fresh_clone` runs both
 commands on a clone of the last commit, so uncommitted changes are not part of
 it.
 
