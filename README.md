@@ -34,9 +34,8 @@ ends, and a table job prints its points done and left every 25 points.
 On a fresh clone of commit bbbf388 on this 8-core machine, with the Debian
 packages already installed, `make lib` took 164 s (build, extraction and the
 four jobs of the two cells) and `make check` took 206 s, of which the
-`fresh_clone` test took 192 s. A clock-to-Q job runs on one core and takes 2
-to 3 minutes, so two cores take about as long as eight for the default
-cells.
+`fresh_clone` test took 192 s. Each clock-to-Q job runs on one core and took
+2 to 3 minutes of that.
 
 ngspice would read a `.spiceinit` from the working folder or the user's home
 folder at start-up. Every job reads an empty one of its own run folder
