@@ -108,17 +108,20 @@ SpiceWorker::SpiceWorker(const std::string &job, const std::string &run_dir)
   log_.open(run_dir + "/ngspice.log", std::ios::trunc);
   if (!log_) throw Error("job " + job + ": " + run_dir + "/ngspice.log cannot be written");
 
-  for (const std::string &file : ignored) log_ << "# user start-up file " << file << " is not read\n";
+  for (const std::string &file : ignored)
+    log_ << "# user start-up file " << file << " is not read\n";
   write_own_spiceinit(job, run_dir);
 
   // ngspice reads its start-up file once, at init, from the working folder
   std::filesystem::path caller = std::filesystem::current_path();
   std::filesystem::current_path(run_dir, failure);
-  if (failure) throw Error("job " + job + ": cannot enter run folder " + run_dir + ": " + failure.message());
+  if (failure)
+    throw Error("job " + job + ": cannot enter run folder " + run_dir + ": " + failure.message());
   process_used = true;
   ngSpice_Init(send_char, send_status, exit_request, nullptr, nullptr, thread_running, this);
   std::filesystem::current_path(caller, failure);
-  if (failure) throw Error("job " + job + ": cannot return to " + caller.string() + ": " + failure.message());
+  if (failure)
+    throw Error("job " + job + ": cannot return to " + caller.string() + ": " + failure.message());
 }
 
 SpiceWorker::~SpiceWorker() { log_.flush(); }
