@@ -121,6 +121,9 @@ EOF
 if ! command -v ngspice > /dev/null; then
   fail "ngspice is not on PATH"
 elif [[ -s $work/dfxtp_4.spice ]]; then
+  # An empty start-up file in the run folder keeps a user's .spiceinit out,
+  # as the jobs do
+  echo '* no start-up settings' > "$work/.spiceinit"
   (cd "$work" && OMP_NUM_THREADS=1 ngspice -b capture.sp > capture.out 2>&1)
   level() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$work/capture.out"; }
   first=$(level q_first)
