@@ -4,12 +4,40 @@ CI step times
 1 Runs
 ------
 
-``.ci/run`` was run twice on a clean clone of commit 08e1d40 with an empty
-``HOME``, on 2026-12-22, on this machine (8 cores, AMD EPYC). The first run had
-all 8 cores. The second was held to 2 cores with ``taskset -c 0,1``, which is
-the size that the architecture's budget assumes. Each run characterised the
-CI sample (dfxtp_4's clock-to-Q table and pin capacitances at tt) afresh and
-ran ``signoff run signoff/sneakpulse.toml`` whole, with its one fault.
+``.ci/run`` was run on clean clones on 2026-12-22, on this machine (8 cores,
+AMD EPYC). Each run characterised the CI sample (dfxtp_4's clock-to-Q table
+and pin capacitances at tt) afresh and ran ``signoff run
+signoff/sneakpulse.toml`` whole, with its one fault. The following table
+lists the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Cores
+     - ``HOME``
+   * - A
+     - 08e1d40
+     - 8
+     - empty
+   * - B
+     - 08e1d40
+     - 2 (``taskset -c 0,1``)
+     - empty
+   * - C
+     - 7c7ffcf
+     - 8
+     - empty
+   * - D
+     - 4f8b2eb
+     - 2 (``taskset -c 0,1``)
+     - a ``.spiceinit``, with the same file in the password entry's home
+
+Runs A and B used a 10 ps largest step with ngspice's default tolerances.
+Runs C and D used the step control of ``doc/method.rst``, section 3.1, and
+their ``make check`` holds the ``fresh_clone`` test, which runs ``make lib``
+and ``make check`` on a second clone.
 
 2 Results
 ---------
@@ -22,40 +50,59 @@ the noise steps that are not built yet.
    :header-rows: 1
 
    * - Step
-     - 8 cores (s)
-     - 2 cores (s)
+     - A (s)
+     - B (s)
+     - C (s)
+     - D (s)
      - Budget, 2 cores (min)
    * - install (``tools/install-deps.sh``)
+     - 1
+     - 0
      - 1
      - 0
      - 6, with the build
    * - build (``make build``)
      - 20
      - 38
+     - 22
+     - 36
      -
    * - unit and script tests (``make check``)
      - 7
      - 12
+     - 236
+     - 245
      - 2
    * - sample characterisation (``make sample``)
      - 112
      - 98
+     - 181
+     - 146
      - 22
    * - OpenSTA and Yosys on the written files
      - 0
      - 1
+     - 0
+     - 0
      - 5
    * - ``signoff run``, with its fault
      - 122
      - 108
+     - 170
+     - 165
      - 15
    * - whole run
      - 262
      - 257
+     - 610
+     - 593
      - 54
 
-The CLK-inverter fault took 119 s of the signoff step on 8 cores and 104 s on
-2. Its build re-extracts dfxtp_4 and remakes its two jobs, and the clock-to-Q
-job, which is one process of one thread, sets the time of both the sample and
-the fault, so 2 cores cost no more than 8. The install step found every package
-already present in both runs; on a fresh machine the apt installs add to it.
+The CLK-inverter fault took 166 s of the signoff step in run C and 161 s in
+run D. Its build re-extracts dfxtp_4 and remakes its two jobs, and the
+clock-to-Q job, which is one process of one thread, sets the time of both the
+sample and the fault, so 2 cores cost no more than 8. Most of ``make check``
+in runs C and D is the ``fresh_clone`` test, whose clone runs the two
+clock-to-Q jobs of the default cells at once. The install step found every
+package already present in every run, and on a fresh machine the apt
+installs add to it.
