@@ -292,3 +292,65 @@ the clock gate's disable rule. The rules were changed as below.
      - Not built yet: unit test that a probe at −60 ps does not mark the
        height immune; dfxtp_4 D at full height within 5% of 144 ps; pending
        ``unbuilt:review:d_glitch_alignment``.
+
+5 Review of the step control
+----------------------------
+
+The step control of ``doc/method.rst``, section 3.1, replaced the plan's
+10 ps largest step (the plan, section 4) after Q transitions were found to
+move by 1 to 2 ps with the step. One fresh reviewer read the change against
+the specification and the plan after it was built, because the repair that
+asked for it was filed from a review of the built clock-to-Q slice. The
+reviewer ran ngspice on dfxtp_4 and dfxtp_1 at tt (all 49 grid points and 102
+small-load midpoints, at the job's step, at half of it and at a 0.25 ps
+reference), on both plain cells, and whole dfxtp_4 jobs at ss and ff. No
+point missed its bound, and no run stopped on a time step or convergence
+error. A user's ``.spiceinit`` in the working folder and in ``HOME``, a
+relative ``PDK_ROOT``, ``-netlist`` and ``-out`` all held. The findings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - S1
+     - The half-step check ran the four grid corners only, and they are not
+       the worst points. On dfxtp_4 rise_transition at 0.122474 ns and
+       0.0005 pF moved by 0.100 ps against a 0.126 ps bound, where the
+       corners' worst moved by 0.040 ps, and the documents said that every
+       figure was checked.
+     - low
+     - The check runs the smallest load at every slew, where Q is fastest,
+       and the largest load at the first and last slew. The documents say
+       which points are checked, and that refinement midpoints are not.
+     - ``tests/scripts/step_convergence.sh`` (36 figures a cell, one of
+       them at 0.122474 ns and 0.0005 pF); the ``step_check`` entry of
+       every clock-to-Q result.
+   * - S2
+     - The check run was said to halve the step, but ngspice sets a
+       trapezoidal step from the square root of trtol times the tolerance,
+       so an eighth of trtol and chgtol cuts the steps on the Q edges about
+       three times (12 against 37 time points on dfxtp_4's rising Q at
+       0.01 ns and 0.0005 pF), at 2.85 times the cost of a run.
+     - low
+     - The stricter check run is kept, and the documents give the square
+       root and the measured refinement. The check run takes at most half
+       the step everywhere.
+     - ``doc/method.rst``, section 3.1; ``StepCheck`` unit test of the
+       check run's settings.
+   * - S3
+     - A user's spinit is still read: with ``SPICE_SCRIPTS`` naming a
+       folder whose ``spinit`` echoes a word, the word stood on line 1 of
+       the job's log and no line named the file.
+     - low
+     - The worker unsets ``SPICE_SCRIPTS`` and ``SPICE_LIB_DIR`` before
+       ngspice starts, so the installed spinit is read, and the job log and
+       the job list name the setting that was passed over.
+     - ``SpiceWorker.UserStartUpFileIsNotRead`` (a ``SPICE_SCRIPTS`` spinit
+       whose word must not reach the log) and
+       ``SpiceWorker.HomeStartUpFileIsListed``.

@@ -63,11 +63,13 @@ it starts and when it ends, and a table job prints its points done and left
 after every 25 points.
 
 ngspice reads a ``.spiceinit`` from its working folder at start-up, or else
-from the home folder of the user's password entry (not from ``HOME``), and a
-user's file could change the kit's settings. Each worker therefore writes an
-empty ``.spiceinit`` into its run folder and starts ngspice there, so that no
-user's file is read. The job's log names every user file that was passed
-over, and ``flow/jobs.tcl`` prints each once.
+from the home folder of the user's password entry (not from ``HOME``), and
+its ``spinit`` from the folder that ``SPICE_SCRIPTS`` or ``SPICE_LIB_DIR``
+names. A user's file could change the kit's settings. Each worker therefore
+writes an empty ``.spiceinit`` into its run folder, unsets both variables, so
+that the installed ``spinit`` is read, and starts ngspice in the run folder.
+The job's log names every user file and setting that was passed over, and
+``flow/jobs.tcl`` prints each once.
 
 3.1 Time step
 ~~~~~~~~~~~~~
@@ -100,15 +102,19 @@ the written transitions at small loads 1 to 2 ps too slow. With the
 tolerances of the table the control shortens the step on the edges, and the
 largest step only bounds the quiet stretches between them.
 
-Every figure is checked at half the step. The half-step run halves the
-largest step and takes an eighth of ``trtol`` and ``chgtol``, because the
-trapezoidal rule's local error goes with the cube of the step. A figure may
-move by at most 0.5% or 0.1 ps, whichever is larger (0.5% for a capacitance).
-Each clock-to-Q job runs the four corners of its grid again at half the step,
-and each pin capacitance job runs its transient twice. A figure that moves
-more stops the job with the figure named. ``flow/run_job.tcl
--step_check_only 1`` runs the settling calibration and the four corners
-alone, which the script test ``step_convergence`` does for both cells.
+Each clock-to-Q table is checked at half the step on the points where Q is
+fastest or slowest: the smallest load at every slew, and the largest load at
+the first and last slew. Each pin capacitance job runs its transient twice.
+The check run halves the largest step and takes an eighth of ``trtol`` and
+``chgtol``. ngspice sets a trapezoidal step from the square root of
+``trtol`` times the tolerance, so on the Q edges the check run's steps are
+about a third of the job's (37 against 12 time points on dfxtp_4's rising Q
+at 0.01 ns and 0.0005 pF), and nowhere more than half. A figure may move by
+at most 0.5% or 0.1 ps, whichever is larger (0.5% for a capacitance). A
+figure that moves more stops the job with the figure named. The refinement
+midpoints are not checked again. ``flow/run_job.tcl -step_check_only 1``
+runs the settling calibration and the checked points alone, which the script
+test ``step_convergence`` does for both cells.
 
 The settings were chosen in a trial at the four grid corners of dfxtp_4,
 made with ngspice batch decks outside the flow (not committed) that carried the clock-to-Q
@@ -116,7 +122,11 @@ testbench and the job's own edge times. A run at a 0.25 ps largest step with
 ngspice's default tolerances was the reference. The following table gives
 what each setting did to dfxtp_4's rise_transition at 0.01 ns and 0.0005 pF
 (25.09 ps in the reference), the hardest figure of the trial, and the analysis
-time summed over the four corners against the earlier 10 ps setting.
+time summed over the four corners against the earlier 10 ps setting. The
+times come from single runs made beside other runs, so they are rough. The
+review of the setting (``doc/design_review.rst``, section 5) measured 0.97,
+1.35, 0.77 and 0.86 for the 20 ps, 10 ps, ``chgtol`` 1e-16 and 40 ps rows,
+in the same order.
 
 .. list-table::
    :header-rows: 1
@@ -159,8 +169,9 @@ the analysis time. The 20 ps setting of the table holds it with the
 widest margin for its cost. The two cheaper settings move by 0.07 to 0.10 ps
 at the corners, close to the 0.126 ps bound, and a grid point between the
 corners could move by more. Over a whole clock-to-Q job the chosen setting
-costs 112 transients per core-minute against 162 before, which includes the
-four half-step runs (``doc/benchmark.rst``).
+costs 112 transients per core-minute against 162 before, with four check
+runs (``doc/benchmark.rst``). The review measured 1.52 times the analysis time
+of the earlier setting over the whole 7 by 7 grid.
 
 4 Clock-to-Q and pin capacitance
 --------------------------------

@@ -202,8 +202,10 @@ TEST(SpiceWorker, UserStartUpFileIsNotRead) {
   std::string place = runs + "start_up/user";
   std::string run = runs + "start_up/run";
   write_text(place + "/.spiceinit", "echo USER_START_UP_FILE_READ\n");
+  write_text(place + "/scripts/spinit", "echo USER_SPINIT_READ\n");
   ChildResult result = in_child([&] {
     std::filesystem::current_path(place);
+    setenv("SPICE_SCRIPTS", (place + "/scripts").c_str(), 1);
     std::vector<std::string> found = user_spiceinit_files();
     SpiceWorker worker("rc-start-up", run);
     worker.load(cases + "rc_delay.sp", {});
@@ -215,6 +217,10 @@ TEST(SpiceWorker, UserStartUpFileIsNotRead) {
   ASSERT_EQ(result.status, 0) << result.text;
   std::string log = read_text(run + "/ngspice.log");
   EXPECT_EQ(log.find("USER_START_UP_FILE_READ"), std::string::npos) << log;
+  EXPECT_EQ(log.find("USER_SPINIT_READ"), std::string::npos) << log;
+  EXPECT_NE(log.find("# user start-up file SPICE_SCRIPTS=" + place + "/scripts is not read"),
+            std::string::npos)
+      << log;
   EXPECT_NE(log.find("# user start-up file " +
                      std::filesystem::weakly_canonical(place + "/.spiceinit").string() +
                      " is not read"),
@@ -228,7 +234,7 @@ TEST(SpiceWorker, UserStartUpFileIsNotRead) {
   double delay = 0;
   std::string folder;
   text >> found >> delay >> folder;
-  EXPECT_GE(found, 1);
+  EXPECT_GE(found, 2);
   EXPECT_NEAR(delay, std::log(2.0) * 1e-9, 0.01e-9);
   EXPECT_EQ(folder, std::filesystem::weakly_canonical(place).string());
 }
@@ -241,6 +247,7 @@ TEST(SpiceWorker, HomeStartUpFileIsListed) {
   ChildResult result = in_child([&] {
     std::filesystem::current_path(clean);
     setenv("HOME", home.c_str(), 1);
+    setenv("SPICE_LIB_DIR", "/nokit/share", 1);
     std::string listed;
     for (const std::string &file : user_spiceinit_files()) listed += file + "\n";
     return listed;
@@ -249,5 +256,6 @@ TEST(SpiceWorker, HomeStartUpFileIsListed) {
   EXPECT_NE(result.text.find(std::filesystem::weakly_canonical(home + "/.spiceinit").string()),
             std::string::npos)
       << result.text;
+  EXPECT_NE(result.text.find("SPICE_LIB_DIR=/nokit/share"), std::string::npos) << result.text;
   EXPECT_EQ(result.text.find(clean), std::string::npos) << result.text;
 }

@@ -251,31 +251,41 @@ ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc,
     }
   }
 
-  // Corners of the grid again at half the step
+  // Smallest load at every slew, where Q is fastest, and the largest load at
+  // the first and last slew, again at half the step
+  std::vector<std::pair<size_t, size_t>> checked;
+  for (size_t row = 0; row < arc.slews.size(); ++row) checked.push_back({row, 0});
+  if (arc.loads.size() > 1) {
+    checked.push_back({0, arc.loads.size() - 1});
+    if (arc.slews.size() > 1) checked.push_back({arc.slews.size() - 1, arc.loads.size() - 1});
+  }
   StepControl step;
   result.step_check.control = step.describe();
-  for (double slew : {arc.slews.front(), arc.slews.back()}) {
-    for (double load : {arc.loads.front(), arc.loads.back()}) {
-      PointValues values = step_check_only ? measure(slew, load) : PointValues();
-      PointValues halved =
-          runner.run(slew, load, fit.allowance(load), false, step.halved()).values;
-      for (const std::string &name : table_names) {
-        double value = 0;
-        if (step_check_only) {
-          value = values.at(name);
-        } else {
-          const Table2D &table = result.tables.tables.at(name);
-          size_t row = slew == arc.slews.front() ? 0 : table.index1.size() - 1;
-          size_t column = load == arc.loads.front() ? 0 : table.index2.size() - 1;
-          value = table.values[row][column];
-        }
-        std::string figure = name + " at " + number(slew) + " ns " + number(load) + " pF";
-        try {
-          result.step_check.figures.push_back(
-              judge_step(figure, value, halved.at(name), kTimeStepBound));
-        } catch (const Error &error) {
-          worker.fail("arc " + arc.related + " to " + arc.pin + ", step check", error.what());
-        }
+  for (const auto &[row, column] : checked) {
+    double slew = arc.slews[row];
+    double load = arc.loads[column];
+    PointValues values = step_check_only ? measure(slew, load) : PointValues();
+    PointValues halved = runner.run(slew, load, fit.allowance(load), false, step.halved()).values;
+    for (const std::string &name : table_names) {
+      double value = 0;
+      if (step_check_only) {
+        value = values.at(name);
+      } else {
+        // Refinement may add index points, so the grid point is found by value
+        const Table2D &table = result.tables.tables.at(name);
+        size_t i = std::find(table.index1.begin(), table.index1.end(), slew) - table.index1.begin();
+        size_t j = std::find(table.index2.begin(), table.index2.end(), load) - table.index2.begin();
+        if (i == table.index1.size() || j == table.index2.size())
+          worker.fail("arc " + arc.related + " to " + arc.pin + ", step check",
+                      "grid point " + number(slew) + " ns " + number(load) + " pF is not in " + name);
+        value = table.values[i][j];
+      }
+      std::string figure = name + " at " + number(slew) + " ns " + number(load) + " pF";
+      try {
+        result.step_check.figures.push_back(
+            judge_step(figure, value, halved.at(name), kTimeStepBound));
+      } catch (const Error &error) {
+        worker.fail("arc " + arc.related + " to " + arc.pin + ", step check", error.what());
       }
     }
   }

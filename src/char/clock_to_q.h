@@ -53,13 +53,13 @@ struct SettleFit {
 struct ClockToQResult {
   RefineResult tables;          // ns, pF
   SettleFit settle;
-  StepCheck step_check;         // the grid's four corners at half the step
+  StepCheck step_check;         // smallest load at every slew, largest at two
   WorkerStats stats;
   double wall_seconds = 0;
 };
 
-// With step_check_only, the table is not measured and only the four corners
-// are run, at the job's step and at half of it
+// With step_check_only, the table is not measured and only the points of the
+// step check are run, at the job's step and at half of it
 ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc,
                               bool step_check_only = false);
 

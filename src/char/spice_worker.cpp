@@ -47,6 +47,9 @@ std::string lower(std::string text) {
   return text;
 }
 
+// Either points ngspice at a spinit of the user's
+const char *const spinit_variables[] = {"SPICE_SCRIPTS", "SPICE_LIB_DIR"};
+
 std::string canonical(const std::string &path) {
   std::error_code failure;
   std::filesystem::path resolved = std::filesystem::weakly_canonical(path, failure);
@@ -91,6 +94,9 @@ std::vector<std::string> user_spiceinit_files() {
     std::string path = canonical(place);
     if (std::find(found.begin(), found.end(), path) == found.end()) found.push_back(path);
   }
+  for (const char *name : spinit_variables)
+    if (const char *value = std::getenv(name))
+      if (*value) found.push_back(std::string(name) + "=" + value);
   return found;
 }
 
@@ -111,6 +117,7 @@ SpiceWorker::SpiceWorker(const std::string &job, const std::string &run_dir)
   for (const std::string &file : ignored)
     log_ << "# user start-up file " << file << " is not read\n";
   write_own_spiceinit(job, run_dir);
+  for (const char *name : spinit_variables) unsetenv(name);
 
   // ngspice reads its start-up file once, at init, from the working folder
   std::filesystem::path caller = std::filesystem::current_path();

@@ -30,15 +30,17 @@ struct StepControl {
   double reltol = 1e-4;
   double chgtol = 1e-17;        // C
 
-  // The trapezoidal rule's local error goes with the cube of the step, so an
-  // eighth of each tolerance halves every step that the error sets
+  // At most half the step everywhere. ngspice sets a trapezoidal step from
+  // the square root of trtol times the tolerance, so an eighth of trtol and
+  // chgtol shortens the steps that the error sets by about three times.
   StepControl halved() const;
   std::string describe() const;
 };
 
-// .spiceinit files that ngspice would read at start-up: the working folder's,
-// else the one in the password entry's home (ngspice does not use HOME), and
-// HOME's where it differs
+// Start-up files that ngspice would read: the working folder's .spiceinit,
+// else the one in the password entry's home (ngspice does not use HOME),
+// HOME's where it differs, and SPICE_SCRIPTS or SPICE_LIB_DIR, which choose
+// the spinit
 std::vector<std::string> user_spiceinit_files();
 
 // libngspice keeps global state, so a process holds one worker in its life

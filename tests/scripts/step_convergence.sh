@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# step_convergence.sh  grid corners of both flops at half the step
+# step_convergence.sh  clock-to-Q of both flops at half the step
 # ----------------------------------------------------------------------------
 set -uo pipefail
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -28,16 +28,18 @@ for cell in $cells; do
 done
 wait
 
-# 4 corners by 4 tables, each within 0.5% or 0.1 ps of its half-step value
+# 7 slews at the smallest load and 2 at the largest, by 4 tables, each
+# within 0.5% or 0.1 ps of its half-step value
 for cell in $cells; do
   result=$work/$cell.tcl
   check "$cell step check written" test -s "$result"
-  check "$cell 16 figures" test "$(tclsh <<< "
+  check "$cell 36 figures" test "$(tclsh <<< "
     set result [read [open $result]]
-    puts [llength [dict get \$result step_check figures]]")" = 16
+    puts [llength [dict get \$result step_check figures]]")" = 36
   check "$cell no figure moves" grep -q 'misses 0}' "$result"
   check "$cell at the fastest corner" grep -q '{{cell_rise at 0.01 ns 0.0005 pF}' "$result"
   check "$cell at the slowest corner" grep -q '{{fall_transition at 1.5 ns' "$result"
+  check "$cell inside the smallest-load column" grep -q '{{rise_transition at 0.122474 ns 0.0005 pF}' "$result"
   grep -o 'worst {[^}]*} change [^ ]* bound [^ ]*' "$result" | sed "s/^/$cell /"
 done
 
