@@ -9,8 +9,8 @@ netlist, as the flow runs it: one ngspice process on one thread, the models
 and the cell loaded once, and every transient made by ``alterparam``,
 ``reset``, ``option`` and ``tran`` with the step control of
 ``doc/method.rst``, section 3.1. The job measures the kit's 7 by 7 grid, two
-settling calibrations, the 240 midpoint checks of the refinement and the four
-grid corners again at half the step. Wall time is taken from the worker's start to the end of the
+settling calibrations, the 240 midpoint checks of the refinement and the 9
+points of the step check again at a finer step. Wall time is taken from the worker's start to the end of the
 last measure. Analysis time is the sum of ngspice's own ``Transient analysis
 time`` over the transients of the job.
 
@@ -25,7 +25,7 @@ process running, by this command:
 ---------
 
 The following table gives the figures that the command printed, on commit
-e455354 with the present step control, beside those of commit 8bb3631 with a
+d7699e8 with the present step control, beside those of commit 8bb3631 with a
 10 ps largest step and ngspice's default tolerances. Both were run on this
 8-core machine with no other ngspice process running.
 
@@ -36,26 +36,26 @@ e455354 with the present step control, beside those of commit 8bb3631 with a
      - present step control
      - 10 ps, defaults
    * - transients
-     - 295
+     - 300
      - 291
    * - wall time
-     - 157.8 s
+     - 175.1 s
      - 108.0 s
    * - ngspice analysis time
-     - 142.1 s
+     - 158.4 s
      - 91.1 s
    * - seconds per transient
-     - 0.535
+     - 0.584
      - 0.371
    * - transients per core-minute
-     - 112
+     - 103
      - 162
    * - wall over analysis time
      - 1.11
      - 1.19
 
-Four of the 295 transients run at half the step, and each of them costs
-about three transients at the job's own step.
+Nine of the 300 transients are the step check's finer runs, and each of them
+costs about three transients at the job's own step.
 
 3 Notes
 -------
@@ -64,5 +64,5 @@ The job's transients last from 14 ns (fast slews, small loads) to 52 ns
 (1.5 ns slews at 0.5466 pF), because the clock period follows Q's settling at
 the load. The per-transient figure is therefore an average over the grid and
 the midpoints, and a job with a shorter grid or smaller loads runs faster
-(dfxtp_1, whose largest load is 0.1621 pF, took 0.45 s a transient in the
-``make lib`` run of commit e455354, beside three other jobs).
+(dfxtp_1, whose largest load is 0.1621 pF, took 0.49 s a transient in the
+``make lib`` run of commit d7699e8, beside three other jobs).

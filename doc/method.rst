@@ -167,10 +167,12 @@ in the same order.
 A largest step alone had to come down to 1 ps to hold the bound, at 8 times
 the analysis time. The 20 ps setting of the table holds it with the
 widest margin for its cost. The two cheaper settings move by 0.07 to 0.10 ps
-at the corners, close to the 0.126 ps bound, and a grid point between the
-corners could move by more. Over a whole clock-to-Q job the chosen setting
-costs 112 transients per core-minute against 162 before, with four check
-runs (``doc/benchmark.rst``). The review measured 1.52 times the analysis time
+at the corners, close to the 0.126 ps bound, and points between the corners
+move by more: with the chosen setting dfxtp_4's rise_transition at
+0.122474 ns and 0.0005 pF moves by 0.100 ps, against 0.040 ps at the worst
+corner. Over a whole clock-to-Q job the chosen setting costs 103 transients
+per core-minute against 162 before, with its 9 check runs
+(``doc/benchmark.rst``). The review measured 1.52 times the analysis time
 of the earlier setting over the whole 7 by 7 grid.
 
 4 Clock-to-Q and pin capacitance

@@ -8,7 +8,8 @@ The library holds dfxtp_4 and dfxtp_1 at tt_025C_1v80, each with its pin
 capacitances and its rising_edge CLK-to-Q arc (cell_rise, cell_fall,
 rise_transition, fall_transition) on the kit's 7 by 7 grid. The files in
 ``liberty/tt/`` were written by ``make lib`` on commit e455354, with the step
-control of ``doc/method.rst``, section 3.1. Setup, hold and min_pulse_width
+control of ``doc/method.rst``, section 3.1, and ``make lib`` on commit d7699e8,
+whose step check covers more points, wrote them again unchanged. Setup, hold and min_pulse_width
 are not written yet and stand on ``signoff/pending``.
 
 The earlier files were written by ``make lib JOBS=4`` on commit 8bb3631,
@@ -40,11 +41,13 @@ gives from a comparison of the two sets of files.
 2 Time step
 -----------
 
-Every clock-to-Q job of the ``make lib`` run checked the four corners of its
-grid at half the step, and every pin capacitance job its whole transient. No
-figure moved by more than its bound of 0.5% or 0.1 ps. The following table
-gives the worst figure of each job, from the ``step_check`` entry of its
-result and from the script test ``step_convergence`` on the same commit.
+Every clock-to-Q job of the ``make lib`` run on commit d7699e8 ran its step
+check on the smallest load at every slew and on the largest load at the first
+and last slew, and every pin capacitance job ran its transient twice. No
+checked figure moved by more than its bound of 0.5% or 0.1 ps. The refinement
+midpoints were not checked again. The following table gives the worst figure
+of each job, from the ``step_check`` entry of its result. The script test
+``step_convergence`` gives the same clock-to-Q figures.
 
 .. list-table::
    :header-rows: 1
@@ -54,12 +57,12 @@ result and from the script test ``step_convergence`` on the same commit.
      - Moved
      - Bound
    * - dfxtp_4 clock-to-Q
-     - rise_transition at 0.01 ns, 0.0005 pF
-     - 0.040 ps
+     - rise_transition at 0.122474 ns, 0.0005 pF
+     - 0.100 ps
      - 0.126 ps
    * - dfxtp_1 clock-to-Q
-     - rise_transition at 0.01 ns, 0.0005 pF
-     - 0.062 ps
+     - rise_transition at 0.282311 ns, 0.0005 pF
+     - 0.069 ps
      - 0.128 ps
    * - dfxtp_4 pin capacitance
      - CLK rise_capacitance
@@ -70,15 +73,20 @@ result and from the script test ``step_convergence`` on the same commit.
      - 0.00015 fF
      - 0.0102 fF
 
+The review of the step control ran all 49 grid points of dfxtp_4 and
+102 small-load midpoints at half the step, with no point past its bound, and
+found the job's step within 0.107 ps of a 0.25 ps reference at 14 points
+(``doc/design_review.rst``, section 5).
+
 3 Midpoint refinement
 ---------------------
 
 Every table was checked at 240 midpoints, geometric and arithmetic, against
 direct ngspice runs, and no index point had to be added, as before. Each
-clock-to-Q job made 295 transients: 49 on the grid, 2 settling calibrations,
-240 midpoints and 4 at half the step. In the ``make lib`` run, with four jobs
-at once, dfxtp_4's took 163 s and dfxtp_1's 134 s (101 s and 87 s with the
-earlier step).
+clock-to-Q job made 300 transients: 49 on the grid, 2 settling calibrations,
+240 midpoints and 9 for the step check. In the ``make lib`` run on commit
+d7699e8, with four jobs at once, dfxtp_4's took 181 s and dfxtp_1's 148 s
+(101 s and 87 s with the earlier step, on commit 8bb3631).
 
 4 Sign-off
 ----------
