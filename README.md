@@ -31,11 +31,11 @@ One cell is characterised with `make lib CELLS=dfxtp_1`, and the files of the
 other cells are left as they are. Each job prints a line when it starts and
 ends, and a table job prints its points done and left every 25 points.
 
-On a fresh clone of commit bbbf388 on this 8-core machine, with the Debian
-packages already installed, `make lib` took 164 s (build, extraction and the
-four jobs of the two cells) and `make check` took 206 s, of which the
-`fresh_clone` test took 192 s. Each clock-to-Q job runs on one core and took
-2 to 3 minutes of that.
+On a fresh clone of commit a4d8771 on this 8-core machine, with the Debian
+packages already installed, `make lib` took 238 s (build, extraction and the
+four jobs of the two cells) and `make check` took 282 s, of which the
+`fresh_clone` test took 252 s. Each clock-to-Q job runs on one core and took
+about 3 minutes of that.
 
 ngspice would read a `.spiceinit` from the working folder or the user's home
 folder at start-up. Every job reads an empty one of its own run folder
