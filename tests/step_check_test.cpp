@@ -75,10 +75,20 @@ TEST(StepCheck, MissesListEveryFigurePastItsBound) {
   EXPECT_EQ(check.worst().name, "c");
 }
 
+TEST(StepCheck, MissTextNamesCountAndWorst) {
+  StepCheck passing{"max step 2e-11 s", {judge_step("a", 1.0049, 1.0, kTimeStepBound)}};
+  EXPECT_EQ(step_miss_text(passing, "ps"), "");
+  StepCheck missing{"max step 2e-11 s", {judge_step("a", 1.0051, 1.0, kTimeStepBound),
+                                         judge_step("c", 0.0102, 0.01, kTimeStepBound)}};
+  EXPECT_EQ(step_miss_text(missing, "ps"),
+            "2 figures move at half the step (max step 2e-11 s), worst c by 0.2 ps against 0.1 ps");
+}
+
 TEST(StepCheck, NoFiguresThrows) {
   StepCheck empty;
   EXPECT_THROW(empty.worst(), Error);
   EXPECT_THROW(step_check_dict(empty), Error);
+  EXPECT_EQ(step_miss_text(empty, "ps"), "");
 }
 
 TEST(StepCheck, DictNamesWorstAndMisses) {

@@ -289,15 +289,8 @@ ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc,
       }
     }
   }
-  std::vector<StepFigure> misses = result.step_check.misses();
-  if (!misses.empty()) {
-    const StepFigure &worst = result.step_check.worst();
-    worker.fail("arc " + arc.related + " to " + arc.pin + ", step check",
-                std::to_string(misses.size()) + " figures move at half the step (" +
-                    result.step_check.control + "), worst " + worst.name + " by " +
-                    number(worst.change() * 1000, "%.4g") + " ps against " +
-                    number(worst.bound * 1000, "%.4g") + " ps");
-  }
+  std::string missed = step_miss_text(result.step_check, "ps");
+  if (!missed.empty()) worker.fail("arc " + arc.related + " to " + arc.pin + ", step check", missed);
 
   result.stats = worker.stats();
   result.wall_seconds = worker.wall_seconds();

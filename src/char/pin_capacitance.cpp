@@ -145,15 +145,8 @@ PinCapacitanceResult run_pin_capacitance(const JobSetup &setup, const std::strin
       worker.fail(context + ", step check", error.what());
     }
   }
-  std::vector<StepFigure> misses = result.step_check.misses();
-  if (!misses.empty()) {
-    const StepFigure &worst = result.step_check.worst();
-    worker.fail(context + ", step check",
-                std::to_string(misses.size()) + " figures move at half the step (" +
-                    result.step_check.control + "), worst " + worst.name + " by " +
-                    number(worst.change() * 1000, "%.4g") + " fF against " +
-                    number(worst.bound * 1000, "%.4g") + " fF");
-  }
+  std::string missed = step_miss_text(result.step_check, "fF");
+  if (!missed.empty()) worker.fail(context + ", step check", missed);
 
   result.stats = worker.stats();
   result.wall_seconds = worker.wall_seconds();

@@ -58,6 +58,15 @@ std::vector<StepFigure> StepCheck::misses() const {
   return missed;
 }
 
+std::string step_miss_text(const StepCheck &check, const std::string &milli_unit) {
+  std::vector<StepFigure> missed = check.misses();
+  if (missed.empty()) return "";
+  const StepFigure &worst = check.worst();
+  return std::to_string(missed.size()) + " figures move at half the step (" + check.control +
+         "), worst " + worst.name + " by " + number(worst.change() * 1000, "%.4g") + " " +
+         milli_unit + " against " + number(worst.bound * 1000, "%.4g") + " " + milli_unit;
+}
+
 std::string step_check_dict(const StepCheck &check) {
   std::ostringstream out;
   out << "step_check {control {" << check.control << "} figures {";

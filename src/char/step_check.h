@@ -41,6 +41,10 @@ struct StepCheck {
   std::vector<StepFigure> misses() const;
 };
 
+// Empty when every figure passes; else the count and the worst figure, in
+// thousandths of the figure's unit (ps of ns, fF of pF)
+std::string step_miss_text(const StepCheck &check, const std::string &milli_unit);
+
 // Result lines (Tcl dict entry step_check)
 std::string step_check_dict(const StepCheck &check);
 
