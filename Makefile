@@ -5,6 +5,7 @@ CORNER     ?= tt
 CELLS      ?= dfxtp_4 dfxtp_1
 JOBS       ?= $(shell nproc)
 KIND       ?= extracted
+CELL_DIR   ?= cells
 
 BUILD      := build
 CMAKE_DIR  := $(BUILD)/cmake
@@ -13,7 +14,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps build check lib sample plain netlists results liberty install-lib clean
+.PHONY: deps build check lib sample netlists results liberty clean
 
 # ----------------------------------------------------------------------------
 # Tools and build
@@ -51,14 +52,14 @@ $(BUILD)/netlist/plain/%.spice: extract/plain.tcl flow/corners.tcl
 # ----------------------------------------------------------------------------
 $(BUILD)/jobs/$(CORNER)-$(KIND).mk: build FORCE
 	$(SNEAKPULSE) flow/jobs.tcl -corner $(CORNER) -kind $(KIND) -cells "$(CELLS)" \
-	  $(if $(JOB_KINDS),-jobs "$(JOB_KINDS)") -out $@
+	  -cell_dir $(CELL_DIR) $(if $(JOB_KINDS),-jobs "$(JOB_KINDS)") -out $@
 
 results: $(BUILD)/jobs/$(CORNER)-$(KIND).mk netlists
 	$(MAKE) -f $< -j $(JOBS) all
 
 liberty: results
 	$(SNEAKPULSE) flow/write_liberty.tcl -corner $(CORNER) -kind $(KIND) -cells "$(CELLS)" \
-	  -out $(BUILD)/liberty/$(KIND)/$(CORNER)
+	  -cell_dir $(CELL_DIR) -out $(BUILD)/liberty/$(KIND)/$(CORNER)
 
 # Whole library of the extracted cells, installed as the committed product.
 # A cell is removed only when the run listed it as left out. A cell neither
@@ -79,9 +80,9 @@ lib: liberty
 	  fi || exit 1; \
 	done
 
-# CI sample: dfxtp_4's clock-to-Q table and pin capacitances, rebuilt under build/
+# CI sample: every job of dfxtp_4, rebuilt under build/
 sample:
-	$(MAKE) liberty CELLS=dfxtp_4 JOB_KINDS="clock_to_q pin_capacitance"
+	$(MAKE) liberty CELLS=dfxtp_4
 
 clean:
 	rm -rf $(BUILD)

@@ -41,3 +41,26 @@ proc read_cell_file {folder name} {
     if {[dict get $cell name] ne $name} { error "$shown defines [dict get $cell name], not $name" }
     return $cell
 }
+
+# Jobs of a cell, from the kinds of its arcs
+proc cell_jobs {cell} {
+    set jobs {}
+    foreach arc [dict get $cell arcs] {
+        switch -- [dict get $arc kind] {
+            clock_to_q      { lappend jobs clock_to_q }
+            setup           { lappend jobs setup_rise setup_fall }
+            hold            { lappend jobs hold_rise hold_fall }
+            min_pulse_width { lappend jobs min_pulse_width }
+            default         { error "arc kind '[dict get $arc kind]' has no job" }
+        }
+    }
+    return [concat $jobs pin_capacitance]
+}
+
+# Deck template of a job
+proc job_deck {job} {
+    switch -- $job {
+        setup_rise - setup_fall - hold_rise - hold_fall - min_pulse_width { return decks/constraint.sp }
+        default { return decks/$job.sp }
+    }
+}

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 # sneakpulse flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1"
 #     [-jobs "clock_to_q pin_capacitance"] [-cell_dir DIR] -out build/jobs/tt-extracted.mk
+# Without -jobs, each cell gets the jobs of its arcs and its pin capacitances.
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
@@ -20,7 +21,7 @@ proc relative {path} {
     return $path
 }
 
-set options [list -jobs {clock_to_q pin_capacitance} -cell_dir [file join $root cells]]
+set options [list -jobs {} -cell_dir [file join $root cells]]
 if {[llength $argv] % 2} { fail "options come in -name value pairs: $argv" }
 foreach {name value} $argv {
     if {$name ni {-corner -kind -cells -jobs -out -cell_dir}} { fail "unknown option '$name'" }
@@ -43,11 +44,21 @@ if {$kind ni {extracted plain}} { fail "unknown netlist kind '$kind'" }
 if {![llength $cells]} { fail "no cells" }
 
 # Each cell file is read here too, so that a fault in one stops the run before any job
+set cell_job_list {}
 foreach cell $cells {
-    if {[catch {read_cell_file [file join $root $cell_dir] $cell} message]} { fail $message }
-}
-foreach job $jobs {
-    if {![file exists [file join $root decks $job.sp]]} { fail "no deck template decks/$job.sp for job '$job'" }
+    if {[catch {read_cell_file [file join $root $cell_dir] $cell} definition]} { fail $definition }
+    if {[catch {cell_jobs $definition} own]} { fail "$cell: $own" }
+    if {[llength $jobs]} {
+        foreach job $jobs {
+            if {$job ni $own} { fail "$cell has no job '$job'; its jobs are $own" }
+        }
+        set own $jobs
+    }
+    dict set cell_job_list $cell $own
+    foreach job $own {
+        set deck [job_deck $job]
+        if {![file exists [file join $root $deck]]} { fail "no deck template $deck for job '$job'" }
+    }
 }
 
 # Every job reads an empty start-up file of its own instead
@@ -63,10 +74,10 @@ set cell_option [expr {$cell_dir eq "cells" ? "" : " -cell_dir $cell_dir"}]
 set targets {}
 set rules {}
 foreach cell $cells {
-    foreach job $jobs {
+    foreach job [dict get $cell_job_list $cell] {
         set target build/results/$kind/$corner_name/$cell/$job.tcl
         lappend targets $target
-        append rules "\n$target: \$(SNEAKPULSE) build/netlist/$kind/$cell.spice decks/$job.sp $cell_dir/$cell.tcl \$(FLOW)\n"
+        append rules "\n$target: \$(SNEAKPULSE) build/netlist/$kind/$cell.spice [job_deck $job] $cell_dir/$cell.tcl \$(FLOW)\n"
         append rules "\t@mkdir -p \$(dir \$@)\n"
         append rules "\t\$(SNEAKPULSE) flow/run_job.tcl -corner $corner_name -kind $kind -cell $cell -job $job$cell_option -out \$@\n"
     }

@@ -2,7 +2,8 @@
 # run_job.tcl  one characterisation job of one cell
 # ----------------------------------------------------------------------------
 # sneakpulse flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4
-#     -job clock_to_q|pin_capacitance -out FILE [-netlist FILE] [-run_root DIR]
+#     -job clock_to_q|pin_capacitance|setup_rise|setup_fall|hold_rise|hold_fall|min_pulse_width
+#     -out FILE [-netlist FILE] [-run_root DIR]
 #     [-cell_dir DIR] [-step_check_only 1]
 
 set flow_dir [file dirname [file normalize [info script]]]
@@ -43,7 +44,7 @@ set cell_file [file normalize [file join [dict get $options -cell_dir] $cell_nam
 set netlist [dict get $options -netlist]
 if {$netlist eq ""} { set netlist [file join $root build netlist $kind $cell_name.spice] }
 set netlist [file normalize $netlist]
-set deck [file join $root decks $job.sp]
+set deck [file join $root [job_deck $job]]
 set models [dict get $corner models]
 set spinit [file join [file dirname $models] spinit]
 foreach file [list $netlist $deck $models $spinit [dict get $corner kit_lib]] {
@@ -91,5 +92,12 @@ if {$job eq "clock_to_q" && !$step_check_only} {
         set worst [dict get $refinement worst $table]
         puts "$name: $table misses the arc bound by [dict get $worst error_ps] ps\
               ([dict get $worst error_pct]%) at [dict get $worst at] and stays out of the library"
+    }
+}
+if {$job in {setup_rise setup_fall hold_rise hold_fall}} {
+    set refinement [dict get $body refinement]
+    if {[dict get $refinement missed]} {
+        puts "$name: the table misses its bound between grid points by [dict get $refinement error_ps] ps\
+              at [dict get $refinement at] and stays out of the library"
     }
 }

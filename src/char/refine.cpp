@@ -77,8 +77,10 @@ struct Verdict {
 class Refiner {
  public:
   Refiner(const std::vector<std::string> &names, const PointMeasure &measure,
-          const RefineLimits &limits, const RefineProgress &progress, RefineResult &result)
-      : names_(names), measure_(measure), limits_(limits), progress_(progress), result_(result) {}
+          const RefineLimits &limits, const RefineProgress &progress, const PointCheck &check,
+          RefineResult &result)
+      : names_(names), measure_(measure), limits_(limits), progress_(progress), check_(check),
+        result_(result) {}
 
   // Grid and midpoints of the present grid
   void plan() {
@@ -94,7 +96,13 @@ class Refiner {
     auto found = cache_.find(key);
     if (found != cache_.end()) return found->second;
 
-    PointValues values = measure_(x1, x2);
+    return keep(key, measure_(x1, x2));
+  }
+
+  // A measured point, checked and cached
+  const PointValues &keep(const Key &key, PointValues values) {
+    double x1 = key.first;
+    double x2 = key.second;
     ++result_.measured;
     planned_.insert(key);
     for (const std::string &name : names_) {
@@ -106,12 +114,15 @@ class Refiner {
                     " that is not finite");
     }
     const PointValues &kept = cache_.emplace(key, std::move(values)).first->second;
-    if (progress_) {
-      int left = 0;
-      for (const Key &point : planned_) left += cache_.count(point) ? 0 : 1;
-      progress_(result_.measured, left);
-    }
+    report();
     return kept;
+  }
+
+  void report() const {
+    if (!progress_) return;
+    int left = 0;
+    for (const Key &point : planned_) left += cache_.count(point) || decided_.count(point) ? 0 : 1;
+    progress_(result_.measured + result_.decided, left);
   }
 
   void build_tables() {
@@ -130,6 +141,7 @@ class Refiner {
   Verdict judge(double x1, double x2, std::map<std::string, RefineError> *worst,
                 std::map<std::string, double> *worst_ratio) {
     checked_.insert({x1, x2});
+    if (check_ && !cache_.count({x1, x2}) && decide(x1, x2)) return Verdict();
     const PointValues &values = at(x1, x2);
     Verdict verdict;
     for (const std::string &name : names_) {
@@ -151,6 +163,29 @@ class Refiner {
     return verdict;
   }
 
+  // True when the check finds every table within bound. A decision holds as
+  // long as the lookup at the point is the same.
+  bool decide(double x1, double x2) {
+    Key key{x1, x2};
+    PointValues predicted, bound;
+    for (const std::string &name : names_) {
+      predicted[name] = lookup(result_.tables.at(name), x1, x2);
+      bound[name] = limits_.floor;
+    }
+    auto decided = decided_.find(key);
+    if (decided != decided_.end() && decided->second == predicted) return true;
+    std::optional<PointValues> values = check_(x1, x2, predicted, bound);
+    if (values) {
+      keep(key, std::move(*values));
+      return false;
+    }
+    bool first = !decided_.count(key);
+    decided_[key] = predicted;
+    if (first) ++result_.decided;
+    report();
+    return true;
+  }
+
   void add(int axis, double value) {
     std::vector<double> &index = axis == 1 ? result_.index_1 : result_.index_2;
     index.insert(std::upper_bound(index.begin(), index.end(), value), value);
@@ -166,10 +201,12 @@ class Refiner {
   const PointMeasure &measure_;
   const RefineLimits &limits_;
   const RefineProgress &progress_;
+  const PointCheck &check_;
   RefineResult &result_;
   std::map<Key, PointValues> cache_;
   std::set<Key> planned_;
   std::set<Key> checked_;
+  std::map<Key, PointValues> decided_;
 };
 
 struct Candidate {
@@ -187,17 +224,20 @@ RefineResult measure_and_refine(const std::vector<double> &index_1,
                                 const std::vector<double> &index_2,
                                 const std::vector<std::string> &names,
                                 const PointMeasure &measure, const RefineLimits &limits,
-                                const RefineProgress &progress) {
+                                const RefineProgress &progress,
+                                const PointCheck &check) {
   check_axis(index_1, 1);
   check_axis(index_2, 2);
   if (names.empty()) throw Error("no table names to measure");
   if (limits.max_added_per_axis < 0 || !(limits.relative >= 0) || !(limits.floor >= 0))
     throw Error("refinement limits are negative");
+  if (check && limits.relative != 0)
+    throw Error("a midpoint check needs an absolute bound, and the relative one is not zero");
 
   RefineResult result;
   result.index_1 = index_1;
   result.index_2 = index_2;
-  Refiner refiner(names, measure, limits, progress, result);
+  Refiner refiner(names, measure, limits, progress, check, result);
   refiner.plan();
   refiner.build_tables();
 

@@ -5,6 +5,7 @@
 
 #include <functional>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -16,9 +17,15 @@ namespace sneakpulse {
 using PointValues = std::map<std::string, double>;
 using PointMeasure = std::function<PointValues(double x1, double x2)>;
 
-// Called after every new point with the points measured and those planned
-// but not measured yet (grid and midpoints of the present grid)
+// Called after every new point with the points measured or decided and those
+// planned but not done yet (grid and midpoints of the present grid)
 using RefineProgress = std::function<void(int done, int left)>;
+
+// Decides a midpoint without measuring it where it can: no values when every
+// table lies within its bound of the lookup, else the values measured. Only
+// for absolute bounds (RefineLimits::relative zero).
+using PointCheck = std::function<std::optional<PointValues>(
+    double x1, double x2, const PointValues &lookup, const PointValues &bound)>;
 
 struct RefineLimits {
   int max_added_per_axis = 4;
@@ -51,6 +58,7 @@ struct RefineResult {
   std::vector<RefineStep> steps;
   int checked = 0;                          // midpoints simulated
   int measured = 0;                         // every call of the measure
+  int decided = 0;                          // midpoints found within bound unmeasured
   std::map<std::string, RefineError> worst; // largest error over bound, final grid
   std::vector<std::string> misses;          // tables whose worst exceeds its bound
 };
@@ -63,6 +71,7 @@ RefineResult measure_and_refine(const std::vector<double> &index_1,
                                 const std::vector<double> &index_2,
                                 const std::vector<std::string> &names,
                                 const PointMeasure &measure, const RefineLimits &limits,
-                                const RefineProgress &progress = nullptr);
+                                const RefineProgress &progress = nullptr,
+                                const PointCheck &check = nullptr);
 
 }  // namespace sneakpulse

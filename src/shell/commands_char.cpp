@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "char/clock_to_q.h"
+#include "char/constraint.h"
 #include "char/deck.h"
 #include "char/job.h"
 #include "char/pin_capacitance.h"
@@ -165,6 +166,37 @@ const KitTimingGroup &clock_to_q_group(const std::vector<KitTimingGroup> &groups
   return *match;
 }
 
+// The kit's group of a constraint; its rise_constraint index sets the grid
+const KitTimingGroup &constraint_group(const std::vector<KitTimingGroup> &groups,
+                                       const std::string &pin, const std::string &related,
+                                       const std::string &timing_type, const std::string &kit_cell,
+                                       const std::string &kit_lib) {
+  const KitTimingGroup *match = nullptr;
+  for (const KitTimingGroup &group : groups)
+    if (group.pin == pin && group.related_pin == related && group.timing_type == timing_type)
+      match = &group;
+  if (!match)
+    throw Error(kit_lib + ": cell " + kit_cell + " has no " + timing_type + " group on " + pin +
+                " related to " + related);
+  if (!match->index_1.count("rise_constraint"))
+    throw Error(kit_lib + ": cell " + kit_cell + " " + timing_type + " on " + pin +
+                " has no rise_constraint index");
+  if (!(match->violation_delay_degrade_pct > 0))
+    throw Error(kit_lib + ": cell " + kit_cell + " " + timing_type + " on " + pin +
+                " has no positive violation_delay_degrade_pct");
+  return *match;
+}
+
+// The kit's points with the arithmetic midpoint of each interval added
+std::vector<double> with_midpoints(const std::vector<double> &index) {
+  std::vector<double> grid;
+  for (size_t i = 0; i < index.size(); ++i) {
+    if (i) grid.push_back(0.5 * (index[i - 1] + index[i]));
+    grid.push_back(index[i]);
+  }
+  return grid;
+}
+
 void check_kit(const KitHeader &header, double vdd, double temp) {
   if (header.units.time != "1ns")
     throw Error(header.file + ": time_unit is '" + header.units.time + "', results are in 1ns");
@@ -179,7 +211,8 @@ void check_kit(const KitHeader &header, double vdd, double temp) {
 }
 
 // ----------------------------------------------------------------------------
-// run_char_job -job clock_to_q|pin_capacitance -name NAME -run_dir DIR
+// run_char_job -job clock_to_q|pin_capacitance|setup_rise|setup_fall|hold_rise|
+//   hold_fall|min_pulse_width -name NAME -run_dir DIR
 //   -deck TEMPLATE -kit_lib FILE -spinit FILE -models FILE -section S
 //   -netlist FILE -cell DICT -cell_file FILE -vdd V -temp T ?-step_check_only 0|1?
 // ----------------------------------------------------------------------------
@@ -234,6 +267,42 @@ int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *cons
     } else if (job == "pin_capacitance") {
       double slew = group.index_1.at("cell_rise").front();
       body = pin_capacitance_dict(run_pin_capacitance(setup, pins.clock, pins.data, slew));
+    } else if (job == "setup_rise" || job == "setup_fall" || job == "hold_rise" ||
+               job == "hold_fall") {
+      bool setup_job = job.compare(0, 5, "setup") == 0;
+      ConstraintArc arc;
+      arc.related = pins.clock;
+      arc.pin = pins.data;
+      arc.output = pins.output;
+      arc.timing_type = setup_job ? "setup_rising" : "hold_rising";
+      arc.test = setup_job ? ConstraintTest::setup : ConstraintTest::hold;
+      arc.data_rises = job.size() > 4 && job.compare(job.size() - 4, 4, "rise") == 0;
+      const KitTimingGroup &kit = constraint_group(groups, pins.data, pins.clock, arc.timing_type,
+                                                   pins.kit_cell, options["-kit_lib"]);
+      if (!kit.index_2.count("rise_constraint"))
+        throw Error(options["-kit_lib"] + ": cell " + pins.kit_cell + " " + arc.timing_type +
+                    " has no constrained_pin_transition index");
+      arc.related_slews = with_midpoints(kit.index_1.at("rise_constraint"));
+      arc.constrained_slews = with_midpoints(kit.index_2.at("rise_constraint"));
+      arc.load = group.index_2.at("cell_rise").front();
+      arc.degrade_pct = kit.violation_delay_degrade_pct;
+      body = constraint_dict(arc, run_constraint(setup, arc));
+    } else if (job == "min_pulse_width") {
+      const KitTimingGroup &kit = constraint_group(groups, pins.clock, pins.clock, "min_pulse_width",
+                                                   pins.kit_cell, options["-kit_lib"]);
+      const KitTimingGroup &setup_kit = constraint_group(
+          groups, pins.data, pins.clock, "setup_rising", pins.kit_cell, options["-kit_lib"]);
+      PulseArc arc;
+      arc.related = pins.clock;
+      arc.output = pins.output;
+      arc.slews = with_midpoints(kit.index_1.at("rise_constraint"));
+      arc.data_slew = setup_kit.index_2.count("rise_constraint")
+                          ? setup_kit.index_2.at("rise_constraint").front()
+                          : throw Error(options["-kit_lib"] + ": cell " + pins.kit_cell +
+                                        " setup_rising has no constrained_pin_transition index");
+      arc.load = group.index_2.at("cell_rise").front();
+      arc.degrade_pct = kit.violation_delay_degrade_pct;
+      body = pulse_dict(arc, run_min_pulse_width(setup, arc));
     } else {
       throw Error("run_char_job: unknown job '" + job + "'");
     }

@@ -1,0 +1,709 @@
+// ----------------------------------------------------------------------------
+// constraint.cpp  setup, hold and pulse-width searches of a flip-flop
+// ----------------------------------------------------------------------------
+#include "char/constraint.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <optional>
+#include <sstream>
+#include <tuple>
+
+#include "char/deck.h"
+#include "common/error.h"
+#include "liberty/lookup.h"
+
+namespace sneakpulse {
+
+namespace {
+
+constexpr double nano = 1e-9;
+constexpr double pico_farad = 1e-12;
+
+// Edge plan, s
+constexpr double start_pad = 0.2 * nano;       // operating point to the first ramp
+constexpr double flat = 0.5 * nano;            // clock level between ramps
+constexpr double settle_margin = 0.3 * nano;   // after the first capture's Q
+constexpr double far_margin = 1 * nano;        // reference data beyond both half ramps
+constexpr double tail_margin = 0.5 * nano;     // after twice the reference
+constexpr double padding = 1 * nano;           // unused corners past the stop
+constexpr size_t clock_corners = 12;
+constexpr size_t data_corners = 8;
+
+constexpr double held_band = 0.1;              // share of vdd
+constexpr double reference_guess = 1 * nano;   // settling of a reference run
+constexpr int progress_every = 25;
+
+std::string number(double value, const char *format = "%.7g") {
+  char text[40];
+  std::snprintf(text, sizeof text, format, value);
+  return text;
+}
+
+std::string list(const std::vector<double> &values, const char *format = "%.7g") {
+  std::string text;
+  for (double value : values) text += (text.empty() ? "" : " ") + number(value, format);
+  return "{" + text + "}";
+}
+
+const char *edge_word(bool rises) { return rises ? "rise" : "fall"; }
+
+// Corners of one edge between its 50% point's half ramps
+void add_edge(Corners &corners, double time, double ramp, double from, double to) {
+  corners.push_back({time - ramp / 2, from});
+  corners.push_back({time + ramp / 2, to});
+}
+
+void pad(Corners &corners, size_t count, double stop, const std::string &name) {
+  if (corners.size() > count)
+    throw Error(name + " needs " + std::to_string(corners.size()) + " corners, the deck has " +
+                std::to_string(count));
+  double level = corners.back().second;
+  double time = std::max(stop, corners.back().first) + padding;
+  while (corners.size() < count) {
+    corners.push_back({time, level});
+    time += padding;
+  }
+  for (size_t k = 1; k < corners.size(); ++k)
+    if (!(corners[k].first > corners[k - 1].first))
+      throw Error(name + " corner " + std::to_string(k + 1) + " at " +
+                  number(corners[k].first / nano) + " ns does not follow the one before");
+}
+
+void add_corner_parameters(Parameters &parameters, const Corners &corners,
+                           const std::string &prefix, double vdd) {
+  for (size_t k = 0; k < corners.size(); ++k) {
+    parameters.push_back({prefix + "_t" + std::to_string(k + 1), corners[k].first});
+    parameters.push_back({prefix + "_v" + std::to_string(k + 1), corners[k].second * vdd});
+  }
+}
+
+double data_ramp(const Ramps &ramps, bool rising) { return rising ? ramps.data_rise : ramps.data_fall; }
+
+}  // namespace
+
+const char *test_name(ConstraintTest test) {
+  switch (test) {
+    case ConstraintTest::setup: return "setup";
+    case ConstraintTest::hold: return "hold";
+    case ConstraintTest::pulse_high: return "pulse_high";
+    case ConstraintTest::pulse_low: return "pulse_low";
+  }
+  return "";
+}
+
+// ----------------------------------------------------------------------------
+// Stimulus
+// ----------------------------------------------------------------------------
+Corners pulse_corners(double start, double end, double lead_ramp, double trail_ramp, bool high) {
+  // Only full-swing pulses are written, as the kit writes them
+  if (start + lead_ramp / 2 > end - trail_ramp / 2 + 1e-9 * (lead_ramp + trail_ramp))
+    throw Error("pulse from " + number(start / nano) + " ns to " + number(end / nano) +
+                " ns is narrower than its ramps and would not reach the rail");
+  double base = high ? 0 : 1;
+  double top = high ? 1 : 0;
+  Corners corners;
+  corners.push_back({start - lead_ramp / 2, base});
+  corners.push_back({start + lead_ramp / 2, top});
+  if (end - trail_ramp / 2 > start + lead_ramp / 2 + 1e-9 * (lead_ramp + trail_ramp))
+    corners.push_back({end - trail_ramp / 2, top});
+  corners.push_back({end + trail_ramp / 2, base});
+  return corners;
+}
+
+double far_lead(const Ramps &ramps, bool data_rises) {
+  return (ramps.clock_rise + data_ramp(ramps, data_rises)) / 2 + far_margin;
+}
+
+ConstraintPlan plan_constraint(ConstraintTest test, bool data_rises, double skew,
+                               const Ramps &ramps, double reference) {
+  for (double ramp : {ramps.clock_rise, ramps.clock_fall, ramps.data_rise, ramps.data_fall})
+    if (!(ramp > 0) || !std::isfinite(ramp))
+      throw Error("ramp " + number(ramp) + " s is not a positive time");
+  if (!(reference > 0) || !std::isfinite(reference))
+    throw Error("reference clock-to-Q " + number(reference) + " s is not a positive time");
+  if (!std::isfinite(skew)) throw Error("skew is not finite");
+  bool pulse = test == ConstraintTest::pulse_high || test == ConstraintTest::pulse_low;
+  if (pulse && !(skew > 0)) throw Error("pulse width " + number(skew / nano) + " ns is not positive");
+
+  double rise = ramps.clock_rise;
+  double fall = ramps.clock_fall;
+  ConstraintPlan plan;
+  plan.first_capture = start_pad + rise / 2;
+  double ready = plan.first_capture + rise / 2 + reference + settle_margin;
+  double first_fall = plan.first_capture + rise / 2 + flat + fall / 2;
+  double from_clock = first_fall + fall / 2 + flat + rise / 2;
+
+  // Data levels: the stored one, then the one to capture
+  bool stored_high = test == ConstraintTest::hold ? data_rises : !data_rises;
+  double stored = stored_high ? 1 : 0;
+  double captured = 1 - stored;
+  plan.q_rises = !stored_high;
+  plan.data.push_back({0, stored});
+
+  double last = 0;
+  switch (test) {
+    case ConstraintTest::setup: {
+      double ramp = data_ramp(ramps, data_rises);
+      plan.capture = std::max(from_clock, ready + ramp / 2 + skew);
+      double edge = plan.capture - skew;
+      add_edge(plan.data, edge, ramp, stored, captured);
+      last = std::max(plan.capture + rise / 2, edge + ramp / 2);
+      break;
+    }
+    case ConstraintTest::hold: {
+      double arrive = data_ramp(ramps, !data_rises);
+      double leave = data_ramp(ramps, data_rises);
+      double lead = std::max(far_lead(ramps, !data_rises), (arrive + leave) / 2 + 1e-12 - skew);
+      plan.capture = std::max(from_clock, ready + arrive / 2 + lead);
+      add_edge(plan.data, plan.capture - lead, arrive, stored, captured);
+      add_edge(plan.data, plan.capture + skew, leave, captured, stored);
+      last = std::max(plan.capture + rise / 2, plan.capture + skew + leave / 2);
+      break;
+    }
+    case ConstraintTest::pulse_high: {
+      double ramp = data_ramp(ramps, data_rises);
+      double lead = far_lead(ramps, data_rises);
+      plan.capture = std::max(from_clock, ready + ramp / 2 + lead);
+      add_edge(plan.data, plan.capture - lead, ramp, stored, captured);
+      last = plan.capture + skew + fall / 2;
+      break;
+    }
+    case ConstraintTest::pulse_low: {
+      // D moves while the clock is still high from the first capture
+      double ramp = data_ramp(ramps, data_rises);
+      double edge = ready + ramp / 2;
+      add_edge(plan.data, edge, ramp, stored, captured);
+      first_fall = std::max(first_fall, edge + ramp / 2 + settle_margin + fall / 2);
+      plan.capture = first_fall + skew;
+      last = plan.capture + rise / 2;
+      break;
+    }
+  }
+  plan.stop = last + 2 * reference + tail_margin;
+
+  // Clock
+  plan.clock.push_back({0, 0});
+  if (test == ConstraintTest::pulse_low) {
+    add_edge(plan.clock, plan.first_capture, rise, 0, 1);
+    Corners low = pulse_corners(first_fall, plan.capture, fall, rise, false);
+    plan.clock.insert(plan.clock.end(), low.begin(), low.end());
+  } else {
+    Corners first = pulse_corners(plan.first_capture, first_fall, rise, fall, true);
+    plan.clock.insert(plan.clock.end(), first.begin(), first.end());
+    if (test == ConstraintTest::pulse_high) {
+      Corners second = pulse_corners(plan.capture, plan.capture + skew, rise, fall, true);
+      plan.clock.insert(plan.clock.end(), second.begin(), second.end());
+    } else {
+      add_edge(plan.clock, plan.capture, rise, 0, 1);
+    }
+  }
+  pad(plan.clock, clock_corners, plan.stop, "clock");
+  pad(plan.data, data_corners, plan.stop, "data");
+  return plan;
+}
+
+// ----------------------------------------------------------------------------
+// Pass rule
+// ----------------------------------------------------------------------------
+Verdict judge_capture(const Waveform &clock, const Waveform &q, const ConstraintPlan &plan,
+                      double vdd, const Thresholds &thresholds, double reference,
+                      double degrade_pct) {
+  if (!(degrade_pct > 0)) throw Error("pushout limit " + number(degrade_pct) + "% is not positive");
+  double band = held_band * vdd;
+  double stored = plan.q_rises ? 0 : vdd;
+  double wanted = plan.q_rises ? vdd : 0;
+  Edge q_edge = plan.q_rises ? Edge::rise : Edge::fall;
+  double end = std::min(plan.stop, q.time.back());
+
+  double clock_at = crossing(clock, thresholds.input_rise_pct / 100 * vdd, Edge::rise,
+                             plan.capture - 0.01 * nano, end);
+  double before = value_at(q, clock_at);
+  if (std::fabs(before - stored) > band)
+    throw Error(q.name + ": " + number(before) + " V at the capturing clock edge (" +
+                number(clock_at / nano) + " ns) is not the stored level " + number(stored) + " V");
+
+  Verdict verdict;
+  double q_pct = plan.q_rises ? thresholds.output_rise_pct : thresholds.output_fall_pct;
+  double q_at = 0;
+  try {
+    q_at = crossing(q, q_pct / 100 * vdd, q_edge, clock_at, end);
+  } catch (const Error &) {
+    verdict.reason = "Q does not take the new level";
+    return verdict;
+  }
+  verdict.delay = q_at - clock_at;
+  double limit = (1 + degrade_pct / 100) * reference;
+  if (verdict.delay > limit) {
+    verdict.reason = "clock-to-Q " + number(verdict.delay / nano) + " ns is past " +
+                     number(limit / nano) + " ns";
+    return verdict;
+  }
+
+  // Q must reach and keep the new level
+  double entered = -1;
+  for (size_t i = 0; i < q.time.size(); ++i) {
+    if (q.time[i] < q_at || q.time[i] > end) continue;
+    if (std::fabs(q.value[i] - wanted) <= band) {
+      entered = q.time[i];
+      break;
+    }
+  }
+  if (entered < 0) {
+    verdict.reason = "Q does not settle at the new level";
+    return verdict;
+  }
+  try {
+    check_held(q, wanted, band, entered, end);
+  } catch (const Error &error) {
+    verdict.reason = std::string("Q leaves the new level: ") + error.what();
+    return verdict;
+  }
+  verdict.passes = true;
+  return verdict;
+}
+
+const std::vector<std::pair<double, double>> &unseen_points() {
+  static const std::vector<std::pair<double, double>> points{
+      {0.02, 0.03}, {0.18, 0.62}, {0.42, 0.09}, {0.9, 1.1}, {1.37, 1.4}};
+  return points;
+}
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// One testbench in ngspice
+// ----------------------------------------------------------------------------
+class Bench {
+ public:
+  Bench(const JobSetup &setup, SpiceWorker &worker, double load, double degrade_pct)
+      : setup_(setup), worker_(worker), load_(load), degrade_pct_(degrade_pct) {}
+
+  Ramps ramps(double related, double constrained) const {
+    const Thresholds &thresholds = setup_.thresholds;
+    return {ramp_full_swing(thresholds, related, true) * nano,
+            ramp_full_swing(thresholds, related, false) * nano,
+            ramp_full_swing(thresholds, constrained, true) * nano,
+            ramp_full_swing(thresholds, constrained, false) * nano};
+  }
+
+  Verdict run(ConstraintTest test, bool data_rises, double skew, const Ramps &ramps,
+              double reference, const std::string &context, const StepControl &control) {
+    ConstraintPlan plan;
+    try {
+      plan = plan_constraint(test, data_rises, skew, ramps, reference);
+    } catch (const Error &error) {
+      worker_.fail(context, error.what());
+    }
+    Parameters parameters{{"load", load_ * pico_farad}};
+    add_corner_parameters(parameters, plan.clock, "ck", setup_.vdd);
+    add_corner_parameters(parameters, plan.data, "d", setup_.vdd);
+    worker_.transient(parameters, plan.stop, context, control);
+    Waveform clock = worker_.vector("v(clk)", context);
+    Waveform q = worker_.vector("v(q)", context);
+    try {
+      return judge_capture(clock, q, plan, setup_.vdd, setup_.thresholds, reference,
+                           degrade_pct_);
+    } catch (const Error &error) {
+      worker_.fail(context, error.what());
+    }
+  }
+
+  // Clock-to-Q with the data edge far ahead of the capturing edge, s
+  double reference(bool q_rises, double related, double constrained, const std::string &context,
+                   const StepControl &control) {
+    Ramps edge_ramps = ramps(related, constrained);
+    Verdict verdict = run(ConstraintTest::setup, q_rises, far_lead(edge_ramps, q_rises), edge_ramps,
+                          reference_guess, context + ", reference", control);
+    if (!verdict.passes)
+      worker_.fail(context + ", reference", "data far from the edge is not captured: " +
+                                                verdict.reason);
+    return verdict.delay;
+  }
+
+ private:
+  const JobSetup &setup_;
+  SpiceWorker &worker_;
+  double load_;
+  double degrade_pct_;
+};
+
+std::string point_text(double related, double constrained) {
+  return "related " + number(related) + " ns constrained " + number(constrained) + " ns";
+}
+
+using Key = std::pair<double, double>;
+
+double log_distance(double a, double b) { return std::fabs(std::log(a / b)); }
+
+}  // namespace
+
+std::optional<double> predict_from(const std::map<std::pair<double, double>, double> &solved,
+                                   double x1, double x2) {
+  if (solved.empty()) return std::nullopt;
+
+  // Parallelogram over the nearest solved corner whose row and column are solved
+  std::optional<double> best;
+  double best_distance = 0;
+  for (const auto &[corner, value] : solved) {
+    auto along_row = solved.find({x1, corner.second});
+    auto along_column = solved.find({corner.first, x2});
+    if (corner.first == x1 || corner.second == x2) continue;
+    if (along_row == solved.end() || along_column == solved.end()) continue;
+    double distance = log_distance(corner.first, x1) + log_distance(corner.second, x2);
+    if (!best || distance < best_distance) {
+      best = along_row->second + along_column->second - value;
+      best_distance = distance;
+    }
+  }
+  if (best) return best;
+
+  // A line through the two nearest solved points of the same row or column
+  for (int axis = 0; axis < 2; ++axis) {
+    std::vector<std::pair<double, double>> points;
+    for (const auto &[key, value] : solved)
+      if ((axis == 0 ? key.first == x1 : key.second == x2))
+        points.push_back({axis == 0 ? key.second : key.first, value});
+    if (points.size() < 2) continue;
+    double at = axis == 0 ? x2 : x1;
+    std::sort(points.begin(), points.end(), [at](const auto &a, const auto &b) {
+      return log_distance(a.first, at) < log_distance(b.first, at);
+    });
+    const auto &[a, value_a] = points[0];
+    const auto &[b, value_b] = points[1];
+    return value_a + (value_b - value_a) * (at - a) / (b - a);
+  }
+
+  // The nearest solved point
+  double distance = 0;
+  for (const auto &[key, value] : solved) {
+    double d = log_distance(key.first, x1) + log_distance(key.second, x2);
+    if (!best || d < distance) {
+      best = value;
+      distance = d;
+    }
+  }
+  return best;
+}
+
+
+// ----------------------------------------------------------------------------
+// Setup and hold table
+// ----------------------------------------------------------------------------
+ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc) {
+  if (arc.test != ConstraintTest::setup && arc.test != ConstraintTest::hold)
+    throw Error("job " + setup.job + ": a constraint table is a setup or a hold");
+  std::string name = "arc " + arc.related + " to " + arc.pin + " " + arc.timing_type + " " +
+                     edge_word(arc.data_rises);
+
+  SpiceWorker worker(setup.job, setup.run_dir);
+  std::string deck = rendered_deck_path(setup);
+  render_deck(setup.deck_template, setup.placeholders, deck);
+  worker.load(deck, setup.settings);
+  Bench bench(setup, worker, arc.load, arc.degrade_pct);
+  ConstraintResult result;
+
+  // Q's edge at the capture sets the reference. With the data far from the
+  // edge the data slew does not reach Q, so one reference serves a related
+  // slew, measured with the first constrained slew.
+  bool q_rises = arc.test == ConstraintTest::setup ? arc.data_rises : !arc.data_rises;
+  std::map<std::pair<double, bool>, double> references;
+  auto reference = [&](double related, double, bool halved) {
+    auto key = std::make_pair(related, halved);
+    auto found = references.find(key);
+    if (found != references.end()) return found->second;
+    StepControl control = halved ? StepControl().halved() : StepControl();
+    double constrained = arc.constrained_slews.front();
+    double value = bench.reference(q_rises, related, constrained,
+                                   name + ", point " + point_text(related, constrained), control);
+    references[key] = value;
+    return value;
+  };
+
+  auto passes_at = [&](double related, double constrained, bool halved) {
+    Ramps ramps = bench.ramps(related, constrained);
+    double ref = reference(related, constrained, halved);
+    StepControl control = halved ? StepControl().halved() : StepControl();
+    std::string context = name + ", point " + point_text(related, constrained);
+    return PassRule([&bench, &arc, ramps, ref, context, control](double skew) {
+      return bench.run(arc.test, arc.data_rises, skew * nano, ramps, ref,
+                       context + ", skew " + number(skew) + " ns", control)
+          .passes;
+    });
+  };
+
+  auto cold = [&](double related, double constrained, bool halved) {
+    Ramps ramps = bench.ramps(related, constrained);
+    return cold_bracket(ramps.clock_rise / nano, data_ramp(ramps, arc.data_rises) / nano,
+                        reference(related, constrained, halved) / nano);
+  };
+
+  auto search = [&](double related, double constrained, const double *neighbour, bool halved) {
+    std::string what = name + ", point " + point_text(related, constrained);
+    try {
+      PassRule rule = passes_at(related, constrained, halved);
+      Bracket start = cold(related, constrained, halved);
+      ++result.searches;
+      return neighbour ? bisect_from(what, *neighbour, start, rule)
+                       : bisect(what, start, rule);
+    } catch (const Error &error) {
+      std::string text = error.what();
+      if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
+      worker.fail(what, text);
+    }
+  };
+
+  // Grid points start from a prediction by the points solved around them
+  std::map<Key, double> solved;
+  std::optional<double> guess;
+  auto predict = [&](double related, double constrained) -> const double * {
+    guess = predict_from(solved, related, constrained);
+    return guess ? &*guess : nullptr;
+  };
+  PointMeasure measure = [&](double related, double constrained) {
+    double value = search(related, constrained, predict(related, constrained), false).value;
+    solved[{related, constrained}] = value;
+    return PointValues{{"values", value}};
+  };
+
+  // A midpoint within the bound fails just below the lookup and passes just above
+  PointCheck check = [&](double related, double constrained, const PointValues &lookup,
+                         const PointValues &bound) -> std::optional<PointValues> {
+    double predicted = lookup.at("values");
+    double margin = bound.at("values");
+    PassRule rule = passes_at(related, constrained, false);
+    bool below = rule(predicted - margin);
+    bool above = rule(predicted + margin);
+    if (!below && above) return std::nullopt;
+    double value = search(related, constrained, &predicted, false).value;
+    solved[{related, constrained}] = value;
+    return PointValues{{"values", value}};
+  };
+
+  RefineProgress progress = [&](int done, int left) {
+    if (done % progress_every == 0 || left == 0) {
+      std::printf("%s: %d points done, %d left\n", setup.job.c_str(), done, left);
+      std::fflush(stdout);
+    }
+  };
+  RefineLimits limits;
+  limits.relative = 0;
+  limits.floor = kConstraintBound;
+  try {
+    result.table = measure_and_refine(arc.related_slews, arc.constrained_slews, {"values"}, measure,
+                                      limits, progress, check);
+  } catch (const Error &error) {
+    std::string text = error.what();
+    if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
+    worker.fail(name + ", refinement", text);
+  }
+  for (double related : result.table.index_1)
+    result.reference.push_back(reference(related, 0, false) / nano);
+
+  // Unseen points, from cold brackets
+  for (const auto &[related, constrained] : unseen_points()) {
+    double value = search(related, constrained, nullptr, false).value;
+    result.unseen.push_back({related, constrained, value});
+    std::printf("%s: unseen point %s: %s ns\n", setup.job.c_str(),
+                point_text(related, constrained).c_str(), number(value).c_str());
+    std::fflush(stdout);
+  }
+
+  // First and last grid point again at half the step
+  const Table2D &table = result.table.tables.at("values");
+  result.step_check.control = StepControl().describe();
+  size_t first_row = 0, last_row = 0, first_column = 0, last_column = 0;
+  for (size_t i = 0; i < table.index1.size(); ++i) {
+    if (table.index1[i] == arc.related_slews.front()) first_row = i;
+    if (table.index1[i] == arc.related_slews.back()) last_row = i;
+  }
+  for (size_t j = 0; j < table.index2.size(); ++j) {
+    if (table.index2[j] == arc.constrained_slews.front()) first_column = j;
+    if (table.index2[j] == arc.constrained_slews.back()) last_column = j;
+  }
+  for (const auto &[row, column] : {std::make_pair(first_row, first_column),
+                                    std::make_pair(last_row, last_column)}) {
+    double related = table.index1[row];
+    double constrained = table.index2[column];
+    double value = table.values[row][column];
+    double halved = search(related, constrained, &value, true).value;
+    std::string figure = std::string(edge_word(arc.data_rises)) + "_constraint at " +
+                         number(related) + " ns " + number(constrained) + " ns";
+    try {
+      result.step_check.figures.push_back(judge_step(figure, value, halved, kConstraintStepBound));
+    } catch (const Error &error) {
+      worker.fail(name + ", step check", error.what());
+    }
+  }
+  std::string missed = step_miss_text(result.step_check, "ps");
+  if (!missed.empty()) worker.fail(name + ", step check", missed);
+
+  result.stats = worker.stats();
+  result.wall_seconds = worker.wall_seconds();
+  return result;
+}
+
+std::string constraint_dict(const ConstraintArc &arc, const ConstraintResult &result) {
+  const RefineResult &refined = result.table;
+  const Table2D &table = refined.tables.at("values");
+  std::ostringstream out;
+  out << "timing_type " << arc.timing_type << "\n";
+  out << "related " << arc.related << "\n";
+  out << "pin " << arc.pin << "\n";
+  out << "edge " << edge_word(arc.data_rises) << "\n";
+  out << "index_1 " << list(refined.index_1, "%.10g") << "\n";
+  out << "index_2 " << list(refined.index_2, "%.10g") << "\n";
+  out << "values {";
+  for (size_t i = 0; i < table.values.size(); ++i) out << (i ? " " : "") << list(table.values[i]);
+  out << "}\n";
+  out << "reference " << list(result.reference) << "\n";
+
+  out << "refinement {added_1 " << list(refined.added_1, "%.10g") << " added_2 "
+      << list(refined.added_2, "%.10g") << " checked " << refined.checked << " measured "
+      << refined.measured << " bound_ps " << number(kConstraintBound * 1000, "%.4g");
+  auto worst = refined.worst.find("values");
+  bool missed = !refined.misses.empty();
+  out << " missed " << (missed ? 1 : 0);
+  if (missed && worst != refined.worst.end())
+    out << " error_ps " << number(worst->second.error * 1000, "%.4g") << " at {"
+        << number(worst->second.x1, "%.10g") << " " << number(worst->second.x2, "%.10g") << "}";
+  else
+    out << " error_ps {} at {}";
+  out << "}\n";
+
+  out << "unseen {";
+  for (size_t k = 0; k < result.unseen.size(); ++k) {
+    const UnseenPoint &point = result.unseen[k];
+    out << (k ? " " : "") << "{" << number(point.related, "%.10g") << " "
+        << number(point.constrained, "%.10g") << " " << number(point.simulated) << "}";
+  }
+  out << "}\n";
+  out << step_check_dict(result.step_check);
+  out << "searches " << result.searches << "\n";
+  out << "transients " << result.stats.transients << "\n";
+  out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
+  out << "analysis_seconds " << number(result.stats.analysis_seconds, "%.1f") << "\n";
+  return out.str();
+}
+
+// ----------------------------------------------------------------------------
+// Pulse widths
+// ----------------------------------------------------------------------------
+PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
+  if (arc.slews.empty()) throw Error("job " + setup.job + ": min_pulse_width has no slews");
+  SpiceWorker worker(setup.job, setup.run_dir);
+  std::string deck = rendered_deck_path(setup);
+  render_deck(setup.deck_template, setup.placeholders, deck);
+  worker.load(deck, setup.settings);
+  Bench bench(setup, worker, arc.load, arc.degrade_pct);
+  PulseResult result;
+
+  // Both data levels at each slew and level; the wider pulse is written
+  struct Solved {
+    double value;
+    bool data_rises;
+  };
+  std::map<std::pair<size_t, bool>, Solved> worst;
+  std::map<std::tuple<size_t, bool, bool>, double> references;
+  auto search = [&](size_t index, bool high, bool data_rises, const double *neighbour,
+                    bool halved) {
+    double slew = arc.slews[index];
+    StepControl control = halved ? StepControl().halved() : StepControl();
+    std::string what = "arc " + arc.related + " min_pulse_width " + (high ? "high" : "low") +
+                       ", slew " + number(slew) + " ns, D " + edge_word(data_rises);
+    try {
+      Ramps ramps = bench.ramps(slew, arc.data_slew);
+      auto key = std::make_tuple(index, data_rises, halved);
+      if (!references.count(key))
+        references[key] = bench.reference(data_rises, slew, arc.data_slew, what, control);
+      double ref = references[key];
+      ConstraintTest test = high ? ConstraintTest::pulse_high : ConstraintTest::pulse_low;
+      PassRule rule = [&, ramps, ref, test](double width) {
+        return bench.run(test, data_rises, width * nano, ramps, ref,
+                         what + ", width " + number(width) + " ns", control)
+            .passes;
+      };
+
+      // The narrowest full-swing pulse is tried first and written if it passes
+      double floor = (ramps.clock_rise + ramps.clock_fall) / 2 / nano;
+      ++result.searches;
+      if (rule(floor)) {
+        SearchResult at_floor;
+        at_floor.value = floor;
+        at_floor.runs = 1;
+        return at_floor;
+      }
+      Bracket cold = cold_bracket(ramps.clock_rise / nano, data_ramp(ramps, data_rises) / nano,
+                                  ref / nano);
+      cold.failing = floor;
+      return neighbour && *neighbour > floor
+                 ? bisect_from(what, *neighbour, cold, rule, SearchLimits(), &floor)
+                 : bisect(what, cold, rule, SearchLimits(), &floor);
+    } catch (const Error &error) {
+      std::string text = error.what();
+      if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
+      worker.fail(what, text);
+    }
+  };
+
+  for (size_t index = 0; index < arc.slews.size(); ++index) {
+    for (bool high : {true, false}) {
+      for (bool data_rises : {true, false}) {
+        double value = search(index, high, data_rises, nullptr, false).value;
+        auto key = std::make_pair(index, high);
+        if (!worst.count(key) || value > worst[key].value) worst[key] = {value, data_rises};
+      }
+      (high ? result.high : result.low).push_back(worst[{index, high}].value);
+    }
+    result.reference.push_back(references[std::make_tuple(index, true, false)] / nano);
+    std::printf("%s: slew %s ns: high %s ns, low %s ns\n", setup.job.c_str(),
+                number(arc.slews[index]).c_str(), number(result.high.back()).c_str(),
+                number(result.low.back()).c_str());
+    std::fflush(stdout);
+  }
+
+  // First and last slew again at half the step, on the data level written
+  result.step_check.control = StepControl().describe();
+  for (size_t index : {size_t(0), arc.slews.size() - 1}) {
+    for (bool high : {true, false}) {
+      const Solved &solved = worst[{index, high}];
+      double halved = search(index, high, solved.data_rises, &solved.value, true).value;
+      std::string figure = std::string(high ? "high" : "low") + " pulse at " +
+                           number(arc.slews[index]) + " ns";
+      try {
+        result.step_check.figures.push_back(
+            judge_step(figure, solved.value, halved, kConstraintStepBound));
+      } catch (const Error &error) {
+        worker.fail("arc " + arc.related + " min_pulse_width, step check", error.what());
+      }
+    }
+    if (arc.slews.size() == 1) break;
+  }
+  std::string missed = step_miss_text(result.step_check, "ps");
+  if (!missed.empty()) worker.fail("arc " + arc.related + " min_pulse_width, step check", missed);
+
+  result.stats = worker.stats();
+  result.wall_seconds = worker.wall_seconds();
+  return result;
+}
+
+std::string pulse_dict(const PulseArc &arc, const PulseResult &result) {
+  std::ostringstream out;
+  out << "timing_type min_pulse_width\n";
+  out << "related " << arc.related << "\n";
+  out << "pin " << arc.related << "\n";
+  out << "index_1 " << list(arc.slews, "%.10g") << "\n";
+  out << "high " << list(result.high) << "\n";
+  out << "low " << list(result.low) << "\n";
+  out << "reference " << list(result.reference) << "\n";
+  out << step_check_dict(result.step_check);
+  out << "searches " << result.searches << "\n";
+  out << "transients " << result.stats.transients << "\n";
+  out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
+  out << "analysis_seconds " << number(result.stats.analysis_seconds, "%.1f") << "\n";
+  return out.str();
+}
+
+}  // namespace sneakpulse
