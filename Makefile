@@ -79,6 +79,11 @@ lib: liberty
 	  fi || exit 1; \
 	done
 
+# Written setup and hold tables against the direct runs at their unseen points
+.PHONY: unseen
+unseen:
+	$(SNEAKPULSE) flow/check_unseen.tcl -corner $(CORNER) -kind $(KIND) -cells "$(CELLS)" -liberty $(BUILD)/liberty/$(KIND)/$(CORNER)
+
 # CI sample: dfxtp_4's clock-to-Q table and pin capacitances, rebuilt under build/
 sample:
 	$(MAKE) liberty CELLS=dfxtp_4 JOB_KINDS="clock_to_q pin_capacitance"

@@ -13,5 +13,8 @@ set cell {
     functions  {Q IQ}
     arcs {
         {kind clock_to_q related CLK pin Q data D timing_type rising_edge timing_sense non_unate}
+        {kind setup related CLK pin D timing_type setup_rising}
+        {kind hold related CLK pin D timing_type hold_rising}
+        {kind min_pulse_width related CLK pin CLK timing_type min_pulse_width}
     }
 }

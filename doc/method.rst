@@ -281,3 +281,54 @@ transient before the part is built.
 Wherever the clock pulse must be suppressed, in setup and in hold searches
 alike, the pass rule requires GCLK to stay below 10% of VDD for the whole
 high phase of CLK.
+
+6 Liberty writer
+----------------
+
+``flow/write_liberty.tcl`` writes one file for each cell and corner from the
+result files of its jobs. The following table lists the timing groups that
+are written for dfxtp_4 and dfxtp_1. Each template is named by its table
+size, such as ``sneakpulse_constraint_6x5`` for a grid that gained one
+related slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - ``timing_type``
+     - Tables
+     - Template variables
+   * - Q
+     - ``rising_edge``, ``non_unate``
+     - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``
+     - ``input_net_transition``, ``total_output_net_capacitance``
+   * - D
+     - ``setup_rising``, ``hold_rising``
+     - ``rise_constraint`` for rising D, ``fall_constraint`` for falling D
+     - ``related_pin_transition``, ``constrained_pin_transition``
+   * - CLK
+     - ``min_pulse_width``
+     - ``rise_constraint`` for the high pulse, ``fall_constraint`` for the low
+       pulse
+     - ``related_pin_transition``
+
+Constraint groups carry no ``timing_sense``, and their values are written as
+measured, with no margin. The ``max_transition`` of every input is the
+largest slew of any written table.
+
+A setup or hold table is left out of the file when its refinement still
+misses between grid points, or when its lookup at any unseen point differs
+from the direct bisection there by more than 3 ps, the specification's bound.
+An unseen point that lies on an index value of the final grid stops the
+writer with an error. A group whose two tables are both left out is not
+written, and a cell whose every arc is left out is not written at all. Each
+table left out is named with its error in the file's banner and in the
+corner's ``left_out.txt``, under the key ``cell/pin/timing_type/table``.
+
+``flow/check_unseen.tcl`` (``make unseen``) holds the written files to the
+same bound. It reads each setup and hold table from the Liberty file, looks
+it up at the unseen points of its result file and prints the worst error of
+each table. A table that is left out counts as a miss. The planted fault
+``tests/faults/setup_rise_fall_swap.patch`` exchanges the two tables of
+dfxtp_4's ``setup_rising`` group in the writer, and the script test
+``unseen_fault`` shows that the check catches it.

@@ -36,12 +36,22 @@ set lef      [file join [dict get $info kit_lef_dir] sky130_fd_sc_hd.lef]
 # ----------------------------------------------------------------------------
 # Inputs of one cell
 # ----------------------------------------------------------------------------
-# Every kind of arc needs its own result file beside the pin capacitances
+# Result files that each kind of arc needs; pin capacitances are always needed
+set arc_jobs {
+    clock_to_q      {clock_to_q}
+    setup           {setup_rise setup_fall}
+    hold            {hold_rise hold_fall}
+    min_pulse_width {min_pulse_width}
+}
+
 proc read_results {folder cell} {
     set needed [list pin_capacitance]
     foreach arc [dict get $cell arcs] {
         set arc_kind [dict get $arc kind]
-        if {$arc_kind ni $needed} { lappend needed $arc_kind }
+        if {![dict exists $::arc_jobs $arc_kind]} { error "arc kind '$arc_kind' has no result file" }
+        foreach job [dict get $::arc_jobs $arc_kind] {
+            if {$job ni $needed} { lappend needed $job }
+        }
     }
     foreach result_kind $needed {
         set path [file join $folder $result_kind.tcl]
@@ -68,6 +78,7 @@ proc read_results {folder cell} {
 # leaves the earlier library exactly as it was.
 set written {}
 set left_out {}
+set tables_left_out {}
 set failure [catch {
     file mkdir $out
     foreach name [dict get $options -cells] {
@@ -76,14 +87,17 @@ set failure [catch {
         set results [read_results [file join [dict get $options -results] $kind $corner $name] $cell]
         set target [file join $out $name.lib]
         set temporary $target.[pid].tmp
+        set tables {}
         try {
             set library [write_liberty -kit_lib [dict get $info kit_lib] -lef $lef -cell $cell \
-                             -results $results -conditions [dict get $info conditions] -out $temporary]
+                             -results $results -conditions [dict get $info conditions] -out $temporary \
+                             -left_out tables]
             lappend written [list $temporary $target $library]
         } trap {SNEAKPULSE LEFT_OUT} message {
             puts stderr $message
             lappend left_out [list $name $message]
         }
+        lappend tables_left_out {*}$tables
     }
 } message]
 if {$failure} {
@@ -103,12 +117,21 @@ foreach entry $written {
 # A cell left out is no part of the library, so an older file of it goes
 foreach entry $left_out { file delete [file join $out [lindex $entry 0].lib] }
 
+# A cell left out stands on a line of its own under its name. Each arc or
+# table left out stands under its key, cell/pin/timing_type for a clock-to-Q
+# arc and cell/pin/timing_type/table for a constraint, whether or not its
+# cell was written.
 set list_file [file join $out left_out.txt]
 set channel [open $list_file.[pid].tmp w]
 foreach entry $left_out { puts $channel [join $entry "  "] }
+foreach entry $tables_left_out { puts $channel [join $entry "  "] }
 close $channel
 file rename -force $list_file.[pid].tmp $list_file
 if {[llength $left_out]} {
     puts "left out at $corner: [join [lmap entry $left_out {lindex $entry 0}] {, }]\
+          (listed in $list_file)"
+}
+if {[llength $tables_left_out]} {
+    puts "tables left out at $corner: [join [lmap entry $tables_left_out {lindex $entry 0}] {, }]\
           (listed in $list_file)"
 }

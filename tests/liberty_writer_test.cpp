@@ -3,18 +3,22 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <functional>
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "kit_paths.h"
 #include "liberty/kit_header.h"
 #include "liberty/liberty_parser.h"
 #include "liberty/liberty_table.h"
+#include "liberty/lookup.h"
 #include "liberty/writer.h"
 
 using namespace sneakpulse;
@@ -67,15 +71,39 @@ std::string replaced(std::string text, const std::string &from, const std::strin
   return text;
 }
 
+const std::vector<std::string> kResultFiles = {"clock_to_q.tcl", "pin_capacitance.tcl", "setup_rise.tcl",
+                                               "setup_fall.tcl",  "hold_rise.tcl",       "hold_fall.tcl",
+                                               "min_pulse_width.tcl"};
+
+std::vector<ResultText> result_texts(const std::string &folder) {
+  std::vector<ResultText> texts;
+  for (const std::string &file : kResultFiles) texts.push_back(read_result_text(folder + "/" + file));
+  return texts;
+}
+
+std::vector<ResultText> tt_texts(const std::string &cell) {
+  return result_texts(kCases + "/results/extracted/tt/" + cell);
+}
+
+// Index of a result file in kResultFiles
+size_t text_of_kind(const std::string &file) {
+  return std::find(kResultFiles.begin(), kResultFiles.end(), file) - kResultFiles.begin();
+}
+
 LibertyCell dfxtp_4_input() {
   LibertyCell input;
   input.header = tt_header();
   input.conditions = "tt_025C_1v80";
   input.cell = read_cell_definition(kRoot + "/cells/dfxtp_4.tcl");
-  input.results = parse_results({read_result_text(tt_results("dfxtp_4", "clock_to_q.tcl")),
-                                 read_result_text(tt_results("dfxtp_4", "pin_capacitance.tcl"))});
+  input.results = parse_results(tt_texts("dfxtp_4"));
   input.area = read_lef_area(kit_lef(), input.cell.kit_cell);
   return input;
+}
+
+ConstraintRecord &constraint_of(LibertyCell &input, const std::string &kind) {
+  for (ConstraintRecord &record : input.results.constraints)
+    if (record.kind == kind) return record;
+  throw Error("no " + kind + " result");
 }
 
 std::vector<ResultText> dfxbp_texts() {
@@ -179,7 +207,7 @@ TEST(LibertyWriter, WritesDfxtp4ReadBackByParser) {
   EXPECT_EQ(number_of(file, clk, "rise_capacitance"), 0.0019321);
   EXPECT_EQ(number_of(file, clk, "fall_capacitance"), 0.0017688);
   EXPECT_EQ(number_of(file, clk, "capacitance"), 0.0018504);
-  EXPECT_EQ(number_of(file, clk, "max_transition"), 1.2);
+  EXPECT_EQ(number_of(file, clk, "max_transition"), 1.5);  // constraint tables reach 1.5 ns
   const LibertyGroup &q = pin_group(file, "sky130_fd_sc_hd__dfxtp_4", "Q");
   EXPECT_EQ(q.attribute("function")->values.at(0), "IQ");
   EXPECT_EQ(number_of(file, q, "max_capacitance"), 0.2);
@@ -230,8 +258,7 @@ TEST(LibertyWriter, HeaderFollowsAHandMadeHeader) {
 }
 
 TEST(LibertyWriter, PrintsNineSignificantDigits) {
-  std::vector<ResultText> texts = {read_result_text(tt_results("dfxtp_4", "clock_to_q.tcl")),
-                                   read_result_text(tt_results("dfxtp_4", "pin_capacitance.tcl"))};
+  std::vector<ResultText> texts = tt_texts("dfxtp_4");
   texts[0].text = replaced(texts[0].text, "{0.2811 0.3054", "{0.281123456 0.3054");
   LibertyCell input = dfxtp_4_input();
   input.results = parse_results(texts);
@@ -292,9 +319,12 @@ TEST(LibertyWriter, CellWithEveryArcLeftOutIsNotWritten) {
   std::ofstream(path) << "stale\n";
 
   LibertyCell input = dfxtp_4_input();
-  input.results = parse_results(
-      {read_result_text(kCases + "/missed/extracted/tt/dfxtp_4/clock_to_q.tcl"),
-       read_result_text(kCases + "/missed/extracted/tt/dfxtp_4/pin_capacitance.tcl")});
+  input.cell = read_cell_definition(kCases + "/missed/cells/dfxtp_4.tcl");
+  std::vector<ResultText> texts;
+  for (const std::string &file : kResultFiles)
+    if (file != "min_pulse_width.tcl")
+      texts.push_back(read_result_text(kCases + "/missed/extracted/tt/dfxtp_4/" + file));
+  input.results = parse_results(texts);
   try {
     write_liberty(input, path);
     FAIL() << "a cell with every arc left out was written";
@@ -304,6 +334,25 @@ TEST(LibertyWriter, CellWithEveryArcLeftOutIsNotWritten) {
     EXPECT_NE(message.find("dfxtp_4 at tt_025C_1v80 is not written"), std::string::npos) << message;
     EXPECT_NE(message.find("cell_rise error 24.6 ps (7.8%) at 0.11 ns, 0.0224 pF"), std::string::npos)
         << message;
+    const std::vector<std::string> keys = {"dfxtp_4/Q/rising_edge", "dfxtp_4/D/setup_rising/rise_constraint",
+                                           "dfxtp_4/D/setup_rising/fall_constraint",
+                                           "dfxtp_4/D/hold_rising/rise_constraint",
+                                           "dfxtp_4/D/hold_rising/fall_constraint"};
+    EXPECT_EQ(left_out.keys(), keys);
+    ASSERT_EQ(left_out.lines().size(), keys.size());
+    EXPECT_NE(left_out.lines()[1].find("setup_rising rise_constraint left out, refinement error 4.2 ps at "
+                                       "0.3775 ns, 0.0775 ns (bound 2 ps)"),
+              std::string::npos)
+        << left_out.lines()[1];
+    EXPECT_NE(left_out.lines()[2].find("unseen point error 3.01 ps at 0.37 ns, 0.7 ns (bound 3 ps)"),
+              std::string::npos)
+        << left_out.lines()[2];
+    EXPECT_NE(left_out.lines()[3].find("unseen point error -4 ps at 0.62 ns, 1.2 ns"), std::string::npos)
+        << left_out.lines()[3];
+    EXPECT_NE(left_out.lines()[4].find("refinement error 2.6 ps at 1.25 ns, 0.75 ns (bound 2 ps); unseen point "
+                                       "error 3.5 ps at 0.62 ns, 1.2 ns"),
+              std::string::npos)
+        << left_out.lines()[4];
   }
   EXPECT_FALSE(std::filesystem::exists(path));
 }
@@ -337,13 +386,24 @@ TEST(LibertyWriter, FlowListsALeftOutCellAndGoesOn) {
   std::string output;
   int status = run(std::string(SNEAKPULSE_BINARY) +
                        " flow/write_liberty.tcl -corner tt -kind extracted -cells dfxtp_4"
-                       " -results tests/cases/liberty_writer/missed -out " + out,
+                       " -results tests/cases/liberty_writer/missed"
+                       " -cell_dir tests/cases/liberty_writer/missed/cells -out " + out,
                    output);
   EXPECT_EQ(status, 0) << output;
   EXPECT_FALSE(std::filesystem::exists(out + "/dfxtp_4.lib"));
   std::string listed = text_of(out + "/left_out.txt");
   EXPECT_EQ(listed.rfind("dfxtp_4  ", 0), 0u) << listed;
   EXPECT_NE(listed.find("cell_rise error 24.6 ps"), std::string::npos) << listed;
+
+  // Each table left out stands on a line of its own under its key
+  EXPECT_NE(listed.find("\ndfxtp_4/Q/rising_edge  dfxtp_4 tt_025C_1v80: arc CLK to Q rising_edge left out"),
+            std::string::npos)
+      << listed;
+  EXPECT_NE(listed.find("\ndfxtp_4/D/setup_rising/fall_constraint  dfxtp_4 tt_025C_1v80: arc CLK to D "
+                        "setup_rising fall_constraint left out, unseen point error 3.01 ps"),
+            std::string::npos)
+      << listed;
+  EXPECT_NE(listed.find("\ndfxtp_4/D/hold_rising/fall_constraint  "), std::string::npos) << listed;
 }
 
 // ----------------------------------------------------------------------------
@@ -532,4 +592,332 @@ TEST(LibertyWriter, CommandReportsLeftOutArcOnStderr) {
             0);
   EXPECT_NE(output.find("differ from the conditions asked for, 'ff_100C_1v95'"), std::string::npos) << output;
   EXPECT_EQ(text_of(out), earlier);
+}
+
+// ----------------------------------------------------------------------------
+// Setup, hold and pulse width groups
+// ----------------------------------------------------------------------------
+TEST(LibertyWriter, ConstraintGroupsReadBack) {
+  const std::string path = kOut + "/constraints/dfxtp_4.lib";
+  LibertyCell input = dfxtp_4_input();
+  LibertyText written = write_liberty(input, path);
+  EXPECT_TRUE(written.left_out.empty());
+  LibertyFile file = read_liberty(path, LibertyReadOptions{});
+  const std::string cell = "sky130_fd_sc_hd__dfxtp_4";
+
+  // Templates by table size
+  for (const char *name : {"sneakpulse_constraint_6x5", "sneakpulse_constraint_5x5"}) {
+    const LibertyGroup *pattern = file.library.group("lu_table_template", name);
+    ASSERT_NE(pattern, nullptr) << name;
+    EXPECT_EQ(pattern->attribute("variable_1")->values.at(0), "related_pin_transition");
+    EXPECT_EQ(pattern->attribute("variable_2")->values.at(0), "constrained_pin_transition");
+  }
+  const LibertyGroup *pulse = file.library.group("lu_table_template", "sneakpulse_pulse_5");
+  ASSERT_NE(pulse, nullptr);
+  EXPECT_EQ(pulse->attribute("variable_1")->values.at(0), "related_pin_transition");
+  EXPECT_EQ(pulse->attribute("variable_2"), nullptr);
+
+  // Each edge in its own table; rise and fall differ everywhere in these cases
+  for (const ConstraintRecord &record : input.results.constraints) {
+    std::string table = record.edge == "rise" ? "rise_constraint" : "fall_constraint";
+    Table2D read = read_liberty_table(path, cell, "D", "CLK", record.timing_type, table);
+    EXPECT_EQ(read.index1, record.table.index1) << record.kind;
+    EXPECT_EQ(read.index2, record.table.index2) << record.kind;
+    EXPECT_EQ(read.values, record.table.values) << record.kind;
+  }
+  EXPECT_EQ(read_liberty_table(path, cell, "D", "CLK", "setup_rising", "rise_constraint").values[0][0], 0.061551);
+  EXPECT_EQ(read_liberty_table(path, cell, "D", "CLK", "setup_rising", "fall_constraint").values[0][0], 0.1175008);
+  EXPECT_EQ(read_liberty_table(path, cell, "D", "CLK", "hold_rising", "rise_constraint").values[4][4], 0.0155);
+  EXPECT_EQ(read_liberty_table(path, cell, "D", "CLK", "hold_rising", "fall_constraint").values[4][4], 0.029);
+
+  // Two groups on D, one on CLK, none with a timing_sense
+  const LibertyGroup &d = pin_group(file, cell, "D");
+  ASSERT_EQ(d.groups_of("timing").size(), 2u);
+  EXPECT_EQ(d.groups_of("timing")[0]->attribute("timing_type")->values.at(0), "setup_rising");
+  EXPECT_EQ(d.groups_of("timing")[1]->attribute("timing_type")->values.at(0), "hold_rising");
+  const LibertyGroup &clk = pin_group(file, cell, "CLK");
+  ASSERT_EQ(clk.groups_of("timing").size(), 1u);
+  const LibertyGroup &width = *clk.groups_of("timing")[0];
+  EXPECT_EQ(width.attribute("related_pin")->values.at(0), "CLK");
+  EXPECT_EQ(width.attribute("timing_type")->values.at(0), "min_pulse_width");
+  for (const LibertyGroup *timing : {d.groups_of("timing")[0], d.groups_of("timing")[1], &width})
+    EXPECT_EQ(timing->attribute("timing_sense"), nullptr);
+
+  // High pulse in rise_constraint, low pulse in fall_constraint
+  Table2D high = read_liberty_table(path, cell, "CLK", "CLK", "min_pulse_width", "rise_constraint");
+  Table2D low = read_liberty_table(path, cell, "CLK", "CLK", "min_pulse_width", "fall_constraint");
+  const PulseWidthRecord &record = input.results.pulse_widths.at(0);
+  EXPECT_EQ(high.index1, record.index_1);
+  EXPECT_TRUE(high.index2.empty());
+  ASSERT_EQ(high.values.size(), record.high.size());
+  for (size_t i = 0; i < record.high.size(); ++i) {
+    EXPECT_EQ(high.values[i].at(0), record.high[i]);
+    EXPECT_EQ(low.values[i].at(0), record.low[i]);
+  }
+  EXPECT_EQ(high.values[0][0], 0.2105);
+  EXPECT_EQ(low.values[0][0], 0.1504);
+}
+
+// The table is kept up to the specification's 3 ps and left out just past it,
+// with the error of either sign
+TEST(LibertyWriter, UnseenBoundJustPastBothWays) {
+  struct Case {
+    double error_ps;
+    bool kept;
+  };
+  for (const Case &item : {Case{2.99, true}, Case{3.01, false}, Case{-2.99, true}, Case{-3.01, false}}) {
+    LibertyCell input = dfxtp_4_input();
+    ConstraintRecord &record = constraint_of(input, "setup_fall");
+    UnseenPoint &point = record.unseen.at(1);
+    point.simulated = lookup(record.table, point.related, point.constrained) - item.error_ps * 1e-3;
+
+    LibertyText written = render_liberty(input);
+    LibertyFile file = parse_liberty(written.text, "unseen case", LibertyReadOptions{});
+    const LibertyGroup &setup = *pin_group(file, "sky130_fd_sc_hd__dfxtp_4", "D").groups_of("timing").at(0);
+    EXPECT_EQ(setup.groups_of("rise_constraint").size(), 1u) << item.error_ps;
+    EXPECT_EQ(setup.groups_of("fall_constraint").size(), item.kept ? 1u : 0u) << item.error_ps;
+    if (item.kept) {
+      EXPECT_TRUE(written.left_out.empty()) << item.error_ps;
+      continue;
+    }
+    ASSERT_EQ(written.left_out.size(), 1u);
+    char error[40];
+    std::snprintf(error, sizeof error, "unseen point error %.4g ps", item.error_ps);
+    const std::string line = "dfxtp_4 tt_025C_1v80: arc CLK to D setup_rising fall_constraint left out, " +
+                             std::string(error) + " at 0.37 ns, 0.7 ns (bound 3 ps)";
+    EXPECT_EQ(written.left_out[0], line);
+    EXPECT_EQ(written.left_out_keys.at(0), "dfxtp_4/D/setup_rising/fall_constraint");
+    EXPECT_NE(written.text.find("Left out: " + line), std::string::npos);
+  }
+}
+
+TEST(LibertyWriter, RefinementMissLeavesTableOut) {
+  std::vector<ResultText> texts = tt_texts("dfxtp_4");
+  ResultText &hold = texts[text_of_kind("hold_rise.tcl")];
+  hold.text = replaced(hold.text, "missed 0 error_ps {} at {}", "missed 1 error_ps 2.4 at {0.3775 0.75}");
+  LibertyCell input = dfxtp_4_input();
+  input.results = parse_results(texts);
+  LibertyText written = render_liberty(input);
+  ASSERT_EQ(written.left_out.size(), 1u);
+  EXPECT_EQ(written.left_out[0], "dfxtp_4 tt_025C_1v80: arc CLK to D hold_rising rise_constraint left out, "
+                                 "refinement error 2.4 ps at 0.3775 ns, 0.75 ns (bound 2 ps)");
+  LibertyFile file = parse_liberty(written.text, "refinement case", LibertyReadOptions{});
+  const LibertyGroup &hold_group = *pin_group(file, "sky130_fd_sc_hd__dfxtp_4", "D").groups_of("timing").at(1);
+  EXPECT_EQ(hold_group.attribute("timing_type")->values.at(0), "hold_rising");
+  EXPECT_TRUE(hold_group.groups_of("rise_constraint").empty());
+  EXPECT_EQ(hold_group.groups_of("fall_constraint").size(), 1u);
+}
+
+TEST(LibertyWriter, GroupWithBothEdgesOutIsNotWritten) {
+  LibertyCell input = dfxtp_4_input();
+  for (const char *kind : {"setup_rise", "setup_fall"}) {
+    ConstraintRecord &record = constraint_of(input, kind);
+    record.unseen.at(0).simulated += 0.005;
+  }
+  LibertyText written = render_liberty(input);
+  EXPECT_EQ(written.left_out.size(), 2u);
+  LibertyFile file = parse_liberty(written.text, "both edges out", LibertyReadOptions{});
+  std::vector<const LibertyGroup *> timings = pin_group(file, "sky130_fd_sc_hd__dfxtp_4", "D").groups_of("timing");
+  ASSERT_EQ(timings.size(), 1u);
+  EXPECT_EQ(timings[0]->attribute("timing_type")->values.at(0), "hold_rising");
+  // Only the hold tables, 5 by 5, are left of the constraint templates
+  EXPECT_EQ(file.library.group("lu_table_template", "sneakpulse_constraint_6x5"), nullptr);
+  EXPECT_NE(file.library.group("lu_table_template", "sneakpulse_constraint_5x5"), nullptr);
+}
+
+// Every input takes the largest slew of the written tables, whichever they are
+TEST(LibertyWriter, InputMaxTransitionIsLargestWrittenSlew) {
+  auto max_transition = [](const LibertyCell &input, const std::string &pin) {
+    LibertyFile file = parse_liberty(render_liberty(input).text, "slews", LibertyReadOptions{});
+    return number_of(file, pin_group(file, "sky130_fd_sc_hd__dfxtp_4", pin), "max_transition");
+  };
+  LibertyCell input = dfxtp_4_input();
+  EXPECT_EQ(max_transition(input, "D"), 1.5);
+
+  // Clock-to-Q wider than the constraints
+  input.results.clock_to_q.at(0).index_1.back() = 1.7;
+  EXPECT_EQ(max_transition(input, "D"), 1.7);
+  EXPECT_EQ(max_transition(input, "CLK"), 1.7);
+
+  // Only the constrained axis of one constraint table wider
+  input = dfxtp_4_input();
+  ConstraintRecord &record = constraint_of(input, "hold_fall");
+  record.table.index2.back() = 1.6;
+  record.unseen = {{0.37, 0.7, lookup(record.table, 0.37, 0.7)}};
+  EXPECT_EQ(max_transition(input, "CLK"), 1.6);
+
+  // Constraints and pulse widths gone, clock-to-Q's 1.2 ns is left
+  input = dfxtp_4_input();
+  input.cell.arcs.resize(1);
+  input.results.constraints.clear();
+  input.results.pulse_widths.clear();
+  EXPECT_EQ(max_transition(input, "D"), 1.2);
+}
+
+TEST(LibertyWriter, UnseenWorstInBothOrders) {
+  Table2D table;
+  table.index1 = {0.1, 0.5, 1.3};
+  table.index2 = {0.2, 0.6};
+  table.values = {{0.01, 0.03}, {0.02, 0.05}, {-0.01, 0.04}};
+  UnseenPoint small{0.3, 0.4, lookup(table, 0.3, 0.4) - 0.001};
+  UnseenPoint large{0.9, 0.25, lookup(table, 0.9, 0.25) + 0.0025};
+  for (const auto &points : {std::vector<UnseenPoint>{small, large}, std::vector<UnseenPoint>{large, small}}) {
+    UnseenWorst worst = unseen_worst(table, points);
+    EXPECT_NEAR(worst.error, -0.0025, 1e-12);
+    EXPECT_EQ(worst.point.related, 0.9);
+    EXPECT_EQ(worst.point.constrained, 0.25);
+  }
+  EXPECT_NE(error_of([&] { unseen_worst(table, {}); }).find("no unseen point"), std::string::npos);
+}
+
+TEST(LibertyWriter, UnseenPointOnTheGridFails) {
+  ResultText setup = tt_texts("dfxtp_4")[text_of_kind("setup_rise.tcl")];
+  struct Case {
+    std::string from;
+    std::string to;
+    std::string message;
+  };
+  const std::vector<Case> cases = {
+      {"{0.37 0.7 0.06459}", "{0.75 0.7 0.06459}",
+       "key unseen point 1: related transition 0.75 is on index_1, so it is not unseen"},
+      {"{0.37 0.7 0.06459}", "{0.37 0.5 0.06459}",
+       "key unseen point 1: constrained transition 0.5 is on index_2, so it is not unseen"},
+      {"{0.05 0.12 0.06176}", "{0.05 0.12}", "key unseen point 0: holds 2 values, needs related, constrained"},
+      {"{0.05 0.12 0.06176}", "{0.05 0.12 0.06l76}", "key unseen point 0: '0.06l76' is not a number"},
+      {"{0.05 0.12 0.06176}", "{0.05 -0.12 0.06176}", "key unseen point 0: a transition is not positive"},
+  };
+  for (const Case &item : cases) {
+    ResultText text = setup;
+    text.text = replaced(text.text, item.from, item.to);
+    std::string message = error_of([&] { parse_results({text}); });
+    EXPECT_NE(message.find(setup.source + ": " + item.message), std::string::npos) << message;
+  }
+
+  ResultText empty = setup;
+  size_t at = empty.text.find("unseen {");
+  empty.text = empty.text.substr(0, at) + "unseen {}\n";
+  EXPECT_NE(error_of([&] { parse_results({empty}); }).find(setup.source + ": key unseen: holds no point"),
+            std::string::npos);
+}
+
+TEST(LibertyWriter, GarbledConstraintResultsFailNamingFileAndKey) {
+  std::vector<ResultText> texts = tt_texts("dfxtp_4");
+  const ResultText setup = texts[text_of_kind("setup_rise.tcl")];
+  const ResultText hold = texts[text_of_kind("hold_fall.tcl")];
+  const ResultText width = texts[text_of_kind("min_pulse_width.tcl")];
+  auto edit = [](ResultText text, const std::string &from, const std::string &to) {
+    text.text = replaced(text.text, from, to);
+    return text;
+  };
+  struct Case {
+    ResultText text;
+    std::string message;
+  };
+  const std::vector<Case> cases = {
+      {edit(setup, "edge rise", "edge fall"), "key edge: 'fall' is not the edge of kind setup_rise"},
+      {edit(setup, "timing_type setup_rising", "timing_type hold_rising"),
+       "key timing_type: 'hold_rising' is not a setup timing type, as kind setup_rise needs"},
+      {edit(setup, "pin D\n", ""), "key pin is missing"},
+      {edit(setup, "index_2 {0.01 0.255 0.5 1 1.5}", "index_2 {0.01 0.5 0.255 1 1.5}"),
+       "key index_2: point 2 does not increase"},
+      {edit(setup, "{0.0175 0.02975 0.042 0.067 0.092}", "{0.0175 0.02975 0.042 0.067}"),
+       "key values row 2: holds 4 values, index_2 holds 5"},
+      {edit(setup, "{0.0175 0.02975 0.042 0.067 0.092}", "{0.0175 0.02975 O.042 0.067 0.092}"),
+       "key values row 2: 'O.042' is not a number"},
+      {edit(setup, "    {-0.0724 -0.0577 -0.043 -0.013 0.017}\n", ""), "key values: holds 5 rows, index_1 holds 6"},
+      {edit(setup, "{0.37001 0.370255", "{-0.37001 0.370255"), "key reference row 2: value 0 is not a positive clock-to-Q"},
+      {edit(setup, "missed 0", "missed 2"), "key refinement missed: '2' is not 0 or 1"},
+      {edit(setup, "missed 0 error_ps {} at {}", "missed 1 error_ps 4.1 at {}"),
+       "key refinement at: needs a related and a constrained transition"},
+      {edit(setup, "added_1 {0.75}", "added_1 {0.7}"), "key refinement added_1: point 0.7 is not on index_1"},
+      {edit(setup, "bound_ps 2 ", ""), "key refinement bound_ps is missing"},
+      {edit(hold, "unseen {", "unseen {{"), "not a well-formed Tcl dict"},
+      {edit(width, "low {0.1504", "low {0"), "key low: value 0 is not a positive pulse width"},
+      {edit(width, "high {0.2105 ", "high {"), "key high: holds 4 values, index_1 holds 5"},
+      {edit(width, "timing_type min_pulse_width", "timing_type minimum_period"),
+       "key timing_type: 'minimum_period' is not min_pulse_width"},
+      {edit(width, "reference {", "references {"), "key reference is missing"},
+  };
+  for (const Case &item : cases) {
+    std::string message = error_of([&] { parse_results({item.text}); });
+    EXPECT_NE(message.find(item.text.source), std::string::npos) << message;
+    EXPECT_NE(message.find(item.message), std::string::npos) << message;
+  }
+}
+
+TEST(LibertyWriter, ConstraintResultsAgainstTheCell) {
+  std::vector<ResultText> texts = tt_texts("dfxtp_4");
+  const size_t setup = text_of_kind("setup_fall.tcl");
+  auto message_of = [&](std::vector<ResultText> changed) {
+    LibertyCell input = dfxtp_4_input();
+    input.results = parse_results(changed);
+    return error_of([&] { render_liberty(input); });
+  };
+
+  // Two results for one table, named both
+  std::vector<ResultText> duplicate = texts;
+  duplicate.push_back({"second copy", texts[setup].text});
+  std::string message = message_of(duplicate);
+  EXPECT_NE(message.find("dfxtp_4: arc CLK to D setup_rising edge fall has 2 setup_fall results, needs exactly one (" +
+                         texts[setup].source + ", second copy)"),
+            std::string::npos)
+      << message;
+
+  // A table with no result
+  std::vector<ResultText> missing = texts;
+  missing.erase(missing.begin() + setup);
+  message = message_of(missing);
+  EXPECT_NE(message.find("dfxtp_4: arc CLK to D setup_rising edge fall has 0 setup_fall results, needs exactly one"),
+            std::string::npos)
+      << message;
+
+  // Another corner, netlist or cell in one result
+  for (const auto &[from, to, key] : {std::tuple<std::string, std::string, std::string>{"corner tt", "corner ss", "corner"},
+                                      {"netlist extracted", "netlist plain", "netlist"},
+                                      {"cell dfxtp_4", "cell dfxtp_1", "cell"}}) {
+    std::vector<ResultText> changed = texts;
+    changed[setup].text = replaced(changed[setup].text, from, to);
+    message = message_of(changed);
+    EXPECT_NE(message.find(texts[setup].source + ": key " + key + ": '"), std::string::npos) << message;
+  }
+
+  // A result with no arc, and a pulse width of another pin
+  std::vector<ResultText> stray = texts;
+  stray[setup].text = replaced(stray[setup].text, "related CLK", "related D");
+  message = message_of(stray);
+  EXPECT_NE(message.find("arc CLK to D setup_rising edge fall has 0 setup_fall results"), std::string::npos) << message;
+  stray = texts;
+  stray.push_back({"stray width", replaced(texts[text_of_kind("min_pulse_width.tcl")].text, "pin CLK", "pin D")});
+  message = message_of(stray);
+  EXPECT_NE(message.find("stray width: arc CLK to D is not a min_pulse_width arc of"), std::string::npos) << message;
+}
+
+TEST(LibertyWriter, ConstraintArcDefinitions) {
+  std::string text = text_of(kRoot + "/cells/dfxtp_4.tcl");
+  std::string dict = text.substr(text.find('{') + 1);
+  dict = dict.substr(0, dict.rfind('}'));
+  CellDefinition cell = parse_cell_definition(dict, "copy");
+  ASSERT_EQ(cell.arcs.size(), 4u);
+  EXPECT_EQ(cell.arcs[1].kind, "setup");
+  EXPECT_EQ(cell.arcs[1].timing_sense, "");
+  EXPECT_EQ(cell.arcs[3].pin, "CLK");
+
+  struct Case {
+    std::string from;
+    std::string to;
+    std::string message;
+  };
+  const std::vector<Case> cases = {
+      {"timing_type setup_rising}", "timing_type setup_rising timing_sense non_unate}",
+       "copy: key arcs 1 timing_sense: a setup arc has none"},
+      {"{kind hold related", "{kind holding related", "copy: key arcs 2 kind: 'holding' is not one of"},
+      {"timing_type hold_rising}", "timing_type setup_rising}", "copy: key arcs 2 timing_type: 'setup_rising' is not a "
+                                                               "timing type of a hold arc"},
+      {" timing_sense non_unate}", "}", "copy: key arcs 0 timing_sense is missing"},
+      {"related CLK pin CLK", "related CLK pin Q", "copy: key arcs 3 pin: Q is not an input"},
+  };
+  for (const Case &item : cases)
+    EXPECT_NE(error_of([&] { parse_cell_definition(replaced(dict, item.from, item.to), "copy"); }).find(item.message),
+              std::string::npos)
+        << item.message;
 }

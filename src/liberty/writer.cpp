@@ -14,6 +14,8 @@
 #include <set>
 #include <sstream>
 
+#include "liberty/lookup.h"
+
 namespace sneakpulse {
 
 namespace {
@@ -164,6 +166,7 @@ std::string read_file(const std::string &path) {
 // ----------------------------------------------------------------------------
 const std::set<std::string> kSupplyTypes = {"power", "ground", "nwell", "pwell"};
 const std::set<std::string> kStorageGroups = {"ff", "latch"};
+const std::set<std::string> kArcKinds = {"clock_to_q", "setup", "hold", "min_pulse_width"};
 const std::set<std::string> kStorageAttributes = {
     "clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
     "clear_preset_var2", "enable", "data_in"};
@@ -253,11 +256,27 @@ CellDefinition parse_cell_object(Tcl_Obj *object, const std::string &given_sourc
     arc.pin = arc_view.text("pin");
     if (arc_view.has("data")) arc.data = arc_view.text("data");
     arc.timing_type = arc_view.text("timing_type");
-    arc.timing_sense = arc_view.text("timing_sense");
+    if (!kArcKinds.count(arc.kind))
+      throw Error(arc_view.where("kind") + "'" + arc.kind +
+                  "' is not one of clock_to_q, setup, hold, min_pulse_width");
     if (!contains(cell.inputs, arc.related))
       throw Error(arc_view.where("related") + arc.related + " is not an input");
-    if (!contains(cell.outputs, arc.pin) && !contains(cell.inputs, arc.pin))
-      throw Error(arc_view.where("pin") + arc.pin + " is not a pin");
+
+    // Constraint groups carry no timing_sense
+    if (arc.kind == "clock_to_q") {
+      arc.timing_sense = arc_view.text("timing_sense");
+      if (!contains(cell.outputs, arc.pin))
+        throw Error(arc_view.where("pin") + arc.pin + " is not an output");
+    } else {
+      if (arc_view.has("timing_sense"))
+        throw Error(arc_view.where("timing_sense") + "a " + arc.kind + " arc has none");
+      if (!contains(cell.inputs, arc.pin))
+        throw Error(arc_view.where("pin") + arc.pin + " is not an input");
+      const std::string prefix = arc.kind == "min_pulse_width" ? "min_pulse_width" : arc.kind + "_";
+      if (arc.timing_type.rfind(prefix, 0) != 0)
+        throw Error(arc_view.where("timing_type") + "'" + arc.timing_type + "' is not a timing type of a " +
+                    arc.kind + " arc");
+    }
     cell.arcs.push_back(arc);
   }
   return cell;
@@ -286,6 +305,58 @@ bool on_axis(const std::vector<double> &axis, double value) {
   });
 }
 
+// Rows along index_1. A value must be positive where `positive` names what
+// it is, and may have any sign where it is empty.
+Table2D read_table(const DictView &view, const std::string &name, const std::vector<double> &index_1,
+                   const std::vector<double> &index_2, const std::string &positive) {
+  Table2D table;
+  table.index1 = index_1;
+  table.index2 = index_2;
+  std::vector<Tcl_Obj *> rows = list_elements(view.get(name), view.label(name));
+  if (rows.size() != index_1.size())
+    throw Error(view.where(name) + "holds " + std::to_string(rows.size()) + " rows, index_1 holds " +
+                std::to_string(index_1.size()));
+  for (size_t i = 0; i < rows.size(); ++i) {
+    std::string row_label = view.label(name + " row " + std::to_string(i));
+    std::string row_where = row_label + ": ";
+    std::vector<double> values;
+    for (Tcl_Obj *element : list_elements(rows[i], row_label))
+      values.push_back(DictView::to_number(element, row_where));
+    if (values.size() != index_2.size())
+      throw Error(row_where + "holds " + std::to_string(values.size()) + " values, index_2 holds " +
+                  std::to_string(index_2.size()));
+    for (size_t j = 0; j < values.size(); ++j)
+      if (!positive.empty() && values[j] <= 0)
+        throw Error(row_where + "value " + std::to_string(j) + " is not a positive " + positive);
+    table.values.push_back(values);
+  }
+  return table;
+}
+
+// One value per index_1 point
+std::vector<double> read_row(const DictView &view, const std::string &name, const std::vector<double> &index_1,
+                             const std::string &positive) {
+  std::vector<double> values = view.numbers(name);
+  if (values.size() != index_1.size())
+    throw Error(view.where(name) + "holds " + std::to_string(values.size()) + " values, index_1 holds " +
+                std::to_string(index_1.size()));
+  for (size_t i = 0; i < values.size(); ++i)
+    if (values[i] <= 0)
+      throw Error(view.where(name) + "value " + std::to_string(i) + " is not a positive " + positive);
+  return values;
+}
+
+void check_added(const DictView &refinement, const std::vector<double> &index_1,
+                 const std::vector<double> &index_2) {
+  for (const std::string &axis : {std::string("added_1"), std::string("added_2")}) {
+    const std::vector<double> &index = axis == "added_1" ? index_1 : index_2;
+    for (double point : refinement.numbers(axis))
+      if (!on_axis(index, point))
+        throw Error(refinement.where(axis) + "point " + number_text(point) + " is not on index_" +
+                    axis.substr(6));
+  }
+}
+
 std::string worst_text(const DictView &worst) {
   std::vector<double> at = worst.numbers("at");
   if (at.size() != 2) throw Error(worst.where("at") + "needs a slew and a load");
@@ -306,42 +377,16 @@ ClockToQRecord parse_clock_to_q(const DictView &view) {
   result.index_1 = read_axis(view, "index_1");
   result.index_2 = read_axis(view, "index_2");
 
-  // Tables, rows along index_1
+  // Tables
   for (const std::string &name : kClockToQTables) {
-    Table2D table;
-    table.index1 = result.index_1;
-    table.index2 = result.index_2;
-    std::vector<Tcl_Obj *> rows = list_elements(view.get(name), view.label(name));
-    if (rows.size() != result.index_1.size())
-      throw Error(view.where(name) + "holds " + std::to_string(rows.size()) + " rows, index_1 holds " +
-                  std::to_string(result.index_1.size()));
-    for (size_t i = 0; i < rows.size(); ++i) {
-      std::string row_label = view.label(name + " row " + std::to_string(i));
-      std::string row_where = row_label + ": ";
-      std::vector<double> values;
-      for (Tcl_Obj *element : list_elements(rows[i], row_label))
-        values.push_back(DictView::to_number(element, row_where));
-      if (values.size() != result.index_2.size())
-        throw Error(row_where + "holds " + std::to_string(values.size()) + " values, index_2 holds " +
-                    std::to_string(result.index_2.size()));
-      bool transition = name.find("transition") != std::string::npos;
-      for (size_t j = 0; j < values.size(); ++j)
-        if (transition && values[j] <= 0)
-          throw Error(row_where + "value " + std::to_string(j) + " is not a positive transition");
-      table.values.push_back(values);
-    }
-    result.tables.emplace_back(name, table);
+    bool transition = name.find("transition") != std::string::npos;
+    result.tables.emplace_back(
+        name, read_table(view, name, result.index_1, result.index_2, transition ? "transition" : ""));
   }
 
   // Refinement
   DictView refinement = view.dict("refinement");
-  for (const std::string &axis : {std::string("added_1"), std::string("added_2")}) {
-    const std::vector<double> &index = axis == "added_1" ? result.index_1 : result.index_2;
-    for (double point : refinement.numbers(axis))
-      if (!on_axis(index, point))
-        throw Error(refinement.where(axis) + "point " + number_text(point) + " is not on index_" +
-                    axis.substr(6));
-  }
+  check_added(refinement, result.index_1, result.index_2);
   result.misses = refinement.words("misses");
   for (const std::string &name : result.misses) {
     if (!contains(kClockToQTables, name))
@@ -378,6 +423,103 @@ PinCapacitanceRecord parse_pin_capacitance(const DictView &view) {
   return result;
 }
 
+const std::map<std::string, std::pair<std::string, std::string>> kConstraintKinds = {
+    {"setup_rise", {"setup", "rise"}},
+    {"setup_fall", {"setup", "fall"}},
+    {"hold_rise", {"hold", "rise"}},
+    {"hold_fall", {"hold", "fall"}},
+};
+
+ConstraintRecord parse_constraint(const DictView &view, const std::string &kind) {
+  ConstraintRecord result;
+  result.source = view.source();
+  result.kind = kind;
+  result.arc_kind = kConstraintKinds.at(kind).first;
+  result.corner = view.text("corner");
+  result.netlist = view.text("netlist");
+  result.cell = view.text("cell");
+  result.related = view.text("related");
+  result.pin = view.text("pin");
+
+  // Kind, timing type and edge must tell the same story
+  result.timing_type = view.text("timing_type");
+  if (result.timing_type.rfind(result.arc_kind + "_", 0) != 0)
+    throw Error(view.where("timing_type") + "'" + result.timing_type + "' is not a " + result.arc_kind +
+                " timing type, as kind " + kind + " needs");
+  result.edge = view.text("edge");
+  if (result.edge != kConstraintKinds.at(kind).second)
+    throw Error(view.where("edge") + "'" + result.edge + "' is not the edge of kind " + kind);
+
+  // Tables
+  std::vector<double> index_1 = read_axis(view, "index_1");
+  std::vector<double> index_2 = read_axis(view, "index_2");
+  result.table = read_table(view, "values", index_1, index_2, "");
+  read_table(view, "reference", index_1, index_2, "clock-to-Q");
+
+  // Refinement
+  DictView refinement = view.dict("refinement");
+  check_added(refinement, index_1, index_2);
+  if (refinement.number("checked") < 0) throw Error(refinement.where("checked") + "is negative");
+  double bound = refinement.number("bound_ps");
+  if (!(bound > 0)) throw Error(refinement.where("bound_ps") + "is not positive");
+  std::string missed = refinement.text("missed");
+  if (missed != "0" && missed != "1")
+    throw Error(refinement.where("missed") + "'" + missed + "' is not 0 or 1");
+  result.missed = missed == "1";
+  std::vector<double> error = refinement.numbers("error_ps");
+  std::vector<double> at = refinement.numbers("at");
+  if (result.missed || !error.empty() || !at.empty()) {
+    if (error.size() != 1) throw Error(refinement.where("error_ps") + "needs one error");
+    if (at.size() != 2) throw Error(refinement.where("at") + "needs a related and a constrained transition");
+  }
+  if (result.missed) {
+    char text[160];
+    std::snprintf(text, sizeof text, "refinement error %.4g ps at %.6g ns, %.6g ns (bound %.4g ps)", error[0],
+                  at[0], at[1], bound);
+    result.refinement_miss = text;
+  }
+
+  // Points off the final grid
+  std::vector<Tcl_Obj *> points = list_elements(view.get("unseen"), view.label("unseen"));
+  if (points.empty()) throw Error(view.where("unseen") + "holds no point");
+  for (size_t i = 0; i < points.size(); ++i) {
+    std::string label = view.label("unseen point " + std::to_string(i));
+    std::vector<double> values;
+    for (Tcl_Obj *element : list_elements(points[i], label))
+      values.push_back(DictView::to_number(element, label + ": "));
+    if (values.size() != 3)
+      throw Error(label + ": holds " + std::to_string(values.size()) +
+                  " values, needs related, constrained and simulated");
+    if (!(values[0] > 0) || !(values[1] > 0)) throw Error(label + ": a transition is not positive");
+    if (on_axis(index_1, values[0]))
+      throw Error(label + ": related transition " + number_text(values[0]) +
+                  " is on index_1, so it is not unseen");
+    if (on_axis(index_2, values[1]))
+      throw Error(label + ": constrained transition " + number_text(values[1]) +
+                  " is on index_2, so it is not unseen");
+    result.unseen.push_back({values[0], values[1], values[2]});
+  }
+  return result;
+}
+
+PulseWidthRecord parse_pulse_width(const DictView &view) {
+  PulseWidthRecord result;
+  result.source = view.source();
+  result.corner = view.text("corner");
+  result.netlist = view.text("netlist");
+  result.cell = view.text("cell");
+  result.timing_type = view.text("timing_type");
+  if (result.timing_type != "min_pulse_width")
+    throw Error(view.where("timing_type") + "'" + result.timing_type + "' is not min_pulse_width");
+  result.related = view.text("related");
+  result.pin = view.text("pin");
+  result.index_1 = read_axis(view, "index_1");
+  result.high = read_row(view, "high", result.index_1, "pulse width");
+  result.low = read_row(view, "low", result.index_1, "pulse width");
+  view.get("reference");
+  return result;
+}
+
 // ----------------------------------------------------------------------------
 // Liberty text
 // ----------------------------------------------------------------------------
@@ -389,9 +531,11 @@ std::string numbers_text(const std::vector<double> &values) {
 
 std::string in_quotes(const std::string &text) { return "\"" + text + "\""; }
 
-std::string template_name(size_t rows, size_t columns) {
-  return "sneakpulse_delay_" + std::to_string(rows) + "x" + std::to_string(columns);
+std::string template_name(const std::string &family, size_t rows, size_t columns) {
+  return "sneakpulse_" + family + "_" + std::to_string(rows) + "x" + std::to_string(columns);
 }
+
+std::string pulse_template_name(size_t points) { return "sneakpulse_pulse_" + std::to_string(points); }
 
 class LibertyStream {
  public:
@@ -406,8 +550,8 @@ class LibertyStream {
   void blank() { out_ << "\n"; }
   std::string text() const { return out_.str(); }
 
-  void table(int depth, const std::string &name, const Table2D &table) {
-    open(depth, name + " (" + in_quotes(template_name(table.index1.size(), table.index2.size())) + ")");
+  void table(int depth, const std::string &name, const std::string &family, const Table2D &table) {
+    open(depth, name + " (" + in_quotes(template_name(family, table.index1.size(), table.index2.size())) + ")");
     line(depth + 1, "index_1 (" + numbers_text(table.index1) + ");");
     line(depth + 1, "index_2 (" + numbers_text(table.index2) + ");");
     for (size_t i = 0; i < table.values.size(); ++i) {
@@ -415,6 +559,14 @@ class LibertyStream {
       std::string tail = i + 1 < table.values.size() ? ", \\" : ");";
       line(depth + 1, head + numbers_text(table.values[i]) + tail);
     }
+    close(depth);
+  }
+
+  void row(int depth, const std::string &name, const std::vector<double> &index,
+           const std::vector<double> &values) {
+    open(depth, name + " (" + in_quotes(pulse_template_name(index.size())) + ")");
+    line(depth + 1, "index_1 (" + numbers_text(index) + ");");
+    line(depth + 1, "values (" + numbers_text(values) + ");");
     close(depth);
   }
 
@@ -461,12 +613,31 @@ void check_header(const KitHeader &header, const std::string &conditions) {
   if (!(header.nom_voltage > 0)) throw Error(where + "nom_voltage is not positive");
 }
 
-// Arc of the cell definition that a clock-to-Q result belongs to
+// Arc of the cell definition that a result belongs to
 const CellArc &arc_of(const CellDefinition &cell, const ClockToQRecord &result) {
   for (const CellArc &arc : cell.arcs)
     if (arc.kind == "clock_to_q" && arc.related == result.related && arc.pin == result.pin) return arc;
   throw Error(result.source + ": arc " + result.related + " to " + result.pin + " is not a clock_to_q arc of " +
               cell.source);
+}
+
+const CellArc &arc_of(const CellDefinition &cell, const ConstraintRecord &result) {
+  for (const CellArc &arc : cell.arcs) {
+    if (arc.kind != result.arc_kind || arc.related != result.related || arc.pin != result.pin) continue;
+    if (arc.timing_type != result.timing_type)
+      throw Error(result.source + ": key timing_type: '" + result.timing_type + "' differs from '" +
+                  arc.timing_type + "' of the " + arc.kind + " arc of " + cell.source);
+    return arc;
+  }
+  throw Error(result.source + ": arc " + result.related + " to " + result.pin + " is not a " + result.arc_kind +
+              " arc of " + cell.source);
+}
+
+const CellArc &arc_of(const CellDefinition &cell, const PulseWidthRecord &result) {
+  for (const CellArc &arc : cell.arcs)
+    if (arc.kind == "min_pulse_width" && arc.related == result.related && arc.pin == result.pin) return arc;
+  throw Error(result.source + ": arc " + result.related + " to " + result.pin +
+              " is not a min_pulse_width arc of " + cell.source);
 }
 
 void check_results(const LibertyCell &input) {
@@ -485,12 +656,17 @@ void check_results(const LibertyCell &input) {
     if (value != expected)
       throw Error(source + ": key " + key + ": '" + value + "' differs from '" + expected + "'");
   };
+  auto same_run = [&](const auto &records) {
+    for (const auto &result : records) {
+      same(result.source, "cell", result.cell, cell.name);
+      same(result.source, "corner", result.corner, corner);
+      same(result.source, "netlist", result.netlist, netlist);
+    }
+  };
   same(capacitance.source, "cell", capacitance.cell, cell.name);
-  for (const ClockToQRecord &result : results.clock_to_q) {
-    same(result.source, "cell", result.cell, cell.name);
-    same(result.source, "corner", result.corner, corner);
-    same(result.source, "netlist", result.netlist, netlist);
-  }
+  same_run(results.clock_to_q);
+  same_run(results.constraints);
+  same_run(results.pulse_widths);
   if (input.conditions.rfind(corner + "_", 0) != 0)
     throw Error(capacitance.source + ": key corner: '" + corner + "' is not the corner of conditions " +
                 input.conditions);
@@ -502,25 +678,58 @@ void check_results(const LibertyCell &input) {
     if (!contains(cell.inputs, entry.first))
       throw Error(capacitance.source + ": key pins " + entry.first + ": not an input of " + cell.name);
 
-  // Exactly one result for each clock-to-Q arc
+  // Exactly one result for each clock-to-Q arc, edge of a constraint arc and pulse width arc
   for (const CellArc &arc : cell.arcs) {
-    if (arc.kind != "clock_to_q")
-      throw Error(cell.source + ": arc " + arc.related + " to " + arc.pin + ": kind '" + arc.kind +
-                  "' is not one the writer knows");
-    int count = 0;
-    for (const ClockToQRecord &result : results.clock_to_q)
-      count += result.related == arc.related && result.pin == arc.pin;
-    if (count != 1)
-      throw Error(cell.name + ": arc " + arc.related + " to " + arc.pin + " has " + std::to_string(count) +
-                  " clock_to_q results, needs exactly one");
+    std::string name = cell.name + ": arc " + arc.related + " to " + arc.pin + " " + arc.timing_type;
+    if (arc.kind == "clock_to_q") {
+      int count = 0;
+      for (const ClockToQRecord &result : results.clock_to_q)
+        count += result.related == arc.related && result.pin == arc.pin;
+      if (count != 1)
+        throw Error(cell.name + ": arc " + arc.related + " to " + arc.pin + " has " + std::to_string(count) +
+                    " clock_to_q results, needs exactly one");
+    } else if (arc.kind == "min_pulse_width") {
+      std::vector<std::string> sources;
+      for (const PulseWidthRecord &result : results.pulse_widths)
+        if (result.related == arc.related && result.pin == arc.pin) sources.push_back(result.source);
+      if (sources.size() != 1)
+        throw Error(name + " has " + std::to_string(sources.size()) +
+                    " min_pulse_width results, needs exactly one" +
+                    (sources.empty() ? "" : " (" + join(sources, ", ") + ")"));
+    } else {
+      for (const std::string edge : {"rise", "fall"}) {
+        std::vector<std::string> sources;
+        for (const ConstraintRecord &result : results.constraints)
+          if (result.arc_kind == arc.kind && result.related == arc.related && result.pin == arc.pin &&
+              result.edge == edge)
+            sources.push_back(result.source);
+        if (sources.size() != 1)
+          throw Error(name + " edge " + edge + " has " + std::to_string(sources.size()) + " " + arc.kind + "_" +
+                      edge + " results, needs exactly one" +
+                      (sources.empty() ? "" : " (" + join(sources, ", ") + ")"));
+      }
+    }
   }
   for (const ClockToQRecord &result : results.clock_to_q) arc_of(cell, result);
+  for (const ConstraintRecord &result : results.constraints) arc_of(cell, result);
+  for (const PulseWidthRecord &result : results.pulse_widths) arc_of(cell, result);
 }
 
 const Table2D &table_named(const ClockToQRecord &result, const std::string &name) {
   for (const auto &entry : result.tables)
     if (entry.first == name) return entry.second;
   throw Error(result.source + ": key " + name + " is missing");
+}
+
+// A setup or hold timing group and the tables of it that are written
+struct ConstraintGroup {
+  const CellArc *arc;
+  std::vector<const ConstraintRecord *> tables;
+};
+
+// Liberty table of a constrained-pin edge
+std::string constraint_table_name(const ConstraintRecord &result) {
+  return result.edge == "rise" ? "rise_constraint" : "fall_constraint";
 }
 
 std::string supply_of(const CellDefinition &cell, const std::string &type) {
@@ -574,6 +783,10 @@ CellResults parse_results(const std::vector<ResultText> &results) {
       parsed.clock_to_q.push_back(parse_clock_to_q(view));
     else if (kind == "pin_capacitance")
       parsed.pin_capacitance.push_back(parse_pin_capacitance(view));
+    else if (kConstraintKinds.count(kind))
+      parsed.constraints.push_back(parse_constraint(view, kind));
+    else if (kind == "min_pulse_width")
+      parsed.pulse_widths.push_back(parse_pulse_width(view));
     else
       throw Error(view.where("kind") + "'" + kind + "' is not a result kind that the writer knows");
   }
@@ -609,6 +822,21 @@ double read_lef_area(const std::string &lef_path, const std::string &macro) {
 }
 
 // ----------------------------------------------------------------------------
+// Unseen points
+// ----------------------------------------------------------------------------
+UnseenWorst unseen_worst(const Table2D &table, const std::vector<UnseenPoint> &points) {
+  if (points.empty()) throw Error("no unseen point to check");
+  UnseenWorst worst;
+  bool first = true;
+  for (const UnseenPoint &point : points) {
+    double error = lookup(table, point.related, point.constrained) - point.simulated;
+    if (first || std::fabs(error) > std::fabs(worst.error)) worst = {error, point};
+    first = false;
+  }
+  return worst;
+}
+
+// ----------------------------------------------------------------------------
 // Writing
 // ----------------------------------------------------------------------------
 std::string liberty_library_name(const std::string &cell, const std::string &conditions) {
@@ -625,11 +853,11 @@ LibertyText render_liberty(const LibertyCell &input) {
   LibertyText written;
   written.library_name = liberty_library_name(cell.name, input.conditions);
 
-  // Arcs kept and left out
+  // Clock-to-Q arcs kept and left out
   std::vector<const ClockToQRecord *> kept;
   for (const CellArc &arc : cell.arcs) {
     for (const ClockToQRecord &result : input.results.clock_to_q) {
-      if (result.related != arc.related || result.pin != arc.pin) continue;
+      if (arc.kind != "clock_to_q" || result.related != arc.related || result.pin != arc.pin) continue;
       if (result.misses.empty()) {
         kept.push_back(&result);
         continue;
@@ -638,27 +866,83 @@ LibertyText render_liberty(const LibertyCell &input) {
       for (const std::string &name : result.misses) misses.push_back(name + " " + result.worst.at(name));
       written.left_out.push_back(cell.name + " " + input.conditions + ": arc " + arc.related + " to " +
                                  arc.pin + " " + arc.timing_type + " left out, " + join(misses, "; "));
+      written.left_out_keys.push_back(cell.name + "/" + arc.pin + "/" + arc.timing_type);
     }
   }
-  if (kept.empty())
-    throw CellLeftOut(cell.name, cell.name + " at " + input.conditions +
-                                     " is not written, because every arc is left out: " +
-                                     join(written.left_out, " | "));
 
-  // Limits from the written tables
+  // Constraint tables kept and left out: a table that misses between grid
+  // points or at an unseen point stays out, and its group with it once both
+  // edges are out
+  std::vector<ConstraintGroup> groups;
+  for (const CellArc &arc : cell.arcs) {
+    if (arc.kind != "setup" && arc.kind != "hold") continue;
+    ConstraintGroup group{&arc, {}};
+    for (const std::string edge : {"rise", "fall"}) {
+      for (const ConstraintRecord &result : input.results.constraints) {
+        if (result.arc_kind != arc.kind || result.related != arc.related || result.pin != arc.pin ||
+            result.edge != edge)
+          continue;
+        std::vector<std::string> misses;
+        if (result.missed) misses.push_back(result.refinement_miss);
+        UnseenWorst worst = unseen_worst(result.table, result.unseen);
+        if (std::fabs(worst.error) > kUnseenBoundNs) {
+          char text[160];
+          std::snprintf(text, sizeof text, "unseen point error %.4g ps at %.6g ns, %.6g ns (bound %.4g ps)",
+                        worst.error * 1e3, worst.point.related, worst.point.constrained, kUnseenBoundNs * 1e3);
+          misses.push_back(text);
+        }
+        std::string table = constraint_table_name(result);
+        if (misses.empty()) {
+          group.tables.push_back(&result);
+          continue;
+        }
+        written.left_out.push_back(cell.name + " " + input.conditions + ": arc " + arc.related + " to " +
+                                   arc.pin + " " + arc.timing_type + " " + table + " left out, " +
+                                   join(misses, "; "));
+        written.left_out_keys.push_back(cell.name + "/" + arc.pin + "/" + arc.timing_type + "/" + table);
+      }
+    }
+    if (!group.tables.empty()) groups.push_back(group);
+  }
+
+  // Pulse widths have no gate of their own, so each is kept
+  std::vector<const PulseWidthRecord *> pulses;
+  for (const CellArc &arc : cell.arcs)
+    for (const PulseWidthRecord &result : input.results.pulse_widths)
+      if (arc.kind == "min_pulse_width" && result.related == arc.related && result.pin == arc.pin)
+        pulses.push_back(&result);
+
+  if (kept.empty() && groups.empty() && pulses.empty())
+    throw CellLeftOut(cell.name,
+                      cell.name + " at " + input.conditions +
+                          " is not written, because every arc is left out: " + join(written.left_out, " | "),
+                      written.left_out_keys, written.left_out);
+
+  // Limits from the written tables. Every input takes the largest slew that
+  // any written table was characterised at.
   double largest_slew = 0;
   std::map<std::string, double> largest_transition, largest_load;
-  std::set<std::pair<size_t, size_t>> sizes;
+  std::set<std::pair<size_t, size_t>> delay_sizes, constraint_sizes;
+  std::set<size_t> pulse_sizes;
   for (const ClockToQRecord *result : kept) {
     largest_slew = std::max(largest_slew, result->index_1.back());
     largest_load[result->pin] = std::max(largest_load[result->pin], result->index_2.back());
     for (const auto &[name, table] : result->tables) {
-      sizes.insert({table.index1.size(), table.index2.size()});
+      delay_sizes.insert({table.index1.size(), table.index2.size()});
       if (name.find("transition") == std::string::npos) continue;
       for (const auto &row : table.values)
         for (double value : row)
           largest_transition[result->pin] = std::max(largest_transition[result->pin], value);
     }
+  }
+  for (const ConstraintGroup &group : groups)
+    for (const ConstraintRecord *result : group.tables) {
+      largest_slew = std::max({largest_slew, result->table.index1.back(), result->table.index2.back()});
+      constraint_sizes.insert({result->table.index1.size(), result->table.index2.size()});
+    }
+  for (const PulseWidthRecord *result : pulses) {
+    largest_slew = std::max(largest_slew, result->index_1.back());
+    pulse_sizes.insert(result->index_1.size());
   }
 
   LibertyStream out;
@@ -720,10 +1004,21 @@ LibertyText render_liberty(const LibertyCell &input) {
   out.blank();
 
   // Templates, one for each table size written
-  for (const auto &[rows, columns] : sizes) {
-    out.open(1, "lu_table_template (" + in_quotes(template_name(rows, columns)) + ")");
+  for (const auto &[rows, columns] : delay_sizes) {
+    out.open(1, "lu_table_template (" + in_quotes(template_name("delay", rows, columns)) + ")");
     out.attribute(2, "variable_1", "input_net_transition");
     out.attribute(2, "variable_2", "total_output_net_capacitance");
+    out.close(1);
+  }
+  for (const auto &[rows, columns] : constraint_sizes) {
+    out.open(1, "lu_table_template (" + in_quotes(template_name("constraint", rows, columns)) + ")");
+    out.attribute(2, "variable_1", "related_pin_transition");
+    out.attribute(2, "variable_2", "constrained_pin_transition");
+    out.close(1);
+  }
+  for (size_t points : pulse_sizes) {
+    out.open(1, "lu_table_template (" + in_quotes(pulse_template_name(points)) + ")");
+    out.attribute(2, "variable_1", "related_pin_transition");
     out.close(1);
   }
   out.blank();
@@ -764,6 +1059,24 @@ LibertyText render_liberty(const LibertyCell &input) {
     out.attribute(3, "max_transition", number_text(largest_slew));
     out.attribute(3, "related_power_pin", in_quotes(power_pin));
     out.attribute(3, "related_ground_pin", in_quotes(ground_pin));
+    for (const ConstraintGroup &group : groups) {
+      if (group.arc->pin != pin) continue;
+      out.open(3, "timing ()");
+      out.attribute(4, "related_pin", in_quotes(group.arc->related));
+      out.attribute(4, "timing_type", group.arc->timing_type);
+      for (const ConstraintRecord *result : group.tables)
+        out.table(4, constraint_table_name(*result), "constraint", result->table);
+      out.close(3);
+    }
+    for (const PulseWidthRecord *result : pulses) {
+      if (result->pin != pin) continue;
+      out.open(3, "timing ()");
+      out.attribute(4, "related_pin", in_quotes(result->related));
+      out.attribute(4, "timing_type", result->timing_type);
+      out.row(4, "rise_constraint", result->index_1, result->high);
+      out.row(4, "fall_constraint", result->index_1, result->low);
+      out.close(3);
+    }
     out.close(2);
   }
 
@@ -784,7 +1097,7 @@ LibertyText render_liberty(const LibertyCell &input) {
       out.attribute(4, "related_pin", in_quotes(arc.related));
       out.attribute(4, "timing_type", arc.timing_type);
       out.attribute(4, "timing_sense", arc.timing_sense);
-      for (const std::string &name : kClockToQTables) out.table(4, name, table_named(*result, name));
+      for (const std::string &name : kClockToQTables) out.table(4, name, "delay", table_named(*result, name));
       out.close(3);
     }
     out.close(2);

@@ -18,12 +18,12 @@ namespace sneakpulse {
 // Cell definition (cells/<cell>.tcl)
 // ----------------------------------------------------------------------------
 struct CellArc {
-  std::string kind;           // clock_to_q
+  std::string kind;           // clock_to_q, setup, hold, min_pulse_width
   std::string related;
   std::string pin;
   std::string data;
   std::string timing_type;
-  std::string timing_sense;
+  std::string timing_sense;   // clock_to_q only
 };
 
 struct CellDefinition {
@@ -74,10 +74,63 @@ struct PinCapacitanceRecord {
   std::map<std::string, PinCapacitanceFigures> pins;
 };
 
+// Direct bisection at a point off the grid (ns)
+struct UnseenPoint {
+  double related = 0;
+  double constrained = 0;
+  double simulated = 0;
+};
+
+struct ConstraintRecord {
+  std::string source;
+  std::string kind;                       // setup_rise, setup_fall, hold_rise, hold_fall
+  std::string arc_kind;                   // setup or hold
+  std::string corner;
+  std::string netlist;
+  std::string cell;
+  std::string timing_type;                // setup_rising, hold_rising
+  std::string related;
+  std::string pin;
+  std::string edge;                       // rise or fall, of the constrained pin
+  Table2D table;                          // related by constrained transition (ns)
+  bool missed = false;
+  std::string refinement_miss;            // worst error between grid points, when missed
+  std::vector<UnseenPoint> unseen;
+};
+
+struct PulseWidthRecord {
+  std::string source;
+  std::string corner;
+  std::string netlist;
+  std::string cell;
+  std::string timing_type;                // min_pulse_width
+  std::string related;
+  std::string pin;
+  std::vector<double> index_1;            // related transition (ns)
+  std::vector<double> high;               // ns
+  std::vector<double> low;                // ns
+};
+
 struct CellResults {
   std::vector<ClockToQRecord> clock_to_q;
   std::vector<PinCapacitanceRecord> pin_capacitance;
+  std::vector<ConstraintRecord> constraints;
+  std::vector<PulseWidthRecord> pulse_widths;
 };
+
+// ----------------------------------------------------------------------------
+// Unseen-point gate of the constraint tables
+// ----------------------------------------------------------------------------
+// The specification's 3 ps; a table whose error passes it is left out
+constexpr double kUnseenBoundNs = 0.003;
+
+struct UnseenWorst {
+  double error = 0;           // lookup less simulated (ns), largest in size
+  UnseenPoint point;
+};
+
+// First point of largest |lookup - simulated|; throws Error on an empty list
+UnseenWorst unseen_worst(const Table2D &table, const std::vector<UnseenPoint> &points);
 
 // A result text is a Tcl dict; source names it in messages. A dict that
 // carries a `file` key is named by that key instead.
@@ -97,21 +150,29 @@ struct LibertyCell {
   double area = 0;            // um2, from the kit LEF
 };
 
+// left_out_keys[i] names the table of left_out[i]: cell/pin/timing_type for
+// a clock-to-Q arc, cell/pin/timing_type/rise_constraint for a constraint
 struct LibertyText {
   std::string library_name;
   std::string text;
-  std::vector<std::string> left_out;   // one line per arc left out, with its miss
+  std::vector<std::string> left_out;   // one line per arc or table left out, with its miss
+  std::vector<std::string> left_out_keys;
 };
 
 // Thrown when every arc of a cell is left out, so no file is written
 class CellLeftOut : public Error {
  public:
-  CellLeftOut(const std::string &cell, const std::string &message)
-      : Error(message), cell_(cell) {}
+  CellLeftOut(const std::string &cell, const std::string &message, std::vector<std::string> keys,
+              std::vector<std::string> lines)
+      : Error(message), cell_(cell), keys_(std::move(keys)), lines_(std::move(lines)) {}
   const std::string &cell() const { return cell_; }
+  const std::vector<std::string> &keys() const { return keys_; }
+  const std::vector<std::string> &lines() const { return lines_; }
 
  private:
   std::string cell_;
+  std::vector<std::string> keys_;
+  std::vector<std::string> lines_;
 };
 
 // Parsing and reading; each throws Error naming the file and the key

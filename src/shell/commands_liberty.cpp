@@ -17,7 +17,7 @@ namespace {
 
 const char *kWriteLibertyUsage =
     "write_liberty -kit_lib FILE -cell CELLDICT -results {RESULTDICT ...} "
-    "-conditions CONDITIONS -out FILE ?-lef FILE?";
+    "-conditions CONDITIONS -out FILE ?-lef FILE? ?-left_out VARIABLE?";
 
 // The kit Liberty is read whole for its header, so each file is read once a run
 const KitHeader &kit_header(const std::string &path) {
@@ -33,6 +33,18 @@ std::string kit_lef(const std::string &kit_lib) {
   return (kit / "lef" / (kit.filename().string() + ".lef")).string();
 }
 
+// {key line} pairs of the arcs and tables left out, set in the caller's scope
+bool set_left_out(Tcl_Interp *interp, Tcl_Obj *variable, const std::vector<std::string> &keys,
+                  const std::vector<std::string> &lines) {
+  if (!variable) return true;
+  Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
+  for (size_t i = 0; i < keys.size(); ++i) {
+    Tcl_Obj *pair[2] = {Tcl_NewStringObj(keys[i].c_str(), -1), Tcl_NewStringObj(lines[i].c_str(), -1)};
+    Tcl_ListObjAppendElement(nullptr, list, Tcl_NewListObj(2, pair));
+  }
+  return Tcl_ObjSetVar2(interp, variable, nullptr, list, TCL_LEAVE_ERR_MSG) != nullptr;
+}
+
 void print_stderr(const std::string &text) {
   Tcl_Channel channel = Tcl_GetStdChannel(TCL_STDERR);
   if (!channel) return;
@@ -44,7 +56,7 @@ int write_liberty_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
   std::map<std::string, Tcl_Obj *> options;
   std::string usage_error;
   static const std::vector<std::string> known = {"-kit_lib", "-cell", "-results", "-conditions",
-                                                 "-out", "-lef"};
+                                                 "-out", "-lef", "-left_out"};
   for (int i = 1; i < objc; i += 2) {
     std::string option = Tcl_GetString(objv[i]);
     if (std::find(known.begin(), known.end(), option) == known.end() || i + 1 >= objc) {
@@ -66,6 +78,7 @@ int write_liberty_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
 
   std::string cell_name = "?";
   std::string out = Tcl_GetString(options["-out"]);
+  Tcl_Obj *left_out_variable = options.count("-left_out") ? options["-left_out"] : nullptr;
   try {
     LibertyCell input;
     std::string kit_lib = Tcl_GetString(options["-kit_lib"]);
@@ -89,9 +102,11 @@ int write_liberty_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
 
     LibertyText written = write_liberty(input, out);
     for (const std::string &line : written.left_out) print_stderr("write_liberty: " + line + "\n");
+    if (!set_left_out(interp, left_out_variable, written.left_out_keys, written.left_out)) return TCL_ERROR;
     Tcl_SetObjResult(interp, Tcl_NewStringObj(written.library_name.c_str(), -1));
     return TCL_OK;
   } catch (const CellLeftOut &left_out) {
+    if (!set_left_out(interp, left_out_variable, left_out.keys(), left_out.lines())) return TCL_ERROR;
     Tcl_SetObjResult(interp, Tcl_ObjPrintf("write_liberty: %s", left_out.what()));
     Tcl_SetErrorCode(interp, "SNEAKPULSE", "LEFT_OUT", left_out.cell().c_str(), nullptr);
     return TCL_ERROR;

@@ -168,7 +168,7 @@ mkdir -p "$mixed/extracted/tt/dfxtp_1"
 # for it before the failure would show
 cp -r "$cases/results/extracted/tt/dfxtp_4" "$mixed/extracted/tt/"
 sed -i 's/capacitance 0.0015846}/capacitance 0.0015847}/' "$mixed/extracted/tt/dfxtp_4/pin_capacitance.tcl"
-cp "$cases/results/extracted/tt/dfxtp_1/pin_capacitance.tcl" "$mixed/extracted/tt/dfxtp_1/"
+cp "$cases/results/extracted/tt/dfxtp_1/"*.tcl "$mixed/extracted/tt/dfxtp_1/"
 cp "$cases/garbled/bad_number.tcl" "$mixed/extracted/tt/dfxtp_1/clock_to_q.tcl"
 expect_failure "write_liberty.tcl, garbled result of the second cell" \
   "write_liberty: dfxtp_1: $mixed/extracted/tt/dfxtp_1/clock_to_q.tcl: key rise_transition row 2: '0.18x73' is not a number" \
@@ -178,8 +178,8 @@ unchanged "garbled second cell"
 # ----------------------------------------------------------------------------
 # A cell left out is removed
 # ----------------------------------------------------------------------------
-if "$SNEAKPULSE" flow/write_liberty.tcl -cells dfxtp_4 -results "$cases/missed" -out "$liberty" \
-    > "$work/missed.out" 2>&1; then
+if "$SNEAKPULSE" flow/write_liberty.tcl -cells dfxtp_4 -results "$cases/missed" -cell_dir "$cases/missed/cells" \
+    -out "$liberty" > "$work/missed.out" 2>&1; then
   [[ ! -e $liberty/dfxtp_4.lib ]] && pass "left-out dfxtp_4 has its earlier file removed" \
     || fail "left-out dfxtp_4 kept its earlier file"
   grep -q '^dfxtp_4  ' "$liberty/left_out.txt" && pass "left-out dfxtp_4 listed" \

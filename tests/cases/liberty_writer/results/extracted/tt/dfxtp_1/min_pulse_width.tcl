@@ -1,0 +1,11 @@
+kind min_pulse_width corner tt netlist extracted cell dfxtp_1
+note {made-up test table: no ngspice run gave these values}
+timing_type min_pulse_width
+related CLK
+pin CLK
+index_1 {0.01 0.255 0.5 1 1.5}
+high {0.19045 0.201475 0.2125 0.235 0.2575}
+low {0.14035 0.148925 0.1575 0.175 0.1925}
+reference {0.301 0.3255 0.35 0.4 0.45}
+step_check {points 2 moved_ps 0.04}
+searches 20 transients 300 wall_seconds 60.0 analysis_seconds 50.0

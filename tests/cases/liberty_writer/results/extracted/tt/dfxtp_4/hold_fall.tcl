@@ -1,0 +1,31 @@
+kind hold_fall corner tt netlist extracted cell dfxtp_4
+note {made-up test table: no ngspice run gave these values}
+timing_type hold_rising
+related CLK
+pin D
+edge fall
+index_1 {0.01 0.255 0.5 1 1.5}
+index_2 {0.01 0.255 0.5 1 1.5}
+values {
+    {-0.0603404 -0.0650052 -0.06967 -0.07919 -0.08871}
+    {-0.0395252 -0.0444301 -0.049335 -0.059345 -0.069355}
+    {-0.01871 -0.023855 -0.029 -0.0395 -0.05}
+    {0.02377 0.018135 0.0125 0.001 -0.0105}
+    {0.06625 0.060125 0.054 0.0415 0.029}
+}
+reference {
+    {0.31121 0.311455 0.3117 0.3122 0.3127}
+    {0.34061 0.340855 0.3411 0.3416 0.3421}
+    {0.37001 0.370255 0.3705 0.371 0.3715}
+    {0.43001 0.430255 0.4305 0.431 0.4315}
+    {0.49001 0.490255 0.4905 0.491 0.4915}
+}
+refinement {added_1 {} added_2 {} checked 112 bound_ps 2 missed 0 error_ps {} at {}}
+unseen {
+    {0.05 0.12 -0.060254}
+    {0.37 0.7 -0.042086}
+    {0.62 1.2 -0.034776}
+    {1.23 0.33 0.0377564}
+}
+step_check {points 4 moved_ps 0.05}
+searches 180 transients 1500 wall_seconds 300.0 analysis_seconds 250.0

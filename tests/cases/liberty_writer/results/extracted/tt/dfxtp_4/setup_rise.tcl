@@ -1,0 +1,33 @@
+kind setup_rise corner tt netlist extracted cell dfxtp_4
+note {made-up test table: no ngspice run gave these values}
+timing_type setup_rising
+related CLK
+pin D
+edge rise
+index_1 {0.01 0.255 0.5 0.75 1 1.5}
+index_2 {0.01 0.255 0.5 1 1.5}
+values {
+    {0.061551 0.0726005 0.08365 0.1062 0.12875}
+    {0.0395255 0.05117525 0.062825 0.0866 0.110375}
+    {0.0175 0.02975 0.042 0.067 0.092}
+    {-0.004975 0.0078875 0.02075 0.047 0.07325}
+    {-0.02745 -0.013975 -0.0005 0.027 0.0545}
+    {-0.0724 -0.0577 -0.043 -0.013 0.017}
+}
+reference {
+    {0.31121 0.311455 0.3117 0.3122 0.3127}
+    {0.34061 0.340855 0.3411 0.3416 0.3421}
+    {0.37001 0.370255 0.3705 0.371 0.3715}
+    {0.40001 0.400255 0.4005 0.401 0.4015}
+    {0.43001 0.430255 0.4305 0.431 0.4315}
+    {0.49001 0.490255 0.4905 0.491 0.4915}
+}
+refinement {added_1 {0.75} added_2 {} checked 112 bound_ps 2 missed 0 error_ps {} at {}}
+unseen {
+    {0.05 0.12 0.06176}
+    {0.37 0.7 0.06459}
+    {0.62 1.2 0.06694}
+    {1.23 0.33 -0.027691}
+}
+step_check {points 4 moved_ps 0.05}
+searches 180 transients 1500 wall_seconds 300.0 analysis_seconds 250.0
