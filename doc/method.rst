@@ -314,7 +314,11 @@ related slew.
 
 Constraint groups carry no ``timing_sense``, and their values are written as
 measured, with no margin. The ``max_transition`` of every input is the
-largest slew of any written table.
+largest slew of any written table. The script test ``writer_opensta`` reads a
+written file into OpenSTA and compares its library setup and hold times, for
+rising and falling D, and its required high and low pulse widths with the
+project's lookup of the result tables at one point off the grid (0.37 ns on
+CLK, 0.7 ns on D), within 0.1 ps.
 
 A setup or hold table is left out of the file when its refinement still
 misses between grid points, or when its lookup at any unseen point differs
