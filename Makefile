@@ -14,7 +14,7 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: deps build check lib sample netlists results liberty clean
+.PHONY: deps build check lib sample unseen netlists results liberty clean
 
 # ----------------------------------------------------------------------------
 # Tools and build
@@ -79,6 +79,11 @@ lib: liberty
 	    exit 1; \
 	  fi || exit 1; \
 	done
+
+# Written setup and hold tables against the direct runs at their unseen points
+unseen:
+	$(SNEAKPULSE) flow/check_unseen.tcl -corner $(CORNER) -kind $(KIND) -cells "$(CELLS)" \
+	  -liberty $(BUILD)/liberty/$(KIND)/$(CORNER)
 
 # CI sample: every job of dfxtp_4, rebuilt under build/
 sample:
