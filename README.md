@@ -63,7 +63,7 @@ from Debian, and the following tools already on the machine.
 |---|---|
 | ngspice 45 with libngspice (`ngspice/sharedspice.h`) | every transistor-level run |
 | Magic 8.3 | cell extraction |
-| OpenSTA (`sta`) | reads every Liberty file written |
+| OpenSTA (`sta`) | reads every Liberty file written (`sta/read_all.tcl`) and reruns the clock slew trade-off of dfxtp_1 (`sta/tradeoff.tcl`, see `doc/tradeoff.rst`) |
 | Yosys | maps a register design onto the written library |
 | `signoff` | the project's sign-off |
 | sky130A in `$PDK_ROOT` (default `/opt/pdk`) | device models, layouts, the kit's Liberty headers |
