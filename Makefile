@@ -87,3 +87,27 @@ clean:
 	rm -rf $(BUILD)
 
 FORCE:
+
+# ----------------------------------------------------------------------------
+# Plain library and reports
+# ----------------------------------------------------------------------------
+.PHONY: extraction-report article-comparison
+
+# The kit's own SPICE, characterised and judged by signoff/plain.toml at tt.
+# CI does not run it.
+plain:
+	$(MAKE) liberty KIND=plain CORNER=tt
+	bash tools/plain_signoff.sh "$(CELLS)"
+
+# Both netlists at the same points, from the results of the two kinds
+extraction-report:
+	$(MAKE) results KIND=plain CORNER=tt
+	$(MAKE) results KIND=extracted CORNER=tt
+	$(SNEAKPULSE) flow/extraction_report.tcl -cells "$(CELLS)" -command "make extraction-report" \
+	  -commit "$$(git describe --always --dirty --abbrev=7)" -out doc/extraction_change.rst
+
+# The article's dfxtp_1 setup beside the kit's and the committed library's
+article-comparison: build
+	$(SNEAKPULSE) flow/article_comparison.tcl -lib liberty/tt/dfxtp_1.lib \
+	  -commit "$$(git log -1 --format=%h -- liberty/tt/dfxtp_1.lib)$$(git diff --quiet HEAD -- liberty/tt/dfxtp_1.lib || echo ' with uncommitted changes')" \
+	  -out doc/article_comparison.rst

@@ -36,6 +36,14 @@ Flows
       [-results DIR (build/results)] [-cell_dir DIR (cells)]
   flow/kit_histograms.tcl  error against the kit per arc class, run by tclsh
       tclsh flow/kit_histograms.tcl REFERENCE_CSV
+  flow/plain_medians.tcl   plain cells left out by median error, run by tclsh
+      tclsh flow/plain_medians.tcl -csv REFERENCE_CSV -lib_dir DIR -cells "CELL ..."
+      -limits FILE -run TEXT [-corner tt]
+  flow/extraction_report.tcl  plain and extracted netlists at the same points
+      -cells "CELL ..." -commit TEXT -command TEXT -out FILE
+      [-results DIR (build/results)] [-kit_lib FILE (the corner's)] [-corner tt]
+  flow/article_comparison.tcl  dfxtp_1 setup beside the article's figures
+      -lib FILE -commit TEXT -out FILE [-kit_lib FILE (tt)]
 
 Tcl commands
   read_kit_header FILE
