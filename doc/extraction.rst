@@ -86,6 +86,12 @@ comment line added before it. Its lines are unchanged, so the devices carry
 ``w`` and ``l`` only, with no diffusion areas. An unknown cell, a second
 subcircuit of the same name or a missing ``.ends`` fails the copy.
 
+``signoff/plain.toml`` names these files as the netlists that ``signoff``
+simulates, so the plain library is judged on the very netlist that was
+characterised. Their subcircuit lines are the same as those of the kit
+schematic that ``signoff`` would simulate by default, which the script test
+``plain_matches_signoff`` checks for both cells.
+
 4 Comparison with the sign-off extraction
 -----------------------------------------
 
@@ -206,3 +212,7 @@ The tests below run from the project root as ctest entries.
      - An unknown cell, a cell with no devices and a cut layout fail. The
        plain copy equals the kit's subcircuit. A transient with the kit's
        ``tt`` models on the extracted dfxtp_4 captures low, high and low.
+   * - ``script.plain_matches_signoff``
+     - The plain copies of dfxtp_4 and dfxtp_1 against the kit schematics
+       that ``signoff run --only logic`` writes, line for line, in
+       ``build/test/plain_netlist/``

@@ -205,3 +205,15 @@ signoff's own ngspice runs of the same extracted layout agree with the table
 within 0.2%. The offset is therefore
 between the kit's tables and this netlist, not in the measurement or its
 step, and its cause has not been found.
+
+6 Plain library and reports
+---------------------------
+
+The plain library is judged by ``make plain`` with ``signoff/plain.toml``, and
+each cell that it leaves out stands on ``signoff/pending`` with its median
+error and the run that measured it. What extraction changes is given in
+``doc/extraction_change.rst`` (``make extraction-report``), and dfxtp_1's setup
+beside the sequential-timing article's figures in
+``doc/article_comparison.rst`` (``make article-comparison``). Both are
+generated files and are written once the setup tables of both netlists are
+built. Their figures will be given here, each with the run that made it.

@@ -54,6 +54,33 @@ file and line of a Tcl error (`cells/dfxtp_4.tcl:4: missing close-brace`).
 `make sample` rebuilds the CI sample (dfxtp_4's clock-to-Q table and pin
 capacitances) under `build/liberty/extracted/tt/`.
 
+### 1.1 Plain library and reports
+
+The plain library is characterised on the kit's own SPICE instead of the
+extracted layout, and exists to measure what extraction changes. CI does not
+build or judge it. The commands in the following table make it and the two
+reports, which are generated files.
+
+| Command | Result |
+|---|---|
+| `make plain` | characterises every job of the cells on `build/netlist/plain/` into `build/liberty/plain/tt/` and judges that library with `signoff run signoff/plain.toml` |
+| `make extraction-report` | `doc/extraction_change.rst`, clock-to-Q and setup of both netlists at the same points, with the kit's value beside them |
+| `make article-comparison` | `doc/article_comparison.rst`, dfxtp_1's setup at 0.01 ns slews from the sequential-timing article, the kit and `liberty/tt/dfxtp_1.lib` |
+
+`make plain` runs signoff twice. The first run makes only the reference check,
+and `flow/plain_medians.tcl` reads its `reference.tt.csv`, prints each cell's
+median error of delays and slews against the kit's tt tables, and leaves out
+every cell above the specification's 25%. Such a cell's file is removed and
+listed in `build/liberty/plain/tt/left_out.txt` with its median and the run,
+and it stands on `signoff/pending`. The second run judges the cells that stay
+and must end in SIGNOFF PASS or OPEN. With every cell left out it stops for
+want of a library, which `make plain` reports as the expected end, and any
+other verdict fails it. The logs and the measured csv are kept in
+`build/plain/`.
+
+Both reports are written once the setup tables are built, and a missing point
+or table group stops them.
+
 ## 2 Tools
 
 The build needs CMake, a C++17 compiler, tcl-dev, Eigen, GoogleTest and zlib
