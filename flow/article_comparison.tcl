@@ -46,6 +46,16 @@ set cell sky130_fd_sc_hd__dfxtp_1
 # ----------------------------------------------------------------------------
 # Lookups
 # ----------------------------------------------------------------------------
+# Our files carry no default_max_transition, so read_kit_header cannot serve here
+proc time_unit {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set units [regexp -all -inline {\mtime_unit\s*:\s*"?([^";\s]*)"?\s*;} $text]
+    if {[llength $units] != 2} { error "$file: [expr {[llength $units] / 2}] time_unit attributes, expected 1" }
+    return [lindex $units 1]
+}
+
 proc setup_at {file edge} {
     set table [read_liberty_table $file $::cell D CLK setup_rising ${edge}_constraint]
     return [lookup_table -index_1 [dict get $table index_1] -index_2 [dict get $table index_2] \
@@ -56,7 +66,7 @@ set rows {}
 if {[catch {
     foreach {what file} [list our $lib kit $kit_lib] {
         if {![file isfile $file]} { error "$what Liberty file $file is missing" }
-        set unit [dict get [read_kit_header $file] time_unit]
+        set unit [time_unit $file]
         if {$unit ne "1ns"} { error "$file: time_unit is '$unit', not 1ns" }
     }
     foreach {edge label} {rise rising fall falling} {

@@ -88,7 +88,8 @@ proc check_table {table where} {
     }
 }
 
-# Grid position of a point; index points are written with 6 to 10 digits
+# Grid position of a point. Index points are written with 6 to 10 digits, so
+# they are matched to a part in 10^4.
 proc position {index value what where} {
     set i 0
     foreach point $index {

@@ -84,6 +84,7 @@ must_fail no_setup_group "no timing group for sky130_fd_sc_hd__dfxtp_1 D from CL
 must_fail no_fall_table "no fall_constraint table" ours 's/fall_constraint (/fall_transition (/'
 must_fail kit_no_setup "kit_no_setup.lib: no timing group for sky130_fd_sc_hd__dfxtp_1 D from CLK setup_rising" kit 's/"setup_rising"/"hold_rising"/'
 must_fail time_in_ps "time_unit is '1ps', not 1ns" ours 's/time_unit : "1ns"/time_unit : "1ps"/'
+must_fail no_time_unit "0 time_unit attributes, expected 1" kit '/time_unit : "1ns"/d'
 must_fail garbled "garbled.lib:45: expected ':' or '('" ours 's/^}$//; s/dfxtp_1") {/dfxtp_1") { no_close/'
 if compare "$work/absent.lib" $cases/kit.lib "$work/absent.rst" > "$work/absent.out" 2>&1; then
   echo "FAIL: missing file: exit 0" >&2
