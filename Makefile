@@ -97,7 +97,7 @@ FORCE:
 # ----------------------------------------------------------------------------
 # Plain library and reports
 # ----------------------------------------------------------------------------
-.PHONY: extraction-report article-comparison
+.PHONY: plain extraction-report article-comparison
 
 # The kit's own SPICE, characterised and judged by signoff/plain.toml at tt.
 # CI does not run it.

@@ -354,3 +354,81 @@ listed below.
      - ``SpiceWorker.UserStartUpFileIsNotRead`` (a ``SPICE_SCRIPTS`` spinit
        whose word must not reach the log) and
        ``SpiceWorker.HomeStartUpFileIsListed``.
+
+6 Review of the constraint method
+---------------------------------
+
+Before the setup, hold and min_pulse_width jobs were built, one fresh
+reviewer read the proposed method (``doc/method.rst``, section 4.1) against
+the specification and the plan's sections 3 to 5, 12 and 13. The proposal
+checked midpoints by two transients at the lookup plus and minus the bound,
+refined constraint tables to 2 ps, halved a bracket down to 0.12 ps, widened
+it by moving the wrong end, measured the reference with the data 1 ns beyond
+both half ramps, let pulses narrower than their ramps become triangles,
+searched fixed unseen points in the table's own job, repeated two points at
+half the step, and narrowed the fresh-clone test to the clock-to-Q jobs. The
+reviewer ran scratch ngspice decks of dfxtp_4 at tt and recounted the plan's
+Tables 4 and 11. The halving count, the reference, the step check, negative
+hold and monotone verdicts were found sound. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - C1
+     - Triangle pulses gave a different quantity from the kit's. At 1.5 ns
+       slew a high pulse passed at 0.431 ns with a peak of 0.586 VDD, where
+       every kit min_pulse_width entry at 0.5 and 1.5 ns equals the
+       full-swing ramp (0.8333 and 2.5 ns), so STA would accept a clock that
+       never reaches the rail.
+     - high
+     - Only full-swing pulses are simulated. The narrowest one is tried
+       first and written when it passes, and a search above it is made only
+       when it fails. A pulse narrower than its ramps is an error.
+     - ``ConstraintPlan.PulseNarrowerThanItsRampsIsAnError``; the
+       min_pulse_width result of dfxtp_4 and dfxtp_1 (2.5 ns at 1.5 ns).
+   * - C2
+     - The plan's Tables 4 and 11 no longer held. 112 midpoints a table at
+       3 runs each, failed midpoints searched in full and added index points
+       came to 4,800 to 8,600 transients for dfxtp_4, against 2,240, and CI
+       would pass 60 minutes on 2 cores.
+     - medium
+     - The refinement bound is the specification's 3 ps, not 2 ps. One
+       reference serves each related slew. The timed runs replace the
+       estimates, in ``doc/benchmark.rst`` and ``doc/ci_times.rst``.
+     - The timed CI run of ``doc/ci_times.rst``; the transient count of
+       every result file.
+   * - C3
+     - A warm bracket of +/- 20 ps around a neighbour's answer seldom
+       straddled on the 5-point grid, where neighbours differ by 11 to
+       148 ps, so most warm searches cost a cold one plus two runs.
+     - low
+     - The warm bracket is centred on the value that the solved points
+       predict (a parallelogram or a line), and a warm bracket that does not
+       straddle widens outward as a cold one does before the cold bracket is
+       tried.
+     - ``ConstraintPredict`` and ``Bisect.WarmBracketWidensOutward`` unit
+       tests.
+   * - C4
+     - Unseen points searched in the table's job compare the job's table with
+       the job's own runs, so a writer that swaps rise and fall is not seen.
+     - medium
+     - The direct values are kept in the result file, and ``make unseen``
+       compares them with a lookup of the written Liberty file after the
+       writer. The swap fault's build rewrites only dfxtp_4's file, and its
+       ``[[fault]]`` entry runs ``make unseen``.
+     - ``[[fault]]`` setup_rise_fall_swap; ``tests/scripts/unseen_fault.sh``.
+   * - C5
+     - The unseen point (0.75, 0.12) lay on the arithmetic midpoint of
+       [0.5, 1.0], which refinement may add as an index point, and (0.17,
+       0.7) lay 0.007 ns from the geometric midpoint 0.7071.
+     - low
+     - Five fixed points are chosen at least 5% from every starting grid
+       point and every midpoint of it, and the writer stops on an unseen
+       point that lies on an index value of the final table.
+     - ``ConstraintVerdict.UnseenPointsLieOffTheGridAndItsMidpoints``.

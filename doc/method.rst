@@ -202,6 +202,80 @@ delivers over a rising and a falling ramp at the first slew of the grid is
 divided by VDD, with D measured while CLK is low and CLK while D and Q are
 low. ``capacitance`` is the mean of the rise and fall figures.
 
+4.1 Setup, hold and pulse width
+-------------------------------
+
+A constraint is the least skew between the 50% points of the data edge and
+the capturing clock edge at which the cell still passes. Every transient of a
+constraint job holds two rising clock edges. The first stores the level
+opposite to the one under test, so that Q must switch at the second, and D
+moves only after Q has settled from the first. The pass rules are those of
+the kit's ``violation_delay_degrade_pct`` (10% at tt), read from the kit's own
+group of the same arc. The following table gives each test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - D
+     - Passes when
+   * - setup
+     - moves to the new level ``skew`` before the clock
+     - Q crosses 50% toward the new level no later than 1.1 times the
+       reference clock-to-Q, then stays within 10% of VDD of it to the end
+   * - hold
+     - reaches the level to capture 1 ns beyond both half ramps before the
+       clock, and leaves it ``skew`` after
+     - as setup, so a glitch on Q above 10% of VDD fails
+   * - high pulse
+     - reaches the new level long before the clock
+     - the rising edge captures it as setup does, and the falling edge
+       ``skew`` later leaves Q as it is
+   * - low pulse
+     - moves while the clock is high from the first edge
+     - the rising edge that ends a low pulse ``skew`` wide captures it as
+       setup does
+
+``rise_constraint`` is the rising D edge: the arriving edge of setup and the
+leaving edge of hold. The reference clock-to-Q is measured in the same deck
+with the data edge 1 ns beyond both half ramps ahead of the clock, at the
+related slew and the first constrained slew. The data slew does not reach Q
+from that far: over the constrained slews 0.01 to 1.5 ns at one related slew
+the reference moved by at most 0.12 ps in a trial run of the first build of
+the setup_rise job. Q carries 0.0005 pF, the first load of the clock-to-Q
+grid. A pulse is never narrower than its full-swing ramps. The narrowest
+full-swing pulse is tried first and written when it passes, which is what the
+kit writes at large slews, and a search above it is made only when it fails.
+Both data levels are searched at each slew and level, and the wider pulse is
+written.
+
+A search is a bisection. Its cold bracket reaches the clock ramp plus the
+data ramp plus the reference clock-to-Q (all full swings) on each side of
+zero skew. Both ends are simulated first, and ends that agree move the wrong
+end away until the width doubles, at most 3 times. Ends that still agree, or
+a passing end that fails while the failing end passes, stop the job with an
+error that names the arc, the point and the bracket. Halvings continue until
+the last interval is at most 0.12 ps, which takes 15 halvings for a 2 ns
+bracket. A grid point starts from a warm bracket of +/- 20 ps around the
+value that the points already solved predict (the parallelogram over the
+nearest solved corner, else a line along a solved row or column). The warm
+bracket widens as a cold one does, and only a warm bracket that still does
+not straddle falls back to the cold one.
+
+The table starts on the kit's 3 by 3 grid with the arithmetic midpoint of each
+interval added, which gives 0.01, 0.255, 0.5, 1.0 and 1.5 ns on both axes. Its
+geometric and arithmetic midpoints are then checked against the 3 ps bound by
+two transients each. The lookup L is tried at L - 3 ps and L + 3 ps, and
+because a larger skew passes, the point lies within the bound exactly when the
+first fails and the second passes. Only a midpoint that misses is searched in
+full, and it then becomes an index point as in the clock-to-Q table, at most 4
+an axis. Five fixed points that lie off the starting grid and off all of its
+midpoints, (0.02, 0.03), (0.18, 0.62), (0.42, 0.09), (0.9, 1.1) and
+(1.37, 1.4) ns of related and constrained slew, are searched from cold
+brackets after the table is final. The writer and ``make unseen`` hold the
+table to them. The search at the first and the last grid point is repeated at
+half the step, and the two must agree within 0.3 ps, a tenth of the bound.
+
 5 Rules for parts not built yet
 -------------------------------
 

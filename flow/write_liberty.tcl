@@ -63,6 +63,9 @@ proc read_results {folder cell} {
         set channel [open $path]
         set text [read $channel]
         close $channel
+
+        # The banner line of a result file is a comment, not a dict entry
+        set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
         if {[catch {dict size $text}]} { error "$path: not a well-formed Tcl dict" }
         dict set text file $path
         lappend results $text

@@ -50,6 +50,25 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template ("sneakpulse_constraint_7x6") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  lu_table_template ("sneakpulse_constraint_7x7") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  lu_table_template ("sneakpulse_constraint_8x7") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  lu_table_template ("sneakpulse_constraint_9x7") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  lu_table_template ("sneakpulse_pulse_5") {
+    variable_1 : related_pin_transition;
+  }
 
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
@@ -82,6 +101,18 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("sneakpulse_pulse_5") {
+          index_1 ("0.01, 0.255, 0.5, 1, 1.5");
+          values ("0.1614092, 0.425, 0.8333333, 1.666667, 2.5");
+        }
+        fall_constraint ("sneakpulse_pulse_5") {
+          index_1 ("0.01, 0.255, 0.5, 1, 1.5");
+          values ("0.2343251, 0.425, 0.8333333, 1.666667, 2.5");
+        }
+      }
     }
     pin ("D") {
       direction : input;
@@ -91,6 +122,61 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("sneakpulse_constraint_8x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          values ("0.07286425, 0.1126299, 0.142708, 0.1831768, 0.2067572, 0.2302973, 0.2545272", \
+                  "0.04903613, 0.08910448, 0.1189385, 0.1587112, 0.182048, 0.2052458, 0.2290121", \
+                  "0.033333, 0.07323534, 0.1015752, 0.1395439, 0.1615526, 0.1838129, 0.2065584", \
+                  "0.01630175, 0.05555956, 0.08262988, 0.1179424, 0.1383682, 0.1585785, 0.1790584", \
+                  "0.00036425, 0.03860644, 0.06481738, 0.098333, 0.1174052, 0.1360785, 0.1539803", \
+                  "-0.006016723, 0.03148328, 0.05730359, 0.09019421, 0.1086539, 0.1266898, 0.1437712", \
+                  "-0.009270635, 0.02748718, 0.05283874, 0.08510436, 0.1030953, 0.120428, 0.1366892", \
+                  "-0.005858645, 0.02988354, 0.05468823, 0.08625073, 0.1036134, 0.1202463, 0.1355699");
+        }
+        fall_constraint ("sneakpulse_constraint_9x7") {
+          index_1 ("0.01, 0.03640054945, 0.1325, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.5");
+          index_2 ("0.01, 0.255, 0.5, 0.7071067812, 1, 1.224744871, 1.5");
+          values ("0.1136295, 0.2249576, 0.3353482, 0.4168099, 0.5180571, 0.587962, 0.6666253", \
+                  "0.1033165, 0.2154187, 0.325028, 0.4064116, 0.5075716, 0.5775058, 0.656205", \
+                  "0.07437165, 0.1867545, 0.2944498, 0.3750082, 0.4751664, 0.5446579, 0.623305", \
+                  "0.04605133, 0.1579263, 0.2644888, 0.3443626, 0.4443071, 0.5138766, 0.5927972", \
+                  "0.0281943, 0.1399163, 0.2456194, 0.3251807, 0.4248908, 0.4943822, 0.573459", \
+                  "0.007926333, 0.1198795, 0.2246451, 0.3038772, 0.4032914, 0.4726266, 0.5517034", \
+                  "-0.01486792, 0.09771346, 0.2013899, 0.2801899, 0.3792273, 0.4484844, 0.5274585", \
+                  "-0.03823916, 0.07504209, 0.1779327, 0.2561214, 0.354626, 0.4236486, 0.5024129", \
+                  "-0.06237341, 0.05090784, 0.1529391, 0.2305643, 0.3284605, 0.3970925, 0.4754662");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("sneakpulse_constraint_7x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          values ("-0.03151595, -0.07069563, -0.09550032, -0.1262034, -0.1421412, -0.155816, -0.1646473", \
+                  "-0.01426985, -0.05327376, -0.07735579, -0.1071605, -0.1228974, -0.1365387, -0.14576", \
+                  "-0.00311751, -0.04171126, -0.06546126, -0.09468001, -0.1100598, -0.1235113, -0.1328114", \
+                  "0.01059343, -0.02725813, -0.05089095, -0.07971907, -0.09474848, -0.1080816, -0.1173817", \
+                  "0.02449968, -0.01221907, -0.03581282, -0.06432845, -0.07922841, -0.09237851, -0.1018348", \
+                  "0.03123915, -0.004073345, -0.02751085, -0.05602647, -0.07089408, -0.08399841, -0.09361097", \
+                  "0.02508801, -0.009482306, -0.03280262, -0.06139637, -0.07626397, -0.08936831, -0.099059");
+        }
+        fall_constraint ("sneakpulse_constraint_7x6") {
+          index_1 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          index_2 ("0.01, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          values ("-0.0335265, -0.1435265, -0.236964, -0.3026094, -0.382809, -0.4984978", \
+                  "0.001981317, -0.1063781, -0.2014952, -0.2692496, -0.352809, -0.4752165", \
+                  "0.02983288, -0.08001087, -0.1755577, -0.2440998, -0.3295278, -0.4556072", \
+                  "0.06725475, -0.04469837, -0.1404015, -0.2098173, -0.2964809, -0.4253728", \
+                  "0.08841354, -0.02397597, -0.1197762, -0.189124, -0.2766548, -0.4064842", \
+                  "0.1090947, -0.002780322, -0.09871782, -0.1679695, -0.2553441, -0.386736", \
+                  "0.1291377, 0.01898148, -0.07640915, -0.1456877, -0.2327229, -0.3637242");
+        }
+      }
     }
     pin ("Q") {
       direction : output;

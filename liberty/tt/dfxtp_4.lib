@@ -50,6 +50,21 @@ library ("sneakpulse_dfxtp_4_tt_025C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template ("sneakpulse_constraint_7x6") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  lu_table_template ("sneakpulse_constraint_7x7") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  lu_table_template ("sneakpulse_constraint_9x6") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
+  lu_table_template ("sneakpulse_pulse_5") {
+    variable_1 : related_pin_transition;
+  }
 
   cell ("sky130_fd_sc_hd__dfxtp_4") {
     area : 23.7728;
@@ -82,6 +97,18 @@ library ("sneakpulse_dfxtp_4_tt_025C_1v80") {
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("sneakpulse_pulse_5") {
+          index_1 ("0.01, 0.255, 0.5, 1, 1.5");
+          values ("0.1756299, 0.425, 0.8333333, 1.666667, 2.5");
+        }
+        fall_constraint ("sneakpulse_pulse_5") {
+          index_1 ("0.01, 0.255, 0.5, 1, 1.5");
+          values ("0.2248996, 0.425, 0.8333333, 1.666667, 2.5");
+        }
+      }
     }
     pin ("D") {
       direction : input;
@@ -91,6 +118,60 @@ library ("sneakpulse_dfxtp_4_tt_025C_1v80") {
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("sneakpulse_constraint_7x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          values ("0.07261122, 0.1123768, 0.1419862, 0.1827675, 0.2065284, 0.2301351, 0.2543778", \
+                  "0.04856825, 0.08885146, 0.118744, 0.1582301, 0.1819711, 0.2054415, 0.2292715", \
+                  "0.03265029, 0.07282607, 0.1014393, 0.1394862, 0.1615866, 0.1843539, 0.2073466", \
+                  "0.01550185, 0.05507216, 0.08245497, 0.1182362, 0.1388749, 0.1591976, 0.1804716", \
+                  "-0.0002012764, 0.03827529, 0.06487685, 0.09901747, 0.1183539, 0.1374008, 0.1557841", \
+                  "-0.00943597, 0.02747809, 0.0532984, 0.08626715, 0.104587, 0.1223848, 0.1392837", \
+                  "-0.005780039, 0.03027465, 0.05554809, 0.08796996, 0.1056291, 0.1226814, 0.1386428");
+        }
+        fall_constraint ("sneakpulse_constraint_9x6") {
+          index_1 ("0.01, 0.03640054945, 0.1325, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.5");
+          index_2 ("0.01, 0.255, 0.5, 0.75, 1, 1.5");
+          values ("0.1097688, 0.2221906, 0.3310188, 0.4264819, 0.5105388, 0.6570902", \
+                  "0.09971631, 0.2122693, 0.3209456, 0.4161564, 0.5002094, 0.6467097", \
+                  "0.07137032, 0.1838703, 0.2909016, 0.3850366, 0.4682342, 0.6140042", \
+                  "0.04453438, 0.1563313, 0.2618781, 0.3555444, 0.4384295, 0.5841996", \
+                  "0.0277681, 0.1392959, 0.2440616, 0.337181, 0.4198316, 0.5656017", \
+                  "0.00906563, 0.1206281, 0.2242219, 0.3170288, 0.399367, 0.5449027", \
+                  "-0.01176104, 0.1002355, 0.2027212, 0.2947894, 0.3768821, 0.5220942", \
+                  "-0.03253832, 0.07988355, 0.1813679, 0.2727686, 0.3543255, 0.49908", \
+                  "-0.05281415, 0.05945147, 0.1596858, 0.2503053, 0.3312372, 0.4751323");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("sneakpulse_constraint_7x7") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
+          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          values ("-0.03233634, -0.07186759, -0.09733634, -0.1288988, -0.145466, -0.1600309, -0.1702254", \
+                  "-0.01510977, -0.0545336, -0.07911368, -0.1098363, -0.1261784, -0.1405973, -0.1510066", \
+                  "-0.004133212, -0.04321524, -0.06745352, -0.09749259, -0.1134532, -0.1277262, -0.1380379", \
+                  "0.009226163, -0.02901602, -0.05319571, -0.08280509, -0.09844492, -0.1124527, -0.1228816", \
+                  "0.02289804, -0.0142504, -0.03843009, -0.06780509, -0.08334784, -0.09721835, -0.1076472", \
+                  "0.0294717, -0.006270489, -0.03045018, -0.05998143, -0.07538133, -0.08923844, -0.09982358", \
+                  "0.02323286, -0.01176714, -0.03567339, -0.06543902, -0.08098176, -0.09485228, -0.1055155");
+        }
+        fall_constraint ("sneakpulse_constraint_7x6") {
+          index_1 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          index_2 ("0.01, 0.255, 0.5, 0.7071067812, 1, 1.5");
+          values ("-0.03573193, -0.1455757, -0.2377632, -0.3023708, -0.3812916, -0.4952106", \
+                  "-0.0006538089, -0.108896, -0.2027241, -0.2693303, -0.3516431, -0.4721246", \
+                  "0.02551807, -0.08377881, -0.1778413, -0.2452163, -0.3291822, -0.4532574", \
+                  "0.06004932, -0.05073193, -0.1447944, -0.2128032, -0.2978541, -0.4244293", \
+                  "0.0791908, -0.03188399, -0.1256284, -0.1936853, -0.2794661, -0.4069007", \
+                  "0.09739625, -0.01315062, -0.1068225, -0.1745701, -0.2601946, -0.3889574", \
+                  "0.1137276, 0.004743194, -0.08806931, -0.155539, -0.2405821, -0.3691104");
+        }
+      }
     }
     pin ("Q") {
       direction : output;

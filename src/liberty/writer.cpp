@@ -454,7 +454,7 @@ ConstraintRecord parse_constraint(const DictView &view, const std::string &kind)
   std::vector<double> index_1 = read_axis(view, "index_1");
   std::vector<double> index_2 = read_axis(view, "index_2");
   result.table = read_table(view, "values", index_1, index_2, "");
-  read_table(view, "reference", index_1, index_2, "clock-to-Q");
+  read_row(view, "reference", index_1, "clock-to-Q");
 
   // Refinement
   DictView refinement = view.dict("refinement");

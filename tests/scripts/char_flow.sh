@@ -21,7 +21,9 @@ check() {
 "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1" \
   -out "$work/tt-extracted.mk" > "$work/jobs.out" 2>&1
 check "jobs.tcl writes the make file" test -s "$work/tt-extracted.mk"
-check "one rule a job" test "$(grep -c '^build/results/' "$work/tt-extracted.mk")" -eq 4
+check "one rule a job" test "$(grep -c '^build/results/' "$work/tt-extracted.mk")" -eq 14
+check "constraint jobs use the constraint deck" grep -q '^build/results/extracted/tt/dfxtp_4/hold_fall.tcl: $(SNEAKPULSE) build/netlist/extracted/dfxtp_4.spice decks/constraint.sp cells/dfxtp_4.tcl $(FLOW)$' "$work/tt-extracted.mk"
+check "pulse job listed" grep -q 'flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_1 -job min_pulse_width -out \$@$' "$work/tt-extracted.mk"
 check "rule prerequisites" grep -q '^build/results/extracted/tt/dfxtp_1/pin_capacitance.tcl: $(SNEAKPULSE) build/netlist/extracted/dfxtp_1.spice decks/pin_capacitance.sp cells/dfxtp_1.tcl $(FLOW)$' "$work/tt-extracted.mk"
 check "rule command" grep -q 'flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 -job clock_to_q -out \$@$' "$work/tt-extracted.mk"
 check "phony all" grep -q '^\.PHONY: all$' "$work/tt-extracted.mk"
@@ -32,6 +34,11 @@ check "make reads it" grep -qx parsed "$work/make.out"
   > "$work/bad.out" 2>&1
 check "unknown cell fails" grep -q 'cells/nocell.tcl' "$work/bad.out"
 check "unknown cell writes nothing" test ! -e "$work/bad.mk"
+
+! "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4" -jobs "clock_to_q recovery" \
+  -out "$work/bad.mk" > "$work/nojob.out" 2>&1
+check "job the cell lacks fails" grep -q "dfxtp_4 has no job 'recovery'" "$work/nojob.out"
+check "job the cell lacks writes nothing" test ! -e "$work/bad.mk"
 
 ! "$SNEAKPULSE" flow/jobs.tcl -corner nokit -kind extracted -cells "dfxtp_4" -out "$work/bad.mk" \
   > "$work/nokit.out" 2>&1

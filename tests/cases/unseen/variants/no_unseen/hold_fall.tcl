@@ -11,10 +11,6 @@ values {
     {-0.012 -0.02 -0.036}
     {0.052 0.044 0.028}
 }
-reference {
-    {0.322 0.322 0.322}
-    {0.37 0.37 0.37}
-    {0.466 0.466 0.466}
-}
+reference {0.322 0.37 0.466}
 refinement {added_1 {} added_2 {} checked 12 bound_ps 2 missed 0 error_ps {} at {}}
 searches 40 transients 600 wall_seconds 90.0 analysis_seconds 70.0

@@ -11,11 +11,7 @@ values {
     {-0.012 -0.02 -0.036}
     {0.052 0.044 0.028}
 }
-reference {
-    {0.322 0.322 0.322}
-    {0.37 0.37 0.37}
-    {0.466 0.466 0.466}
-}
+reference {0.322 0.37 0.466}
 refinement {added_1 {} added_2 {} checked 12 bound_ps 2 missed 0 error_ps {} at {}}
 unseen {
     {0.3 0.2 -0.0322x}

@@ -11,11 +11,7 @@ values {
     {0.0145 0.0325 0.0685}
     {-0.0487 -0.0275 0.0149}
 }
-reference {
-    {0.322 0.322 0.322}
-    {0.37 0.37 0.37}
-    {0.466 0.466 0.466}
-}
+reference {0.322 0.37 0.466}
 refinement {added_1 {} added_2 {} checked 12 bound_ps 2 missed 0 error_ps {} at {}}
 unseen {
     {0.2 0.3 0.0456}
