@@ -9,8 +9,10 @@ capacitances and its rising_edge CLK-to-Q arc (cell_rise, cell_fall,
 rise_transition, fall_transition) on the kit's 7 by 7 grid. The files in
 ``liberty/tt/`` were written by ``make lib`` on commit e455354, with the step
 control of ``doc/method.rst``, section 3.1, and ``make lib`` on commit d7699e8,
-whose step check covers more points, wrote them again unchanged. Setup, hold and min_pulse_width
-are not written yet and stand on ``signoff/pending``.
+whose step check covers more points, wrote them again unchanged. ``make lib``
+on commit 63767e4 added the setup_rising and hold_rising groups of D and the
+min_pulse_width group of CLK (``doc/method.rst``, section 4.1) and wrote the
+clock-to-Q tables again unchanged. Section 7 gives the constraint results.
 
 The earlier files were written by ``make lib JOBS=4`` on commit 8bb3631,
 with a 10 ps largest step and ngspice's default tolerances. Their figures are
@@ -217,3 +219,131 @@ beside the sequential-timing article's figures in
 ``doc/article_comparison.rst`` (``make article-comparison``). Both are
 generated files and are written once the setup tables of both netlists are
 built. Their figures will be given here, each with the run that made it.
+
+7 Setup, hold and pulse width
+-----------------------------
+
+The constraint tables were written by ``make lib JOBS=8`` on commit 63767e4,
+and ``make unseen`` on the same results gave the worst error of each table at
+its five unseen points, as the following table lists. Every table is within
+the specification's 3 ps, and none missed its bound between grid points after
+refinement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Constraint
+     - Edge of D
+     - Worst error (ps)
+     - At (ns, related and constrained)
+   * - dfxtp_4
+     - setup
+     - rise
+     - +1.195
+     - 0.18, 0.62
+   * - dfxtp_4
+     - setup
+     - fall
+     - +1.873
+     - 0.42, 0.09
+   * - dfxtp_4
+     - hold
+     - rise
+     - +0.524
+     - 0.42, 0.09
+   * - dfxtp_4
+     - hold
+     - fall
+     - −1.430
+     - 0.02, 0.03
+   * - dfxtp_1
+     - setup
+     - rise
+     - +1.198
+     - 0.18, 0.62
+   * - dfxtp_1
+     - setup
+     - fall
+     - +2.070
+     - 0.42, 0.09
+   * - dfxtp_1
+     - hold
+     - rise
+     - +0.538
+     - 0.42, 0.09
+   * - dfxtp_1
+     - hold
+     - fall
+     - −1.492
+     - 0.02, 0.03
+
+Refinement added index points to every table, mostly 0.1325 and 0.7071 ns of
+related slew, and both setup_fall tables used all 4 points of that axis
+(0.1325, 0.7071, 0.3571 and 0.0364 ns). The search at 0.01/0.01 ns and at
+1.5/1.5 ns moved by at most 0.078 ps at half the step, against 0.3 ps. The
+following table gives each job's work in the same run, in which 14 jobs
+shared 8 cores, so the wall times are longer than a job alone takes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - dfxtp_4 transients
+     - dfxtp_4 wall (s)
+     - dfxtp_1 transients
+     - dfxtp_1 wall (s)
+   * - clock_to_q
+     - 300
+     - 236
+     - 300
+     - 185
+   * - pin_capacitance
+     - 2
+     - 8
+     - 2
+     - 7
+   * - setup_rise
+     - 1,641
+     - 612
+     - 1,828
+     - 537
+   * - setup_fall
+     - 1,829
+     - 647
+     - 2,136
+     - 604
+   * - hold_rise
+     - 1,621
+     - 632
+     - 1,621
+     - 519
+   * - hold_fall
+     - 1,338
+     - 549
+     - 1,358
+     - 433
+   * - min_pulse_width
+     - 115
+     - 61
+     - 115
+     - 52
+   * - whole cell
+     - 6,846
+     - 2,745 (45.8 core-minutes)
+     - 7,360
+     - 2,337 (39.0 core-minutes)
+
+The minimum pulse width is 0.176 ns high and 0.225 ns low for dfxtp_4 and
+0.161 ns high and 0.234 ns low for dfxtp_1 at 0.01 ns. From 0.255 ns on, the
+narrowest full-swing pulse (slew / 0.6) passes at every slew, so that width
+is written, as the kit writes it at 0.5 and 1.5 ns.
+
+The project's setup times lie above the kit's at the smallest slews: dfxtp_1
+at 0.01/0.01 ns is 72.9 ps rising and 113.6 ps falling, where the kit gives
+50.8 ps and 103.3 ps (``doc/article_comparison.rst``). The pass rule measures
+pushout on a 0.0005 pF load; a trial during the review of the method gave
+dfxtp_4's rising setup as 72.9 ps at 0.0005 pF and 62.9 ps at 0.0547 pF, so
+part of the difference is the load at which the kit judged pushout, which its
+file does not give. The kit's tables are no pass mark for constraints, and
+signoff compares constraints only roughly (section 4).

@@ -31,11 +31,10 @@ One cell is characterised with `make lib CELLS=dfxtp_1`, and the files of the
 other cells are left as they are. Each job prints a line when it starts and
 ends, and a table job prints its points done and left every 25 points.
 
-On a fresh clone of commit a4d8771 on this 8-core machine, with the Debian
-packages already installed, `make lib` took 238 s (build, extraction and the
-four jobs of the two cells) and `make check` took 282 s, of which the
-`fresh_clone` test took 252 s. Each clock-to-Q job runs on one core and took
-about 3 minutes of that.
+Each cell has seven jobs: clock-to-Q, pin capacitance, the rising and
+falling setup and hold tables and min_pulse_width. A setup or hold table takes
+7 to 11 minutes on one core and the clock-to-Q table about 3 minutes, so
+`make lib` on 8 cores takes about 12 minutes (`doc/results.rst`, section 7).
 
 ngspice would read a `.spiceinit` from the working folder or the user's home
 folder at start-up. Every job reads an empty one of its own run folder
@@ -51,8 +50,13 @@ and its file is removed. The first error line names the fault, for example
 file and line of a Tcl error (`cells/dfxtp_4.tcl:4: missing close-brace`).
 
 `sneakpulse --help` lists the flows and the Tcl commands with their options.
-`make sample` rebuilds the CI sample (dfxtp_4's clock-to-Q table and pin
-capacitances) under `build/liberty/extracted/tt/`.
+`make sample` rebuilds the CI sample (every job of dfxtp_4) under
+`build/liberty/extracted/tt/`, and `make unseen` holds the setup and hold
+tables of the written files to direct ngspice bisections at five points that
+no grid used (3 ps, the specification's bound). `make check` runs `make lib`
+on a fresh clone with cell definitions that hold the clock-to-Q arc only
+(`tests/cases/fresh_clone/`), because the whole library of both cells takes
+about 85 core-minutes.
 
 ### 1.1 Plain library and reports
 
