@@ -211,14 +211,25 @@ step, and its cause has not been found.
 6 Plain library and reports
 ---------------------------
 
-The plain library is judged by ``make plain`` with ``signoff/plain.toml``, and
-each cell that it leaves out stands on ``signoff/pending`` with its median
-error and the run that measured it. What extraction changes is given in
-``doc/extraction_change.rst`` (``make extraction-report``), and dfxtp_1's setup
-beside the sequential-timing article's figures in
-``doc/article_comparison.rst`` (``make article-comparison``). Both are
-generated files and are written once the setup tables of both netlists are
-built. Their figures will be given here, each with the run that made it.
+``make plain JOBS=5`` on commit 6ce820c characterised every job of both cells
+on the kit's plain SPICE and judged the library with ``signoff/plain.toml``.
+dfxtp_4's 196 delay and slew entries lie 25.37% from the kit's tt tables at
+the median, above the specification's 25%, so it is left out of the plain
+library and stands on ``signoff/pending``. dfxtp_1's lie 24.74% away, so it
+stays, which the plan did not expect (its trial put the plain tables 40 to 65%
+away). The second run ended in SIGNOFF OPEN with dfxtp_1 passing every check
+it made, and the plain constraint tables are 27% from the kit's at the median,
+a figure signoff prints and does not judge.
+
+What extraction changes is given in ``doc/extraction_change.rst``, written by
+``make extraction-report`` on commit 9e6f6ae from the results of both
+netlists, and dfxtp_1's setup beside the sequential-timing article's figures
+in ``doc/article_comparison.rst``, written by ``make article-comparison``
+from the library of commit 63767e4. At the report's 18 clock-to-Q points of
+each cell, the plain netlist's delays are 31 to 49% shorter than the extracted
+one's at 0.0005 pF and 7 to 24% shorter at the largest load. The extracted
+delays lie within 6.5% of the kit's for dfxtp_4 and within 11.9% for dfxtp_1,
+whose rising delay at its largest load (0.162 pF) is the farthest.
 
 7 Setup, hold and pulse width
 -----------------------------

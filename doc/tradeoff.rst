@@ -66,10 +66,10 @@ constraints beside itself.
 3 Results at tt
 ---------------
 
-The committed ``liberty/tt/dfxtp_1.lib`` holds no setup_rising group yet, so
-the run on it stops with ``OpenSTA found no setup check from r1 to r2``. The
-table below will hold the figures of the first run on a library with setup
-tables, and the run will be named by its commit and command.
+``sta -no_init -no_splash -exit sta/tradeoff.tcl`` on the
+``liberty/tt/dfxtp_1.lib`` of commit 63767e4 gave the figures in the following
+table. The worst path ends with a falling D in both runs, and the slew at r2/D
+is 0.0241 ns. CI runs the same command on every commit.
 
 .. list-table::
    :header-rows: 1
@@ -81,20 +81,26 @@ tables, and the run will be named by its commit and command.
      - Setup (ns)
      - Slack (ns)
    * - ideal
-     - not run
-     - not run
-     - not run
-     - not run
+     - fall
+     - 0.2914
+     - 0.1239
+     - 1.5847
    * - 0.5 ns transition
-     - not run
-     - not run
-     - not run
-     - not run
+     - fall
+     - 0.4150
+     - 0.0144
+     - 1.5706
    * - change
      -
-     - not run
-     - not run
-     - not run
+     - +0.1237
+     - −0.1096
+     - −0.0141
+
+Clock-to-Q rises and setup falls, and the slack gets 14.1 ps worse, because
+the delay grows by more than the setup time shrinks. The hand calculation of
+``tests/cases/tradeoff/expected.tcl`` (the project's lookup of the written
+tables, with the ideal clock's zero slew extrapolated below the first row)
+gave −0.014096 ns on the same file, equal to OpenSTA's to the printed digit.
 
 The article gives 0.2874 ns rising to 0.4191 ns for clock-to-Q and 0.1174 ns
 falling to 0.0007 ns for setup, with a net change in slack of −0.0149 ns, on

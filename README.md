@@ -82,8 +82,8 @@ want of a library, which `make plain` reports as the expected end, and any
 other verdict fails it. The logs and the measured csv are kept in
 `build/plain/`.
 
-Both reports are written once the setup tables are built, and a missing point
-or table group stops them.
+A missing point or table group stops either report. `doc/results.rst`,
+section 6, gives the figures of the last runs.
 
 ## 2 Tools
 
