@@ -259,3 +259,21 @@ TEST(SpiceWorker, HomeStartUpFileIsListed) {
   EXPECT_NE(result.text.find("SPICE_LIB_DIR=/nokit/share"), std::string::npos) << result.text;
   EXPECT_EQ(result.text.find(clean), std::string::npos) << result.text;
 }
+
+TEST(SpiceWorker, PassOnNamesTheJobOnce) {
+  ChildResult named = in_child([]() -> std::string {
+    SpiceWorker worker("rc-pass-on", runs + "pass_on");
+    worker.pass_on("arc A, point 1", Error("job rc-pass-on, point 2: no crossing"));
+  });
+  EXPECT_EQ(named.status, 1);
+  EXPECT_NE(named.text.find("job rc-pass-on, point 2: no crossing"), std::string::npos) << named.text;
+  EXPECT_EQ(named.text.find("arc A"), std::string::npos) << named.text;
+
+  ChildResult bare = in_child([]() -> std::string {
+    SpiceWorker worker("rc-pass-on", runs + "pass_on");
+    worker.pass_on("arc A, point 1", Error("both ends fail"));
+  });
+  EXPECT_EQ(bare.status, 1);
+  EXPECT_NE(bare.text.find("job rc-pass-on, arc A, point 1: both ends fail"), std::string::npos)
+      << bare.text;
+}

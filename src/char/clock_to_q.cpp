@@ -245,9 +245,7 @@ ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc,
       result.tables =
           measure_and_refine(arc.slews, arc.loads, table_names, measure, RefineLimits(), progress);
     } catch (const Error &error) {
-      std::string text = error.what();
-      if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
-      worker.fail("arc " + arc.related + " to " + arc.pin + ", refinement", text);
+      worker.pass_on("arc " + arc.related + " to " + arc.pin + ", refinement", error);
     }
   }
 

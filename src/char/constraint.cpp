@@ -449,9 +449,7 @@ ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc)
       return neighbour ? bisect_from(what, *neighbour, start, rule)
                        : bisect(what, start, rule);
     } catch (const Error &error) {
-      std::string text = error.what();
-      if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
-      worker.fail(what, text);
+      worker.pass_on(what, error);
     }
   };
 
@@ -495,9 +493,7 @@ ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc)
     result.table = measure_and_refine(arc.related_slews, arc.constrained_slews, {"values"}, measure,
                                       limits, progress, check);
   } catch (const Error &error) {
-    std::string text = error.what();
-    if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
-    worker.fail(name + ", refinement", text);
+    worker.pass_on(name + ", refinement", error);
   }
   for (double related : result.table.index_1)
     result.reference.push_back(reference(related, 0, false) / nano);
@@ -642,9 +638,7 @@ PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
                  ? bisect_from(what, *neighbour, cold, rule, SearchLimits(), &floor)
                  : bisect(what, cold, rule, SearchLimits(), &floor);
     } catch (const Error &error) {
-      std::string text = error.what();
-      if (text.compare(0, 4 + setup.job.size(), "job " + setup.job) == 0) throw;
-      worker.fail(what, text);
+      worker.pass_on(what, error);
     }
   };
 

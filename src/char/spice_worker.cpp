@@ -253,6 +253,12 @@ void SpiceWorker::transient(const Parameters &parameters, double stop,
   stats_.analysis_seconds += seconds;
 }
 
+void SpiceWorker::pass_on(const std::string &context, const std::exception &error) const {
+  std::string text = error.what();
+  if (text.compare(0, 4 + job_.size(), "job " + job_) == 0) throw Error(text);
+  fail(context, text);
+}
+
 Waveform SpiceWorker::vector(const std::string &name, const std::string &context) const {
   // ngGet_Vec_Info answers in one static struct, so each copy is taken at once
   Waveform wave;

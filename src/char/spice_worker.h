@@ -67,6 +67,10 @@ class SpiceWorker {
   // Error naming the job, the context (arc and point) and the run folder
   [[noreturn]] void fail(const std::string &context, const std::string &reason) const;
 
+  // An error that already names the job goes on as it is; any other fails
+  // with the context
+  [[noreturn]] void pass_on(const std::string &context, const std::exception &error) const;
+
   const WorkerStats &stats() const { return stats_; }
   double wall_seconds() const;
   const std::string &job() const { return job_; }
