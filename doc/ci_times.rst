@@ -106,3 +106,52 @@ in runs C and D is the ``fresh_clone`` test, whose clone runs the two
 clock-to-Q jobs of the default cells at once. The install step found every
 package already present in every run, and on a fresh machine the apt
 installs add to it.
+
+3 Run with the constraint tables
+--------------------------------
+
+Run E was made on a clean clone of commit 9e6f6ae on 2026-12-23, with an
+empty ``HOME`` and ``taskset -c 0,1`` (2 cores), while other work ran on the
+other 6 cores. Its sample is every job of dfxtp_4, the four setup and hold
+tables and min_pulse_width included, and ``signoff run`` made both faults.
+The following table gives each step's wall time from ``build/ci/times.txt``
+beside the architecture's budget for 2 cores (Table 11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - E (s)
+     - Budget, 2 cores (min)
+   * - install (``tools/install-deps.sh``)
+     - 1
+     - 6, with the build
+   * - build (``make build``)
+     - 67
+     -
+   * - unit and script tests (``make check``)
+     - 388
+     - 2
+   * - sample characterisation (``make sample``)
+     - 1102
+     - 22
+   * - unseen-point gate (``make unseen``)
+     - 0
+     -
+   * - OpenSTA, Yosys and the trade-off on the written files
+     - 0
+     - 5
+   * - ``signoff run``, with its faults
+     - 241
+     - 15
+   * - whole run
+     - 1799
+     - 54
+
+The sample's seven jobs made 6,846 transients. On 2 cores the clock-to-Q job
+took 177 s and the setup tables 463 s (rise) and 516 s (fall). The two faults
+ran at once inside the signoff step: the setup rise and fall swap took 51 s
+(a build of the program with the patched writer, dfxtp_4's file written again
+from the cached results and ``make unseen``, which printed MISS), and the
+CLK-inverter fault 231 s. ``make check`` holds the ``fresh_clone`` test, which
+took 312 s, because its clone runs the clock-to-Q jobs of both cells.

@@ -35,6 +35,9 @@ Each cell has seven jobs: clock-to-Q, pin capacitance, the rising and
 falling setup and hold tables and min_pulse_width. A setup or hold table takes
 7 to 11 minutes on one core and the clock-to-Q table about 3 minutes, so
 `make lib` on 8 cores takes about 12 minutes (`doc/results.rst`, section 7).
+On a fresh clone of commit 9e6f6ae with an empty home folder, pinned to 6
+cores of this machine, `make lib` took 887 s and wrote both files exactly as
+committed, and `make check` then took 275 s.
 
 ngspice would read a `.spiceinit` from the working folder or the user's home
 folder at start-up. Every job reads an empty one of its own run folder
