@@ -246,6 +246,9 @@ the setup_rise job. Q carries 0.0005 pF, the first load of the clock-to-Q
 grid. A pulse is never narrower than its full-swing ramps. The narrowest
 full-swing pulse is tried first and written when it passes, which is what the
 kit writes at large slews, and a search above it is made only when it fails.
+At the smallest slew the narrowest full-swing pulse must fail, because a
+level that passes there has no race, and the job stops with an error that
+names it.
 Both data levels are searched at each slew and level, and the wider pulse is
 written.
 

@@ -186,3 +186,66 @@ TEST(Refine, ProgressGrowsWhenAPointIsAdded) {
   EXPECT_GT(most_planned, 58);
   EXPECT_EQ(most_planned, result.measured);
 }
+
+// ----------------------------------------------------------------------------
+// Midpoints decided by a check instead of a measure
+// ----------------------------------------------------------------------------
+namespace {
+
+// The check a constraint job makes: within bound exactly when the function
+// lies within it of the lookup; else the point is measured
+PointCheck exact_check(const std::function<double(double, double)> &function, int *calls) {
+  return [function, calls](double x1, double x2, const PointValues &lookup,
+                           const PointValues &bound) -> std::optional<PointValues> {
+    ++*calls;
+    double value = function(x1, x2);
+    if (std::fabs(lookup.at("values") - value) <= bound.at("values")) return std::nullopt;
+    return PointValues{{"values", value}};
+  };
+}
+
+RefineLimits absolute(double floor) {
+  RefineLimits limits;
+  limits.relative = 0;
+  limits.floor = floor;
+  return limits;
+}
+
+}  // namespace
+
+TEST(Refine, CheckDecidesMidpointsWithoutMeasuring) {
+  auto function = [](double x1, double x2) { return 0.3 + 0.1 * x1 + 2 * x2; };
+  int measured = 0, checked = 0;
+  PointMeasure measure = [&](double x1, double x2) {
+    ++measured;
+    return PointValues{{"values", function(x1, x2)}};
+  };
+  RefineResult result = measure_and_refine({1, 2, 4}, {0.1, 0.2}, {"values"}, measure,
+                                           absolute(0.003), nullptr, exact_check(function, &checked));
+  EXPECT_EQ(measured, 6);                 // the grid only
+  EXPECT_EQ(result.decided, checked);
+  EXPECT_EQ(result.decided, 2 * (2 * 2 + 3 * 1 + 2 * 1));
+  EXPECT_TRUE(result.misses.empty());
+}
+
+TEST(Refine, CheckJustPastTheBoundMeasuresAndAddsThePoint) {
+  // The kink puts the arithmetic midpoint 3 of [2, 4] 0.0031 above the lookup
+  for (double height : {0.0029, 0.0031}) {
+    auto function = [height](double x1, double) { return x1 == 3 ? 1.0 + height : 1.0; };
+    int checked = 0;
+    RefineResult result =
+        measure_and_refine({1, 2, 4}, {0.1, 0.2}, {"values"},
+                           [&](double x1, double x2) { return PointValues{{"values", function(x1, x2)}}; },
+                           absolute(0.003), nullptr, exact_check(function, &checked));
+    EXPECT_EQ(result.added_1.size(), height > 0.003 ? 1u : 0u) << height;
+  }
+}
+
+TEST(Refine, CheckNeedsAnAbsoluteBound) {
+  int checked = 0;
+  auto function = [](double, double) { return 1.0; };
+  EXPECT_THROW(measure_and_refine({1, 2}, {0.1, 0.2}, {"values"},
+                                  [&](double x1, double x2) { return PointValues{{"values", function(x1, x2)}}; },
+                                  RefineLimits(), nullptr, exact_check(function, &checked)),
+               Error);
+}

@@ -626,6 +626,11 @@ PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
       double floor = (ramps.clock_rise + ramps.clock_fall) / 2 / nano;
       ++result.searches;
       if (rule(floor)) {
+        // At the smallest slew the ramp is far narrower than any real
+        // pulse width, so a pass there means the level has no race
+        if (index == 0)
+          throw Error("the narrowest full-swing pulse (" + number(floor) +
+                      " ns) passes at the smallest slew, so the level has no race to find");
         SearchResult at_floor;
         at_floor.value = floor;
         at_floor.runs = 1;
