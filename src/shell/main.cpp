@@ -24,15 +24,19 @@ the project root, and make lib runs the first three in the order given.
 Flows
   flow/jobs.tcl            make file of the characterisation jobs
       -corner tt|ss|ff -kind extracted|plain -cells "CELL ..." -out FILE
-      [-jobs "clock_to_q pin_capacitance"] [-cell_dir DIR (cells)]
+      [-jobs "JOB ..." (every job of each cell's arcs)] [-cell_dir DIR (cells)]
   flow/run_job.tcl         one characterisation job of one cell
       -corner tt|ss|ff -kind extracted|plain -cell CELL
-      -job clock_to_q|pin_capacitance -out FILE
+      -job clock_to_q|pin_capacitance|setup_rise|setup_fall|hold_rise|hold_fall|
+           min_pulse_width -out FILE
       [-netlist FILE (build/netlist/KIND/CELL.spice)] [-run_root DIR (build/run)]
       [-cell_dir DIR (cells)] [-step_check_only 0|1 (0): grid corners at half
       the step, without the table]
   flow/write_liberty.tcl   Liberty files of one corner from the results
       -cells "CELL ..." -out DIR [-corner tt] [-kind extracted]
+      [-results DIR (build/results)] [-cell_dir DIR (cells)]
+  flow/check_unseen.tcl    written setup and hold tables at the unseen points
+      -cells "CELL ..." -liberty DIR [-corner tt] [-kind extracted]
       [-results DIR (build/results)] [-cell_dir DIR (cells)]
   flow/kit_histograms.tcl  error against the kit per arc class, run by tclsh
       tclsh flow/kit_histograms.tcl REFERENCE_CSV
@@ -51,13 +55,13 @@ Tcl commands
   read_liberty_table FILE CELL PIN RELATED_PIN TIMING_TYPE TABLE
   ramp_full_swing -header DICT|-file FILE -slew SLEW -edge rise|fall
   lookup_table -index_1 LIST [-index_2 LIST] -values ROWS -at {X [Y]}
-  run_char_job -job clock_to_q|pin_capacitance -name NAME -run_dir DIR
+  run_char_job -job JOB -name NAME -run_dir DIR
       -deck FILE -kit_lib FILE -spinit FILE -models FILE -section SECTION
       -netlist FILE -cell DICT -cell_file FILE -vdd V -temp C
       [-step_check_only 0|1]
   user_spiceinit_files   ngspice start-up files that the jobs do not read
   write_liberty -kit_lib FILE -cell DICT -results {DICT ...}
-      -conditions CONDITIONS -out FILE [-lef FILE]
+      -conditions CONDITIONS -out FILE [-lef FILE] [-left_out VAR]
 )";
 
 int app_init(Tcl_Interp *interp) {
