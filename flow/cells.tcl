@@ -64,3 +64,8 @@ proc job_deck {job} {
         default { return decks/$job.sp }
     }
 }
+
+# Dict text of a result file: its banner line is a comment, not a dict entry
+proc result_text {text} {
+    return [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+}

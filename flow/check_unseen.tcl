@@ -65,8 +65,7 @@ proc read_left_out {path} {
 
 # Unseen points of one result file, checked against the run and the arc
 proc read_unseen {path job arc edge} {
-    # The banner line of a result file is a comment, not a dict entry
-    set text [join [lsearch -all -inline -not -regexp [split [read_text $path] \n] {^\s*#}] \n]
+    set text [result_text [read_text $path]]
     if {[catch {dict size $text}]} { error "$path: not a well-formed Tcl dict" }
     foreach key {kind corner netlist cell timing_type related pin edge unseen} {
         if {![dict exists $text $key]} { error "$path: key $key is missing" }

@@ -6,6 +6,7 @@
 #     ?-results build/results? ?-kit_lib FILE? ?-corner tt?
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow corners.tcl]
+source [file join $root flow cells.tcl]
 
 # CLK and D slews of the setup points (ns), grid points of ours and the kit's
 set setup_slews {0.01 0.5 1.5}
@@ -51,9 +52,8 @@ if {$kit_lib eq ""} {
 proc read_result {path} {
     if {![file isfile $path]} { error "result file $path is missing" }
     set channel [open $path r]
-    set lines [split [read $channel] \n]
+    set text [result_text [read $channel]]
     close $channel
-    set text [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
     if {[catch {dict size $text}]} { error "$path: not a well-formed Tcl dict" }
     return $text
 }

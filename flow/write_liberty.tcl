@@ -64,8 +64,7 @@ proc read_results {folder cell} {
         set text [read $channel]
         close $channel
 
-        # The banner line of a result file is a comment, not a dict entry
-        set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+        set text [result_text $text]
         if {[catch {dict size $text}]} { error "$path: not a well-formed Tcl dict" }
         dict set text file $path
         lappend results $text
