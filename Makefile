@@ -80,10 +80,20 @@ lib: liberty
 	  fi || exit 1; \
 	done
 
-# Written setup and hold tables against the direct runs at their unseen points
-unseen:
-	$(SNEAKPULSE) flow/check_unseen.tcl -corner $(CORNER) -kind $(KIND) -cells "$(CELLS)" \
-	  -liberty $(BUILD)/liberty/$(KIND)/$(CORNER)
+# Every setup and hold table of the Liberty files in LIBERTY_DIR simulated
+# afresh at its unseen points, one job a table. Without CELLS on the command
+# line the cells are those whose files the folder holds.
+LIBERTY_DIR  ?= liberty/$(CORNER)
+UNSEEN_CELLS  = $(if $(filter file,$(origin CELLS)),$(sort $(basename $(notdir \
+                $(wildcard $(LIBERTY_DIR)/*.lib)))),$(CELLS))
+UNSEEN_DIR    = $(BUILD)/unseen/$(KIND)-$(CORNER)/$(subst /,_,$(patsubst %/,%,$(LIBERTY_DIR)))
+UNSEEN_FLAGS  = -corner $(CORNER) -kind $(KIND) -cells "$(UNSEEN_CELLS)" -liberty $(LIBERTY_DIR) \
+                -results $(UNSEEN_DIR) -cell_dir $(CELL_DIR) $(if $(JOB_KINDS),-jobs "$(JOB_KINDS)")
+
+unseen: build $(UNSEEN_CELLS:%=$(BUILD)/netlist/$(KIND)/%.spice)
+	$(SNEAKPULSE) flow/unseen_jobs.tcl $(UNSEEN_FLAGS) -out $(UNSEEN_DIR).mk
+	$(MAKE) -f $(UNSEEN_DIR).mk -j $(JOBS) all
+	$(SNEAKPULSE) flow/check_unseen.tcl $(UNSEEN_FLAGS)
 
 # CI sample: every job of dfxtp_4, rebuilt under build/
 sample:

@@ -60,7 +60,10 @@ proc cell_jobs {cell} {
 # Deck template of a job
 proc job_deck {job} {
     switch -- $job {
-        setup_rise - setup_fall - hold_rise - hold_fall - min_pulse_width { return decks/constraint.sp }
+        setup_rise - setup_fall - hold_rise - hold_fall - min_pulse_width -
+        unseen_setup_rise - unseen_setup_fall - unseen_hold_rise - unseen_hold_fall {
+            return decks/constraint.sp
+        }
         default { return decks/$job.sp }
     }
 }

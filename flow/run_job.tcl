@@ -5,6 +5,8 @@
 #     -job clock_to_q|pin_capacitance|setup_rise|setup_fall|hold_rise|hold_fall|min_pulse_width
 #     -out FILE [-netlist FILE] [-run_root DIR]
 #     [-cell_dir DIR] [-step_check_only 1]
+# sneakpulse flow/run_job.tcl ... -job unseen_setup_rise|..|unseen_hold_fall -liberty FILE
+#     [-points {{related constrained} ..}] -out FILE
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
@@ -16,10 +18,10 @@ proc fail {message} {
 
 # Arguments
 set options [list -netlist {} -run_root [file join $root build run] -cell_dir [file join $root cells] \
-                 -step_check_only 0]
+                 -step_check_only 0 -liberty {} -points {}]
 if {[llength $argv] % 2} { fail "options come in -name value pairs: $argv" }
 foreach {name value} $argv {
-    if {$name ni {-corner -kind -cell -job -out -netlist -run_root -cell_dir -step_check_only}} {
+    if {$name ni {-corner -kind -cell -job -out -netlist -run_root -cell_dir -step_check_only -liberty -points}} {
         fail "unknown option '$name'"
     }
     dict set options $name $value
@@ -41,13 +43,25 @@ if {[catch {corner_info $corner_name} corner]} { fail $corner }
 if {[catch {read_cell_file [dict get $options -cell_dir] $cell_name} cell]} { fail $cell }
 set cell_file [file normalize [file join [dict get $options -cell_dir] $cell_name.tcl]]
 
+set liberty [dict get $options -liberty]
+set unseen_job [string match unseen_* $job]
+if {$unseen_job && $liberty eq ""} { fail "job $job needs -liberty" }
+if {!$unseen_job && ($liberty ne "" || [dict get $options -points] ne "")} {
+    fail "-liberty and -points are options of the unseen jobs only"
+}
 set netlist [dict get $options -netlist]
-if {$netlist eq ""} { set netlist [file join $root build netlist $kind $cell_name.spice] }
+if {$netlist eq ""} {
+    set netlist [file join $root build netlist $kind $cell_name.spice]
+    if {![file exists $netlist]} { fail "missing input $netlist, which make netlists writes" }
+}
 set netlist [file normalize $netlist]
-set deck [file join $root [job_deck $job]]
+if {[catch {job_deck $job} deck]} { fail $deck }
+set deck [file join $root $deck]
 set models [dict get $corner models]
 set spinit [file join [file dirname $models] spinit]
-foreach file [list $netlist $deck $models $spinit [dict get $corner kit_lib]] {
+set inputs [list $netlist $deck $models $spinit [dict get $corner kit_lib]]
+if {$unseen_job} { lappend inputs $liberty }
+foreach file $inputs {
     if {![file exists $file]} { fail "missing input $file" }
 }
 
@@ -64,7 +78,7 @@ if {[catch {
         -section [dict get $corner section] -netlist $netlist \
         -cell $cell -cell_file $cell_file \
         -vdd [dict get $corner vdd] -temp [dict get $corner temp] \
-        -step_check_only $step_check_only
+        -step_check_only $step_check_only -liberty $liberty -points [dict get $options -points]
 } body]} {
     fail $body
 }

@@ -5,6 +5,8 @@
 
 #include <cmath>
 #include <limits>
+#include <utility>
+#include <vector>
 
 #include "char/clock_to_q.h"
 #include "char/pin_capacitance.h"
@@ -89,4 +91,59 @@ TEST(PinCapacitancePlan, WindowsDoNotOverlap) {
       EXPECT_GT(edges[k + 1] - ramp / 2, edges[k] + ramp / 2 + timing.settle) << "edge " << k;
   }
   EXPECT_THROW(plan_pin_capacitance(0, fast_ramp), Error);
+}
+
+// ----------------------------------------------------------------------------
+// Step check points
+// ----------------------------------------------------------------------------
+namespace {
+
+const std::vector<double> kit_slews{0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5};
+const std::vector<double> kit_loads{0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331,
+                                    0.162058};
+
+bool near_any(double value, const std::vector<double> &points) {
+  for (double point : points)
+    if (std::fabs(value / point - 1) < 1e-6) return true;
+  return false;
+}
+
+// Index values and both midpoints of every interval
+std::vector<double> grid_and_midpoints(const std::vector<double> &axis) {
+  std::vector<double> points = axis;
+  for (size_t i = 0; i + 1 < axis.size(); ++i) {
+    points.push_back(std::sqrt(axis[i] * axis[i + 1]));
+    points.push_back(0.5 * (axis[i] + axis[i + 1]));
+  }
+  return points;
+}
+
+}  // namespace
+
+TEST(ClockToQStepPoints, GridPointsAMidpointAndAPointOffBoth) {
+  auto points = clock_to_q_step_points(kit_slews, kit_loads);
+  ASSERT_EQ(points.size(), 7u + 2u + 2u);
+  for (size_t k = 0; k < 7; ++k) EXPECT_EQ(points[k], std::make_pair(kit_slews[k], kit_loads[0]));
+  EXPECT_EQ(points[7], std::make_pair(0.01, 0.162058));
+  EXPECT_EQ(points[8], std::make_pair(1.5, 0.162058));
+
+  // The geometric midpoint of the first slew interval, which refinement checks
+  EXPECT_NEAR(points[9].first, std::sqrt(0.01 * 0.0230506), 1e-12);
+  EXPECT_EQ(points[9].second, 0.0005);
+
+  // A third of the way in log, on neither axis's grid nor any of its midpoints
+  const auto &[slew, load] = points[10];
+  EXPECT_NEAR(std::log(slew / 0.01) / std::log(0.0230506 / 0.01), 1.0 / 3, 1e-9);
+  EXPECT_NEAR(std::log(load / 0.0005) / std::log(0.00131045 / 0.0005), 1.0 / 3, 1e-9);
+  EXPECT_FALSE(near_any(slew, grid_and_midpoints(kit_slews)));
+  EXPECT_FALSE(near_any(load, grid_and_midpoints(kit_loads)));
+}
+
+TEST(ClockToQStepPoints, ShortAxesAndAnEmptyOne) {
+  auto one_load = clock_to_q_step_points({0.01, 1.5}, {0.0005});
+  ASSERT_EQ(one_load.size(), 3u);
+  EXPECT_NEAR(one_load[2].first, std::sqrt(0.015), 1e-12);
+  EXPECT_EQ(clock_to_q_step_points({0.01}, {0.0005, 0.16}).size(), 2u);
+  EXPECT_THROW(clock_to_q_step_points({}, {0.0005}), Error);
+  EXPECT_THROW(clock_to_q_step_points({0.01}, {}), Error);
 }

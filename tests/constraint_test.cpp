@@ -227,3 +227,29 @@ TEST(ConstraintPredict, NearestPointOrNone) {
   EXPECT_NEAR(*predict_from(solved, 0.02, 0.01), 0.05, 1e-12);
   EXPECT_NEAR(*predict_from(solved, 1.0, 1.5), 0.4, 1e-12);
 }
+
+// ----------------------------------------------------------------------------
+// Step check points
+// ----------------------------------------------------------------------------
+TEST(ConstraintStepPoints, GridCornersAMidpointAndAnUnseenPoint) {
+  std::vector<double> grid{0.01, 0.255, 0.5, 1.0, 1.5};
+  auto points = constraint_step_points(grid, grid);
+  ASSERT_EQ(points.size(), 4u);
+  EXPECT_EQ(points[0], std::make_pair(0.01, 0.01));
+  EXPECT_EQ(points[1], std::make_pair(1.5, 1.5));
+
+  // The arithmetic midpoint of 0.255 and 0.5 at the first related slew
+  EXPECT_EQ(points[2].first, 0.01);
+  EXPECT_NEAR(points[2].second, 0.3775, 1e-12);
+  EXPECT_EQ(points[3], unseen_points().front());
+}
+
+TEST(ConstraintStepPoints, ShortAxesAndAnEmptyOne) {
+  auto two = constraint_step_points({0.01, 1.5}, {0.01, 1.5});
+  ASSERT_EQ(two.size(), 4u);
+  EXPECT_NEAR(two[2].second, 0.755, 1e-12);
+  auto one = constraint_step_points({0.01}, {0.01});
+  ASSERT_EQ(one.size(), 2u);
+  EXPECT_EQ(one[1], unseen_points().front());
+  EXPECT_THROW(constraint_step_points({}, {0.01}), Error);
+}

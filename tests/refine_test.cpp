@@ -7,6 +7,7 @@
 #include <cmath>
 #include <functional>
 
+#include "char/constraint.h"
 #include "char/refine.h"
 #include "common/error.h"
 
@@ -248,4 +249,48 @@ TEST(Refine, CheckNeedsAnAbsoluteBound) {
                                   [&](double x1, double x2) { return PointValues{{"values", function(x1, x2)}}; },
                                   RefineLimits(), nullptr, exact_check(function, &checked)),
                Error);
+}
+
+// ----------------------------------------------------------------------------
+// Constraint midpoints at half the unseen bound
+// ----------------------------------------------------------------------------
+TEST(Refine, ConstraintLimitsHoldMidpointsToHalfTheUnseenBound) {
+  RefineLimits limits = constraint_refine_limits();
+  EXPECT_EQ(limits.relative, 0);
+  EXPECT_DOUBLE_EQ(limits.floor, 1.5e-3);
+  EXPECT_DOUBLE_EQ(2 * kMidpointBound, kUnseenBound);
+  EXPECT_EQ(limits.max_added_per_axis, 4);
+}
+
+TEST(Refine, ConstraintMidpointPastHalfTheBoundIsSearchedAndAdded) {
+  // The constraint at the arithmetic midpoint 0.3775 of [0.255, 0.5] stands
+  // above the lookup by the height; the stub rule passes every skew at or
+  // above it, as a constraint search does
+  for (double height : {1.4e-3, 1.6e-3}) {
+    auto function = [height](double, double x2) {
+      return std::fabs(x2 - 0.3775) < 1e-12 ? 0.1 + height : 0.1;
+    };
+    int searched = 0;
+    PointCheck check = [&](double x1, double x2, const PointValues &lookup,
+                           const PointValues &bound) -> std::optional<PointValues> {
+      double truth = function(x1, x2);
+      PassRule rule = [truth](double skew) { return skew >= truth; };
+      if (within_bound(rule, lookup.at("values"), bound.at("values"))) return std::nullopt;
+      ++searched;
+      return PointValues{{"values", truth}};
+    };
+    PointMeasure measure = [&](double x1, double x2) { return PointValues{{"values", function(x1, x2)}}; };
+    RefineResult result = measure_and_refine({0.01, 0.255, 0.5}, {0.01, 0.255, 0.5}, {"values"}, measure,
+                                             constraint_refine_limits(), nullptr, check);
+    EXPECT_TRUE(result.added_1.empty()) << height;
+    if (height < 1.5e-3) {
+      EXPECT_EQ(searched, 0);
+      EXPECT_TRUE(result.added_2.empty());
+    } else {
+      EXPECT_GE(searched, 1);
+      ASSERT_EQ(result.added_2.size(), 1u);
+      EXPECT_NEAR(result.added_2.front(), 0.3775, 1e-12);
+    }
+    EXPECT_TRUE(result.misses.empty()) << height;
+  }
 }

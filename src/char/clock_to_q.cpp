@@ -205,6 +205,21 @@ ClockToQTiming plan_clock_to_q(double clock_rise_ramp, double clock_fall_ramp,
   return timing;
 }
 
+std::vector<std::pair<double, double>> clock_to_q_step_points(const std::vector<double> &slews,
+                                                              const std::vector<double> &loads) {
+  if (slews.empty() || loads.empty()) throw Error("step check points: a clock-to-Q axis is empty");
+  std::vector<std::pair<double, double>> points;
+  for (double slew : slews) points.push_back({slew, loads.front()});
+  if (loads.size() > 1) {
+    points.push_back({slews.front(), loads.back()});
+    if (slews.size() > 1) points.push_back({slews.back(), loads.back()});
+  }
+  if (slews.size() > 1) points.push_back({std::sqrt(slews[0] * slews[1]), loads.front()});
+  if (slews.size() > 1 && loads.size() > 1)
+    points.push_back({std::cbrt(slews[0] * slews[0] * slews[1]), std::cbrt(loads[0] * loads[0] * loads[1])});
+  return points;
+}
+
 double SettleFit::allowance(double load) const {
   double settle = settle_high;
   if (load_high > load_low)
@@ -249,35 +264,23 @@ ClockToQResult run_clock_to_q(const JobSetup &setup, const ClockToQArc &arc,
     }
   }
 
-  // Smallest load at every slew, where Q is fastest, and the largest load at
-  // the first and last slew, again at half the step
-  std::vector<std::pair<size_t, size_t>> checked;
-  for (size_t row = 0; row < arc.slews.size(); ++row) checked.push_back({row, 0});
-  if (arc.loads.size() > 1) {
-    checked.push_back({0, arc.loads.size() - 1});
-    if (arc.slews.size() > 1) checked.push_back({arc.slews.size() - 1, arc.loads.size() - 1});
-  }
+  // Fixed points again at half the step; a point off the final grid is run
+  // at the job's step too
   StepControl step;
   result.step_check.control = step.describe();
-  for (const auto &[row, column] : checked) {
-    double slew = arc.slews[row];
-    double load = arc.loads[column];
-    PointValues values = step_check_only ? measure(slew, load) : PointValues();
+  for (const auto &[slew, load] : clock_to_q_step_points(arc.slews, arc.loads)) {
+    bool on_grid = false;
+    size_t i = 0, j = 0;
+    if (!step_check_only) {
+      const Table2D &table = result.tables.tables.at(table_names.front());
+      i = std::find(table.index1.begin(), table.index1.end(), slew) - table.index1.begin();
+      j = std::find(table.index2.begin(), table.index2.end(), load) - table.index2.begin();
+      on_grid = i < table.index1.size() && j < table.index2.size();
+    }
+    PointValues values = on_grid ? PointValues() : measure(slew, load);
     PointValues halved = runner.run(slew, load, fit.allowance(load), false, step.halved()).values;
     for (const std::string &name : table_names) {
-      double value = 0;
-      if (step_check_only) {
-        value = values.at(name);
-      } else {
-        // Refinement may add index points, so the grid point is found by value
-        const Table2D &table = result.tables.tables.at(name);
-        size_t i = std::find(table.index1.begin(), table.index1.end(), slew) - table.index1.begin();
-        size_t j = std::find(table.index2.begin(), table.index2.end(), load) - table.index2.begin();
-        if (i == table.index1.size() || j == table.index2.size())
-          worker.fail("arc " + arc.related + " to " + arc.pin + ", step check",
-                      "grid point " + number(slew) + " ns " + number(load) + " pF is not in " + name);
-        value = table.values[i][j];
-      }
+      double value = on_grid ? result.tables.tables.at(name).values[i][j] : values.at(name);
       std::string figure = name + " at " + number(slew) + " ns " + number(load) + " pF";
       try {
         result.step_check.figures.push_back(

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "char/job.h"
@@ -53,10 +54,18 @@ struct SettleFit {
 struct ClockToQResult {
   RefineResult tables;          // ns, pF
   SettleFit settle;
-  StepCheck step_check;         // smallest load at every slew, largest at two
+  StepCheck step_check;         // at clock_to_q_step_points
   WorkerStats stats;
   double wall_seconds = 0;
 };
+
+// Points run again at half the step, (slew, load): the smallest load at every
+// slew, the largest load at the first and last slew, the geometric midpoint
+// of the first slew interval at the smallest load, and a point a third of the
+// way in log through the first interval of both axes, which lies off the grid
+// and off every midpoint
+std::vector<std::pair<double, double>> clock_to_q_step_points(const std::vector<double> &slews,
+                                                              const std::vector<double> &loads);
 
 // With step_check_only, the table is not measured and only the points of the
 // step check are run, at the job's step and at half of it

@@ -12,6 +12,7 @@
 #include <tuple>
 
 #include "char/deck.h"
+#include "char/unseen.h"
 #include "common/error.h"
 #include "liberty/lookup.h"
 
@@ -338,6 +339,86 @@ using Key = std::pair<double, double>;
 
 double log_distance(double a, double b) { return std::fabs(std::log(a / b)); }
 
+// Searches of one arc at any point, at the job's step or at half of it
+class ArcSearch {
+ public:
+  ArcSearch(Bench &bench, SpiceWorker &worker, const ConstraintArc &arc)
+      : bench_(bench), worker_(worker), arc_(arc),
+        name_("arc " + arc.related + " to " + arc.pin + " " + arc.timing_type + " " +
+              edge_word(arc.data_rises)) {}
+
+  const std::string &name() const { return name_; }
+  int searches() const { return searches_; }
+
+  // Q's edge at the capture sets the reference. With the data far from the
+  // edge the data slew does not reach Q, so one reference serves a related
+  // slew, measured with the first constrained slew. s.
+  double reference(double related, bool halved) {
+    auto key = std::make_pair(related, halved);
+    auto found = references_.find(key);
+    if (found != references_.end()) return found->second;
+    StepControl control = halved ? StepControl().halved() : StepControl();
+    bool q_rises = arc_.test == ConstraintTest::setup ? arc_.data_rises : !arc_.data_rises;
+    double constrained = arc_.constrained_slews.front();
+    double value = bench_.reference(q_rises, related, constrained,
+                                    name_ + ", point " + point_text(related, constrained), control);
+    references_[key] = value;
+    return value;
+  }
+
+  PassRule rule(double related, double constrained, bool halved) {
+    Ramps ramps = bench_.ramps(related, constrained);
+    double ref = reference(related, halved);
+    StepControl control = halved ? StepControl().halved() : StepControl();
+    std::string context = name_ + ", point " + point_text(related, constrained);
+    Bench &bench = bench_;
+    const ConstraintArc &arc = arc_;
+    return [&bench, &arc, ramps, ref, context, control](double skew) {
+      return bench.run(arc.test, arc.data_rises, skew * nano, ramps, ref,
+                       context + ", skew " + number(skew) + " ns", control)
+          .passes;
+    };
+  }
+
+  Bracket cold(double related, double constrained, bool halved) {
+    Ramps ramps = bench_.ramps(related, constrained);
+    return cold_bracket(ramps.clock_rise / nano, data_ramp(ramps, arc_.data_rises) / nano,
+                        reference(related, halved) / nano);
+  }
+
+  SearchResult search(double related, double constrained, const double *neighbour, bool halved) {
+    std::string what = name_ + ", point " + point_text(related, constrained);
+    try {
+      PassRule passes = rule(related, constrained, halved);
+      Bracket start = cold(related, constrained, halved);
+      ++searches_;
+      return neighbour ? bisect_from(what, *neighbour, start, passes) : bisect(what, start, passes);
+    } catch (const Error &error) {
+      worker_.pass_on(what, error);
+    }
+  }
+
+  UnseenCheck unseen(double related, double constrained, double lookup) {
+    std::string what = name_ + ", point " + point_text(related, constrained);
+    try {
+      PassRule passes = rule(related, constrained, false);
+      Bracket start = cold(related, constrained, false);
+      ++searches_;
+      return check_unseen_point(what, lookup, start, passes);
+    } catch (const Error &error) {
+      worker_.pass_on(what, error);
+    }
+  }
+
+ private:
+  Bench &bench_;
+  SpiceWorker &worker_;
+  const ConstraintArc &arc_;
+  std::string name_;
+  std::map<std::pair<double, bool>, double> references_;
+  int searches_ = 0;
+};
+
 }  // namespace
 
 std::optional<double> predict_from(const std::map<std::pair<double, double>, double> &solved,
@@ -392,66 +473,45 @@ std::optional<double> predict_from(const std::map<std::pair<double, double>, dou
 // ----------------------------------------------------------------------------
 // Setup and hold table
 // ----------------------------------------------------------------------------
+RefineLimits constraint_refine_limits() {
+  RefineLimits limits;
+  limits.relative = 0;
+  limits.floor = kMidpointBound;
+  return limits;
+}
+
+bool within_bound(const PassRule &rule, double lookup, double bound) {
+  bool below = rule(lookup - bound);
+  bool above = rule(lookup + bound);
+  return !below && above;
+}
+
+std::vector<std::pair<double, double>> constraint_step_points(const std::vector<double> &related,
+                                                              const std::vector<double> &constrained) {
+  if (related.empty() || constrained.empty())
+    throw Error("step check points: a constraint grid axis is empty");
+  std::vector<std::pair<double, double>> points{{related.front(), constrained.front()}};
+  if (related.size() > 1 || constrained.size() > 1)
+    points.push_back({related.back(), constrained.back()});
+  if (constrained.size() > 1) {
+    size_t low = constrained.size() > 2 ? 1 : 0;
+    points.push_back({related.front(), 0.5 * (constrained[low] + constrained[low + 1])});
+  }
+  points.push_back(unseen_points().front());
+  return points;
+}
+
 ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc) {
   if (arc.test != ConstraintTest::setup && arc.test != ConstraintTest::hold)
     throw Error("job " + setup.job + ": a constraint table is a setup or a hold");
-  std::string name = "arc " + arc.related + " to " + arc.pin + " " + arc.timing_type + " " +
-                     edge_word(arc.data_rises);
 
   SpiceWorker worker(setup.job, setup.run_dir);
   std::string deck = rendered_deck_path(setup);
   render_deck(setup.deck_template, setup.placeholders, deck);
   worker.load(deck, setup.settings);
   Bench bench(setup, worker, arc.load, arc.degrade_pct);
+  ArcSearch arcs(bench, worker, arc);
   ConstraintResult result;
-
-  // Q's edge at the capture sets the reference. With the data far from the
-  // edge the data slew does not reach Q, so one reference serves a related
-  // slew, measured with the first constrained slew.
-  bool q_rises = arc.test == ConstraintTest::setup ? arc.data_rises : !arc.data_rises;
-  std::map<std::pair<double, bool>, double> references;
-  auto reference = [&](double related, double, bool halved) {
-    auto key = std::make_pair(related, halved);
-    auto found = references.find(key);
-    if (found != references.end()) return found->second;
-    StepControl control = halved ? StepControl().halved() : StepControl();
-    double constrained = arc.constrained_slews.front();
-    double value = bench.reference(q_rises, related, constrained,
-                                   name + ", point " + point_text(related, constrained), control);
-    references[key] = value;
-    return value;
-  };
-
-  auto passes_at = [&](double related, double constrained, bool halved) {
-    Ramps ramps = bench.ramps(related, constrained);
-    double ref = reference(related, constrained, halved);
-    StepControl control = halved ? StepControl().halved() : StepControl();
-    std::string context = name + ", point " + point_text(related, constrained);
-    return PassRule([&bench, &arc, ramps, ref, context, control](double skew) {
-      return bench.run(arc.test, arc.data_rises, skew * nano, ramps, ref,
-                       context + ", skew " + number(skew) + " ns", control)
-          .passes;
-    });
-  };
-
-  auto cold = [&](double related, double constrained, bool halved) {
-    Ramps ramps = bench.ramps(related, constrained);
-    return cold_bracket(ramps.clock_rise / nano, data_ramp(ramps, arc.data_rises) / nano,
-                        reference(related, constrained, halved) / nano);
-  };
-
-  auto search = [&](double related, double constrained, const double *neighbour, bool halved) {
-    std::string what = name + ", point " + point_text(related, constrained);
-    try {
-      PassRule rule = passes_at(related, constrained, halved);
-      Bracket start = cold(related, constrained, halved);
-      ++result.searches;
-      return neighbour ? bisect_from(what, *neighbour, start, rule)
-                       : bisect(what, start, rule);
-    } catch (const Error &error) {
-      worker.pass_on(what, error);
-    }
-  };
 
   // Grid points start from a prediction by the points solved around them
   std::map<Key, double> solved;
@@ -461,21 +521,18 @@ ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc)
     return guess ? &*guess : nullptr;
   };
   PointMeasure measure = [&](double related, double constrained) {
-    double value = search(related, constrained, predict(related, constrained), false).value;
+    double value = arcs.search(related, constrained, predict(related, constrained), false).value;
     solved[{related, constrained}] = value;
     return PointValues{{"values", value}};
   };
 
-  // A midpoint within the bound fails just below the lookup and passes just above
+  // A midpoint within the bound is decided by two runs, else searched
   PointCheck check = [&](double related, double constrained, const PointValues &lookup,
                          const PointValues &bound) -> std::optional<PointValues> {
     double predicted = lookup.at("values");
-    double margin = bound.at("values");
-    PassRule rule = passes_at(related, constrained, false);
-    bool below = rule(predicted - margin);
-    bool above = rule(predicted + margin);
-    if (!below && above) return std::nullopt;
-    double value = search(related, constrained, &predicted, false).value;
+    if (within_bound(arcs.rule(related, constrained, false), predicted, bound.at("values")))
+      return std::nullopt;
+    double value = arcs.search(related, constrained, &predicted, false).value;
     solved[{related, constrained}] = value;
     return PointValues{{"values", value}};
   };
@@ -486,56 +543,54 @@ ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc)
       std::fflush(stdout);
     }
   };
-  RefineLimits limits;
-  limits.relative = 0;
-  limits.floor = kConstraintBound;
   try {
     result.table = measure_and_refine(arc.related_slews, arc.constrained_slews, {"values"}, measure,
-                                      limits, progress, check);
+                                      constraint_refine_limits(), progress, check);
   } catch (const Error &error) {
-    worker.pass_on(name + ", refinement", error);
+    worker.pass_on(arcs.name() + ", refinement", error);
   }
   for (double related : result.table.index_1)
-    result.reference.push_back(reference(related, 0, false) / nano);
+    result.reference.push_back(arcs.reference(related, false) / nano);
 
   // Unseen points, from cold brackets
   for (const auto &[related, constrained] : unseen_points()) {
-    double value = search(related, constrained, nullptr, false).value;
+    double value = arcs.search(related, constrained, nullptr, false).value;
     result.unseen.push_back({related, constrained, value});
     std::printf("%s: unseen point %s: %s ns\n", setup.job.c_str(),
                 point_text(related, constrained).c_str(), number(value).c_str());
     std::fflush(stdout);
   }
 
-  // First and last grid point again at half the step
+  // Fixed points again at half the step. A point not searched at the job's
+  // step yet, such as a midpoint decided by two runs, is searched first.
   const Table2D &table = result.table.tables.at("values");
+  auto full_step = [&](double related, double constrained) {
+    auto found = solved.find({related, constrained});
+    if (found != solved.end()) return found->second;
+    for (const UnseenPoint &point : result.unseen)
+      if (point.related == related && point.constrained == constrained) return point.simulated;
+    double predicted = lookup(table, related, constrained);
+    double value = arcs.search(related, constrained, &predicted, false).value;
+    solved[{related, constrained}] = value;
+    return value;
+  };
   result.step_check.control = StepControl().describe();
-  size_t first_row = 0, last_row = 0, first_column = 0, last_column = 0;
-  for (size_t i = 0; i < table.index1.size(); ++i) {
-    if (table.index1[i] == arc.related_slews.front()) first_row = i;
-    if (table.index1[i] == arc.related_slews.back()) last_row = i;
-  }
-  for (size_t j = 0; j < table.index2.size(); ++j) {
-    if (table.index2[j] == arc.constrained_slews.front()) first_column = j;
-    if (table.index2[j] == arc.constrained_slews.back()) last_column = j;
-  }
-  for (const auto &[row, column] : {std::make_pair(first_row, first_column),
-                                    std::make_pair(last_row, last_column)}) {
-    double related = table.index1[row];
-    double constrained = table.index2[column];
-    double value = table.values[row][column];
-    double halved = search(related, constrained, &value, true).value;
+  for (const auto &[related, constrained] :
+       constraint_step_points(arc.related_slews, arc.constrained_slews)) {
+    double value = full_step(related, constrained);
+    double halved = arcs.search(related, constrained, &value, true).value;
     std::string figure = std::string(edge_word(arc.data_rises)) + "_constraint at " +
                          number(related) + " ns " + number(constrained) + " ns";
     try {
       result.step_check.figures.push_back(judge_step(figure, value, halved, kConstraintStepBound));
     } catch (const Error &error) {
-      worker.fail(name + ", step check", error.what());
+      worker.fail(arcs.name() + ", step check", error.what());
     }
   }
   std::string missed = step_miss_text(result.step_check, "ps");
-  if (!missed.empty()) worker.fail(name + ", step check", missed);
+  if (!missed.empty()) worker.fail(arcs.name() + ", step check", missed);
 
+  result.searches = arcs.searches();
   result.stats = worker.stats();
   result.wall_seconds = worker.wall_seconds();
   return result;
@@ -558,7 +613,7 @@ std::string constraint_dict(const ConstraintArc &arc, const ConstraintResult &re
 
   out << "refinement {added_1 " << list(refined.added_1, "%.10g") << " added_2 "
       << list(refined.added_2, "%.10g") << " checked " << refined.checked << " measured "
-      << refined.measured << " bound_ps " << number(kConstraintBound * 1000, "%.4g");
+      << refined.measured << " bound_ps " << number(kMidpointBound * 1000, "%.4g");
   auto worst = refined.worst.find("values");
   bool missed = !refined.misses.empty();
   out << " missed " << (missed ? 1 : 0);
@@ -578,6 +633,84 @@ std::string constraint_dict(const ConstraintArc &arc, const ConstraintResult &re
   out << "}\n";
   out << step_check_dict(result.step_check);
   out << "searches " << result.searches << "\n";
+  out << "transients " << result.stats.transients << "\n";
+  out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
+  out << "analysis_seconds " << number(result.stats.analysis_seconds, "%.1f") << "\n";
+  return out.str();
+}
+
+// ----------------------------------------------------------------------------
+// Written table at points off its grid
+// ----------------------------------------------------------------------------
+bool on_index(const std::vector<double> &index, double value) {
+  for (double point : index)
+    if (std::fabs(point - value) <= 1e-9 * std::max(std::fabs(point), std::fabs(value))) return true;
+  return false;
+}
+
+UnseenTableResult run_unseen(const JobSetup &setup, const ConstraintArc &arc, const Table2D &table,
+                             const std::vector<std::pair<double, double>> &points, bool off_grid) {
+  if (arc.test != ConstraintTest::setup && arc.test != ConstraintTest::hold)
+    throw Error("job " + setup.job + ": a constraint table is a setup or a hold");
+  if (points.empty()) throw Error("job " + setup.job + ": no point to check");
+  check_table(table);
+  for (size_t k = 0; k < points.size(); ++k) {
+    const auto &[related, constrained] = points[k];
+    std::string where = "job " + setup.job + ": point " + std::to_string(k) + " (" +
+                        point_text(related, constrained) + ")";
+    if (!(related > 0) || !(constrained > 0) || !std::isfinite(related) || !std::isfinite(constrained))
+      throw Error(where + " has a transition that is not a positive number");
+    if (off_grid && on_index(table.index1, related))
+      throw Error(where + " lies on index_1 of the table, so it is not unseen");
+    if (off_grid && on_index(table.index2, constrained))
+      throw Error(where + " lies on index_2 of the table, so it is not unseen");
+  }
+
+  SpiceWorker worker(setup.job, setup.run_dir);
+  std::string deck = rendered_deck_path(setup);
+  render_deck(setup.deck_template, setup.placeholders, deck);
+  worker.load(deck, setup.settings);
+  Bench bench(setup, worker, arc.load, arc.degrade_pct);
+  ArcSearch arcs(bench, worker, arc);
+  UnseenTableResult result;
+
+  for (const auto &[related, constrained] : points) {
+    UnseenCheck check = arcs.unseen(related, constrained, lookup(table, related, constrained));
+    result.points.push_back({related, constrained, check});
+    std::printf("%s: point %s: table %s ns, simulated %s ns, error %+.3f ps, %s\n", setup.job.c_str(),
+                point_text(related, constrained).c_str(), number(check.lookup).c_str(),
+                number(check.simulated).c_str(), check.error() * 1e3,
+                check.passes() ? "PASS" : "MISS");
+    std::fflush(stdout);
+  }
+
+  result.stats = worker.stats();
+  result.wall_seconds = worker.wall_seconds();
+  return result;
+}
+
+std::string unseen_dict(const ConstraintArc &arc, const std::string &liberty,
+                        const UnseenTableResult &result, bool fixed) {
+  std::ostringstream out;
+  out << "timing_type " << arc.timing_type << "\n";
+  out << "related " << arc.related << "\n";
+  out << "pin " << arc.pin << "\n";
+  out << "edge " << edge_word(arc.data_rises) << "\n";
+  out << "liberty {" << liberty << "}\n";
+  out << "table " << edge_word(arc.data_rises) << "_constraint\n";
+  out << "bound_ps " << number(kUnseenBound * 1000, "%.4g") << "\n";
+  out << "point_set " << (fixed ? "fixed" : "given") << "\n";
+
+  // related, constrained, lookup and simulated in ns, error in ps, verdict
+  out << "points {";
+  for (size_t k = 0; k < result.points.size(); ++k) {
+    const UnseenPointCheck &point = result.points[k];
+    out << (k ? " " : "") << "{" << number(point.related, "%.10g") << " "
+        << number(point.constrained, "%.10g") << " " << number(point.check.lookup) << " "
+        << number(point.check.simulated) << " " << number(point.check.error() * 1000, "%.4f") << " "
+        << (point.check.passes() ? "PASS" : "MISS") << "}";
+  }
+  out << "}\n";
   out << "transients " << result.stats.transients << "\n";
   out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
   out << "analysis_seconds " << number(result.stats.analysis_seconds, "%.1f") << "\n";

@@ -15,14 +15,16 @@
 #include "char/refine.h"
 #include "char/spice_worker.h"
 #include "char/step_check.h"
+#include "char/unseen.h"
 
 namespace sneakpulse {
 
 // ns: 0.3 ps, a tenth of the 3 ps bound of the unseen points
 constexpr StepBound kConstraintStepBound{0, 3e-4};
 
-// Bound of the midpoints and of the unseen points, ns
-constexpr double kConstraintBound = 3e-3;
+// Midpoints are held to half the unseen bound, ns. The other half is left for
+// the points between the checked midpoints and for a second testbench.
+constexpr double kMidpointBound = 1.5e-3;
 
 // ----------------------------------------------------------------------------
 // Stimulus
@@ -113,6 +115,19 @@ std::optional<double> predict_from(const std::map<std::pair<double, double>, dou
 // Fixed points off the grid, (related, constrained) in ns
 const std::vector<std::pair<double, double>> &unseen_points();
 
+// Absolute bound of kMidpointBound, at most 4 points an axis
+RefineLimits constraint_refine_limits();
+
+// A larger skew passes, so the point lies within bound of the lookup exactly
+// when lookup - bound fails and lookup + bound passes (two runs)
+bool within_bound(const PassRule &rule, double lookup, double bound);
+
+// Points run again at half the step, (related, constrained) in ns: the first
+// and last grid point, the arithmetic midpoint of the second constrained
+// interval at the first related slew, and the first unseen point
+std::vector<std::pair<double, double>> constraint_step_points(const std::vector<double> &related,
+                                                              const std::vector<double> &constrained);
+
 struct UnseenPoint {
   double related = 0;
   double constrained = 0;
@@ -131,6 +146,32 @@ struct ConstraintResult {
 
 ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc);
 std::string constraint_dict(const ConstraintArc &arc, const ConstraintResult &result);
+
+// ----------------------------------------------------------------------------
+// Written table at points off its grid
+// ----------------------------------------------------------------------------
+struct UnseenPointCheck {
+  double related = 0;          // ns
+  double constrained = 0;      // ns
+  UnseenCheck check;
+};
+
+struct UnseenTableResult {
+  std::vector<UnseenPointCheck> points;
+  WorkerStats stats;
+  double wall_seconds = 0;
+};
+
+// Each point is decided against the table and searched for its error. With
+// off_grid, a point on an index value of the table is an error.
+UnseenTableResult run_unseen(const JobSetup &setup, const ConstraintArc &arc, const Table2D &table,
+                             const std::vector<std::pair<double, double>> &points, bool off_grid);
+// point_set is fixed for the points of unseen_points(), else given
+std::string unseen_dict(const ConstraintArc &arc, const std::string &liberty,
+                        const UnseenTableResult &result, bool fixed);
+
+// A point lies on an index value within a relative 1e-9
+bool on_index(const std::vector<double> &index, double value);
 
 struct PulseArc {
   std::string related;         // CLK

@@ -16,6 +16,7 @@
 #include "char/pin_capacitance.h"
 #include "common/error.h"
 #include "liberty/kit_header.h"
+#include "liberty/liberty_table.h"
 #include "shell/commands.h"
 
 namespace sneakpulse {
@@ -210,19 +211,85 @@ void check_kit(const KitHeader &header, double vdd, double temp) {
                 " differs from the corner's temp " + std::to_string(temp));
 }
 
+bool is_constraint_job(const std::string &job) {
+  return job == "setup_rise" || job == "setup_fall" || job == "hold_rise" || job == "hold_fall";
+}
+
+// Setup or hold arc of a job, on the kit's grid with its midpoints
+ConstraintArc constraint_arc(const std::string &job, const CellPins &pins,
+                             const std::vector<KitTimingGroup> &groups, const KitTimingGroup &group,
+                             const std::string &kit_lib) {
+  bool setup_job = job.compare(0, 5, "setup") == 0;
+  ConstraintArc arc;
+  arc.related = pins.clock;
+  arc.pin = pins.data;
+  arc.output = pins.output;
+  arc.timing_type = setup_job ? "setup_rising" : "hold_rising";
+  arc.test = setup_job ? ConstraintTest::setup : ConstraintTest::hold;
+  arc.data_rises = job.size() > 4 && job.compare(job.size() - 4, 4, "rise") == 0;
+  const KitTimingGroup &kit =
+      constraint_group(groups, pins.data, pins.clock, arc.timing_type, pins.kit_cell, kit_lib);
+  if (!kit.index_2.count("rise_constraint"))
+    throw Error(kit_lib + ": cell " + pins.kit_cell + " " + arc.timing_type +
+                " has no constrained_pin_transition index");
+  arc.related_slews = with_midpoints(kit.index_1.at("rise_constraint"));
+  arc.constrained_slews = with_midpoints(kit.index_2.at("rise_constraint"));
+  arc.load = group.index_2.at("cell_rise").front();
+  arc.degrade_pct = kit.violation_delay_degrade_pct;
+  return arc;
+}
+
+// {{related constrained} ...} in ns
+std::vector<std::pair<double, double>> read_points(const std::string &text) {
+  Tcl_Obj *list = text_object(text);
+  Tcl_IncrRefCount(list);
+  std::vector<std::pair<double, double>> points;
+  try {
+    std::vector<std::string> items = read_list(list, "-points");
+    for (size_t k = 0; k < items.size(); ++k) {
+      Tcl_Obj *item = text_object(items[k]);
+      Tcl_IncrRefCount(item);
+      std::vector<std::string> values = read_list(item, "-points entry " + std::to_string(k));
+      Tcl_DecrRefCount(item);
+      if (values.size() != 2)
+        throw Error("run_char_job: -points entry " + std::to_string(k) + " '" + items[k] +
+                    "' is not a related and a constrained transition");
+      std::pair<double, double> point;
+      for (int axis = 0; axis < 2; ++axis) {
+        const std::string &value = values[axis];
+        char *end = nullptr;
+        double number = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || !std::isfinite(number) || !(number > 0))
+          throw Error("run_char_job: -points entry " + std::to_string(k) + ": '" + value +
+                      "' is not a positive number");
+        (axis ? point.second : point.first) = number;
+      }
+      points.push_back(point);
+    }
+  } catch (...) {
+    Tcl_DecrRefCount(list);
+    throw;
+  }
+  Tcl_DecrRefCount(list);
+  if (points.empty()) throw Error("run_char_job: -points holds no point");
+  return points;
+}
+
 // ----------------------------------------------------------------------------
 // run_char_job -job clock_to_q|pin_capacitance|setup_rise|setup_fall|hold_rise|
-//   hold_fall|min_pulse_width -name NAME -run_dir DIR
-//   -deck TEMPLATE -kit_lib FILE -spinit FILE -models FILE -section S
-//   -netlist FILE -cell DICT -cell_file FILE -vdd V -temp T ?-step_check_only 0|1?
+//   hold_fall|min_pulse_width|unseen_setup_rise|..|unseen_hold_fall -name NAME
+//   -run_dir DIR -deck TEMPLATE -kit_lib FILE -spinit FILE -models FILE
+//   -section S -netlist FILE -cell DICT -cell_file FILE -vdd V -temp T
+//   ?-step_check_only 0|1? ?-liberty FILE? ?-points {{related constrained} ..}?
 // ----------------------------------------------------------------------------
 int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
   try {
     std::map<std::string, std::string> options = read_options(
         objc, objv,
         {"-job", "-name", "-run_dir", "-deck", "-kit_lib", "-spinit", "-models", "-section",
-         "-netlist", "-cell", "-cell_file", "-vdd", "-temp", "-step_check_only"},
-        {{"-step_check_only", "0"}});
+         "-netlist", "-cell", "-cell_file", "-vdd", "-temp", "-step_check_only", "-liberty",
+         "-points"},
+        {{"-step_check_only", "0"}, {"-liberty", ""}, {"-points", ""}});
     const std::string &only = options["-step_check_only"];
     if (only != "0" && only != "1")
       throw Error("run_char_job: -step_check_only '" + only + "' is not 0 or 1");
@@ -267,26 +334,19 @@ int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *cons
     } else if (job == "pin_capacitance") {
       double slew = group.index_1.at("cell_rise").front();
       body = pin_capacitance_dict(run_pin_capacitance(setup, pins.clock, pins.data, slew));
-    } else if (job == "setup_rise" || job == "setup_fall" || job == "hold_rise" ||
-               job == "hold_fall") {
-      bool setup_job = job.compare(0, 5, "setup") == 0;
-      ConstraintArc arc;
-      arc.related = pins.clock;
-      arc.pin = pins.data;
-      arc.output = pins.output;
-      arc.timing_type = setup_job ? "setup_rising" : "hold_rising";
-      arc.test = setup_job ? ConstraintTest::setup : ConstraintTest::hold;
-      arc.data_rises = job.size() > 4 && job.compare(job.size() - 4, 4, "rise") == 0;
-      const KitTimingGroup &kit = constraint_group(groups, pins.data, pins.clock, arc.timing_type,
-                                                   pins.kit_cell, options["-kit_lib"]);
-      if (!kit.index_2.count("rise_constraint"))
-        throw Error(options["-kit_lib"] + ": cell " + pins.kit_cell + " " + arc.timing_type +
-                    " has no constrained_pin_transition index");
-      arc.related_slews = with_midpoints(kit.index_1.at("rise_constraint"));
-      arc.constrained_slews = with_midpoints(kit.index_2.at("rise_constraint"));
-      arc.load = group.index_2.at("cell_rise").front();
-      arc.degrade_pct = kit.violation_delay_degrade_pct;
+    } else if (is_constraint_job(job)) {
+      ConstraintArc arc = constraint_arc(job, pins, groups, group, options["-kit_lib"]);
       body = constraint_dict(arc, run_constraint(setup, arc));
+    } else if (job.compare(0, 7, "unseen_") == 0 && is_constraint_job(job.substr(7))) {
+      ConstraintArc arc = constraint_arc(job.substr(7), pins, groups, group, options["-kit_lib"]);
+      const std::string &liberty = options["-liberty"];
+      if (liberty.empty()) throw Error("run_char_job: job " + job + " needs -liberty");
+      Table2D table = read_liberty_table(liberty, pins.kit_cell, arc.pin, arc.related, arc.timing_type,
+                                         std::string(arc.data_rises ? "rise" : "fall") + "_constraint");
+      bool fixed = options["-points"].empty();
+      std::vector<std::pair<double, double>> points =
+          fixed ? unseen_points() : read_points(options["-points"]);
+      body = unseen_dict(arc, liberty, run_unseen(setup, arc, table, points, fixed), fixed);
     } else if (job == "min_pulse_width") {
       const KitTimingGroup &kit = constraint_group(groups, pins.clock, pins.clock, "min_pulse_width",
                                                    pins.kit_cell, options["-kit_lib"]);
@@ -327,10 +387,26 @@ int user_spiceinit_files_command(ClientData, Tcl_Interp *interp, int objc, Tcl_O
   return TCL_OK;
 }
 
+// unseen_points: the fixed points off every constraint grid, {related constrained} in ns
+int unseen_points_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+  if (objc != 1) {
+    Tcl_WrongNumArgs(interp, 1, objv, "");
+    return TCL_ERROR;
+  }
+  Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
+  for (const auto &[related, constrained] : unseen_points()) {
+    Tcl_Obj *pair[2] = {Tcl_NewDoubleObj(related), Tcl_NewDoubleObj(constrained)};
+    Tcl_ListObjAppendElement(interp, list, Tcl_NewListObj(2, pair));
+  }
+  Tcl_SetObjResult(interp, list);
+  return TCL_OK;
+}
+
 }  // namespace
 
 int register_char_commands(Tcl_Interp *interp) {
   Tcl_CreateObjCommand(interp, "run_char_job", run_char_job_command, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "unseen_points", unseen_points_command, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "user_spiceinit_files", user_spiceinit_files_command, nullptr,
                        nullptr);
   return TCL_OK;

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# check_unseen.sh  unseen-point gate on hand-made libraries
+# check_unseen.sh  unseen-gate report and job list on hand-made libraries
 # ----------------------------------------------------------------------------
 set -uo pipefail
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
@@ -19,21 +19,28 @@ fail() {
   failures=$((failures + 1))
 }
 
-# results VARIANT...: the base results with each variant's files laid over them
+# results NAME LIBRARY TRUTH [JOB ERRORS]...: a result folder for every
+# table of LIBRARY against the tables of TRUTH, each with no error unless
+# ERRORS (five, in ps) are given
 results() {
-  local folder=$work/results_$(IFS=_; echo "$*")
+  local name=$1 library=$2 truth=$3
+  shift 3
+  local folder=$work/results_$name job errors
   rm -rf "$folder"
-  mkdir -p "$folder/extracted/tt"
-  cp -r "$cases/results/extracted/tt/dfxtp_4" "$folder/extracted/tt/"
-  local variant
-  for variant in "$@"; do cp "$cases/variants/$variant/"*.tcl "$folder/extracted/tt/dfxtp_4/"; done
+  declare -A given=()
+  while (($# >= 2)); do given[$1]=$2; shift 2; done
+  for job in setup_rise setup_fall hold_rise hold_fall; do
+    errors=${given[$job]:-0 0 0 0 0}
+    "$SNEAKPULSE" tests/scripts/lib/unseen_result.tcl -liberty "$library" -truth "$truth" -cell dfxtp_4 \
+      -job "$job" -errors "$errors" -out "$folder/dfxtp_4/unseen_$job.tcl" 2> /dev/null
+  done
   echo "$folder"
 }
 
-# check NAME STATUS LIBRARY RESULTS: runs the gate, expecting exit STATUS
+# check NAME STATUS LIBRARY RESULTS [CELLS]: runs the report, expecting exit STATUS
 check() {
-  local name=$1 expected=$2 library=$3 results=$4 status
-  "$SNEAKPULSE" flow/check_unseen.tcl -corner tt -kind extracted -cells dfxtp_4 -liberty "$library" \
+  local name=$1 expected=$2 library=$3 results=$4 cells=${5:-dfxtp_4} status
+  "$SNEAKPULSE" flow/check_unseen.tcl -corner tt -kind extracted -cells "$cells" -liberty "$library" \
     -results "$results" > "$work/$name.out" 2> "$work/$name.err"
   status=$?
   if ((status == expected)); then
@@ -66,48 +73,48 @@ message() {
   fi
 }
 
-base=$(results)
+good=$libraries/good
 
 # ----------------------------------------------------------------------------
-# Tables as measured
+# Tables within the bound, the worst point of each
 # ----------------------------------------------------------------------------
-check good 0 "$libraries/good" "$base"
-row good setup rise "-2.500  0.9, 1.1       PASS"
-row good setup fall "+1.700  0.9, 1.1       PASS"
-row good hold rise "-1.300  0.7, 0.9       PASS"
-row good hold fall "+2.200  0.3, 0.2       PASS"
-grep -q '^check_unseen: every one of 4 tables within 3 ps' "$work/good.out" \
+base=$(results base "$good" "$good" setup_rise "0 0 0 -2.5 0" setup_fall "0 0 0 1.7 0" \
+  hold_rise "0 0 -1.3 0 0" hold_fall "2.2 0 0 0 0")
+check good 0 "$good" "$base"
+row good setup rise "5     -2.500  0.9, 1.1       PASS"
+row good setup fall "5     +1.700  0.9, 1.1       PASS"
+row good hold rise "5     -1.300  0.42, 0.09     PASS"
+row good hold fall "5     +2.200  0.02, 0.03     PASS"
+grep -q "^check_unseen: every one of 4 tables of $good within 3 ps" "$work/good.out" \
   && pass "good: summary" || fail "good: summary missing"
 
 # ----------------------------------------------------------------------------
-# Just past 3 ps, both ways
+# A point that misses makes its table a miss
 # ----------------------------------------------------------------------------
-check bound 1 "$libraries/good" "$(results bound)"
-row bound setup rise "+2.990  0.2, 0.3       PASS"
+check bound 1 "$good" "$(results bound "$good" "$good" setup_rise "0 2.99 0 0 0" \
+  setup_fall "0 0 0 3.01 0" hold_rise "0 0 0 0 -3.01" hold_fall "0 -2.99 0 0 0")"
+row bound setup rise "+2.990  0.18, 0.62     PASS"
 row bound setup fall "+3.010  0.9, 1.1       MISS"
-row bound hold rise "-3.010  0.7, 0.9       MISS"
-row bound hold fall "-2.990  1.1, 0.7       PASS"
-grep -q '^check_unseen: 2 of 4 tables miss the 3 ps bound' "$work/bound.out" \
+row bound hold rise "-3.010  1.37, 1.4      MISS"
+row bound hold fall "-2.990  0.18, 0.62     PASS"
+grep -q "^check_unseen: 2 of 4 tables of $good miss the 3 ps bound" "$work/bound.out" \
   && pass "bound: summary" || fail "bound: summary missing"
 
 # ----------------------------------------------------------------------------
 # Worst of unequal errors, in both orders
 # ----------------------------------------------------------------------------
-check order_a 0 "$libraries/good" "$(results order_a)"
-row order_a setup rise "+2.500  0.9, 1.1       PASS"
-check order_b 0 "$libraries/good" "$(results order_b)"
-row order_b setup rise "+2.500  0.9, 1.1       PASS"
+check order_a 0 "$good" "$(results order_a "$good" "$good" setup_rise "2.5 -2.4 0 0 0")"
+row order_a setup rise "+2.500  0.02, 0.03     PASS"
+check order_b 0 "$good" "$(results order_b "$good" "$good" setup_rise "-2.4 2.5 0 0 0")"
+row order_b setup rise "+2.500  0.18, 0.62     PASS"
+check order_c 0 "$good" "$(results order_c "$good" "$good" setup_rise "0 0 0 2.4 -2.5")"
+row order_c setup rise "-2.500  1.37, 1.4      PASS"
 
 # ----------------------------------------------------------------------------
 # Libraries that are wrong or incomplete
 # ----------------------------------------------------------------------------
-# A result file with a banner comment of an odd word count, as run_job.tcl
-# writes one, is read past its banner
-banner=$(results)
-sed -i '1i # Generated by a job; do not edit' "$banner/extracted/tt/dfxtp_4/setup_rise.tcl"
-check banner 0 "$libraries/good" "$banner"
-
-check swapped 1 "$libraries/swapped" "$base"
+# A swapped table is judged against the values of the table as measured
+check swapped 1 "$libraries/swapped" "$(results swapped "$libraries/swapped" "$good")"
 row swapped setup rise "MISS"
 row swapped setup fall "MISS"
 row swapped hold rise "PASS"
@@ -115,11 +122,19 @@ row swapped hold fall "PASS"
 
 check missing_group 1 "$libraries/missing_group" "$base"
 message missing_group "dfxtp_4/D/hold_rising/rise_constraint: no written table"
-message missing_group "no timing group for sky130_fd_sc_hd__dfxtp_4 D from CLK hold_rising) and left_out.txt does not list it"
+message missing_group "no timing group for sky130_fd_sc_hd__dfxtp_4 D from CLK hold_rising) and neither left_out.txt nor the file's banner lists it as left out"
 
-check left_out 1 "$libraries/left_out" "$base"
+check left_out 1 "$libraries/left_out" "$(results left_out "$libraries/left_out" "$good")"
 row left_out hold fall "MISS    left out: unseen point error 3.4 ps at 0.3 ns, 0.2 ns (bound 3 ps)"
 row left_out hold rise "PASS"
+
+# A committed file has no left_out.txt beside it, so its banner names the table
+mkdir -p "$work/banner"
+sed '/^   left_out: hold_rising/a\   Left out: dfxtp_4 tt_025C_1v80: arc CLK to D hold_rising fall_constraint left out, unseen point error 3.3 ps at 0.02 ns, 0.03 ns (bound 3 ps)' \
+  "$libraries/left_out/dfxtp_4.lib" > "$work/banner/dfxtp_4.lib"
+check banner 1 "$work/banner" "$(results banner "$work/banner" "$good")"
+row banner hold fall "MISS    left out: unseen point error 3.3 ps at 0.02 ns, 0.03 ns (bound 3 ps)"
+row banner setup rise "PASS"
 
 check cell_left_out 1 "$libraries/cell_left_out" "$base"
 row cell_left_out setup rise "MISS    left out: refinement error 4.2 ps"
@@ -128,50 +143,109 @@ row cell_left_out hold fall "MISS    left out: unseen point error 3.2 ps"
 mkdir -p "$work/not_listed"
 : > "$work/not_listed/left_out.txt"
 check not_listed 1 "$work/not_listed" "$base"
-message not_listed "dfxtp_4/D/setup_rising/rise_constraint: $work/not_listed/dfxtp_4.lib is missing and left_out.txt does not list the table"
+message not_listed "$work/not_listed/dfxtp_4.lib is missing and no left_out.txt in $work/not_listed lists dfxtp_4 (make lib writes liberty/CORNER"
 
+mkdir -p "$work/no_file"
+check no_file 1 "$work/no_file" "$base"
+message no_file "$work/no_file/dfxtp_4.lib is missing and no left_out.txt in $work/no_file lists dfxtp_4"
+
+# A table missing from a file with no listing at all
 mkdir -p "$work/no_list"
-cp "$libraries/good/dfxtp_4.lib" "$work/no_list/"
+cp "$libraries/left_out/dfxtp_4.lib" "$work/no_list/"
 check no_list 1 "$work/no_list" "$base"
-message no_list "$work/no_list/left_out.txt is missing"
+message no_list "dfxtp_4/D/hold_rising/fall_constraint: no written table"
 
 mkdir -p "$work/listed_and_written"
-cp "$libraries/good/dfxtp_4.lib" "$work/listed_and_written/"
+cp "$good/dfxtp_4.lib" "$work/listed_and_written/"
 grep hold_rising/fall "$libraries/left_out/left_out.txt" > "$work/listed_and_written/left_out.txt"
 check listed_and_written 1 "$work/listed_and_written" "$base"
 message listed_and_written "dfxtp_4/D/hold_rising/fall_constraint is written in $work/listed_and_written/dfxtp_4.lib and also listed as left out"
 
 mkdir -p "$work/unparsed_list"
-cp "$libraries/good/dfxtp_4.lib" "$work/unparsed_list/"
+cp "$good/dfxtp_4.lib" "$work/unparsed_list/"
 printf 'dfxtp_4/D/hold_rising/fall_constraint left out\n' > "$work/unparsed_list/left_out.txt"
 check unparsed_list 1 "$work/unparsed_list" "$base"
 message unparsed_list "left_out.txt:1: 'dfxtp_4/D/hold_rising/fall_constraint left out' is not 'key  message'"
 
+mkdir -p "$work/garbled_table"
+sed 's/"-0.012, -0.02, -0.036"/"-0.012, -0.0x2, -0.036"/' "$good/dfxtp_4.lib" > "$work/garbled_table/dfxtp_4.lib"
+check garbled_table 1 "$work/garbled_table" "$base"
+message garbled_table "$work/garbled_table/dfxtp_4.lib:"
+
 # ----------------------------------------------------------------------------
-# Missing and garbled results
+# Missing, garbled and stale results
 # ----------------------------------------------------------------------------
 missing=$work/results_missing
 cp -r "$base" "$missing"
-rm "$missing/extracted/tt/dfxtp_4/hold_fall.tcl"
-check missing_result 1 "$libraries/good" "$missing"
-message missing_result "$missing/extracted/tt/dfxtp_4/hold_fall.tcl is missing"
+rm "$missing/dfxtp_4/unseen_hold_fall.tcl"
+check missing_result 1 "$good" "$missing"
+message missing_result "$missing/dfxtp_4/unseen_hold_fall.tcl is missing (make unseen writes it)"
 
+# garbled NAME JOB SED TEXT: one result file edited by SED
 garbled() {
-  local variant=$1 file=$2 text=$3 folder
-  folder=$(results "$variant")
-  check "$variant" 1 "$libraries/good" "$folder"
-  message "$variant" "$folder/extracted/tt/dfxtp_4/$file: $text"
+  local name=$1 job=$2 edit=$3 text=$4 folder=$work/results_$1
+  cp -r "$base" "$folder"
+  sed -i "$edit" "$folder/dfxtp_4/unseen_$job.tcl"
+  check "$name" 1 "$good" "$folder"
+  message "$name" "$folder/dfxtp_4/unseen_$job.tcl: $text"
 }
-garbled unbalanced setup_rise.tcl "not a well-formed Tcl dict"
-garbled not_number hold_fall.tcl "key unseen point 0: '-0.0322x' is not a number"
-garbled two_values setup_fall.tcl "key unseen point 1: holds 2 values, needs related, constrained and simulated"
-garbled no_unseen hold_fall.tcl "key unseen is missing"
-garbled wrong_edge setup_fall.tcl "key edge: 'rise' differs from 'fall'"
-garbled other_corner hold_rise.tcl "key corner: 'ss' differs from 'tt'"
+garbled unbalanced setup_rise 's/^points {/points {{/' "not a well-formed Tcl dict"
+garbled not_number hold_fall '/^points/s/ PASS}/x PASS}/' "key points, point 0: "
+garbled five_values setup_fall '/^points/s/ PASS}/}/' "key points, point 0: holds 5 values"
+garbled verdict hold_rise '/^points/s/ PASS}/ OK}/' "key points, point 0: verdict 'OK' is not PASS or MISS"
+garbled no_points hold_fall '/^points/d' "key points is missing"
+garbled wrong_edge setup_fall 's/^edge fall/edge rise/' "key edge: 'rise' differs from 'fall'"
+garbled other_corner hold_rise 's/^corner tt/corner ss/' "key corner: 'ss' differs from 'tt'"
+garbled given_points setup_rise 's/^point_set fixed/point_set given/' "key point_set: 'given' differs from 'fixed'"
+garbled other_point setup_rise 's/^points {{0.02 /points {{0.025 /' "key points, point 0: (0.025, 0.03) is not the gate's point"
+garbled other_library hold_fall 's|^liberty .*|liberty liberty/tt/dfxtp_4.lib|' "key liberty: 'liberty/tt/dfxtp_4.lib' is not"
+garbled wrong_error setup_rise '/^points/s/ 0.0000 PASS}/ 0.5000 PASS}/' \
+  "key points, point 0: error 0.5000 ps is not the lookup less the simulated value"
 
-folder=$(results on_grid)
-check on_grid 1 "$libraries/good" "$folder"
-message on_grid "unseen point 1: related transition 0.5 is on the written index_1"
+# A result of the swapped table is refused for the table as it stands now
+stale=$(results stale "$libraries/swapped" "$good")
+sed -i "s|^liberty .*|liberty $good/dfxtp_4.lib|" "$stale"/dfxtp_4/*.tcl
+check stale 1 "$good" "$stale"
+message stale "$stale/dfxtp_4/unseen_setup_rise.tcl: key points, point 0: the table's value"
+
+# ----------------------------------------------------------------------------
+# Job list
+# ----------------------------------------------------------------------------
+jobs() {
+  "$SNEAKPULSE" flow/unseen_jobs.tcl -corner tt -kind extracted -cells dfxtp_4 -liberty "$1" \
+    -results "$work/unseen" -out "$work/$2.mk" ${3:+-jobs "$3"} > "$work/$2.out" 2>&1
+}
+jobs "$good" jobs_good && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_good.mk") -eq 4 ]] \
+  && pass "job list: one rule a table" || { fail "job list"; cat "$work/jobs_good.out"; }
+grep -q "^$work/unseen/dfxtp_4/unseen_hold_fall.tcl: \$(SNEAKPULSE) build/netlist/extracted/dfxtp_4.spice decks/constraint.sp cells/dfxtp_4.tcl $good/dfxtp_4.lib \$(FLOW)$" \
+    "$work/jobs_good.mk" \
+  && grep -q "flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 -job unseen_hold_fall -liberty $good/dfxtp_4.lib -out \$@$" \
+    "$work/jobs_good.mk" \
+  && pass "job list: rule of hold_fall" || { fail "job list: rule of hold_fall"; cat "$work/jobs_good.mk"; }
+make -f "$work/jobs_good.mk" --eval='parsed: ; @echo parsed' parsed 2>&1 | grep -qx parsed \
+  && pass "job list: make reads it" || fail "job list: make does not read it"
+jobs "$libraries/left_out" jobs_left_out && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_left_out.mk") -eq 3 ]] \
+  && pass "job list: no job for a table left out" || { fail "job list, left out"; cat "$work/jobs_left_out.out"; }
+jobs "$good" jobs_one hold_fall && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_one.mk") -eq 1 ]] \
+  && pass "job list: one job asked for" || { fail "job list, one job"; cat "$work/jobs_one.out"; }
+! jobs "$libraries/missing_group" jobs_missing && grep -q 'no written table' "$work/jobs_missing.out" \
+  && [[ ! -e $work/jobs_missing.mk ]] && pass "job list: a table not written stops it" \
+  || { fail "job list, missing table"; cat "$work/jobs_missing.out"; }
+! jobs "$work/no_folder" jobs_no_folder && grep -q "no Liberty folder $work/no_folder (make lib writes" "$work/jobs_no_folder.out" \
+  && pass "job list: a missing folder names the target" || { fail "job list, no folder"; cat "$work/jobs_no_folder.out"; }
+
+# The job names its missing inputs before any run
+job() {
+  "$SNEAKPULSE" flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 -job unseen_hold_fall \
+    -run_root "$work/run" -out "$work/job.tcl" "$@" > "$work/job.out" 2>&1
+}
+! job -liberty "$good/dfxtp_4.lib" -netlist "$work/no_such.spice" \
+  && grep -q "missing input .*$work/no_such.spice" "$work/job.out" \
+  && pass "job: a missing netlist is named" || { fail "job: missing netlist"; cat "$work/job.out"; }
+! job && grep -q 'job unseen_hold_fall needs -liberty' "$work/job.out" \
+  && pass "job: -liberty is required" || { fail "job: no -liberty"; cat "$work/job.out"; }
+! job -liberty "$work/no_such.lib" -netlist "$good/dfxtp_4.lib" && grep -q "missing input $work/no_such.lib" "$work/job.out" \
+  && pass "job: a missing Liberty file is named" || { fail "job: missing Liberty file"; cat "$work/job.out"; }
 
 # ----------------------------------------------------------------------------
 # Libraries from the writer
@@ -179,15 +253,22 @@ message on_grid "unseen point 1: related transition 0.5 is on the written index_
 writer_cases=tests/cases/liberty_writer
 "$SNEAKPULSE" flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" -results "$writer_cases/results" \
   -out "$work/written" > "$work/written.log" 2>&1 || fail "write_liberty.tcl on the writer cases"
+written_results=$work/results_written
+for cell in dfxtp_4 dfxtp_1; do
+  for job in setup_rise setup_fall hold_rise hold_fall; do
+    "$SNEAKPULSE" tests/scripts/lib/unseen_result.tcl -liberty "$work/written" -cell $cell -job $job \
+      -out "$written_results/$cell/unseen_$job.tcl"
+  done
+done
 "$SNEAKPULSE" flow/check_unseen.tcl -cells "dfxtp_4 dfxtp_1" -liberty "$work/written" \
-  -results "$writer_cases/results" > "$work/written.out" 2>&1 \
+  -results "$written_results" > "$work/written.out" 2>&1 \
   && [[ $(grep -c ' PASS$' "$work/written.out") -eq 8 ]] \
   && pass "written library: 8 tables pass" || { fail "written library"; cat "$work/written.out"; }
 
 "$SNEAKPULSE" flow/write_liberty.tcl -cells dfxtp_4 -results "$writer_cases/missed" \
   -cell_dir "$writer_cases/missed/cells" -out "$work/missed" > "$work/missed.log" 2>&1 \
   || fail "write_liberty.tcl on the left-out case"
-if "$SNEAKPULSE" flow/check_unseen.tcl -cells dfxtp_4 -liberty "$work/missed" -results "$writer_cases/missed" \
+if "$SNEAKPULSE" flow/check_unseen.tcl -cells dfxtp_4 -liberty "$work/missed" -results "$work/results_none" \
     -cell_dir "$writer_cases/missed/cells" > "$work/missed.out" 2>&1; then
   fail "cell left out by the writer passed"
 elif [[ $(grep -c ' MISS    left out: ' "$work/missed.out") -eq 4 ]]; then

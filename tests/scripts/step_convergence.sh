@@ -28,18 +28,21 @@ for cell in $cells; do
 done
 wait
 
-# 7 slews at the smallest load and 2 at the largest, by 4 tables, each
-# within 0.5% or 0.1 ps of its half-step value
+# 7 slews at the smallest load, 2 at the largest, a midpoint and a point off
+# the grid and its midpoints, by 4 tables, each within 0.5% or 0.1 ps of its
+# half-step value
 for cell in $cells; do
   result=$work/$cell.tcl
   check "$cell step check written" test -s "$result"
-  check "$cell 36 figures" test "$(tclsh <<< "
+  check "$cell 44 figures" test "$(tclsh <<< "
     set result [read [open $result]]
-    puts [llength [dict get \$result step_check figures]]")" = 36
+    puts [llength [dict get \$result step_check figures]]")" = 44
   check "$cell no figure moves" grep -q 'misses 0}' "$result"
   check "$cell at the fastest corner" grep -q '{{cell_rise at 0.01 ns 0.0005 pF}' "$result"
   check "$cell at the slowest corner" grep -q '{{fall_transition at 1.5 ns' "$result"
   check "$cell inside the smallest-load column" grep -q '{{rise_transition at 0.122474 ns 0.0005 pF}' "$result"
+  check "$cell at a refinement midpoint" grep -q '{{cell_rise at 0.01518242 ns 0.0005 pF}' "$result"
+  check "$cell off the grid and its midpoints" grep -q '{{cell_fall at 0.01320973 ns 0.0006893718 pF}' "$result"
   grep -o 'worst {[^}]*} change [^ ]* bound [^ ]*' "$result" | sed "s/^/$cell /"
 done
 

@@ -36,14 +36,27 @@ git ls-files -z --cached --others --exclude-standard | tar --null -cf - -T - | t
   || { tail -n 40 "$work/build.log"; fail "patched copy does not build"; }
 
 # ----------------------------------------------------------------------------
-# Library of the patched writer, checked by the project's gate
+# Library of the patched writer, reported by the project's gate
 # ----------------------------------------------------------------------------
+# The gate's jobs are stood in for by results whose simulated values are the
+# tables of the unpatched writer, so that no ngspice run is needed. The fault
+# entry of signoff/sneakpulse.toml runs the real jobs.
 (cd "$copy" && build/cmake/sneakpulse flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" \
    -results "$cases/results" -out "$work/liberty") > "$work/write.log" 2>&1 \
   || { cat "$work/write.log"; fail "patched writer stopped"; }
+"$SNEAKPULSE" flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" -results "$cases/results" \
+  -out "$work/unpatched" > "$work/unpatched.log" 2>&1 \
+  || { cat "$work/unpatched.log"; fail "writer stopped"; }
+for cell in dfxtp_4 dfxtp_1; do
+  for job in setup_rise setup_fall hold_rise hold_fall; do
+    "$SNEAKPULSE" tests/scripts/lib/unseen_result.tcl -liberty "$work/liberty" -truth "$work/unpatched" \
+      -cell $cell -job $job -out "$work/results/$cell/unseen_$job.tcl" \
+      || fail "stand-in result of $cell $job"
+  done
+done
 
 "$SNEAKPULSE" flow/check_unseen.tcl -cells "dfxtp_4 dfxtp_1" -liberty "$work/liberty" \
-  -results "$cases/results" > "$work/check.out" 2>&1
+  -results "$work/results" > "$work/check.out" 2>&1
 status=$?
 cat "$work/check.out"
 ((status == 1)) || fail "check_unseen exit $status on the patched library, expected 1"
