@@ -64,6 +64,11 @@ proc read_results {folder cell} {
         set text [read $channel]
         close $channel
 
+        # Named from the project root, so that the writer's remake command
+        # can be run there as it stands
+        if {[string first $::root/ $path] == 0} {
+            set path [string range $path [string length $::root/] end]
+        }
         set text [result_text $text]
         if {[catch {dict size $text}]} { error "$path: not a well-formed Tcl dict" }
         dict set text file $path
@@ -80,6 +85,7 @@ proc read_results {folder cell} {
 # leaves the earlier library exactly as it was.
 set written {}
 set left_out {}
+set pending_rows {}
 set tables_left_out {}
 set failure [catch {
     file mkdir $out
@@ -95,9 +101,10 @@ set failure [catch {
                              -results $results -conditions [dict get $info conditions] -out $temporary \
                              -left_out tables]
             lappend written [list $temporary $target $library]
-        } trap {SNEAKPULSE LEFT_OUT} message {
+        } trap {SNEAKPULSE LEFT_OUT} {message details} {
             puts stderr $message
             lappend left_out [list $name $message]
+            lappend pending_rows [lindex [dict get $details -errorcode] 3]
         }
         lappend tables_left_out {*}$tables
     }
@@ -129,6 +136,14 @@ foreach entry $left_out { puts $channel [join $entry "  "] }
 foreach entry $tables_left_out { puts $channel [join $entry "  "] }
 close $channel
 file rename -force $list_file.[pid].tmp $list_file
+
+# Rows that signoff/pending needs for the cells left out. The build does not
+# edit the committed list, so the rows are written here and printed last.
+set pending_file [file join $out pending.txt]
+set channel [open $pending_file.[pid].tmp w]
+foreach row $pending_rows { puts $channel $row }
+close $channel
+file rename -force $pending_file.[pid].tmp $pending_file
 if {[llength $left_out]} {
     puts "left out at $corner: [join [lmap entry $left_out {lindex $entry 0}] {, }]\
           (listed in $list_file)"
@@ -136,4 +151,8 @@ if {[llength $left_out]} {
 if {[llength $tables_left_out]} {
     puts "tables left out at $corner: [join [lmap entry $tables_left_out {lindex $entry 0}] {, }]\
           (listed in $list_file)"
+}
+if {[llength $pending_rows]} {
+    puts "signoff/pending needs these rows (listed in $pending_file):"
+    foreach row $pending_rows { puts $row }
 }

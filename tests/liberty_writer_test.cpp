@@ -14,6 +14,7 @@
 #include <tuple>
 #include <vector>
 
+#include "char/step_check.h"
 #include "kit_paths.h"
 #include "liberty/kit_header.h"
 #include "liberty/liberty_parser.h"
@@ -110,6 +111,13 @@ std::vector<ResultText> dfxbp_texts() {
   return {read_result_text(kCases + "/dfxbp_1/clock_to_q_Q.tcl"),
           read_result_text(kCases + "/dfxbp_1/clock_to_q_Q_N.tcl"),
           read_result_text(kCases + "/dfxbp_1/pin_capacitance.tcl")};
+}
+
+// dfxbp_1 with the miss of Q_N taken away, so that the cell is written
+std::vector<ResultText> dfxbp_kept_texts() {
+  std::vector<ResultText> texts = dfxbp_texts();
+  texts[1].text = replaced(texts[1].text, "misses {fall_transition}", "misses {}");
+  return texts;
 }
 
 LibertyCell dfxbp_input(const std::vector<ResultText> &texts) {
@@ -230,10 +238,9 @@ TEST(LibertyWriter, WritesDfxtp4ReadBackByParser) {
 }
 
 TEST(LibertyWriter, HeaderFollowsAHandMadeHeader) {
-  LibertyText written = render_liberty(dfxbp_input(dfxbp_texts()));
+  LibertyText written = render_liberty(dfxbp_input(dfxbp_kept_texts()));
   LibertyFile file = parse_liberty(written.text, "dfxbp_1 text", LibertyReadOptions{});
   const LibertyGroup &library = file.library;
-  KitHeader header = ff_header();
   EXPECT_EQ(library.name(), "sneakpulse_dfxbp_1_ff_100C_1v95");
   EXPECT_EQ(number_of(file, library, "input_threshold_pct_rise"), 45);
   EXPECT_EQ(number_of(file, library, "input_threshold_pct_fall"), 55);
@@ -251,7 +258,7 @@ TEST(LibertyWriter, HeaderFollowsAHandMadeHeader) {
   ASSERT_NE(conditions, nullptr);
   EXPECT_EQ(number_of(file, *conditions, "voltage"), 1.95);
   EXPECT_EQ(number_of(file, *conditions, "process"), 1.1);
-  EXPECT_EQ(library.groups_of("lu_table_template").size(), 1u);  // Q_N's 4x3 is left out
+  EXPECT_EQ(library.groups_of("lu_table_template").size(), 2u);  // Q's 3x4 and Q_N's 4x3
   int maps = 0;
   for (const LibertyAttribute &attribute : library.attributes) maps += attribute.name == "voltage_map";
   EXPECT_EQ(maps, 4);
@@ -269,24 +276,82 @@ TEST(LibertyWriter, PrintsNineSignificantDigits) {
 // ----------------------------------------------------------------------------
 // Greatest values, in both orders
 // ----------------------------------------------------------------------------
-TEST(LibertyWriter, LeftOutArcIsAbsentAndReported) {
-  LibertyText written = render_liberty(dfxbp_input(dfxbp_texts()));
-  ASSERT_EQ(written.left_out.size(), 1u);
-  EXPECT_NE(written.left_out[0].find("CLK to Q_N"), std::string::npos) << written.left_out[0];
-  EXPECT_NE(written.left_out[0].find("fall_transition error 9.75 ps (8.6%)"), std::string::npos)
-      << written.left_out[0];
+// ----------------------------------------------------------------------------
+// Delay arcs left out
+// ----------------------------------------------------------------------------
+// Q's arc passes and Q_N's misses, and the one arc takes the cell out
+TEST(LibertyWriter, LeftOutDelayArcTakesTheCellOut) {
+  const std::string path = kOut + "/delay_miss/dfxbp_1.lib";
+  std::filesystem::create_directories(kOut + "/delay_miss");
+  std::ofstream(path) << "older\n";
 
-  LibertyFile file = parse_liberty(written.text, "dfxbp_1 text", LibertyReadOptions{});
-  const LibertyGroup &q_n = pin_group(file, "sky130_fd_sc_hd__dfxbp_1", "Q_N");
-  EXPECT_TRUE(q_n.groups_of("timing").empty());
-  EXPECT_EQ(q_n.attribute("max_transition"), nullptr);
-  const LibertyGroup &q = pin_group(file, "sky130_fd_sc_hd__dfxbp_1", "Q");
-  EXPECT_EQ(q.groups_of("timing").size(), 1u);
-  EXPECT_EQ(number_of(file, q, "max_transition"), 1.6248);  // from fall_transition
-  EXPECT_EQ(number_of(file, q, "max_capacitance"), 0.35);
-  // Q_N's slews reach 1.6 ns, but its arc is not written
-  EXPECT_EQ(number_of(file, pin_group(file, "sky130_fd_sc_hd__dfxbp_1", "CLK"), "max_transition"), 1.1);
-  EXPECT_NE(written.text.find("Left out: dfxbp_1 ff_100C_1v95: arc CLK to Q_N"), std::string::npos);
+  try {
+    write_liberty(dfxbp_input(dfxbp_texts()), path);
+    FAIL() << "a cell with a delay arc left out was written";
+  } catch (const CellLeftOut &left_out) {
+    EXPECT_EQ(left_out.cell(), "dfxbp_1");
+    const std::string line = "dfxbp_1 ff_100C_1v95: arc CLK to Q_N rising_edge left out, "
+                             "fall_transition error 9.75 ps (8.6%) at 1.13 ns, 0.0367 pF";
+    EXPECT_EQ(std::string(left_out.what()),
+              "dfxbp_1 at ff_100C_1v95 is not written, because a delay arc is left out: " + line);
+    EXPECT_EQ(left_out.keys(), std::vector<std::string>{"dfxbp_1/Q_N/rising_edge"});
+    EXPECT_EQ(left_out.lines(), std::vector<std::string>{line});
+    EXPECT_EQ(left_out.row(), "sneakpulse:liberty:sky130_fd_sc_hd__dfxbp_1/ff/present  left out of the extracted "
+                              "library at ff_100C_1v95, because delay arc CLK to Q_N rising_edge misses, "
+                              "fall_transition error 9.75 ps (8.6%) at 1.13 ns, 0.0367 pF, in " +
+                                  kCases + "/dfxbp_1/clock_to_q_Q_N.tcl");
+  }
+  EXPECT_FALSE(std::filesystem::exists(path));
+  EXPECT_FALSE(std::filesystem::exists(path + ".partial"));
+}
+
+// Constraints and pulse widths pass, and were once written without the arc
+TEST(LibertyWriter, ClockToQMissLeavesNoFileAndGivesTheRow) {
+  const std::string path = kOut + "/clock_to_q_miss/dfxtp_4.lib";
+  std::filesystem::create_directories(kOut + "/clock_to_q_miss");
+  std::ofstream(path) << "older\n";
+
+  std::vector<ResultText> texts = tt_texts("dfxtp_4");
+  ResultText &clock_to_q = texts[text_of_kind("clock_to_q.tcl")];
+  clock_to_q.text = replaced(clock_to_q.text, "misses {}", "misses {cell_fall rise_transition}");
+  LibertyCell input = dfxtp_4_input();
+  input.results = parse_results(texts);
+  std::string row;
+  try {
+    write_liberty(input, path);
+    FAIL() << "a cell whose clock-to-Q misses was written";
+  } catch (const CellLeftOut &left_out) {
+    row = left_out.row();
+    EXPECT_EQ(left_out.keys(), std::vector<std::string>{"dfxtp_4/Q/rising_edge"});
+  }
+  EXPECT_EQ(row, "sneakpulse:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present  left out of the extracted library at "
+                 "tt_025C_1v80, because delay arc CLK to Q rising_edge misses, cell_fall error 0.93 ps (0.27%) at "
+                 "0.0775 ns, 0.0707 pF; rise_transition error 1.64 ps (1.9%) at 0.66 ns, 0.0224 pF, in " +
+                     clock_to_q.source);
+  EXPECT_FALSE(std::filesystem::exists(path));
+
+  // The plain library is judged by its own configuration
+  for (ResultText &text : texts) text.text = replaced(text.text, "netlist extracted", "netlist plain");
+  input.results = parse_results(texts);
+  try {
+    render_liberty(input);
+    FAIL() << "a plain cell whose clock-to-Q misses was written";
+  } catch (const CellLeftOut &left_out) {
+    EXPECT_EQ(left_out.row().rfind("plain:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present  left out of the plain "
+                                   "library at tt_025C_1v80, because delay arc CLK to Q",
+                                   0),
+              0u)
+        << left_out.row();
+  }
+
+  // A netlist kind that no configuration judges has no row to give
+  for (ResultText &text : texts) text.text = replaced(text.text, "netlist plain", "netlist unknown");
+  input.results = parse_results(texts);
+  std::string message = error_of([&] { render_liberty(input); });
+  EXPECT_NE(message.find(texts[text_of_kind("pin_capacitance.tcl")].source +
+                         ": key netlist: 'unknown' is judged by no signoff configuration"),
+            std::string::npos)
+      << message;
 }
 
 TEST(LibertyWriter, LargestSlewOverArcsInEitherOrder) {
@@ -355,6 +420,26 @@ TEST(LibertyWriter, CellWithEveryArcLeftOutIsNotWritten) {
         << left_out.lines()[4];
   }
   EXPECT_FALSE(std::filesystem::exists(path));
+
+  // With no delay arc in the cell, the constraints alone take it out
+  input.cell.arcs.erase(input.cell.arcs.begin());
+  input.results.clock_to_q.clear();
+  try {
+    render_liberty(input);
+    FAIL() << "a cell with every constraint left out was written";
+  } catch (const CellLeftOut &left_out) {
+    EXPECT_NE(std::string(left_out.what()).find("is not written, because every arc is left out: dfxtp_4 "
+                                                "tt_025C_1v80: arc CLK to D setup_rising rise_constraint left out"),
+              std::string::npos)
+        << left_out.what();
+    EXPECT_EQ(left_out.row().rfind("sneakpulse:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present  left out of the "
+                                   "extracted library at tt_025C_1v80, because every arc is left out, dfxtp_4 "
+                                   "tt_025C_1v80: arc CLK to D setup_rising rise_constraint left out, refinement "
+                                   "error 4.2 ps",
+                                   0),
+              0u)
+        << left_out.row();
+  }
 }
 
 // An error, unlike a cell left out, keeps the older file byte for byte
@@ -383,11 +468,12 @@ TEST(LibertyWriter, FlowListsALeftOutCellAndGoesOn) {
   std::filesystem::remove_all(out);
   std::filesystem::create_directories(out);
   std::ofstream(out + "/dfxtp_4.lib") << "older\n";
+  // Results under the project root are named from it, as the default
+  // build/results is
   std::string output;
   int status = run(std::string(SNEAKPULSE_BINARY) +
-                       " flow/write_liberty.tcl -corner tt -kind extracted -cells dfxtp_4"
-                       " -results tests/cases/liberty_writer/missed"
-                       " -cell_dir tests/cases/liberty_writer/missed/cells -out " + out,
+                       " flow/write_liberty.tcl -corner tt -kind extracted -cells dfxtp_4 -results " + kCases +
+                       "/missed -cell_dir tests/cases/liberty_writer/missed/cells -out " + out,
                    output);
   EXPECT_EQ(status, 0) << output;
   EXPECT_FALSE(std::filesystem::exists(out + "/dfxtp_4.lib"));
@@ -404,6 +490,15 @@ TEST(LibertyWriter, FlowListsALeftOutCellAndGoesOn) {
             std::string::npos)
       << listed;
   EXPECT_NE(listed.find("\ndfxtp_4/D/hold_rising/fall_constraint  "), std::string::npos) << listed;
+
+  // The row for signoff/pending, in its own file and printed last
+  const std::string row = "sneakpulse:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present  left out of the extracted "
+                          "library at tt_025C_1v80, because delay arc CLK to Q rising_edge misses, cell_rise error "
+                          "24.6 ps (7.8%) at 0.11 ns, 0.0224 pF, in "
+                          "tests/cases/liberty_writer/missed/extracted/tt/dfxtp_4/clock_to_q.tcl";
+  EXPECT_EQ(text_of(out + "/pending.txt"), row + "\n");
+  const std::string printed = "signoff/pending needs these rows (listed in " + out + "/pending.txt):\n" + row + "\n";
+  EXPECT_EQ(output.size() - output.rfind(printed), printed.size()) << output;
 }
 
 // ----------------------------------------------------------------------------
@@ -472,11 +567,12 @@ TEST(LibertyWriter, EditedResultsFailNamingKey) {
       {edit(clock_to_q, "misses {}", "misses {cell_fall}\n    worst {}"), "key refinement worst cell_fall is missing"},
       {edit(clock_to_q, "index_1 {0.02 0.3 1.2}", "index_1 {0.02 1.2 0.3}"), "key index_1: point 2 does not increase"},
       {edit(clock_to_q, "added_1 {0.3}", "added_1 {0.4}"), "key refinement added_1: point 0.4 is not on index_1"},
-      {edit(clock_to_q, "{0.0287 0.0495", "{-0.0287 0.0495"), "key fall_transition row 0: value 0 is not a positive"},
+      {edit(clock_to_q, "{0.0287 0.0495", "{-0.0287 0.0495"),
+       "key fall_transition row 0 value 0 (0.02 ns, 0.001 pF): -0.0287 ns is not a positive transition"},
       {edit(clock_to_q, "kind clock_to_q", "kind clock_to_q_slope"), "key kind: 'clock_to_q_slope' is not a result"},
       {edit(capacitance, "D {rise_capacitance 0.0016219", "D {rise_capacitanse 0.0016219"),
        "key pins D rise_capacitance is missing"},
-      {edit(capacitance, "capacitance 0.0015846", "capacitance 0"), "key pins D capacitance: is not positive"},
+      {edit(capacitance, "capacitance 0.0015846", "capacitance 0"), "key pins D capacitance: 0 pF is not positive"},
   };
   for (const Case &item : cases) {
     std::string message = error_of([&] { parse_results({item.text}); });
@@ -489,6 +585,118 @@ TEST(LibertyWriter, EditedResultsFailNamingKey) {
   input.results = parse_results({clock_to_q, edit(capacitance, "    D {", "    DE {")});
   std::string message = error_of([&] { render_liberty(input); });
   EXPECT_NE(message.find(capacitance.source + ": key pins D is missing"), std::string::npos) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Results that are well formed but impossible
+// ----------------------------------------------------------------------------
+TEST(LibertyWriter, ImpossibleResultsNameFileKeyAndRemake) {
+  std::vector<ResultText> texts = tt_texts("dfxtp_4");
+  const ResultText clock_to_q = texts[text_of_kind("clock_to_q.tcl")];
+  const ResultText capacitance = texts[text_of_kind("pin_capacitance.tcl")];
+  const ResultText setup = texts[text_of_kind("setup_rise.tcl")];
+  const ResultText hold = texts[text_of_kind("hold_fall.tcl")];
+  const ResultText width = texts[text_of_kind("min_pulse_width.tcl")];
+  auto edit = [](ResultText text, const std::string &from, const std::string &to) {
+    text.text = replaced(text.text, from, to);
+    return text;
+  };
+  struct Case {
+    ResultText text;
+    std::string message;
+  };
+  const std::vector<Case> cases = {
+      {edit(clock_to_q, "{0.2811 0.3054", "{-0.2811 0.3054"),
+       "key cell_rise row 0 value 0 (0.02 ns, 0.001 pF): -0.2811 ns is not a positive delay"},
+      {edit(clock_to_q, "{0.4871 0.5089", "{0.4871 0"),
+       "key cell_fall row 2 value 1 (1.2 ns, 0.01 pF): 0 ns is not a positive delay"},
+      {edit(clock_to_q, "{0.0312 0.0577", "{0 0.0577"),
+       "key rise_transition row 0 value 0 (0.02 ns, 0.001 pF): 0 ns is not a positive transition"},
+      {edit(clock_to_q, "{0.0352 0.0548 0.1459 0.6631}", "{0.0352 0.0548 0.1459 NaN}"),
+       "key fall_transition row 2 value 3 (1.2 ns, 0.2 pF): NaN is not finite"},
+      {edit(clock_to_q, "{0.3102 0.3317", "{-nan 0.3317"),
+       "key cell_fall row 0 value 0 (0.02 ns, 0.001 pF): -nan is not finite"},
+      {edit(capacitance, "capacitance 0.0015846}", "capacitance NaN}"), "key pins D capacitance: NaN is not finite"},
+      {edit(capacitance, "rise_capacitance 0.0016219", "rise_capacitance -0.0016219"),
+       "key pins D rise_capacitance: -0.0016219 pF is not positive"},
+      {edit(setup, "{0.061551 0.0726005", "{nan 0.0726005"),
+       "key values row 0 value 0 (0.01 ns, 0.01 ns): nan is not finite"},
+      {edit(hold, "{0.05 0.12 -0.060254}", "{0.05 0.12 -Inf}"), "key unseen point 0: -Inf is not finite"},
+      {edit(setup, "{0.05 0.12 0.06176}", "{0.05 0.12 NaN}"), "key unseen point 0: NaN is not finite"},
+      {edit(setup, "reference {0.31121", "reference {inf"), "key reference value 0 (0.01 ns): inf is not finite"},
+      {edit(width, "high {0.2105", "high {NaN"), "key high value 0 (0.01 ns): NaN is not finite"},
+      {edit(width, "low {0.1504", "low {-0.1504"),
+       "key low value 0 (0.01 ns): -0.1504 ns is not a positive pulse width"},
+  };
+  for (const Case &item : cases) {
+    std::string message = error_of([&] { parse_results({item.text}); });
+    const std::string remake = ". make liberty keeps a result newer than its inputs, so remake it from the project "
+                               "root with: rm " + item.text.source +
+                               " && make liberty CELLS=dfxtp_4 CORNER=tt KIND=extracted";
+    EXPECT_EQ(message.rfind(item.text.source + ": " + item.message, 0), 0u) << message;
+    EXPECT_EQ(message.size() - message.rfind(remake), remake.size()) << message;
+  }
+
+  // The whole of one message
+  EXPECT_EQ(error_of([&] { parse_results({cases[0].text}); }),
+            clock_to_q.source + ": key cell_rise row 0 value 0 (0.02 ns, 0.001 pF): -0.2811 ns is not a positive "
+            "delay. make liberty keeps a result newer than its inputs, so remake it from the project root with: rm " +
+            clock_to_q.source + " && make liberty CELLS=dfxtp_4 CORNER=tt KIND=extracted");
+
+  // The command follows the result's own cell, corner and netlist
+  ResultText plain = edit(edit(edit(clock_to_q, "netlist extracted", "netlist plain"), "corner tt", "corner ss"),
+                          "{0.0312 0.0577", "{0 0.0577");
+  std::string message = error_of([&] { parse_results({plain}); });
+  EXPECT_NE(message.find("rm " + plain.source + " && make liberty CELLS=dfxtp_4 CORNER=ss KIND=plain"),
+            std::string::npos)
+      << message;
+
+  // A garbled number is no measurement, so it has no remake command
+  message = error_of([&] { parse_results({edit(clock_to_q, "{0.0312 0.0577", "{0.03l2 0.0577")}); });
+  EXPECT_NE(message.find("key rise_transition row 0: '0.03l2' is not a number"), std::string::npos) << message;
+  EXPECT_EQ(message.find("make liberty"), std::string::npos) << message;
+}
+
+// Each rule at its limit and just past it
+TEST(LibertyWriter, ImpossibleResultLimitsJustPast) {
+  std::vector<ResultText> texts = tt_texts("dfxtp_4");
+  const ResultText clock_to_q = texts[text_of_kind("clock_to_q.tcl")];
+  const ResultText capacitance = texts[text_of_kind("pin_capacitance.tcl")];
+  const ResultText setup = texts[text_of_kind("setup_rise.tcl")];
+  const ResultText width = texts[text_of_kind("min_pulse_width.tcl")];
+  auto message_of = [](ResultText text, const std::string &from, const std::string &to) {
+    text.text = replaced(text.text, from, to);
+    return error_of([&] { parse_results({text}); });
+  };
+
+  // Transitions down to the step check's 0.1 ps
+  ASSERT_EQ(kTimeStepBound.floor, 1e-4);
+  EXPECT_EQ(message_of(clock_to_q, "{0.0312 0.0577", "{0.0001 0.0577"), "no error");
+  EXPECT_EQ(message_of(clock_to_q, "{0.0312 0.0577", "{0.00010001 0.0577"), "no error");
+  std::string message = message_of(clock_to_q, "{0.0312 0.0577", "{0.00009999 0.0577");
+  EXPECT_NE(message.find("key rise_transition row 0 value 0 (0.02 ns, 0.001 pF): 9.999e-05 ns transition is "
+                         "below the step check's resolution of 0.0001 ns"),
+            std::string::npos)
+      << message;
+  message = message_of(clock_to_q, "{0.0352 0.0548 0.1459 0.6631}", "{0.0352 0.0548 0.1459 0.00009999}");
+  EXPECT_NE(message.find("key fall_transition row 2 value 3 (1.2 ns, 0.2 pF): 9.999e-05 ns transition"),
+            std::string::npos)
+      << message;
+
+  // Delays, capacitances and pulse widths above zero
+  EXPECT_EQ(message_of(clock_to_q, "{0.2811 0.3054", "{1e-9 0.3054"), "no error");
+  EXPECT_NE(message_of(clock_to_q, "{0.2811 0.3054", "{-1e-9 0.3054").find("-1e-09 ns is not a positive delay"),
+            std::string::npos);
+  EXPECT_EQ(message_of(capacitance, "capacitance 0.0015846}", "capacitance 1e-9}"), "no error");
+  EXPECT_NE(message_of(capacitance, "capacitance 0.0015846}", "capacitance -1e-9}").find("-1e-09 pF is not positive"),
+            std::string::npos);
+  EXPECT_EQ(message_of(width, "low {0.1504", "low {1e-9"), "no error");
+  EXPECT_NE(message_of(width, "low {0.1504", "low {0").find("0 ns is not a positive pulse width"), std::string::npos);
+
+  // Setup and hold may take either sign, but must be finite
+  EXPECT_EQ(message_of(setup, "{0.061551 0.0726005", "{-1e300 0.0726005"), "no error");
+  EXPECT_NE(message_of(setup, "{0.061551 0.0726005", "{-1e400 0.0726005").find("-1e400 is not finite"),
+            std::string::npos);
 }
 
 TEST(LibertyWriter, ConditionsAndCornerMustAgree) {
@@ -506,7 +714,7 @@ TEST(LibertyWriter, ConditionsAndCornerMustAgree) {
 }
 
 TEST(LibertyWriter, HeaderLimits) {
-  LibertyCell input = dfxbp_input(dfxbp_texts());
+  LibertyCell input = dfxbp_input(dfxbp_kept_texts());
   auto check = [&](auto change) {
     LibertyCell changed = input;
     change(changed.header);
@@ -565,17 +773,40 @@ TEST(LibertyWriter, LefArea) {
 // ----------------------------------------------------------------------------
 // The write_liberty command
 // ----------------------------------------------------------------------------
-TEST(LibertyWriter, CommandReportsLeftOutArcOnStderr) {
+TEST(LibertyWriter, CommandLeavesOutACellAndGivesItsRow) {
   const std::string kit_ff = pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib";
   const std::string out = kOut + "/command/dfxbp_1.lib";
-  const std::string script = std::string(SNEAKPULSE_BINARY) + " tests/cases/liberty_writer/write_dfxbp.tcl " +
-                             kit_ff + " " + out;
+  std::filesystem::create_directories(kOut + "/command");
+  std::ofstream(out) << "older\n";
+
+  // The committed case misses on Q_N
   std::string output;
-  EXPECT_EQ(run(script, output), 0) << output;
-  EXPECT_NE(output.find("write_liberty: dfxbp_1 ff_100C_1v95: arc CLK to Q_N rising_edge left out, "
+  EXPECT_NE(run(std::string(SNEAKPULSE_BINARY) + " tests/cases/liberty_writer/write_dfxbp.tcl " + kit_ff + " " + out,
+                output),
+            0);
+  EXPECT_NE(output.find("write_liberty: dfxbp_1 at ff_100C_1v95 is not written, because a delay arc is left out: "
+                        "dfxbp_1 ff_100C_1v95: arc CLK to Q_N rising_edge left out, "
                         "fall_transition error 9.75 ps (8.6%) at 1.13 ns, 0.0367 pF"),
             std::string::npos)
       << output;
+  EXPECT_NE(output.find("\nrow: sneakpulse:liberty:sky130_fd_sc_hd__dfxbp_1/ff/present  left out of the extracted "
+                        "library at ff_100C_1v95, because delay arc CLK to Q_N rising_edge misses, fall_transition "
+                        "error 9.75 ps (8.6%) at 1.13 ns, 0.0367 pF, in "),
+            std::string::npos)
+      << output;
+  EXPECT_FALSE(std::filesystem::exists(out));
+
+  // A copy of the case with Q_N kept is written
+  const std::string copy = kOut + "/command/case";
+  std::filesystem::remove_all(copy);
+  std::filesystem::create_directories(copy + "/dfxbp_1");
+  std::filesystem::copy(kCases + "/write_dfxbp.tcl", copy + "/write_dfxbp.tcl");
+  std::filesystem::copy(kCases + "/dfxbp_1", copy + "/dfxbp_1");
+  const std::string q_n = copy + "/dfxbp_1/clock_to_q_Q_N.tcl";
+  std::string kept = replaced(text_of(q_n), "misses {fall_transition}", "misses {}");
+  std::ofstream(q_n, std::ios::trunc) << kept;
+  const std::string script = std::string(SNEAKPULSE_BINARY) + " " + copy + "/write_dfxbp.tcl " + kit_ff + " " + out;
+  EXPECT_EQ(run(script, output), 0) << output;
   LibertyFile file = read_liberty(out, LibertyReadOptions{});
   EXPECT_EQ(file.library.name(), "sneakpulse_dfxbp_1_ff_100C_1v95");
   EXPECT_EQ(file.library.attribute("default_operating_conditions")->values.at(0), "ff_100C_1v95");
@@ -586,9 +817,7 @@ TEST(LibertyWriter, CommandReportsLeftOutArcOnStderr) {
   EXPECT_NE(run(script + " -slew 0.1", output), 0);
   EXPECT_NE(output.find("write_liberty: bad option '-slew'"), std::string::npos) << output;
   EXPECT_EQ(text_of(out), earlier);
-  EXPECT_NE(run(std::string(SNEAKPULSE_BINARY) + " tests/cases/liberty_writer/write_dfxbp.tcl " + hd_tt_lib() +
-                    " " + out,
-                output),
+  EXPECT_NE(run(std::string(SNEAKPULSE_BINARY) + " " + copy + "/write_dfxbp.tcl " + hd_tt_lib() + " " + out, output),
             0);
   EXPECT_NE(output.find("differ from the conditions asked for, 'ff_100C_1v95'"), std::string::npos) << output;
   EXPECT_EQ(text_of(out), earlier);
@@ -825,7 +1054,8 @@ TEST(LibertyWriter, GarbledConstraintResultsFailNamingFileAndKey) {
       {edit(setup, "{0.0175 0.02975 0.042 0.067 0.092}", "{0.0175 0.02975 O.042 0.067 0.092}"),
        "key values row 2: 'O.042' is not a number"},
       {edit(setup, "    {-0.0724 -0.0577 -0.043 -0.013 0.017}\n", ""), "key values: holds 5 rows, index_1 holds 6"},
-      {edit(setup, "0.37001 0.40001", "-0.37001 0.40001"), "key reference: value 2 is not a positive clock-to-Q"},
+      {edit(setup, "0.37001 0.40001", "-0.37001 0.40001"),
+       "key reference value 2 (0.5 ns): -0.37001 ns is not a positive clock-to-Q"},
       {edit(setup, "0.37001 0.40001", "0.40001"), "key reference: holds 5 values, index_1 holds 6"},
       {edit(setup, "missed 0", "missed 2"), "key refinement missed: '2' is not 0 or 1"},
       {edit(setup, "missed 0 error_ps {} at {}", "missed 1 error_ps 4.1 at {}"),
@@ -833,7 +1063,7 @@ TEST(LibertyWriter, GarbledConstraintResultsFailNamingFileAndKey) {
       {edit(setup, "added_1 {0.75}", "added_1 {0.7}"), "key refinement added_1: point 0.7 is not on index_1"},
       {edit(setup, "bound_ps 2 ", ""), "key refinement bound_ps is missing"},
       {edit(hold, "unseen {", "unseen {{"), "not a well-formed Tcl dict"},
-      {edit(width, "low {0.1504", "low {0"), "key low: value 0 is not a positive pulse width"},
+      {edit(width, "low {0.1504", "low {0"), "key low value 0 (0.01 ns): 0 ns is not a positive pulse width"},
       {edit(width, "high {0.2105 ", "high {"), "key high: holds 4 values, index_1 holds 5"},
       {edit(width, "timing_type min_pulse_width", "timing_type minimum_period"),
        "key timing_type: 'minimum_period' is not min_pulse_width"},

@@ -14,6 +14,7 @@
 #include <set>
 #include <sstream>
 
+#include "char/step_check.h"
 #include "liberty/lookup.h"
 
 namespace sneakpulse {
@@ -23,6 +24,21 @@ namespace {
 // ----------------------------------------------------------------------------
 // Tcl values
 // ----------------------------------------------------------------------------
+
+// A value that is well formed but cannot be a measurement, such as a NaN or a
+// negative delay. parse_results adds the commands that remake its file.
+class ImpossibleResult : public Error {
+ public:
+  using Error::Error;
+};
+
+bool is_nan_text(const char *text) {
+  char *end = nullptr;
+  double value = std::strtod(text, &end);
+  if (end == text) return false;
+  while (*end == ' ' || *end == '\t' || *end == '\n') ++end;
+  return *end == '\0' && std::isnan(value);
+}
 
 // Tcl objects need the library's subsystems, which the first interpreter
 // starts; the unit tests reach these readers without any shell around them.
@@ -131,9 +147,19 @@ class DictView {
   }
 
   static double to_number(Tcl_Obj *object, const std::string &where) {
+    return finite(object, parsed(object, where), where);
+  }
+
+  // Tcl refuses NaN, which is let through here as a number that is not finite
+  static double parsed(Tcl_Obj *object, const std::string &where) {
     double value = 0;
-    if (Tcl_GetDoubleFromObj(nullptr, object, &value) != TCL_OK || !std::isfinite(value))
-      throw Error(where + "'" + Tcl_GetString(object) + "' is not a number");
+    if (Tcl_GetDoubleFromObj(nullptr, object, &value) == TCL_OK) return value;
+    if (is_nan_text(Tcl_GetString(object))) return std::nan("");
+    throw Error(where + "'" + Tcl_GetString(object) + "' is not a number");
+  }
+
+  static double finite(Tcl_Obj *object, double value, const std::string &where) {
+    if (!std::isfinite(value)) throw ImpossibleResult(where + Tcl_GetString(object) + " is not finite");
     return value;
   }
 
@@ -305,10 +331,36 @@ bool on_axis(const std::vector<double> &axis, double value) {
   });
 }
 
-// Rows along index_1. A value must be positive where `positive` names what
-// it is, and may have any sign where it is empty.
+// What each value of a table must be. A named value must be positive, and a
+// value of any sign has no name.
+struct ValueRule {
+  std::string name;           // delay, transition, clock-to-Q, pulse width
+  std::string unit;           // of the value
+  double least = 0;           // smallest value that can be told from zero
+};
+
+const std::string kNs = "ns";
+const std::string kPf = "pF";
+
+// A transition under the step check's floor cannot be told from zero
+const ValueRule kDelayRule{"delay", kNs, 0};
+const ValueRule kTransitionRule{"transition", kNs, kTimeStepBound.floor};
+const ValueRule kAnySignRule{"", kNs, 0};
+
+void check_value(double value, const ValueRule &rule, const std::string &where) {
+  if (rule.name.empty()) return;
+  if (!(value > 0))
+    throw ImpossibleResult(where + number_text(value) + " " + rule.unit + " is not a positive " + rule.name);
+  if (value < rule.least)
+    throw ImpossibleResult(where + number_text(value) + " " + rule.unit + " " + rule.name +
+                           " is below the step check's resolution of " + number_text(rule.least) + " " +
+                           rule.unit);
+}
+
+// Rows along index_1, with each value named by its row, its column and the
+// point of the two indices
 Table2D read_table(const DictView &view, const std::string &name, const std::vector<double> &index_1,
-                   const std::vector<double> &index_2, const std::string &positive) {
+                   const std::vector<double> &index_2, const std::string &unit_2, const ValueRule &rule) {
   Table2D table;
   table.index1 = index_1;
   table.index2 = index_2;
@@ -319,15 +371,18 @@ Table2D read_table(const DictView &view, const std::string &name, const std::vec
   for (size_t i = 0; i < rows.size(); ++i) {
     std::string row_label = view.label(name + " row " + std::to_string(i));
     std::string row_where = row_label + ": ";
+    std::vector<Tcl_Obj *> elements = list_elements(rows[i], row_label);
     std::vector<double> values;
-    for (Tcl_Obj *element : list_elements(rows[i], row_label))
-      values.push_back(DictView::to_number(element, row_where));
+    for (Tcl_Obj *element : elements) values.push_back(DictView::parsed(element, row_where));
     if (values.size() != index_2.size())
       throw Error(row_where + "holds " + std::to_string(values.size()) + " values, index_2 holds " +
                   std::to_string(index_2.size()));
-    for (size_t j = 0; j < values.size(); ++j)
-      if (!positive.empty() && values[j] <= 0)
-        throw Error(row_where + "value " + std::to_string(j) + " is not a positive " + positive);
+    for (size_t j = 0; j < values.size(); ++j) {
+      std::string where = row_label + " value " + std::to_string(j) + " (" + number_text(index_1[i]) + " ns, " +
+                          number_text(index_2[j]) + " " + unit_2 + "): ";
+      DictView::finite(elements[j], values[j], where);
+      check_value(values[j], rule, where);
+    }
     table.values.push_back(values);
   }
   return table;
@@ -335,14 +390,18 @@ Table2D read_table(const DictView &view, const std::string &name, const std::vec
 
 // One value per index_1 point
 std::vector<double> read_row(const DictView &view, const std::string &name, const std::vector<double> &index_1,
-                             const std::string &positive) {
-  std::vector<double> values = view.numbers(name);
+                             const ValueRule &rule) {
+  std::vector<Tcl_Obj *> elements = list_elements(view.get(name), view.label(name));
+  std::vector<double> values;
+  for (Tcl_Obj *element : elements) values.push_back(DictView::parsed(element, view.where(name)));
   if (values.size() != index_1.size())
     throw Error(view.where(name) + "holds " + std::to_string(values.size()) + " values, index_1 holds " +
                 std::to_string(index_1.size()));
-  for (size_t i = 0; i < values.size(); ++i)
-    if (values[i] <= 0)
-      throw Error(view.where(name) + "value " + std::to_string(i) + " is not a positive " + positive);
+  for (size_t i = 0; i < values.size(); ++i) {
+    std::string where = view.label(name) + " value " + std::to_string(i) + " (" + number_text(index_1[i]) + " ns): ";
+    DictView::finite(elements[i], values[i], where);
+    check_value(values[i], rule, where);
+  }
   return values;
 }
 
@@ -380,8 +439,8 @@ ClockToQRecord parse_clock_to_q(const DictView &view) {
   // Tables
   for (const std::string &name : kClockToQTables) {
     bool transition = name.find("transition") != std::string::npos;
-    result.tables.emplace_back(
-        name, read_table(view, name, result.index_1, result.index_2, transition ? "transition" : ""));
+    result.tables.emplace_back(name, read_table(view, name, result.index_1, result.index_2, kPf,
+                                                transition ? kTransitionRule : kDelayRule));
   }
 
   // Refinement
@@ -416,7 +475,7 @@ PinCapacitanceRecord parse_pin_capacitance(const DictView &view) {
     for (const auto &[key, value] : {std::pair<std::string, double>{"rise_capacitance", capacitance.rise},
                                      {"fall_capacitance", capacitance.fall},
                                      {"capacitance", capacitance.capacitance}})
-      if (value <= 0) throw Error(pin.where(key) + "is not positive");
+      if (!(value > 0)) throw ImpossibleResult(pin.where(key) + number_text(value) + " pF is not positive");
     result.pins[entry.first] = capacitance;
   }
   if (result.pins.empty()) throw Error(view.where("pins") + "holds no pin");
@@ -453,8 +512,8 @@ ConstraintRecord parse_constraint(const DictView &view, const std::string &kind)
   // Tables
   std::vector<double> index_1 = read_axis(view, "index_1");
   std::vector<double> index_2 = read_axis(view, "index_2");
-  result.table = read_table(view, "values", index_1, index_2, "");
-  read_row(view, "reference", index_1, "clock-to-Q");
+  result.table = read_table(view, "values", index_1, index_2, kNs, kAnySignRule);
+  read_row(view, "reference", index_1, {"clock-to-Q", kNs, 0});
 
   // Refinement
   DictView refinement = view.dict("refinement");
@@ -514,8 +573,9 @@ PulseWidthRecord parse_pulse_width(const DictView &view) {
   result.related = view.text("related");
   result.pin = view.text("pin");
   result.index_1 = read_axis(view, "index_1");
-  result.high = read_row(view, "high", result.index_1, "pulse width");
-  result.low = read_row(view, "low", result.index_1, "pulse width");
+  const ValueRule width{"pulse width", kNs, 0};
+  result.high = read_row(view, "high", result.index_1, width);
+  result.low = read_row(view, "low", result.index_1, width);
   view.get("reference");
   return result;
 }
@@ -732,10 +792,30 @@ std::string constraint_table_name(const ConstraintRecord &result) {
   return result.edge == "rise" ? "rise_constraint" : "fall_constraint";
 }
 
+// An arc that ends on an output is a delay arc; constraints end on inputs
+bool is_delay_arc(const CellDefinition &cell, const CellArc &arc) { return contains(cell.outputs, arc.pin); }
+
+// Configuration of signoff that judges the library of a netlist kind
+std::string signoff_name(const PinCapacitanceRecord &run) {
+  static const std::map<std::string, std::string> names = {{"extracted", "sneakpulse"}, {"plain", "plain"}};
+  auto found = names.find(run.netlist);
+  if (found == names.end())
+    throw Error(run.source + ": key netlist: '" + run.netlist +
+                "' is judged by no signoff configuration, so a cell left out has no pending row");
+  return found->second;
+}
+
 std::string supply_of(const CellDefinition &cell, const std::string &type) {
   for (const auto &[pin, supply_type] : cell.supplies)
     if (supply_type == type) return pin;
   throw Error(cell.source + ": key supplies: no " + type + " pin");
+}
+
+// Every parser reads cell, corner and netlist before any value
+std::string remake_text(const DictView &view) {
+  return "make liberty keeps a result newer than its inputs, so remake it from the project root with: rm " +
+         view.source() + " && make liberty CELLS=" + view.text("cell") + " CORNER=" + view.text("corner") +
+         " KIND=" + view.text("netlist");
 }
 
 }  // namespace
@@ -779,16 +859,20 @@ CellResults parse_results(const std::vector<ResultText> &results) {
     std::string source = first.has("file") ? first.text("file") : result.source;
     DictView view(object.get(), source, "");
     std::string kind = view.text("kind");
-    if (kind == "clock_to_q")
-      parsed.clock_to_q.push_back(parse_clock_to_q(view));
-    else if (kind == "pin_capacitance")
-      parsed.pin_capacitance.push_back(parse_pin_capacitance(view));
-    else if (kConstraintKinds.count(kind))
-      parsed.constraints.push_back(parse_constraint(view, kind));
-    else if (kind == "min_pulse_width")
-      parsed.pulse_widths.push_back(parse_pulse_width(view));
-    else
-      throw Error(view.where("kind") + "'" + kind + "' is not a result kind that the writer knows");
+    try {
+      if (kind == "clock_to_q")
+        parsed.clock_to_q.push_back(parse_clock_to_q(view));
+      else if (kind == "pin_capacitance")
+        parsed.pin_capacitance.push_back(parse_pin_capacitance(view));
+      else if (kConstraintKinds.count(kind))
+        parsed.constraints.push_back(parse_constraint(view, kind));
+      else if (kind == "min_pulse_width")
+        parsed.pulse_widths.push_back(parse_pulse_width(view));
+      else
+        throw Error(view.where("kind") + "'" + kind + "' is not a result kind that the writer knows");
+    } catch (const ImpossibleResult &impossible) {
+      throw Error(std::string(impossible.what()) + ". " + remake_text(view));
+    }
   }
   return parsed;
 }
@@ -855,6 +939,7 @@ LibertyText render_liberty(const LibertyCell &input) {
 
   // Clock-to-Q arcs kept and left out
   std::vector<const ClockToQRecord *> kept;
+  std::vector<std::string> delay_lines, delay_reasons;
   for (const CellArc &arc : cell.arcs) {
     for (const ClockToQRecord &result : input.results.clock_to_q) {
       if (arc.kind != "clock_to_q" || result.related != arc.related || result.pin != arc.pin) continue;
@@ -864,9 +949,14 @@ LibertyText render_liberty(const LibertyCell &input) {
       }
       std::vector<std::string> misses;
       for (const std::string &name : result.misses) misses.push_back(name + " " + result.worst.at(name));
-      written.left_out.push_back(cell.name + " " + input.conditions + ": arc " + arc.related + " to " +
-                                 arc.pin + " " + arc.timing_type + " left out, " + join(misses, "; "));
+      std::string line = cell.name + " " + input.conditions + ": arc " + arc.related + " to " + arc.pin + " " +
+                         arc.timing_type + " left out, " + join(misses, "; ");
+      written.left_out.push_back(line);
       written.left_out_keys.push_back(cell.name + "/" + arc.pin + "/" + arc.timing_type);
+      if (!is_delay_arc(cell, arc)) continue;
+      delay_lines.push_back(line);
+      delay_reasons.push_back("delay arc " + arc.related + " to " + arc.pin + " " + arc.timing_type + " misses, " +
+                              join(misses, "; ") + ", in " + result.source);
     }
   }
 
@@ -912,11 +1002,25 @@ LibertyText render_liberty(const LibertyCell &input) {
       if (arc.kind == "min_pulse_width" && result.related == arc.related && result.pin == arc.pin)
         pulses.push_back(&result);
 
-  if (kept.empty() && groups.empty() && pulses.empty())
-    throw CellLeftOut(cell.name,
-                      cell.name + " at " + input.conditions +
-                          " is not written, because every arc is left out: " + join(written.left_out, " | "),
-                      written.left_out_keys, written.left_out);
+  // A sequential cell with no launch delay would time as a path that starts
+  // at zero, so a delay arc left out takes its whole cell out
+  std::string because;
+  std::string row_reason;
+  if (!delay_lines.empty()) {
+    because = "a delay arc is left out: " + join(delay_lines, " | ");
+    row_reason = join(delay_reasons, " | ");
+  } else if (kept.empty() && groups.empty() && pulses.empty()) {
+    because = "every arc is left out: " + join(written.left_out, " | ");
+    row_reason = "every arc is left out, " + join(written.left_out, " | ");
+  }
+  if (!because.empty()) {
+    const PinCapacitanceRecord &run = input.results.pin_capacitance.front();
+    std::string key = signoff_name(run) + ":liberty:" + cell.kit_cell + "/" + run.corner + "/present";
+    std::string row = key + "  left out of the " + run.netlist + " library at " + input.conditions + ", because " +
+                      row_reason;
+    throw CellLeftOut(cell.name, cell.name + " at " + input.conditions + " is not written, because " + because,
+                      written.left_out_keys, written.left_out, row);
+  }
 
   // Limits from the written tables. Every input takes the largest slew that
   // any written table was characterised at.

@@ -159,23 +159,29 @@ struct LibertyText {
   std::vector<std::string> left_out_keys;
 };
 
-// Thrown when every arc of a cell is left out, so no file is written
+// Thrown when a delay arc or every arc of a cell is left out, so no file is
+// written. row is the line that lists the cell on signoff/pending, such as
+// "sneakpulse:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present  left out ...".
 class CellLeftOut : public Error {
  public:
   CellLeftOut(const std::string &cell, const std::string &message, std::vector<std::string> keys,
-              std::vector<std::string> lines)
-      : Error(message), cell_(cell), keys_(std::move(keys)), lines_(std::move(lines)) {}
+              std::vector<std::string> lines, std::string row)
+      : Error(message), cell_(cell), keys_(std::move(keys)), lines_(std::move(lines)), row_(std::move(row)) {}
   const std::string &cell() const { return cell_; }
   const std::vector<std::string> &keys() const { return keys_; }
   const std::vector<std::string> &lines() const { return lines_; }
+  const std::string &row() const { return row_; }
 
  private:
   std::string cell_;
   std::vector<std::string> keys_;
   std::vector<std::string> lines_;
+  std::string row_;
 };
 
-// Parsing and reading; each throws Error naming the file and the key
+// Parsing and reading; each throws Error naming the file and the key. A
+// result that is well formed but impossible also gives the commands that
+// remake it.
 CellDefinition parse_cell_definition(const std::string &dict_text, const std::string &source);
 CellDefinition read_cell_definition(const std::string &path);
 CellResults parse_results(const std::vector<ResultText> &results);

@@ -108,7 +108,9 @@ int write_liberty_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
   } catch (const CellLeftOut &left_out) {
     if (!set_left_out(interp, left_out_variable, left_out.keys(), left_out.lines())) return TCL_ERROR;
     Tcl_SetObjResult(interp, Tcl_ObjPrintf("write_liberty: %s", left_out.what()));
-    Tcl_SetErrorCode(interp, "SNEAKPULSE", "LEFT_OUT", left_out.cell().c_str(), nullptr);
+    // The code carries the cell and its row for signoff/pending
+    Tcl_SetErrorCode(interp, "SNEAKPULSE", "LEFT_OUT", left_out.cell().c_str(), left_out.row().c_str(),
+                     nullptr);
     return TCL_ERROR;
   } catch (const std::exception &error) {
     Tcl_SetObjResult(interp, Tcl_ObjPrintf("write_liberty: %s: %s", cell_name.c_str(), error.what()));

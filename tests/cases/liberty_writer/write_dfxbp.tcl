@@ -17,8 +17,10 @@ foreach name {clock_to_q_Q clock_to_q_Q_N pin_capacitance} {
 
 set options [list -kit_lib [lindex $argv 0] -cell $cell -results $results \
                  -conditions ff_100C_1v95 -out [lindex $argv 1]]
-if {[catch {write_liberty {*}$options {*}[lrange $argv 2 end]} message]} {
+if {[catch {write_liberty {*}$options {*}[lrange $argv 2 end]} message details]} {
     puts stderr $message
+    set code [dict get $details -errorcode]
+    if {[lrange $code 0 1] eq {SNEAKPULSE LEFT_OUT}} { puts stderr "row: [lindex $code 3]" }
     exit 1
 }
 puts "wrote $message"
