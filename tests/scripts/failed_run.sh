@@ -57,6 +57,7 @@ cp -r "$cases/results/extracted/tt/dfxtp_4" "$cases/results/extracted/tt/dfxtp_1
 for file in "$netlist" "$plain" "$job_file" "$result" "$liberty/dfxtp_4.lib" "$liberty/dfxtp_1.lib"; do
   [[ -s $file ]] || fail "earlier $file was not written"
 done
+[[ -f $liberty/pending.txt && ! -s $liberty/pending.txt ]] || fail "earlier library has pending rows"
 
 snapshot() { (cd "$work" && find netlist jobs results liberty -type f | sort | xargs md5sum); }
 snapshot > "$work/earlier.md5"
@@ -175,6 +176,26 @@ expect_failure "write_liberty.tcl, garbled result of the second cell" \
   "$SNEAKPULSE" flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" -results "$mixed" -out "$liberty"
 unchanged "garbled second cell"
 
+# A NaN is well formed, so the message gives the commands that remake it, and
+# the job file of those make variables has a rule for the same result
+impossible=$mixed/extracted/tt/dfxtp_1/clock_to_q.tcl
+cp "$cases/results/extracted/tt/dfxtp_1/clock_to_q.tcl" "$impossible"
+sed -i 's/{0.2841 0.4018/{0.2841 NaN/' "$impossible"
+remake="rm $impossible && make liberty CELLS=dfxtp_1 CORNER=tt KIND=extracted"
+expect_failure "write_liberty.tcl, NaN in the second cell" \
+  "write_liberty: dfxtp_1: $impossible: key cell_rise row 1 value 1 (0.1 ns, 0.02 pF): NaN is not finite. make liberty keeps a result newer than its inputs, so remake it from the project root with: $remake" \
+  "$SNEAKPULSE" flow/write_liberty.tcl -cells "dfxtp_4 dfxtp_1" -results "$mixed" -out "$liberty"
+unchanged "NaN in the second cell"
+variables=$(head -n 1 "$work/stderr" | sed -n 's/.* make liberty CELLS=\(\S*\) CORNER=\(\S*\) KIND=\(\S*\)$/\1 \2 \3/p')
+read -r remake_cells remake_corner remake_kind <<< "$variables"
+"$SNEAKPULSE" flow/jobs.tcl -corner "$remake_corner" -kind "$remake_kind" -cells "$remake_cells" \
+  -out "$work/remake.mk" > /dev/null 2>&1 || fail "job file of the remake command"
+if grep -q "^build/results/$remake_kind/$remake_corner/$remake_cells/clock_to_q.tcl: " "$work/remake.mk"; then
+  pass "remake command's job file has a rule for clock_to_q.tcl of dfxtp_1"
+else
+  fail "remake command '$variables' has no rule for clock_to_q.tcl of dfxtp_1"
+fi
+
 # ----------------------------------------------------------------------------
 # A cell left out is removed
 # ----------------------------------------------------------------------------
@@ -184,6 +205,8 @@ if "$SNEAKPULSE" flow/write_liberty.tcl -cells dfxtp_4 -results "$cases/missed" 
     || fail "left-out dfxtp_4 kept its earlier file"
   grep -q '^dfxtp_4  ' "$liberty/left_out.txt" && pass "left-out dfxtp_4 listed" \
     || fail "left-out dfxtp_4 not in left_out.txt"
+  grep -qx 'sneakpulse:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present  left out of the extracted library at tt_025C_1v80, because delay arc CLK to Q rising_edge misses, cell_rise error 24.6 ps (7.8%) at 0.11 ns, 0.0224 pF, in tests/cases/liberty_writer/missed/extracted/tt/dfxtp_4/clock_to_q.tcl' \
+    "$liberty/pending.txt" && pass "left-out dfxtp_4 has its pending row" || fail "no pending row for dfxtp_4"
   grep -qxF "$(cd "$work" && md5sum liberty/dfxtp_1.lib)" "$work/earlier.md5" \
     && pass "dfxtp_1, not asked for, kept" || fail "dfxtp_1 changed"
 else
