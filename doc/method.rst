@@ -402,9 +402,9 @@ misses between grid points, or when its lookup at any unseen point differs
 from the direct bisection there by more than 3 ps, the specification's bound.
 An unseen point that lies on an index value of the final grid stops the
 writer with an error. A group whose two tables are both left out is not
-written, and a cell whose every arc is left out is not written at all. Each
-table left out is named with its error in the file's banner and in the
-corner's ``left_out.txt``, under the key ``cell/pin/timing_type/table``.
+written, and the cell is written with the rest. Each table left out is
+named with its error in the file's banner and in the corner's
+``left_out.txt``, under the key ``cell/pin/timing_type/table``.
 
 ``flow/check_unseen.tcl`` (``make unseen``) holds the written files to the
 same bound. It reads each setup and hold table from the Liberty file, looks
@@ -413,3 +413,68 @@ each table. A table that is left out counts as a miss. The planted fault
 ``tests/faults/setup_rise_fall_swap.patch`` exchanges the two tables of
 dfxtp_4's ``setup_rising`` group in the writer, and the script test
 ``unseen_fault`` shows that the check catches it.
+
+6.1 Cells left out
+------------------
+
+A delay arc is an arc that ends on an output, such as clock-to-Q. A cell
+whose delay arc is left out is not written at all, because STA would take a
+flop with no launch delay as a path that starts at zero. The same holds for a
+cell whose every arc is left out. The older file at the cell's path is
+removed, and ``left_out.txt`` holds the cell under its name as well as each
+arc and table under its key.
+
+The writer also gives the row that lists the cell on ``signoff/pending``. It
+is the key ``NAME:liberty:KIT_CELL/CORNER/present``, two spaces and the
+reason. NAME is the signoff configuration that judges the library
+(``sneakpulse`` for the extracted netlist, ``plain`` for the plain one), and
+KIT_CELL is the kit's cell name, such as ``sky130_fd_sc_hd__dfxtp_4``. The
+reason names the library and its conditions, the arc, each table that
+misses with its error in ps and in percent at its slew and load, and the
+result file. ``flow/write_liberty.tcl`` writes the rows of a corner to
+``pending.txt`` beside ``left_out.txt`` and prints them at the end of its
+output. The build does not edit the committed ``signoff/pending``.
+
+6.2 Result checks
+-----------------
+
+The writer rejects a result that is well formed but cannot be a measurement.
+The following table gives the rule of each value that it reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Values
+     - Rule
+   * - ``clock_to_q``
+     - ``cell_rise``, ``cell_fall``
+     - positive
+   * - ``clock_to_q``
+     - ``rise_transition``, ``fall_transition``
+     - at least 0.1 ps
+   * - ``pin_capacitance``
+     - ``rise_capacitance``, ``fall_capacitance``, ``capacitance``
+     - positive
+   * - ``setup_*``, ``hold_*``
+     - ``values``, the simulated value of each unseen point
+     - any sign
+   * - ``setup_*``, ``hold_*``
+     - ``reference``
+     - positive
+   * - ``min_pulse_width``
+     - ``high``, ``low``
+     - positive
+
+Every number must also be finite, so a NaN or an infinity fails wherever it
+stands. The 0.1 ps is the floor of the step check of section 3.1, below
+which a transition cannot be told from zero, and a transition of exactly
+0.1 ps is accepted. The message names the result file, the key and
+the point, and gives the commands that remake the file from the project
+root, for example::
+
+    rm build/results/extracted/tt/dfxtp_4/clock_to_q.tcl && make liberty CELLS=dfxtp_4 CORNER=tt KIND=extracted
+
+The file must be removed first, because ``make liberty`` does not remake a
+result that is newer than its inputs. A number that cannot be read at all is
+reported as garbled, with no such commands.
