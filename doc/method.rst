@@ -34,6 +34,79 @@ built and the code that holds them.
      - ``liberty/<corner>/<cell>.lib``
      - ``src/liberty``, ``flow/write_liberty.tcl``
 
+1.1 Cell definitions
+~~~~~~~~~~~~~~~~~~~~
+
+Each cell is defined in ``cells/<cell>.tcl``. The file keeps the look of a
+Tcl dict, but it is read as text by one reader in C++
+(``src/liberty/cell_definition.cpp``) and never evaluated, so no Tcl command
+can answer a stray word. The flows reach that reader through the shell
+command ``read_cell_definition``, and the Liberty writer takes the dict that
+it returns, so every stage reads a file the same way.
+
+A file holds comment lines, then ``set cell {`` on a line of its own, one
+``key value`` a line and a closing ``}``. A value is one word or one braced
+list, complete on its line. The arcs are a block, ``arcs {`` followed by one
+braced arc a line and a closing ``}``. Blank lines may go anywhere, and
+comments only outside the definition. The characters ``[ ] $ \ " ;`` are
+refused, because Tcl would substitute or quote at them. An unbalanced brace
+is therefore reported on the line that holds it.
+
+The following table lists the keys, each of which must be given exactly once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Rule
+   * - ``name``
+     - cell name
+     - the file name without ``.tcl``
+   * - ``kit_cell``
+     - kit cell name
+     -
+   * - ``ports``
+     - every pin, in the order of the netlist
+     - each a supply, an input or an output
+   * - ``supplies``
+     - pin and type pairs
+     - types ``power``, ``ground``, ``nwell``, ``pwell``, with one power and
+       one ground pin
+   * - ``inputs``, ``outputs``
+     - pins
+     - each a port
+   * - ``clock``
+     - pin
+     - an input
+   * - ``storage``
+     - ``ff`` or ``latch`` group with its two state variables, then its
+       attributes
+     - attributes of the Liberty group
+   * - ``functions``
+     - output and function pairs
+     - one for every output
+   * - ``arcs``
+     - block of arcs
+     - at least one
+
+An arc is a list of key and value pairs. Its ``kind`` is ``clock_to_q``,
+``setup``, ``hold`` or ``min_pulse_width``. A clock-to-Q arc needs
+``related``, ``pin``, ``data``, ``timing_type`` and ``timing_sense``, and the
+other kinds need ``related``, ``pin`` and ``timing_type`` and carry no
+``timing_sense``. Every pin that an arc names must be a port, its related pin
+must be an input, and its ``pin`` must be an output for clock-to-Q and an
+input otherwise.
+
+The job list (``flow/jobs.tcl``) reads and checks every cell file before it
+writes a rule, so a faulty file stops ``make lib`` before the first job. Each
+error begins with the file and, where the fault sits on one line, that line,
+and a fault in an arc names the arc by its number from 0 and its text, for
+example ``cells/dfxtp_4.tcl:16: key arcs 1 timing_type is missing from {kind
+setup related CLK pin D}``. The unit tests ``CellDefinition.*`` hold the
+committed files to the dicts that sourcing them in Tcl gave, and the cases in
+``tests/cases/cell_files/`` hold one fault each.
+
 2 Conventions
 -------------
 

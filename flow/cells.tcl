@@ -11,33 +11,15 @@ proc cell_file_name {path} {
     return $path
 }
 
-# Dict of NAME.tcl in a cell folder. Every fault is an error that starts with
-# the file and, where Tcl gives one, the line. The file is sourced in a scope
-# of its own so that it sets no globals.
+# Dict of NAME.tcl in a cell folder, read as data and checked whole by the
+# reader that the writer uses. Every fault is an error that starts with the
+# file and, where the fault sits on one line, that line.
 proc read_cell_file {folder name} {
     set path [file normalize [file join $folder $name.tcl]]
     set shown [cell_file_name $path]
     if {![file isfile $path]} { error "no cell definition $shown" }
 
-    set reader {{path} {
-        source $path
-        if {![info exists cell]} { error "sets no variable cell" }
-        return $cell
-    }}
-    if {[catch {apply $reader $path} cell]} {
-        set line ""
-        set where [regexp -all -inline {\(file "([^"]*)" line ([0-9]+)\)} $::errorInfo]
-        foreach {- file number} $where {
-            if {[file normalize $file] eq $path} {
-                set line :$number
-                break
-            }
-        }
-        error "$shown$line: $cell"
-    }
-
-    if {[catch {dict size $cell}]} { error "$shown: cell is not a dict" }
-    if {![dict exists $cell name]} { error "$shown: cell has no name" }
+    set cell [read_cell_definition $path $shown]
     if {[dict get $cell name] ne $name} { error "$shown defines [dict get $cell name], not $name" }
     return $cell
 }

@@ -21,28 +21,8 @@ namespace sneakpulse {
 namespace {
 
 // ----------------------------------------------------------------------------
-// Tcl values
+// Helpers
 // ----------------------------------------------------------------------------
-
-// Tcl objects need the library's subsystems, which the first interpreter
-// starts; the unit tests reach these readers without any shell around them.
-void tcl_ready() {
-  static Tcl_Interp *interp = Tcl_CreateInterp();
-  (void)interp;
-}
-
-class ObjectHold {
- public:
-  explicit ObjectHold(Tcl_Obj *object) : object_(object) { Tcl_IncrRefCount(object_); }
-  ~ObjectHold() { Tcl_DecrRefCount(object_); }
-  ObjectHold(const ObjectHold &) = delete;
-  ObjectHold &operator=(const ObjectHold &) = delete;
-  Tcl_Obj *get() const { return object_; }
-
- private:
-  Tcl_Obj *object_;
-};
-
 std::string join(const std::vector<std::string> &words, const std::string &separator) {
   std::string text;
   for (size_t i = 0; i < words.size(); ++i) {
@@ -51,97 +31,6 @@ std::string join(const std::vector<std::string> &words, const std::string &separ
   }
   return text;
 }
-
-std::vector<Tcl_Obj *> list_elements(Tcl_Obj *object, const std::string &where) {
-  int count = 0;
-  Tcl_Obj **elements = nullptr;
-  if (Tcl_ListObjGetElements(nullptr, object, &count, &elements) != TCL_OK)
-    throw Error(where + ": not a well-formed Tcl list");
-  return std::vector<Tcl_Obj *>(elements, elements + count);
-}
-
-// A dict read with messages that name the file and the key path
-class DictView {
- public:
-  DictView(Tcl_Obj *object, std::string source, std::string path)
-      : object_(object), source_(std::move(source)), path_(std::move(path)) {
-    int size = 0;
-    if (Tcl_DictObjSize(nullptr, object_, &size) != TCL_OK)
-      throw Error(where() + "not a well-formed Tcl dict");
-  }
-
-  const std::string &source() const { return source_; }
-
-  // "file: key refinement worst cell_rise", and the same with ": " to go on
-  std::string label(const std::string &key = "") const {
-    std::string path = path_;
-    if (!key.empty()) path += path.empty() ? key : " " + key;
-    return path.empty() ? source_ : source_ + ": key " + path;
-  }
-  std::string where(const std::string &key = "") const { return label(key) + ": "; }
-
-  bool has(const std::string &key) const { return find(key) != nullptr; }
-
-  Tcl_Obj *find(const std::string &key) const {
-    ObjectHold name(Tcl_NewStringObj(key.c_str(), -1));
-    Tcl_Obj *value = nullptr;
-    if (Tcl_DictObjGet(nullptr, object_, name.get(), &value) != TCL_OK) return nullptr;
-    return value;
-  }
-
-  Tcl_Obj *get(const std::string &key) const {
-    Tcl_Obj *value = find(key);
-    if (!value) throw Error(label(key) + " is missing");
-    return value;
-  }
-
-  std::string text(const std::string &key) const {
-    std::string value = Tcl_GetString(get(key));
-    if (value.empty()) throw Error(where(key) + "empty");
-    return value;
-  }
-
-  double number(const std::string &key) const { return to_number(get(key), where(key)); }
-
-  std::vector<double> numbers(const std::string &key) const {
-    std::vector<double> values;
-    for (Tcl_Obj *element : list_elements(get(key), label(key)))
-      values.push_back(to_number(element, where(key)));
-    return values;
-  }
-
-  std::vector<std::string> words(const std::string &key) const {
-    std::vector<std::string> values;
-    for (Tcl_Obj *element : list_elements(get(key), label(key)))
-      values.push_back(Tcl_GetString(element));
-    return values;
-  }
-
-  DictView dict(const std::string &key) const {
-    std::string path = path_.empty() ? key : path_ + " " + key;
-    return DictView(get(key), source_, path);
-  }
-
-  std::vector<std::pair<std::string, Tcl_Obj *>> entries() const {
-    std::vector<std::pair<std::string, Tcl_Obj *>> pairs;
-    std::vector<Tcl_Obj *> elements = list_elements(object_, label());
-    for (size_t i = 0; i + 1 < elements.size(); i += 2)
-      pairs.emplace_back(Tcl_GetString(elements[i]), elements[i + 1]);
-    return pairs;
-  }
-
-  static double to_number(Tcl_Obj *object, const std::string &where) {
-    double value = 0;
-    if (Tcl_GetDoubleFromObj(nullptr, object, &value) != TCL_OK || !std::isfinite(value))
-      throw Error(where + "'" + Tcl_GetString(object) + "' is not a number");
-    return value;
-  }
-
- private:
-  Tcl_Obj *object_;
-  std::string source_;
-  std::string path_;
-};
 
 std::string number_text(double value) {
   char text[40];
@@ -159,127 +48,6 @@ std::string read_file(const std::string &path) {
   std::ostringstream text;
   text << stream.rdbuf();
   return text.str();
-}
-
-// ----------------------------------------------------------------------------
-// Cell definition
-// ----------------------------------------------------------------------------
-const std::set<std::string> kSupplyTypes = {"power", "ground", "nwell", "pwell"};
-const std::set<std::string> kStorageGroups = {"ff", "latch"};
-const std::set<std::string> kArcKinds = {"clock_to_q", "setup", "hold", "min_pulse_width"};
-const std::set<std::string> kStorageAttributes = {
-    "clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
-    "clear_preset_var2", "enable", "data_in"};
-
-CellDefinition parse_cell_object(Tcl_Obj *object, const std::string &given_source) {
-  DictView first(object, given_source, "");
-  std::string source = first.has("file") ? first.text("file") : given_source;
-  DictView view(object, source, "");
-  CellDefinition cell;
-  cell.source = source;
-  cell.name = view.text("name");
-  cell.kit_cell = view.text("kit_cell");
-  cell.ports = view.words("ports");
-  cell.inputs = view.words("inputs");
-  cell.outputs = view.words("outputs");
-  cell.clock = view.text("clock");
-
-  // Supplies
-  std::vector<std::string> supplies = view.words("supplies");
-  if (supplies.empty() || supplies.size() % 2)
-    throw Error(view.where("supplies") + "needs pin and type pairs");
-  int power = 0, ground = 0;
-  for (size_t i = 0; i < supplies.size(); i += 2) {
-    if (!kSupplyTypes.count(supplies[i + 1]))
-      throw Error(view.where("supplies") + "type '" + supplies[i + 1] + "' of " + supplies[i] +
-                  " is not power, ground, nwell or pwell");
-    power += supplies[i + 1] == "power";
-    ground += supplies[i + 1] == "ground";
-    cell.supplies.emplace_back(supplies[i], supplies[i + 1]);
-  }
-  if (power != 1 || ground != 1)
-    throw Error(view.where("supplies") + "needs exactly one power and one ground pin");
-
-  // Ports against pins
-  for (const std::string &port : cell.ports) {
-    bool supply = std::any_of(cell.supplies.begin(), cell.supplies.end(),
-                              [&](const auto &entry) { return entry.first == port; });
-    if (!supply && !contains(cell.inputs, port) && !contains(cell.outputs, port))
-      throw Error(view.where("ports") + port + " is neither a supply, an input nor an output");
-  }
-  for (const std::string &pin : cell.inputs)
-    if (!contains(cell.ports, pin)) throw Error(view.where("inputs") + pin + " is not a port");
-  for (const std::string &pin : cell.outputs)
-    if (!contains(cell.ports, pin)) throw Error(view.where("outputs") + pin + " is not a port");
-  for (const auto &entry : cell.supplies)
-    if (!contains(cell.ports, entry.first))
-      throw Error(view.where("supplies") + entry.first + " is not a port");
-  if (cell.inputs.empty() || cell.outputs.empty())
-    throw Error(view.where() + "needs inputs and outputs");
-  if (!contains(cell.inputs, cell.clock))
-    throw Error(view.where("clock") + cell.clock + " is not an input");
-
-  // Storage group
-  DictView storage = view.dict("storage");
-  std::vector<std::pair<std::string, Tcl_Obj *>> entries = storage.entries();
-  if (entries.empty() || !kStorageGroups.count(entries.front().first))
-    throw Error(view.where("storage") + "must begin with an ff or latch group");
-  cell.storage_group = entries.front().first;
-  std::vector<Tcl_Obj *> variables =
-      list_elements(entries.front().second, view.label("storage " + cell.storage_group));
-  if (variables.size() != 2)
-    throw Error(view.where("storage " + cell.storage_group) + "needs two state variables");
-  cell.storage_variables = {Tcl_GetString(variables[0]), Tcl_GetString(variables[1])};
-  for (size_t i = 1; i < entries.size(); ++i) {
-    if (!kStorageAttributes.count(entries[i].first))
-      throw Error(view.where("storage " + entries[i].first) + "is not a storage attribute");
-    cell.storage_attributes.emplace_back(entries[i].first, Tcl_GetString(entries[i].second));
-  }
-
-  // Output functions
-  for (const auto &[pin, function] : view.dict("functions").entries()) {
-    if (!contains(cell.outputs, pin))
-      throw Error(view.where("functions " + pin) + "is not an output");
-    cell.functions[pin] = Tcl_GetString(function);
-  }
-  for (const std::string &pin : cell.outputs)
-    if (!cell.functions.count(pin)) throw Error(view.where("functions " + pin) + "is missing");
-
-  // Arcs
-  std::vector<Tcl_Obj *> arcs = list_elements(view.get("arcs"), view.label("arcs"));
-  if (arcs.empty()) throw Error(view.where("arcs") + "holds no arc");
-  for (size_t i = 0; i < arcs.size(); ++i) {
-    DictView arc_view(arcs[i], source, "arcs " + std::to_string(i));
-    CellArc arc;
-    arc.kind = arc_view.text("kind");
-    arc.related = arc_view.text("related");
-    arc.pin = arc_view.text("pin");
-    if (arc_view.has("data")) arc.data = arc_view.text("data");
-    arc.timing_type = arc_view.text("timing_type");
-    if (!kArcKinds.count(arc.kind))
-      throw Error(arc_view.where("kind") + "'" + arc.kind +
-                  "' is not one of clock_to_q, setup, hold, min_pulse_width");
-    if (!contains(cell.inputs, arc.related))
-      throw Error(arc_view.where("related") + arc.related + " is not an input");
-
-    // Constraint groups carry no timing_sense
-    if (arc.kind == "clock_to_q") {
-      arc.timing_sense = arc_view.text("timing_sense");
-      if (!contains(cell.outputs, arc.pin))
-        throw Error(arc_view.where("pin") + arc.pin + " is not an output");
-    } else {
-      if (arc_view.has("timing_sense"))
-        throw Error(arc_view.where("timing_sense") + "a " + arc.kind + " arc has none");
-      if (!contains(cell.inputs, arc.pin))
-        throw Error(arc_view.where("pin") + arc.pin + " is not an input");
-      const std::string prefix = arc.kind == "min_pulse_width" ? "min_pulse_width" : arc.kind + "_";
-      if (arc.timing_type.rfind(prefix, 0) != 0)
-        throw Error(arc_view.where("timing_type") + "'" + arc.timing_type + "' is not a timing type of a " +
-                    arc.kind + " arc");
-    }
-    cell.arcs.push_back(arc);
-  }
-  return cell;
 }
 
 // ----------------------------------------------------------------------------
@@ -743,31 +511,6 @@ std::string supply_of(const CellDefinition &cell, const std::string &type) {
 // ----------------------------------------------------------------------------
 // Reading
 // ----------------------------------------------------------------------------
-CellDefinition parse_cell_definition(const std::string &dict_text, const std::string &source) {
-  tcl_ready();
-  ObjectHold object(Tcl_NewStringObj(dict_text.c_str(), -1));
-  return parse_cell_object(object.get(), source);
-}
-
-CellDefinition read_cell_definition(const std::string &path) {
-  tcl_ready();
-  if (!std::filesystem::exists(path)) throw Error(path + ": cannot be read");
-  Tcl_Interp *interp = Tcl_CreateInterp();
-  if (Tcl_EvalFile(interp, path.c_str()) != TCL_OK) {
-    std::string message = Tcl_GetStringResult(interp);
-    Tcl_DeleteInterp(interp);
-    throw Error(path + ": " + message);
-  }
-  Tcl_Obj *value = Tcl_GetVar2Ex(interp, "cell", nullptr, TCL_GLOBAL_ONLY);
-  if (!value) {
-    Tcl_DeleteInterp(interp);
-    throw Error(path + ": sets no variable 'cell'");
-  }
-  ObjectHold object(value);
-  Tcl_DeleteInterp(interp);
-  return parse_cell_object(object.get(), path);
-}
-
 ResultText read_result_text(const std::string &path) { return {path, read_file(path)}; }
 
 CellResults parse_results(const std::vector<ResultText> &results) {

@@ -10,37 +10,10 @@
 
 #include "common/error.h"
 #include "common/table.h"
+#include "liberty/cell_definition.h"
 #include "liberty/kit_header.h"
 
 namespace sneakpulse {
-
-// ----------------------------------------------------------------------------
-// Cell definition (cells/<cell>.tcl)
-// ----------------------------------------------------------------------------
-struct CellArc {
-  std::string kind;           // clock_to_q, setup, hold, min_pulse_width
-  std::string related;
-  std::string pin;
-  std::string data;
-  std::string timing_type;
-  std::string timing_sense;   // clock_to_q only
-};
-
-struct CellDefinition {
-  std::string source;
-  std::string name;
-  std::string kit_cell;
-  std::vector<std::string> ports;
-  std::vector<std::pair<std::string, std::string>> supplies;  // pin, power/ground/nwell/pwell
-  std::vector<std::string> inputs;
-  std::vector<std::string> outputs;
-  std::string clock;
-  std::string storage_group;                                   // ff or latch
-  std::pair<std::string, std::string> storage_variables;      // IQ, IQ_N
-  std::vector<std::pair<std::string, std::string>> storage_attributes;
-  std::map<std::string, std::string> functions;
-  std::vector<CellArc> arcs;
-};
 
 // ----------------------------------------------------------------------------
 // Characterisation results (build/results/<kind>/<corner>/<cell>/*.tcl)
@@ -176,8 +149,6 @@ class CellLeftOut : public Error {
 };
 
 // Parsing and reading; each throws Error naming the file and the key
-CellDefinition parse_cell_definition(const std::string &dict_text, const std::string &source);
-CellDefinition read_cell_definition(const std::string &path);
 CellResults parse_results(const std::vector<ResultText> &results);
 ResultText read_result_text(const std::string &path);
 double read_lef_area(const std::string &lef_path, const std::string &macro);

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "liberty/cell_definition.h"
 #include "liberty/kit_header.h"
 #include "liberty/writer.h"
 #include "shell/commands.h"
@@ -117,10 +118,33 @@ int write_liberty_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
   }
 }
 
+// ----------------------------------------------------------------------------
+// read_cell_definition FILE ?SHOWN?: the dict of a cell file, checked whole.
+// SHOWN names the file in messages, FILE where it is not given.
+// ----------------------------------------------------------------------------
+int read_cell_definition_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+  if (objc != 2 && objc != 3) {
+    Tcl_WrongNumArgs(interp, 1, objv, "FILE ?SHOWN?");
+    return TCL_ERROR;
+  }
+  std::string path = Tcl_GetString(objv[1]);
+  std::string shown = objc == 3 ? Tcl_GetString(objv[2]) : path;
+  try {
+    CellFile file = read_cell_file(path, shown);
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(file.dict.c_str(), -1));
+    return TCL_OK;
+  } catch (const std::exception &error) {
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(error.what(), -1));
+    Tcl_SetErrorCode(interp, "SNEAKPULSE", "CELL_FILE", nullptr);
+    return TCL_ERROR;
+  }
+}
+
 }  // namespace
 
 int register_liberty_commands(Tcl_Interp *interp) {
   Tcl_CreateObjCommand(interp, "write_liberty", write_liberty_command, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "read_cell_definition", read_cell_definition_command, nullptr, nullptr);
   return TCL_OK;
 }
 

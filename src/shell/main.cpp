@@ -64,6 +64,8 @@ Tcl commands
       -netlist FILE -cell DICT -cell_file FILE -vdd V -temp C
       [-step_check_only 0|1]
   user_spiceinit_files   ngspice start-up files that the jobs do not read
+  read_cell_definition FILE [SHOWN]   dict of a cell file, read as data and
+      checked whole; SHOWN names the file in messages
   write_liberty -kit_lib FILE -cell DICT -results {DICT ...}
       -conditions CONDITIONS -out FILE [-lef FILE] [-left_out VAR]
   read_nets -pass1 FILE -pass2 FILE -res FILE -def FILE -lef {FILE ...}

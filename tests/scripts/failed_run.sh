@@ -118,7 +118,7 @@ fi
 # ----------------------------------------------------------------------------
 # Faults in a cell file
 # ----------------------------------------------------------------------------
-brace="$cell_cases/dfxtp_4.tcl:4: missing close-brace"
+brace="$cell_cases/dfxtp_4.tcl:12: value of key storage '{ff {IQ IQ_N clocked_on CLK next_state D}' is not complete on its line: unmatched open brace in list"
 expect_failure "jobs.tcl, unbalanced brace" "jobs: $brace" \
   "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1" \
   -cell_dir "$cell_cases" -out "$job_file"
@@ -134,11 +134,19 @@ cell_fault() {
     "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "$1" -cell_dir "$cell_cases" \
     -out "$job_file"
 }
-cell_fault bad_command "$cell_cases/bad_command.tcl:5: invalid command name \"kit_cell_of\""
-cell_fault no_cell "$cell_cases/no_cell.tcl: sets no variable cell"
-cell_fault not_dict "$cell_cases/not_dict.tcl: cell is not a dict"
+begins="is not a comment or 'set cell {', which begins the definition"
+cell_fault bad_command "$cell_cases/bad_command.tcl:4: 'set drive 4' $begins"
+cell_fault no_cell "$cell_cases/no_cell.tcl:4: 'set cells {' $begins"
+cell_fault not_dict "$cell_cases/not_dict.tcl:4: 'set cell {name not_dict kit_cell}' $begins"
 cell_fault wrong_name "$cell_cases/wrong_name.tcl defines dfxtp_1, not wrong_name"
 cell_fault absent "no cell definition $cell_cases/absent.tcl"
+cell_fault arc_brace "$cell_cases/arc_brace.tcl:16: arcs line '{kind setup related CLK pin D timing_type setup_rising' is not complete on its line: unmatched open brace in list"
+cell_fault clock_bracket "$cell_cases/clock_bracket.tcl:11: value of key clock '[CLK' holds '['; a cell file is data, with no Tcl substitution or quoting"
+cell_fault stray_line "$cell_cases/stray_line.tcl:21: 'clock [CLK' follows the end of the definition"
+cell_fault short_arc "$cell_cases/short_arc.tcl:16: key arcs 1 timing_type is missing from {kind setup related CLK pin D}"
+cell_fault odd_arc "$cell_cases/odd_arc.tcl:16: key arcs 1: {kind setup related CLK pin D timing_type} has 7 words, not key and value pairs"
+cell_fault unknown_key "$cell_cases/unknown_key.tcl:12: unknown key 'drive'; the keys are name, kit_cell, ports, supplies, inputs, outputs, clock, storage, functions, arcs"
+cell_fault arc_pin "$cell_cases/arc_pin.tcl:17: key arcs 2 pin: DE is not a port, in {kind hold related CLK pin DE timing_type hold_rising}"
 unchanged "cell file faults"
 
 # The default folder named, and a copy of it elsewhere
