@@ -42,6 +42,9 @@ source [file join $flow_dir cells.tcl]
 if {[catch {corner_info $corner_name} message]} { fail $message }
 if {$kind ni {extracted plain}} { fail "unknown netlist kind '$kind'" }
 if {![llength $cells]} { fail "no cells" }
+foreach cell $cells {
+    if {[llength [lsearch -all -exact $cells $cell]] > 1} { fail "$cell is named more than once in \"$cells\"" }
+}
 
 # Each cell file is read here too, so that a fault in one stops the run before any job
 set cell_job_list {}

@@ -35,6 +35,12 @@ check "make reads it" grep -qx parsed "$work/make.out"
 check "unknown cell fails" grep -q 'cells/nocell.tcl' "$work/bad.out"
 check "unknown cell writes nothing" test ! -e "$work/bad.mk"
 
+! "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1 dfxtp_4" -out "$work/bad.mk" \
+  > "$work/twice.out" 2>&1
+check "cell named twice fails with its name" \
+  test "$(head -n 1 "$work/twice.out")" = 'jobs: dfxtp_4 is named more than once in "dfxtp_4 dfxtp_1 dfxtp_4"'
+check "cell named twice writes nothing" test ! -e "$work/bad.mk"
+
 ! "$SNEAKPULSE" flow/jobs.tcl -corner tt -kind extracted -cells "dfxtp_4" -jobs "clock_to_q recovery" \
   -out "$work/bad.mk" > "$work/nojob.out" 2>&1
 check "job the cell lacks fails" grep -q "dfxtp_4 has no job 'recovery'" "$work/nojob.out"
