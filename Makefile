@@ -62,9 +62,16 @@ liberty: results
 	  -cell_dir $(CELL_DIR) -out $(BUILD)/liberty/$(KIND)/$(CORNER)
 
 # Whole library of the extracted cells, installed as the committed product.
-# A cell is removed only when the run listed it as left out. A cell neither
-# written nor listed stops the install, so that no committed file is lost.
+# Only the cells of cells/ are installed, and those of another CELL_DIR stay
+# under build/. A cell is removed only when the run listed it as left out. A
+# cell neither written nor listed stops the install, so that no committed
+# file is lost.
+LIB_INSTALL := $(filter $(abspath $(CELL_DIR)),$(CURDIR)/cells)
+
 lib: liberty
+ifeq ($(LIB_INSTALL),)
+	@echo "lib: cells from $(CELL_DIR) are not installed, the files stay in $(BUILD)/liberty/$(KIND)/$(CORNER)"
+else
 	mkdir -p liberty/$(CORNER)
 	@written=$(BUILD)/liberty/$(KIND)/$(CORNER); \
 	for cell in $(CELLS); do \
@@ -79,6 +86,7 @@ lib: liberty
 	    exit 1; \
 	  fi || exit 1; \
 	done
+endif
 
 # Written setup and hold tables against the direct runs at their unseen points
 unseen:

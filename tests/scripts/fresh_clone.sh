@@ -47,7 +47,8 @@ timed() {
 # The cells are read from definitions that hold the clock-to-Q arc only. The
 # whole library of both cells takes far longer than the CI budget allows, so
 # this test runs every step of make lib on a clone but only the clock-to-Q
-# and pin-capacitance jobs.
+# and pin-capacitance jobs. Cells of a folder other than cells/ are never
+# installed, so liberty/ must stay exactly as committed.
 cell_dir=tests/cases/fresh_clone
 if timed "make lib" "$work/lib.out" make lib JOBS="$jobs" CELL_DIR=$cell_dir; then
   pass "make lib"
@@ -55,6 +56,7 @@ else
   fail "make lib"
   tail -n 30 "$work/lib.out"
 fi
+grep -E '^[a-z]+-[a-z0-9]+-[a-z0-9_]+-[a-z_]+: (started|wrote)' "$work/lib.out"
 
 cells=$(make -s -C "$clone" --eval='print-cells: ; @echo $(CELLS)' print-cells)
 [[ -n $cells ]] || fail "no default CELLS read from the clone's Makefile"
@@ -62,14 +64,22 @@ for cell in $cells; do
   written=$clone/build/liberty/extracted/tt/$cell.lib
   if [[ ! -s $written ]]; then
     fail "$cell: no $written"
-  elif ! cmp -s "$written" "$clone/liberty/tt/$cell.lib"; then
-    fail "$cell: liberty/tt/$cell.lib is not the written file"
   elif ! grep -q "^wrote build/liberty/extracted/tt/$cell.lib " "$work/lib.out"; then
     fail "$cell: make lib did not report writing it"
   else
-    pass "$cell: written and installed in liberty/tt"
+    pass "$cell: written in build/liberty/extracted/tt"
   fi
 done
+
+said="jobs: cells from $cell_dir, not cells/, so make lib writes build/liberty/extracted/tt only and leaves liberty/ as it is"
+grep -qxF "$said" "$work/lib.out" && pass "job list: cells from $cell_dir not installed" \
+  || fail "job list does not say that $cell_dir is not installed"
+changed=$(git -C "$clone" status --porcelain --ignored --untracked-files=all -- liberty)
+if [[ -z $changed ]] && git -C "$clone" diff --quiet HEAD -- liberty; then
+  pass "liberty/ exactly as committed"
+else
+  fail "liberty/ changed: $changed"
+fi
 
 # ----------------------------------------------------------------------------
 # make check, as the README gives it
