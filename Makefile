@@ -68,6 +68,15 @@ liberty: results
 # file is lost.
 LIB_INSTALL := $(filter $(abspath $(CELL_DIR)),$(CURDIR)/cells)
 
+# The install folder is checked when make reads this file, so that a folder
+# that cannot be written stops make lib before any netlist or job.
+ifneq ($(and $(filter lib,$(MAKECMDGOALS)),$(LIB_INSTALL)),)
+LIB_FOLDER := $(shell bash tools/writable_folder.sh liberty/$(CORNER) 2>&1)
+ifneq ($(LIB_FOLDER),ok)
+$(error lib: $(LIB_FOLDER))
+endif
+endif
+
 lib: liberty
 ifeq ($(LIB_INSTALL),)
 	@echo "lib: cells from $(CELL_DIR) are not installed, the files stay in $(BUILD)/liberty/$(KIND)/$(CORNER)"
