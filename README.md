@@ -22,7 +22,8 @@ The make variables in the following table select what is run.
 
 | Variable | Default | Use |
 |---|---|---|
-| `CELLS` | `dfxtp_4 dfxtp_1` | cells characterised by `make lib` |
+| `CELLS` | `dfxtp_4 dfxtp_1` | cells characterised by `make lib`, each named once |
+| `CELL_DIR` | `cells` | folder of the cell definitions; `make lib` installs into `liberty/` only from `cells/`, and the files of any other folder stay in `build/liberty/extracted/<corner>/` |
 | `JOBS` | `nproc` (every core) | ngspice jobs run at once, each a process with one thread, and tests run at once by `make check` |
 | `PDK_ROOT` | `/opt/pdk` | folder that holds the `sky130A` kit |
 | `CHECK_EXCLUDE` | empty | ctest `-E` pattern of tests that `make check` skips |
@@ -50,7 +51,18 @@ was, because each is written under a temporary name and moved into place only
 when complete. A cell whose model misses its bound is left out of the library,
 and its file is removed. The first error line names the fault, for example
 `PDK_ROOT=/nonexistent: no sky130A kit at /nonexistent/sky130A` or the cell
-file and line of a Tcl error (`cells/dfxtp_4.tcl:4: missing close-brace`).
+file and the line that holds its fault (`cells/dfxtp_4.tcl:16: arcs line
+'{kind setup related CLK pin D timing_type setup_rising' is not complete on its
+line: unmatched open brace in list`).
+
+Faults that need no simulation stop `make lib` before the first job. The job
+list reads every cell file as data and checks it whole (`doc/method.rst`,
+section 1.1), and refuses a cell named twice in `CELLS`. Before that, when
+make reads the Makefile, `liberty/<corner>` is checked for writing, so a path
+that cannot be written (such as a file in place of the folder) stops
+`make lib` before any netlist or job with a message that names the folder.
+With another `CELL_DIR` nothing is installed and the folder is not checked,
+and the first line of the job list says so.
 
 `sneakpulse --help` lists the flows and the Tcl commands with their options.
 `make sample` rebuilds the CI sample (every job of dfxtp_4) under
@@ -59,7 +71,8 @@ tables of the written files to direct ngspice bisections at five points that
 no grid used (3 ps, the specification's bound). `make check` runs `make lib`
 on a fresh clone with cell definitions that hold the clock-to-Q arc only
 (`tests/cases/fresh_clone/`), because the whole library of both cells takes
-about 85 core-minutes.
+about 85 core-minutes. Those files stay in `build/`, and the test checks that
+the clone's `liberty/` is left exactly as committed.
 
 ### 1.1 Plain library and reports
 
@@ -131,7 +144,7 @@ The repository is laid out by stage, as the following table shows.
 |---|---|
 | `src/` | C++ sources, one folder a stage, `src/shell` for the Tcl commands |
 | `flow/` | Tcl flows run by `sneakpulse` |
-| `cells/` | one Tcl definition per cell |
+| `cells/` | one definition per cell, read as data |
 | `decks/` | ngspice deck templates |
 | `extract/` | Magic scripts |
 | `nets/` | the routed block's Verilog, flow settings, chosen nets and generated DEF |
