@@ -4,6 +4,9 @@
 # ----------------------------------------------------------------------------
 set -uo pipefail
 
+# The make that runs this test passes its flags on, and a make below it would
+# print the folders it enters
+unset MAKEFLAGS MFLAGS MAKELEVEL
 work=build/test/lib_folder
 rm -rf "$work"
 mkdir -p "$work"
@@ -29,7 +32,7 @@ project() {
 stops() {
   local name=$1 text=$2 folder=$3 first
   shift 3
-  (cd "$folder" && make lib JOBS=1 "$@" > make.out 2> make.err)
+  (cd "$folder" && make --no-print-directory lib JOBS=1 "$@" > make.out 2> make.err)
   status=$?
   first=$(head -n 1 "$folder/make.err")
   if ((status == 0)); then
@@ -47,7 +50,7 @@ stops() {
 goes_on() {
   local name=$1 folder=$2
   shift 2
-  (cd "$folder" && make lib JOBS=1 "$@" > make.out 2> make.err)
+  (cd "$folder" && make --no-print-directory lib JOBS=1 "$@" > make.out 2> make.err)
   if grep -q '\*\*\* lib:' "$folder/make.err"; then
     fail "$name: stopped by the check: $(head -n 1 "$folder/make.err")"
   elif [[ $(head -n 1 "$folder/make.out") != "bash tools/install-deps.sh" ]]; then
