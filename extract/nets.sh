@@ -107,7 +107,8 @@ cells_finish=$(date +%s.%N)
 for file in members.txt summary.txt timing1.txt timing2.txt timing_cells.txt pass1 pass2 cells flat; do
   [[ -e $scratch/$file ]] || die "Magic wrote no $file (logs in $scratch)"
 done
-for file in pass1/$design.ext flat/$design.ext pass2/$design.ext pass2/$design.res.ext pass2/$design.spice; do
+for file in pass1/$design.ext pass1/$design.spice flat/$design.ext flat/$design.spice pass2/$design.ext \
+            pass2/$design.res.ext pass2/$design.spice; do
   [[ -s $scratch/$file ]] || die "empty or missing $file (logs in $scratch)"
 done
 # The summary names every chosen net once, each with a network

@@ -57,6 +57,20 @@ proc base_name {name} {
     return $name
 }
 
+# Magic's netlist of the loaded cell, written from the .ext files that
+# this run has just written. The reader holds its own sums of those files to
+# it, so that a file cut short or edited after the run is caught.
+proc write_netlist {path} {
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist off
+    ext2spice -o $path
+    if {![file exists $path]} {
+        fail "ext2spice wrote no $path"
+    }
+}
+
 proc write_timing {path pairs} {
     set channel [open $path w]
     foreach {key value} $pairs {
@@ -136,6 +150,10 @@ if {[catch {
     if {$pass == 1} {
         # Pass 1, nets and their members
         copy_files *.ext pass1
+        set start [milliseconds]
+        write_netlist $design.spice
+        file copy -force $design.spice pass1
+        set netlist_ms [expr {[milliseconds] - $start}]
 
         array set parent {}
         set ports 0
@@ -203,11 +221,14 @@ if {[catch {
         if {![file exists flat_$design.ext]} {
             fail "Magic wrote no flat_$design.ext"
         }
+        write_netlist flat_$design.spice
         file mkdir flat
         file rename -force flat_$design.ext [file join flat $design.ext]
+        file rename -force flat_$design.spice [file join flat $design.spice]
         set flat_ms [expr {[milliseconds] - $start}]
 
-        write_timing timing1.txt [list read_ms $read_ms extract_ms $extract_ms flat_ms $flat_ms]
+        write_timing timing1.txt [list read_ms $read_ms extract_ms $extract_ms netlist_ms $netlist_ms \
+            flat_ms $flat_ms]
     } else {
         # Pass 2, resistor networks
         # Black-box mode makes every signal pin of the abstract cells a drive

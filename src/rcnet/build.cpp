@@ -11,6 +11,7 @@
 #include <tuple>
 
 #include "common/error.h"
+#include "rcnet/netlist_check.h"
 
 namespace sneakpulse {
 
@@ -95,25 +96,6 @@ class NetNames {
   const std::set<std::string> &chosen_;
   std::map<std::string, std::set<std::string>> nets_;
 };
-
-// The name an rnode stands for: itself when the extraction knows it, else
-// with extresist's ".nK" or ".rK" suffix taken off (resis/ResPrint.c)
-std::string rnode_base(const std::string &name, const NameUnion &names) {
-  if (names.has(name)) return name;
-  size_t dot = name.rfind('.');
-  if (dot == std::string::npos || dot + 2 > name.size()) return name;
-  char kind = name[dot + 1];
-  std::string digits = name.substr(dot + 2);
-  bool numbered = (kind == 'n' || kind == 'r') && !digits.empty() &&
-                  std::all_of(digits.begin(), digits.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
-  if (!numbered) return name;
-  std::string base = name.substr(0, dot);
-  if (names.has(base)) return base;
-  // extresist drops a trailing '#' or '!' before adding the suffix
-  for (const char *mark : {"#", "!"})
-    if (names.has(base + mark)) return base + mark;
-  return name;
-}
 
 std::string spef_direction(const std::string &direction, const std::string &what) {
   if (direction == "INPUT") return "I";
@@ -766,6 +748,10 @@ NetSet build_nets(const NetSources &sources) {
   inputs.flat = read_ext_file(sources.flat);
   inputs.pass2 = read_extraction(sources.pass2);
   inputs.res = read_res_ext_file(sources.res);
+  if (!sources.pass1_netlist.empty()) check_netlist(inputs.pass1, read_magic_netlist(sources.pass1_netlist));
+  if (!sources.flat_netlist.empty()) check_netlist(inputs.flat, read_magic_netlist(sources.flat_netlist));
+  if (!sources.pass2_netlist.empty())
+    check_netlist(inputs.pass2, inputs.res, read_magic_netlist(sources.pass2_netlist));
   inputs.def = read_def(sources.def);
   inputs.lef = read_lef_directions(sources.lefs);
   return build_nets(inputs, sources);

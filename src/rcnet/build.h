@@ -32,6 +32,9 @@ struct NetSources {
   std::vector<std::string> lefs;
   std::vector<std::string> nets;      // chosen, in the order written
   std::string cells;                  // folder of CELL.ext, each cell extracted on its own
+  std::string pass1_netlist;          // ext2spice of each extraction, by the same
+  std::string flat_netlist;           // Magic run; the files are held to each
+  std::string pass2_netlist;          // one given
   double halo_um = 8;                 // sky130A extract style ngspice: sidehalo 8 (um)
   GroundSource ground = GroundSource::first_pass;
 };

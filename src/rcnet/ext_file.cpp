@@ -260,6 +260,10 @@ ExtFile parse_ext_text(const std::string &text, const std::string &path) {
       node.layer = line.text(6);
       node.substrate = kind == "substrate";
       node.line = line.line();
+      if (node.substrate) {
+        if (!file.substrate.empty()) throw Error(line.at() + ": a second substrate line");
+        file.substrate = node.name;
+      }
       // An odd field count leaves a trailing attribute list (EFread.c)
       size_t last = (line.size() - 7) % 2 ? line.size() - 1 : line.size();
       for (size_t i = 7; i < last; ++i) line.number(i);
@@ -385,6 +389,24 @@ double micron_per_unit(const ExtScale &scale, const std::string &style, const st
 // ----------------------------------------------------------------------------
 // Name classes
 // ----------------------------------------------------------------------------
+// extresist's suffixes (resis/ResPrint.c)
+std::string rnode_base(const std::string &name, const NameUnion &names) {
+  if (names.has(name)) return name;
+  size_t dot = name.rfind('.');
+  if (dot == std::string::npos || dot + 2 > name.size()) return name;
+  char kind = name[dot + 1];
+  std::string digits = name.substr(dot + 2);
+  bool numbered = (kind == 'n' || kind == 'r') && !digits.empty() &&
+                  std::all_of(digits.begin(), digits.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+  if (!numbered) return name;
+  std::string base = name.substr(0, dot);
+  if (names.has(base)) return base;
+  // extresist drops a trailing '#' or '!' before adding the suffix
+  for (const char *mark : {"#", "!"})
+    if (names.has(base + mark)) return base + mark;
+  return name;
+}
+
 void NameUnion::add(const std::string &name) {
   if (!parent_.count(name)) parent_[name] = name;
 }
@@ -461,6 +483,7 @@ class Flattener {
     top_scale_ = top.scale;
     result_.micron_per_unit = micron_per_unit(top.scale, top.style, top_path);
     for (const ExtNodeLine &node : top.nodes) result_.top_nodes.insert(node.name);
+    result_.substrate = top.substrate;
     std::vector<std::string> visiting;
     add(top, "", "", Transform{}, visiting);
     return result_;

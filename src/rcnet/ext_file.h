@@ -57,6 +57,7 @@ struct ExtFile {
   std::string tech;
   std::string style;
   bool abstract = false;
+  std::string substrate;                     // node of the substrate line
   std::vector<ExtNodeLine> nodes;            // node and substrate lines
   std::vector<ExtPortLine> ports;
   std::vector<ExtUseLine> uses;
@@ -116,6 +117,10 @@ class NameUnion {
   mutable std::map<std::string, std::string> parent_;
 };
 
+// The name an rnode of extresist stands for: itself when the names hold it,
+// else with the ".nK" or ".rK" suffix taken off
+std::string rnode_base(const std::string &name, const NameUnion &names);
+
 // ----------------------------------------------------------------------------
 // A .ext tree flattened from its top cell
 // ----------------------------------------------------------------------------
@@ -153,6 +158,7 @@ struct Extraction {
   std::vector<FlatPair> caps;
   std::vector<FlatPair> merges;
   std::set<std::string> top_nodes;          // node lines of the top file itself
+  std::string substrate;                    // the top file's substrate node
   NameUnion names;
 };
 

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include <cstdio>
 #include <exception>
+#include <filesystem>
 #include <map>
 #include <optional>
 #include <set>
@@ -83,6 +84,14 @@ int guarded(Tcl_Interp *interp, Body body) {
 // ----------------------------------------------------------------------------
 // read_nets
 // ----------------------------------------------------------------------------
+// Magic's netlist of an extraction, BLOCK.spice beside BLOCK.ext
+std::string netlist_beside(const std::string &ext) {
+  std::string netlist = std::filesystem::path(ext).replace_extension(".spice").string();
+  if (!std::filesystem::is_regular_file(netlist))
+    throw Error("read_nets: " + netlist + ", Magic's netlist of the run that wrote " + ext + ", is missing");
+  return netlist;
+}
+
 int read_nets_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
   return guarded(interp, [&]() {
     NetState &state = state_of(data);
@@ -99,6 +108,9 @@ int read_nets_command(ClientData data, Tcl_Interp *interp, int objc, Tcl_Obj *co
     sources.flat = required(options, command, "-flat");
     sources.pass2 = required(options, command, "-pass2");
     sources.res = required(options, command, "-res");
+    sources.pass1_netlist = netlist_beside(sources.pass1);
+    sources.flat_netlist = netlist_beside(sources.flat);
+    sources.pass2_netlist = netlist_beside(sources.pass2);
     sources.def = required(options, command, "-def");
     required(options, command, "-lef");
     required(options, command, "-nets");
