@@ -26,34 +26,28 @@ namespace {
 // ----------------------------------------------------------------------------
 struct Printed {
   double value = 0;
-  double half_unit = 0;   // half the unit of the last printed digit
+  double multiplier = 1;   // of the SI suffix, 1 without one
+  bool suffixed = false;
 };
 
-// A number as ext2spice prints it: %g, or fixed decimals with an SI suffix
+// A number as ext2spice prints it, with or without an SI suffix
 bool read_printed(const std::string &text, Printed &printed) {
   static const std::map<char, double> suffixes = {{'f', 1e-15}, {'p', 1e-12}, {'n', 1e-9}, {'u', 1e-6},
                                                   {'m', 1e-3},  {'k', 1e3},   {'G', 1e9}};
   if (text.empty()) return false;
   std::string number = text;
-  double multiplier = 1;
   auto suffix = suffixes.find(text.back());
   if (suffix != suffixes.end()) {
     number.pop_back();
-    multiplier = suffix->second;
+    printed.multiplier = suffix->second;
+    printed.suffixed = true;
   }
   if (number.empty()) return false;
   errno = 0;
   char *end = nullptr;
   double value = std::strtod(number.c_str(), &end);
   if (*end != '\0' || errno == ERANGE || !std::isfinite(value)) return false;
-
-  size_t exponent_at = number.find_first_of("eE");
-  std::string mantissa = number.substr(0, exponent_at);
-  int exponent = exponent_at == std::string::npos ? 0 : std::atoi(number.c_str() + exponent_at + 1);
-  size_t point = mantissa.find('.');
-  int decimals = point == std::string::npos ? 0 : static_cast<int>(mantissa.size() - point - 1);
-  printed.value = value * multiplier;
-  printed.half_unit = 0.5 * std::pow(10.0, exponent - decimals) * multiplier;
+  printed.value = value * printed.multiplier;
   return true;
 }
 
@@ -226,8 +220,11 @@ void compare_capacitors(const FileSums &files, const NetlistSums &netlist, const
     ++differing;
     if (excess <= worst_excess) continue;
     worst_excess = excess;
-    worst = node_label(entry.first.first, substrate, netlist) + " to " +
-            node_label(entry.first.second, substrate, netlist) + ", " +
+    // Ground named second
+    bool swap = entry.first.first == substrate;
+    const std::string &one = swap ? entry.first.second : entry.first.first;
+    const std::string &other = swap ? entry.first.first : entry.first.second;
+    worst = node_label(one, substrate, netlist) + " to " + node_label(other, substrate, netlist) + ", " +
             figure(entry.second, "aF") + " in the files against " +
             (printed == netlist.values.end() ? std::string("no capacitor")
                                              : figure(value, "aF") + " (bound " + figure(bound, "aF") + ")") +
@@ -296,11 +293,14 @@ MagicNetlist parse_magic_netlist(const std::string &text, const std::string &pat
     element.line = number;
     if (kind == 'C') {
       element.value = printed.value * 1e18;
-      element.bound = printed.value == 0 ? kNetlistZeroAf : printed.half_unit * 1e18;
+      element.bound = !printed.suffixed && printed.value == 0 ? kNetlistZeroAf
+                                                               : kNetlistCapacitorDecimal * printed.multiplier * 1e18;
       netlist.capacitors.push_back(element);
     } else {
       element.value = printed.value;
-      element.bound = (printed.value == 0 ? 0 : printed.half_unit) + kNetlistResistorOhms;
+      double magnitude = std::fabs(printed.value);
+      element.bound = kNetlistResistorOhms;
+      if (magnitude > 0) element.bound += 0.5 * std::pow(10.0, std::floor(std::log10(magnitude)) - 5);
       netlist.resistors.push_back(element);
     }
   }

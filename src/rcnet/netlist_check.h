@@ -10,11 +10,14 @@
 
 namespace sneakpulse {
 
-// ext2spice prints a capacitor below 1 aF as 0 (ext2spice.c, esSIvalue)
+// ext2spice prints a capacitor in units of its SI suffix cut to five
+// decimals, and one below 1 aF as 0 (ext2spice.c, esSIvalue). A resistor
+// is printed with six significant digits (%g).
+constexpr double kNetlistCapacitorDecimal = 1e-5;
 constexpr double kNetlistZeroAf = 1.0;
 
-// ext2spice prints each resistor up to 0.5 mohm above the .res.ext figure,
-// because EFread adds half a milliohm to round a figure it keeps as a float
+// Magic 8.3.629 printed every resistor of the block 0.5 mohm above its
+// .res.ext figure
 constexpr double kNetlistResistorOhms = 0.5e-3;
 
 // Single-precision values of ext2spice
