@@ -154,7 +154,7 @@ nets:
 # ----------------------------------------------------------------------------
 # RC nets
 # ----------------------------------------------------------------------------
-.PHONY: extract-nets rcnets
+.PHONY: extract-nets rcnets rcnets-reference
 
 # Magic's two passes over the victim and aggressor nets of nets/pairs.txt
 # (victim in the first column, aggressor in the third) and the nets of
@@ -175,6 +175,11 @@ extract-nets:
 # SPEF, held to the committed SPEF and read by OpenSTA with the routed netlist
 rcnets: build extract-nets
 	SNEAKPULSE=$(SNEAKPULSE) bash tools/block_nets.sh
+
+# The committed tests/cases/nets/block.spef made again by the same steps,
+# every check of rcnets passed but the comparison with it
+rcnets-reference: build extract-nets
+	SNEAKPULSE=$(SNEAKPULSE) bash tools/block_nets.sh --reference
 
 # ----------------------------------------------------------------------------
 # OpenRCX report
