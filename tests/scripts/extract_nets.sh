@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# extract_nets.sh  two-wire fixture against hand calculation, and failures
+# extract_nets.sh  two-wire fixture by hand, the block cut short, failures
 # ----------------------------------------------------------------------------
 set -uo pipefail
 
@@ -384,6 +384,117 @@ expect_failure 'names no net' \
   bash extract/nets.sh $cases/two_wire.def "$work/empty.nets" "$work/empty"
 
 expect_failure 'usage' bash extract/nets.sh $cases/two_wire.def
+
+# ----------------------------------------------------------------------------
+# Routed block: each extraction cut short
+# ----------------------------------------------------------------------------
+# The chosen nets of make extract-nets. Each file is cut in half at a line
+# boundary, and the nets flow must stop on it with the file named.
+sneakpulse=${SNEAKPULSE:-build/cmake/sneakpulse}
+rcnets=$work/rcnets
+mkdir -p "$rcnets"
+{ awk '!/^#/ && NF == 4 { print $1; print $3 }' nets/pairs.txt
+  awk '!/^#/ && NF == 1' nets/branched.txt; } > "$rcnets/chosen.txt"
+mapfile -t chosen < "$rcnets/chosen.txt"
+
+block_flow() {
+  "$sneakpulse" flow/nets.tcl -dir "$1" -block block -def nets/block.def -nets "${chosen[*]}" \
+    -ground first_pass -spef "$1.spef" -report "$1.txt"
+}
+
+if bash extract/nets.sh nets/block.def "$rcnets/chosen.txt" "$rcnets/block" > "$work/block.log" 2>&1; then
+  if block_flow "$rcnets/block" > "$work/block_flow.log" 2>&1; then
+    echo "ok   the block's whole files pass"
+  else
+    tail -n 5 "$work/block_flow.log"
+    fail "nets flow on the block's whole files"
+  fi
+
+  for file in pass1/block.ext pass1/sky130_fd_sc_hd__dfxtp_4.ext flat/block.ext pass2/block.ext \
+              pass2/block.res.ext; do
+    copy=$work/cut/${file//\//_}
+    rm -rf "$copy"
+    mkdir -p "$work/cut"
+    cp -r "$rcnets/block" "$copy"
+    lines=$(wc -l < "$rcnets/block/$file")
+    head -n $((lines / 2)) "$rcnets/block/$file" > "$copy/$file"
+    # A cell file is read as part of the block's pass 1
+    named=$file
+    [[ $file == pass1/sky130_* ]] && named=pass1/block.ext
+    expect_failure "$copy/$named.*cut short" block_flow "$copy"
+    [[ -e $copy.spef ]] && fail "a SPEF was written from $file cut short"
+  done
+else
+  tail -n 20 "$work/block.log"
+  fail "extract/nets.sh on nets/block.def"
+fi
+
+# ----------------------------------------------------------------------------
+# make rcnets: earlier files kept until every check passes
+# ----------------------------------------------------------------------------
+# Each stage of tools/block_nets.sh made to fail in a folder of its own that
+# holds a SPEF and a report of an earlier run
+reference=tests/cases/nets/block.spef
+
+stage() {
+  local name=$1 folder=$work/stage/$1
+  rm -rf "$folder"
+  mkdir -p "$folder"
+  cp -r "$rcnets/block" "$rcnets/chosen.txt" "$folder/"
+  echo "earlier SPEF" > "$folder/block.spef"
+  echo "earlier report" > "$folder/report.txt"
+  echo "$folder"
+}
+
+kept() {
+  local folder=$1
+  if [[ $(cat "$folder/block.spef") == "earlier SPEF" && $(cat "$folder/report.txt") == "earlier report" ]]; then
+    echo "ok   $(basename "$folder"): the earlier SPEF and report are kept"
+  else
+    fail "$(basename "$folder"): the earlier SPEF or report was replaced"
+  fi
+}
+
+if [[ -s $rcnets/block/pass1/block.ext ]]; then
+  folder=$(stage cut)
+  lines=$(wc -l < "$folder/block/pass1/block.ext")
+  head -n $((lines / 2)) "$rcnets/block/pass1/block.ext" > "$folder/block/pass1/block.ext"
+  expect_failure "pass1/block.ext.*cut short" env SNEAKPULSE="$sneakpulse" RCNETS_FOLDER="$folder" \
+    bash tools/block_nets.sh
+  kept "$folder"
+
+  # The reference with one capacitor fewer
+  folder=$(stage reference)
+  awk '/^\*CAP/ { cap = 1 } cap && /^1 / && !done { done = 1; next } { print }' $reference \
+    > "$folder/reference.spef"
+  cmp -s "$folder/reference.spef" $reference && fail "the reference of the stage test is not changed"
+  expect_failure "differs from this run's .*make the reference again with make rcnets-reference" \
+    env SNEAKPULSE="$sneakpulse" RCNETS_FOLDER="$folder" RCNETS_REFERENCE="$folder/reference.spef" \
+    bash tools/block_nets.sh
+  grep -qi 'copy' <<< "$output" && fail "the message on a differing reference speaks of copying"
+  kept "$folder"
+
+  # OpenSTA that fails
+  folder=$(stage opensta)
+  mkdir -p "$folder/bin"
+  printf '#!/bin/sh\necho "planted OpenSTA failure"\nexit 1\n' > "$folder/bin/sta"
+  chmod +x "$folder/bin/sta"
+  expect_failure "OpenSTA on .*block.new.spef" env PATH="$PWD/$folder/bin:$PATH" SNEAKPULSE="$sneakpulse" \
+    RCNETS_FOLDER="$folder" bash tools/block_nets.sh
+  kept "$folder"
+
+  # Every check passed: both files in place and no new file left
+  folder=$(stage whole)
+  if env SNEAKPULSE="$sneakpulse" RCNETS_FOLDER="$folder" bash tools/block_nets.sh > "$work/whole.log" 2>&1 \
+     && diff <(grep -v '^//' $reference) <(grep -v '^//' "$folder/block.spef") > /dev/null \
+     && tail -n 1 "$folder/report.txt" | grep -q '^PASS every net$' \
+     && [[ ! -e $folder/block.new.spef && ! -e $folder/report.new.txt ]]; then
+    echo "ok   whole: the SPEF and report are moved into place"
+  else
+    tail -n 5 "$work/whole.log"
+    fail "whole: make rcnets's files are not in place"
+  fi
+fi
 
 if ((failures)); then
   echo "$failures net extraction checks failed"

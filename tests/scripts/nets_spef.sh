@@ -168,6 +168,12 @@ grep -q '11332.7 pF' "$work/garbled/pass1/two_wire.ext" || fail "garbled case no
 expect_failure garbled "garbled/pass1/two_wire.ext:[0-9]*: cap line" \
   flow "$work/garbled" "$work/garbled.spef" "$work/garbled.txt"
 
+# Without Magic's netlist of a pass the files cannot be held to it
+cp -r "$case_dir" "$work/no_netlist"
+rm "$work/no_netlist/flat/two_wire.spice"
+expect_failure no_netlist "no_netlist/flat/two_wire.spice, Magic's netlist of the run that wrote .* is missing" \
+  flow "$work/no_netlist" "$work/no_netlist.spef" "$work/no_netlist.txt"
+
 expect_failure ground_source "neither extresist nor first_pass" \
   flow "$case_dir" "$work/nokit.spef" "$work/nokit.txt" -ground nokit
 
