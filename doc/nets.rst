@@ -352,10 +352,13 @@ The wrapper runs Magic three times in batch mode with the kit's
 ``sky130A.magicrc``, twice with ``extract/nets.tcl`` and once with
 ``extract/cells.tcl``, in a scratch folder of its own under
 ``build/extract/``. Pass 1 reads the DEF with ``-labels``, so that
-every net carries its DEF name, and runs ``extract all``. It then flattens
+every net carries its DEF name, runs ``extract all`` and writes Magic's
+netlist of that extraction with ``ext2spice``. It then flattens
 the block into one cell and extracts that as well, into ``flat/DESIGN.ext``,
 because Magic's hierarchical ``merge`` corrections lose part of some nets'
-own area (``doc/rc_nets.rst``, section 5). On the block the flat extraction
+own area (``doc/rc_nets.rst``, section 5), and writes its netlist too. The
+reader holds each extraction to the netlist of its run
+(``doc/rc_nets.rst``, section 13). On the block the flat extraction
 took 51 ms of pass 1 (``make extract-nets`` at commit 8be0621). Pass 2 reads the
 DEF without labels, extracts it again, runs ``extresist`` on the chosen nets
 only and writes the SPICE text with ``ext2spice``. Pass 2 leaves the labels
@@ -396,6 +399,8 @@ The Magic settings are listed below.
        chosen nets are extracted.
    * - ``ext2spice cthresh 0``, ``rthresh 0``, ``extresist on``
      - SPICE text of the whole block with the resistor networks.
+   * - ``ext2spice cthresh 0``, ``rthresh 0``, ``extresist off``
+     - Pass 1's netlists of the block and of the block flattened.
 
 The third run extracts each cell that a ``use`` line of pass 1 names on its
 own: it reads the same two LEF files, loads the cell as the top cell and runs
@@ -446,6 +451,8 @@ scratch folder with the Magic logs.
      - ``extract/cells.tcl`` stops with the cell named
    * - Cell on its own that differs from pass 1's, or is missing
      - ``extract/cells_match.sh``, with the cell named
+   * - An extraction or Magic's netlist of it missing or empty
+     - File checks after the runs
 
 7.3 Output files
 ~~~~~~~~~~~~~~~~
@@ -460,15 +467,18 @@ The following table lists the files of the output folder.
      - Contents
    * - ``pass1/DESIGN.ext``, ``pass1/CELL.ext``
      - Pass 1 extraction of the block and of each abstract cell it uses
-   * - ``flat/DESIGN.ext``
-     - Pass 1 extraction of the block flattened into one cell
+   * - ``pass1/DESIGN.spice``
+     - Magic's netlist of pass 1 (``ext2spice``, no resistance)
+   * - ``flat/DESIGN.ext``, ``flat/DESIGN.spice``
+     - Pass 1 extraction of the block flattened into one cell, and its
+       netlist
    * - ``pass2/DESIGN.ext``, ``pass2/CELL.ext``
      - Pass 2 extraction, the same figures with unlabelled nets under
        generated names
    * - ``pass2/DESIGN.res.ext``
      - Resistor networks of the chosen nets
    * - ``pass2/DESIGN.spice``
-     - Magic's SPICE text of the block
+     - Magic's SPICE text of the block, with the resistor networks
    * - ``members.txt``
      - Each chosen net followed by every pass-1 name merged into it
    * - ``summary.txt``

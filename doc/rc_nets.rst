@@ -38,6 +38,9 @@ The files of one extraction folder are listed below.
      - name classes of the rnodes, the ``cap`` lines that ``extresist`` moved
    * - ``pass2/BLOCK.res.ext``
      - nodes, locations, resistors, the rnodes' own capacitance
+   * - ``pass1/BLOCK.spice``, ``flat/BLOCK.spice``, ``pass2/BLOCK.spice``
+     - Magic's netlist of each extraction, which the files are held to
+       (section 13)
    * - ``cells/CELL.ext``
      - each cell extracted on its own, for the pin-part check of section 11
    * - DEF
@@ -195,7 +198,8 @@ which name the cells' pins.
 6 Checks
 --------
 
-Each net passes four checks in the order below, and then the pin-part check
+The files are first held to Magic's netlist of the same run (section 13).
+Each net then passes four checks in the order below, and then the pin-part check
 of section 11. The first miss rejects it with the check, the net and a node
 named. Magic's figures are read straight from the files, apart from the
 placement. The sums are taken over the full net, with the cells' pin nodes
@@ -299,11 +303,45 @@ The Tcl commands of ``sneakpulse`` are listed below.
        timing and glitch views, resistance and the full net's coupling per
        aggressor
 
+``read_nets`` takes ``BLOCK.spice`` beside each of the three ``.ext`` files
+it is given as Magic's netlist of that run, and fails when one is missing.
+
 ``flow/nets.tcl -dir DIR -block NAME -def FILE -nets "N ..." -spef FILE
 -report FILE`` runs the four commands on a folder of ``extract/nets.sh``,
 with ``DIR/cells`` as the cells' folder unless ``-cells`` names another.
 It writes the report whatever the verdicts, and the SPEF only when every net
-passes.
+passes. Each file is written as ``FILE.partial`` and renamed into place when
+it is whole. ``-generator`` names the command that ran it in the first
+comment line of both files.
+
+``make rcnets`` runs ``tools/block_nets.sh``, whose steps are listed below.
+This run's files are named ``block.new.spef`` and ``report.new.txt`` in
+``build/rcnets`` until the last step has passed, and are then moved onto
+``block.spef`` and ``report.txt``. A failed step leaves the earlier files as
+they were and this run's report, where written, under its new name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Step
+     - Action
+   * - 1
+     - ``flow/nets.tcl``: the files held to Magic's netlists, the four checks
+       and the pin-part check, the report and the SPEF
+   * - 2
+     - ``tools/net_split.py`` holds the report to its second reading
+       (section 12)
+   * - 3
+     - the SPEF against the committed ``tests/cases/nets/block.spef``, comment
+       lines aside
+   * - 4
+     - OpenSTA reads the SPEF for each chosen net (section 7)
+
+The committed SPEF is a generated file. ``make rcnets-reference`` runs the
+same steps but the third and then writes it again, with a first line naming
+that command. When step 3 fails, its message names that command, and the
+difference is kept in ``build/rcnets/spef.diff``.
 
 9 Figures
 ---------
@@ -922,7 +960,136 @@ report's six decimals).
      - 9.8733
      - 9.9281
 
-13 Tests
+13 Files held to Magic's netlist
+--------------------------------
+
+The four checks compare a net with sums of the same files that it was built
+from, so they cannot see a file that lost its end. At commit f84a117 the
+block's ``pass1/BLOCK.ext`` cut to its first 1304 of 2608 lines (482 ``cap``
+and all 822 ``merge`` lines gone) passed every check of every net. Each file
+is therefore held to a second output of the Magic run that wrote it, which
+the reader does not otherwise read. That output is Magic's netlist of the
+extraction, written by ``ext2spice`` in the same run right after the
+extraction, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Netlist
+     - Run
+     - Written from
+   * - ``pass1/BLOCK.spice``
+     - pass 1
+     - ``pass1/BLOCK.ext`` and the cells' files, ``extresist off``
+   * - ``flat/BLOCK.spice``
+     - pass 1
+     - ``flat/BLOCK.ext``, ``extresist off``
+   * - ``pass2/BLOCK.spice``
+     - pass 2
+     - ``pass2/BLOCK.ext``, the cells' files and ``pass2/BLOCK.res.ext``,
+       ``extresist on``
+
+The netlist was chosen over line counts or a digest for two reasons. It
+carries totals, the capacitance of every node to the substrate, the coupling
+of every pair of nodes and every resistor, so an edited figure fails as well
+as a lost line. Its totals are also made by Magic's own code (the extflat
+reader, which flattens the hierarchy, joins the merged names and sums the
+lines), not by the project's reader or scripts. They are written while the
+files are whole, so a file changed afterwards no longer agrees with them.
+The netlist cannot see a file that Magic itself wrote short, since
+``ext2spice`` reads the same file. That case is left to the check of Magic's
+log in ``extract/nets.sh``.
+
+``read_nets`` sums each extraction as ``ext2spice`` does, before any net is
+built, and compares every sum below. A sum that misses fails the reading
+with the files and the netlist named, the count of differing pairs and the
+one furthest apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 42 32
+
+   * - Sum
+     - Files
+     - Netlist
+   * - ground of a name class
+     - its ``node`` lines and ``merge`` corrections, and in pass 2 the
+       ``rnode`` capacitance of its rnodes
+     - the capacitors between the class and the substrate's node
+   * - coupling of two classes
+     - the ``cap`` lines between them
+     - the capacitors between the two
+   * - resistors of a net
+     - count and sum of the ``resist`` lines between two rnodes
+     - count and sum of the resistors
+
+Names are joined into classes by the ``merge`` and ``equiv`` lines, and a
+netlist name is taken with a trailing ``#`` or ``!`` or an ``extresist``
+suffix (``.n3``) where the files know it only so. A netlist name in no line
+of the files fails. ``ext2spice`` writes no capacitor that is not above zero
+and no resistor from an rnode to itself, so neither is expected. The
+figures must agree within the netlist's printing, given below, with 1e-6
+relative added for its single-precision values. Resistor counts must be
+equal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Value printed
+     - Bound
+   * - capacitor with an SI suffix
+     - 1e-5 of the suffix's unit (0.01 aF for ``f``), five decimals cut
+       (``ext2spice.c``, ``esSIvalue``)
+   * - capacitor printed as ``0``
+     - 1 aF, below which ``esSIvalue`` prints 0
+   * - resistor
+     - half the sixth significant digit (``%g``) plus 0.5 mohm, by which
+       Magic 8.3.629 printed every resistor of the block above its
+       ``.res.ext`` figure
+
+A cut that drops only lines whose figures lie within these bounds is not
+seen. The block's files, cut in half at a line boundary, gave the results
+below, from the flow's message in ``script.extract_nets`` at commit 3569aa4,
+and from the same files read at commit f84a117, before this check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 28 34
+
+   * - File cut in half
+     - Lines kept
+     - At f84a117
+     - With the netlist
+   * - ``pass1/block.ext``
+     - 1304 of 2608
+     - every net passed
+     - 1966 of 2348 node pairs differ
+   * - ``pass1/sky130_fd_sc_hd__dfxtp_4.ext``
+     - 22 of 45
+     - pin-part check rejected 4 nets
+     - 18 of 290 node pairs differ
+   * - ``flat/block.ext``
+     - 673 of 1346
+     - every net passed
+     - no ``substrate`` line
+   * - ``pass2/block.ext``
+     - 1304 of 2608
+     - every net passed
+     - a netlist resistor joins two classes
+   * - ``pass2/block.res.ext``
+     - 205 of 411
+     - no resistor network of clk_victim
+     - clk_aggressor has 0 of its 14 resistors
+
+Cut by its last line alone, each of ``pass1/block.ext``, ``flat/block.ext``,
+``pass2/block.ext``, ``pass2/block.res.ext`` and
+``pass1/sky130_fd_sc_hd__dfxtp_4.ext`` was rejected as well, the least
+clearly ``flat/block.ext`` with 1 of 290 pairs apart by 368 aF (the flow run
+by hand at commit 3569aa4 on the extraction of ``script.extract_nets``).
+
+14 Tests
 --------
 
 The tests below run as ctest entries from the project root.
@@ -954,14 +1121,28 @@ The tests below run as ctest entries from the project root.
    * - ``Spef.*``
      - node names, a hand-made set written and read back, an aggressor with
        no network
+   * - ``RcNetNetlist.*``
+     - ext2spice's values and bounds, a garbled netlist line, a capacitor
+       and a ground just inside and just past the bound both ways, a
+       capacitor printed as 0, a negative coupling, a node the files lack, a
+       file without a ``substrate`` line, the two-wire files against their
+       netlists, each of its files cut in half, a resistor left out
    * - ``script.nets_spef``
      - the flow on the fixture, the committed SPEF, OpenSTA's reading just
        inside and just past its bound, an unannotated net, a missing
-       ``.ext`` file, a garbled line
+       ``.ext`` file or netlist, a garbled line
+   * - ``script.extract_nets``
+     - the two-wire fixture against hand calculation and the wrapper's
+       failures (``doc/nets.rst``, section 7); the block extracted, its whole
+       files passing and each of the five files of section 13 cut in half
+       failing with the file named; ``tools/block_nets.sh`` failing in its
+       reading, its comparison with a changed reference and its OpenSTA
+       step, each leaving the earlier SPEF and report, and passing with
+       both moved into place
    * - ``make rcnets`` (CI)
-     - the routed block's chosen nets extracted afresh, checked, written and
-       held to the committed SPEF, and read by OpenSTA with every chosen net
-       annotated
+     - the routed block's chosen nets extracted afresh, held to Magic's
+       netlists, checked, written and held to the committed SPEF, and read
+       by OpenSTA with every chosen net annotated
    * - ``script.extract_pins``
      - the pin fixture and its cell on their own against the hand figures
        of section 10, the mistakes of section 10, copies of Magic's files

@@ -4,8 +4,9 @@
 # Run twice by nets.sh inside Magic from the run's scratch folder, with
 # NETS_PASS (1 or 2), NETS_DEF, NETS_LIST (one net name a line),
 # NETS_TECHLEF and NETS_LEF in the environment. Pass 1 writes pass1/,
-# members.txt and timing1.txt, pass 2 reads members.txt and writes pass2/,
-# summary.txt and timing2.txt.
+# flat/, members.txt and timing1.txt, pass 2 reads members.txt and writes
+# pass2/, summary.txt and timing2.txt. Each of pass1/, flat/ and pass2/
+# holds Magic's netlist of its extraction.
 
 proc fail {message} {
     puts stderr "nets.tcl: $message"

@@ -100,7 +100,8 @@ afresh from the committed DEF. The commands are listed below, and
 |---|---|
 | `make nets` | places and routes `nets/block.v` (about a minute on 4 cores) and installs `nets/block.def`, `nets/block_routed.v` and `nets/block_openrcx.spef`, which are generated files |
 | `make extract-nets` | Magic's passes over the nets of `nets/pairs.txt` and `nets/branched.txt` (capacitance, the block flattened, resistance, and each cell on its own), into `build/rcnets/block` |
-| `make rcnets` | reads those nets, runs their four checks and the pin-part check, writes the timing view (the cells' pin part left out) to `build/rcnets/block.spef`, holds it to the committed `tests/cases/nets/block.spef` and has OpenSTA read it with the routed netlist |
+| `make rcnets` | reads those nets, holding each extraction to Magic's netlist of the same run, runs their four checks and the pin-part check, writes the timing view (the cells' pin part left out), holds it to the committed `tests/cases/nets/block.spef` and has OpenSTA read it with the routed netlist; `build/rcnets/block.spef` and `report.txt` are replaced only when every step passes |
+| `make rcnets-reference` | the same steps but the comparison, and then writes the committed `tests/cases/nets/block.spef` again |
 | `make openrcx` | extracts the routed block with OpenRCX under the flow's rules and the kit's Calibre rules into `build/openrcx`, and writes their report beside Magic's SPEF into `doc/openrcx.rst`; CI does not run it and no OpenSTA run reads those SPEF files |
 
 ## 2 Tools
