@@ -4,8 +4,9 @@
 # Run twice by nets.sh inside Magic from the run's scratch folder, with
 # NETS_PASS (1 or 2), NETS_DEF, NETS_LIST (one net name a line),
 # NETS_TECHLEF and NETS_LEF in the environment. Pass 1 writes pass1/,
-# members.txt and timing1.txt, pass 2 reads members.txt and writes pass2/,
-# summary.txt and timing2.txt.
+# flat/, members.txt and timing1.txt, pass 2 reads members.txt and writes
+# pass2/, summary.txt and timing2.txt. Each of pass1/, flat/ and pass2/
+# holds Magic's netlist of its extraction.
 
 proc fail {message} {
     puts stderr "nets.tcl: $message"
@@ -55,6 +56,20 @@ proc copy_files {pattern folder} {
 proc base_name {name} {
     regsub {\.n[0-9]+$} $name {} name
     return $name
+}
+
+# Magic's netlist of the loaded cell, written from the .ext files that
+# this run has just written. The reader holds its own sums of those files to
+# it, so that a file cut short or edited after the run is caught.
+proc write_netlist {path} {
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist off
+    ext2spice -o $path
+    if {![file exists $path]} {
+        fail "ext2spice wrote no $path"
+    }
 }
 
 proc write_timing {path pairs} {
@@ -136,6 +151,10 @@ if {[catch {
     if {$pass == 1} {
         # Pass 1, nets and their members
         copy_files *.ext pass1
+        set start [milliseconds]
+        write_netlist $design.spice
+        file copy -force $design.spice pass1
+        set netlist_ms [expr {[milliseconds] - $start}]
 
         array set parent {}
         set ports 0
@@ -203,11 +222,14 @@ if {[catch {
         if {![file exists flat_$design.ext]} {
             fail "Magic wrote no flat_$design.ext"
         }
+        write_netlist flat_$design.spice
         file mkdir flat
         file rename -force flat_$design.ext [file join flat $design.ext]
+        file rename -force flat_$design.spice [file join flat $design.spice]
         set flat_ms [expr {[milliseconds] - $start}]
 
-        write_timing timing1.txt [list read_ms $read_ms extract_ms $extract_ms flat_ms $flat_ms]
+        write_timing timing1.txt [list read_ms $read_ms extract_ms $extract_ms netlist_ms $netlist_ms \
+            flat_ms $flat_ms]
     } else {
         # Pass 2, resistor networks
         # Black-box mode makes every signal pin of the abstract cells a drive
