@@ -14,6 +14,7 @@
 #include <set>
 #include <sstream>
 
+#include "char/step_check.h"
 #include "liberty/lookup.h"
 
 namespace sneakpulse {
@@ -21,28 +22,8 @@ namespace sneakpulse {
 namespace {
 
 // ----------------------------------------------------------------------------
-// Tcl values
+// Helpers
 // ----------------------------------------------------------------------------
-
-// Tcl objects need the library's subsystems, which the first interpreter
-// starts; the unit tests reach these readers without any shell around them.
-void tcl_ready() {
-  static Tcl_Interp *interp = Tcl_CreateInterp();
-  (void)interp;
-}
-
-class ObjectHold {
- public:
-  explicit ObjectHold(Tcl_Obj *object) : object_(object) { Tcl_IncrRefCount(object_); }
-  ~ObjectHold() { Tcl_DecrRefCount(object_); }
-  ObjectHold(const ObjectHold &) = delete;
-  ObjectHold &operator=(const ObjectHold &) = delete;
-  Tcl_Obj *get() const { return object_; }
-
- private:
-  Tcl_Obj *object_;
-};
-
 std::string join(const std::vector<std::string> &words, const std::string &separator) {
   std::string text;
   for (size_t i = 0; i < words.size(); ++i) {
@@ -51,97 +32,6 @@ std::string join(const std::vector<std::string> &words, const std::string &separ
   }
   return text;
 }
-
-std::vector<Tcl_Obj *> list_elements(Tcl_Obj *object, const std::string &where) {
-  int count = 0;
-  Tcl_Obj **elements = nullptr;
-  if (Tcl_ListObjGetElements(nullptr, object, &count, &elements) != TCL_OK)
-    throw Error(where + ": not a well-formed Tcl list");
-  return std::vector<Tcl_Obj *>(elements, elements + count);
-}
-
-// A dict read with messages that name the file and the key path
-class DictView {
- public:
-  DictView(Tcl_Obj *object, std::string source, std::string path)
-      : object_(object), source_(std::move(source)), path_(std::move(path)) {
-    int size = 0;
-    if (Tcl_DictObjSize(nullptr, object_, &size) != TCL_OK)
-      throw Error(where() + "not a well-formed Tcl dict");
-  }
-
-  const std::string &source() const { return source_; }
-
-  // "file: key refinement worst cell_rise", and the same with ": " to go on
-  std::string label(const std::string &key = "") const {
-    std::string path = path_;
-    if (!key.empty()) path += path.empty() ? key : " " + key;
-    return path.empty() ? source_ : source_ + ": key " + path;
-  }
-  std::string where(const std::string &key = "") const { return label(key) + ": "; }
-
-  bool has(const std::string &key) const { return find(key) != nullptr; }
-
-  Tcl_Obj *find(const std::string &key) const {
-    ObjectHold name(Tcl_NewStringObj(key.c_str(), -1));
-    Tcl_Obj *value = nullptr;
-    if (Tcl_DictObjGet(nullptr, object_, name.get(), &value) != TCL_OK) return nullptr;
-    return value;
-  }
-
-  Tcl_Obj *get(const std::string &key) const {
-    Tcl_Obj *value = find(key);
-    if (!value) throw Error(label(key) + " is missing");
-    return value;
-  }
-
-  std::string text(const std::string &key) const {
-    std::string value = Tcl_GetString(get(key));
-    if (value.empty()) throw Error(where(key) + "empty");
-    return value;
-  }
-
-  double number(const std::string &key) const { return to_number(get(key), where(key)); }
-
-  std::vector<double> numbers(const std::string &key) const {
-    std::vector<double> values;
-    for (Tcl_Obj *element : list_elements(get(key), label(key)))
-      values.push_back(to_number(element, where(key)));
-    return values;
-  }
-
-  std::vector<std::string> words(const std::string &key) const {
-    std::vector<std::string> values;
-    for (Tcl_Obj *element : list_elements(get(key), label(key)))
-      values.push_back(Tcl_GetString(element));
-    return values;
-  }
-
-  DictView dict(const std::string &key) const {
-    std::string path = path_.empty() ? key : path_ + " " + key;
-    return DictView(get(key), source_, path);
-  }
-
-  std::vector<std::pair<std::string, Tcl_Obj *>> entries() const {
-    std::vector<std::pair<std::string, Tcl_Obj *>> pairs;
-    std::vector<Tcl_Obj *> elements = list_elements(object_, label());
-    for (size_t i = 0; i + 1 < elements.size(); i += 2)
-      pairs.emplace_back(Tcl_GetString(elements[i]), elements[i + 1]);
-    return pairs;
-  }
-
-  static double to_number(Tcl_Obj *object, const std::string &where) {
-    double value = 0;
-    if (Tcl_GetDoubleFromObj(nullptr, object, &value) != TCL_OK || !std::isfinite(value))
-      throw Error(where + "'" + Tcl_GetString(object) + "' is not a number");
-    return value;
-  }
-
- private:
-  Tcl_Obj *object_;
-  std::string source_;
-  std::string path_;
-};
 
 std::string number_text(double value) {
   char text[40];
@@ -159,127 +49,6 @@ std::string read_file(const std::string &path) {
   std::ostringstream text;
   text << stream.rdbuf();
   return text.str();
-}
-
-// ----------------------------------------------------------------------------
-// Cell definition
-// ----------------------------------------------------------------------------
-const std::set<std::string> kSupplyTypes = {"power", "ground", "nwell", "pwell"};
-const std::set<std::string> kStorageGroups = {"ff", "latch"};
-const std::set<std::string> kArcKinds = {"clock_to_q", "setup", "hold", "min_pulse_width"};
-const std::set<std::string> kStorageAttributes = {
-    "clocked_on", "next_state", "clear", "preset", "clear_preset_var1",
-    "clear_preset_var2", "enable", "data_in"};
-
-CellDefinition parse_cell_object(Tcl_Obj *object, const std::string &given_source) {
-  DictView first(object, given_source, "");
-  std::string source = first.has("file") ? first.text("file") : given_source;
-  DictView view(object, source, "");
-  CellDefinition cell;
-  cell.source = source;
-  cell.name = view.text("name");
-  cell.kit_cell = view.text("kit_cell");
-  cell.ports = view.words("ports");
-  cell.inputs = view.words("inputs");
-  cell.outputs = view.words("outputs");
-  cell.clock = view.text("clock");
-
-  // Supplies
-  std::vector<std::string> supplies = view.words("supplies");
-  if (supplies.empty() || supplies.size() % 2)
-    throw Error(view.where("supplies") + "needs pin and type pairs");
-  int power = 0, ground = 0;
-  for (size_t i = 0; i < supplies.size(); i += 2) {
-    if (!kSupplyTypes.count(supplies[i + 1]))
-      throw Error(view.where("supplies") + "type '" + supplies[i + 1] + "' of " + supplies[i] +
-                  " is not power, ground, nwell or pwell");
-    power += supplies[i + 1] == "power";
-    ground += supplies[i + 1] == "ground";
-    cell.supplies.emplace_back(supplies[i], supplies[i + 1]);
-  }
-  if (power != 1 || ground != 1)
-    throw Error(view.where("supplies") + "needs exactly one power and one ground pin");
-
-  // Ports against pins
-  for (const std::string &port : cell.ports) {
-    bool supply = std::any_of(cell.supplies.begin(), cell.supplies.end(),
-                              [&](const auto &entry) { return entry.first == port; });
-    if (!supply && !contains(cell.inputs, port) && !contains(cell.outputs, port))
-      throw Error(view.where("ports") + port + " is neither a supply, an input nor an output");
-  }
-  for (const std::string &pin : cell.inputs)
-    if (!contains(cell.ports, pin)) throw Error(view.where("inputs") + pin + " is not a port");
-  for (const std::string &pin : cell.outputs)
-    if (!contains(cell.ports, pin)) throw Error(view.where("outputs") + pin + " is not a port");
-  for (const auto &entry : cell.supplies)
-    if (!contains(cell.ports, entry.first))
-      throw Error(view.where("supplies") + entry.first + " is not a port");
-  if (cell.inputs.empty() || cell.outputs.empty())
-    throw Error(view.where() + "needs inputs and outputs");
-  if (!contains(cell.inputs, cell.clock))
-    throw Error(view.where("clock") + cell.clock + " is not an input");
-
-  // Storage group
-  DictView storage = view.dict("storage");
-  std::vector<std::pair<std::string, Tcl_Obj *>> entries = storage.entries();
-  if (entries.empty() || !kStorageGroups.count(entries.front().first))
-    throw Error(view.where("storage") + "must begin with an ff or latch group");
-  cell.storage_group = entries.front().first;
-  std::vector<Tcl_Obj *> variables =
-      list_elements(entries.front().second, view.label("storage " + cell.storage_group));
-  if (variables.size() != 2)
-    throw Error(view.where("storage " + cell.storage_group) + "needs two state variables");
-  cell.storage_variables = {Tcl_GetString(variables[0]), Tcl_GetString(variables[1])};
-  for (size_t i = 1; i < entries.size(); ++i) {
-    if (!kStorageAttributes.count(entries[i].first))
-      throw Error(view.where("storage " + entries[i].first) + "is not a storage attribute");
-    cell.storage_attributes.emplace_back(entries[i].first, Tcl_GetString(entries[i].second));
-  }
-
-  // Output functions
-  for (const auto &[pin, function] : view.dict("functions").entries()) {
-    if (!contains(cell.outputs, pin))
-      throw Error(view.where("functions " + pin) + "is not an output");
-    cell.functions[pin] = Tcl_GetString(function);
-  }
-  for (const std::string &pin : cell.outputs)
-    if (!cell.functions.count(pin)) throw Error(view.where("functions " + pin) + "is missing");
-
-  // Arcs
-  std::vector<Tcl_Obj *> arcs = list_elements(view.get("arcs"), view.label("arcs"));
-  if (arcs.empty()) throw Error(view.where("arcs") + "holds no arc");
-  for (size_t i = 0; i < arcs.size(); ++i) {
-    DictView arc_view(arcs[i], source, "arcs " + std::to_string(i));
-    CellArc arc;
-    arc.kind = arc_view.text("kind");
-    arc.related = arc_view.text("related");
-    arc.pin = arc_view.text("pin");
-    if (arc_view.has("data")) arc.data = arc_view.text("data");
-    arc.timing_type = arc_view.text("timing_type");
-    if (!kArcKinds.count(arc.kind))
-      throw Error(arc_view.where("kind") + "'" + arc.kind +
-                  "' is not one of clock_to_q, setup, hold, min_pulse_width");
-    if (!contains(cell.inputs, arc.related))
-      throw Error(arc_view.where("related") + arc.related + " is not an input");
-
-    // Constraint groups carry no timing_sense
-    if (arc.kind == "clock_to_q") {
-      arc.timing_sense = arc_view.text("timing_sense");
-      if (!contains(cell.outputs, arc.pin))
-        throw Error(arc_view.where("pin") + arc.pin + " is not an output");
-    } else {
-      if (arc_view.has("timing_sense"))
-        throw Error(arc_view.where("timing_sense") + "a " + arc.kind + " arc has none");
-      if (!contains(cell.inputs, arc.pin))
-        throw Error(arc_view.where("pin") + arc.pin + " is not an input");
-      const std::string prefix = arc.kind == "min_pulse_width" ? "min_pulse_width" : arc.kind + "_";
-      if (arc.timing_type.rfind(prefix, 0) != 0)
-        throw Error(arc_view.where("timing_type") + "'" + arc.timing_type + "' is not a timing type of a " +
-                    arc.kind + " arc");
-    }
-    cell.arcs.push_back(arc);
-  }
-  return cell;
 }
 
 // ----------------------------------------------------------------------------
@@ -305,10 +74,36 @@ bool on_axis(const std::vector<double> &axis, double value) {
   });
 }
 
-// Rows along index_1. A value must be positive where `positive` names what
-// it is, and may have any sign where it is empty.
+// What each value of a table must be. A named value must be positive, and a
+// value of any sign has no name.
+struct ValueRule {
+  std::string name;           // delay, transition, clock-to-Q, pulse width
+  std::string unit;           // of the value
+  double least = 0;           // smallest value that can be told from zero
+};
+
+const std::string kNs = "ns";
+const std::string kPf = "pF";
+
+// A transition under the step check's floor cannot be told from zero
+const ValueRule kDelayRule{"delay", kNs, 0};
+const ValueRule kTransitionRule{"transition", kNs, kTimeStepBound.floor};
+const ValueRule kAnySignRule{"", kNs, 0};
+
+void check_value(double value, const ValueRule &rule, const std::string &where) {
+  if (rule.name.empty()) return;
+  if (!(value > 0))
+    throw ImpossibleResult(where + number_text(value) + " " + rule.unit + " is not a positive " + rule.name);
+  if (value < rule.least)
+    throw ImpossibleResult(where + number_text(value) + " " + rule.unit + " " + rule.name +
+                           " is below the step check's resolution of " + number_text(rule.least) + " " +
+                           rule.unit);
+}
+
+// Rows along index_1, with each value named by its row, its column and the
+// point of the two indices
 Table2D read_table(const DictView &view, const std::string &name, const std::vector<double> &index_1,
-                   const std::vector<double> &index_2, const std::string &positive) {
+                   const std::vector<double> &index_2, const std::string &unit_2, const ValueRule &rule) {
   Table2D table;
   table.index1 = index_1;
   table.index2 = index_2;
@@ -319,15 +114,18 @@ Table2D read_table(const DictView &view, const std::string &name, const std::vec
   for (size_t i = 0; i < rows.size(); ++i) {
     std::string row_label = view.label(name + " row " + std::to_string(i));
     std::string row_where = row_label + ": ";
+    std::vector<Tcl_Obj *> elements = list_elements(rows[i], row_label);
     std::vector<double> values;
-    for (Tcl_Obj *element : list_elements(rows[i], row_label))
-      values.push_back(DictView::to_number(element, row_where));
+    for (Tcl_Obj *element : elements) values.push_back(DictView::parsed(element, row_where));
     if (values.size() != index_2.size())
       throw Error(row_where + "holds " + std::to_string(values.size()) + " values, index_2 holds " +
                   std::to_string(index_2.size()));
-    for (size_t j = 0; j < values.size(); ++j)
-      if (!positive.empty() && values[j] <= 0)
-        throw Error(row_where + "value " + std::to_string(j) + " is not a positive " + positive);
+    for (size_t j = 0; j < values.size(); ++j) {
+      std::string where = row_label + " value " + std::to_string(j) + " (" + number_text(index_1[i]) + " ns, " +
+                          number_text(index_2[j]) + " " + unit_2 + "): ";
+      DictView::finite(elements[j], values[j], where);
+      check_value(values[j], rule, where);
+    }
     table.values.push_back(values);
   }
   return table;
@@ -335,14 +133,18 @@ Table2D read_table(const DictView &view, const std::string &name, const std::vec
 
 // One value per index_1 point
 std::vector<double> read_row(const DictView &view, const std::string &name, const std::vector<double> &index_1,
-                             const std::string &positive) {
-  std::vector<double> values = view.numbers(name);
+                             const ValueRule &rule) {
+  std::vector<Tcl_Obj *> elements = list_elements(view.get(name), view.label(name));
+  std::vector<double> values;
+  for (Tcl_Obj *element : elements) values.push_back(DictView::parsed(element, view.where(name)));
   if (values.size() != index_1.size())
     throw Error(view.where(name) + "holds " + std::to_string(values.size()) + " values, index_1 holds " +
                 std::to_string(index_1.size()));
-  for (size_t i = 0; i < values.size(); ++i)
-    if (values[i] <= 0)
-      throw Error(view.where(name) + "value " + std::to_string(i) + " is not a positive " + positive);
+  for (size_t i = 0; i < values.size(); ++i) {
+    std::string where = view.label(name) + " value " + std::to_string(i) + " (" + number_text(index_1[i]) + " ns): ";
+    DictView::finite(elements[i], values[i], where);
+    check_value(values[i], rule, where);
+  }
   return values;
 }
 
@@ -380,8 +182,8 @@ ClockToQRecord parse_clock_to_q(const DictView &view) {
   // Tables
   for (const std::string &name : kClockToQTables) {
     bool transition = name.find("transition") != std::string::npos;
-    result.tables.emplace_back(
-        name, read_table(view, name, result.index_1, result.index_2, transition ? "transition" : ""));
+    result.tables.emplace_back(name, read_table(view, name, result.index_1, result.index_2, kPf,
+                                                transition ? kTransitionRule : kDelayRule));
   }
 
   // Refinement
@@ -416,7 +218,7 @@ PinCapacitanceRecord parse_pin_capacitance(const DictView &view) {
     for (const auto &[key, value] : {std::pair<std::string, double>{"rise_capacitance", capacitance.rise},
                                      {"fall_capacitance", capacitance.fall},
                                      {"capacitance", capacitance.capacitance}})
-      if (value <= 0) throw Error(pin.where(key) + "is not positive");
+      if (!(value > 0)) throw ImpossibleResult(pin.where(key) + number_text(value) + " pF is not positive");
     result.pins[entry.first] = capacitance;
   }
   if (result.pins.empty()) throw Error(view.where("pins") + "holds no pin");
@@ -453,8 +255,8 @@ ConstraintRecord parse_constraint(const DictView &view, const std::string &kind)
   // Tables
   std::vector<double> index_1 = read_axis(view, "index_1");
   std::vector<double> index_2 = read_axis(view, "index_2");
-  result.table = read_table(view, "values", index_1, index_2, "");
-  read_row(view, "reference", index_1, "clock-to-Q");
+  result.table = read_table(view, "values", index_1, index_2, kNs, kAnySignRule);
+  read_row(view, "reference", index_1, {"clock-to-Q", kNs, 0});
 
   // Refinement
   DictView refinement = view.dict("refinement");
@@ -514,8 +316,9 @@ PulseWidthRecord parse_pulse_width(const DictView &view) {
   result.related = view.text("related");
   result.pin = view.text("pin");
   result.index_1 = read_axis(view, "index_1");
-  result.high = read_row(view, "high", result.index_1, "pulse width");
-  result.low = read_row(view, "low", result.index_1, "pulse width");
+  const ValueRule width{"pulse width", kNs, 0};
+  result.high = read_row(view, "high", result.index_1, width);
+  result.low = read_row(view, "low", result.index_1, width);
   view.get("reference");
   return result;
 }
@@ -732,10 +535,30 @@ std::string constraint_table_name(const ConstraintRecord &result) {
   return result.edge == "rise" ? "rise_constraint" : "fall_constraint";
 }
 
+// An arc that ends on an output is a delay arc; constraints end on inputs
+bool is_delay_arc(const CellDefinition &cell, const CellArc &arc) { return contains(cell.outputs, arc.pin); }
+
+// Configuration of signoff that judges the library of a netlist kind
+std::string signoff_name(const PinCapacitanceRecord &run) {
+  static const std::map<std::string, std::string> names = {{"extracted", "sneakpulse"}, {"plain", "plain"}};
+  auto found = names.find(run.netlist);
+  if (found == names.end())
+    throw Error(run.source + ": key netlist: '" + run.netlist +
+                "' is judged by no signoff configuration, so a cell left out has no pending row");
+  return found->second;
+}
+
 std::string supply_of(const CellDefinition &cell, const std::string &type) {
   for (const auto &[pin, supply_type] : cell.supplies)
     if (supply_type == type) return pin;
   throw Error(cell.source + ": key supplies: no " + type + " pin");
+}
+
+// Every parser reads cell, corner and netlist before any value
+std::string remake_text(const DictView &view) {
+  return "make liberty keeps a result newer than its inputs, so remake it from the project root with: rm " +
+         view.source() + " && make liberty CELLS=" + view.text("cell") + " CORNER=" + view.text("corner") +
+         " KIND=" + view.text("netlist");
 }
 
 }  // namespace
@@ -743,31 +566,6 @@ std::string supply_of(const CellDefinition &cell, const std::string &type) {
 // ----------------------------------------------------------------------------
 // Reading
 // ----------------------------------------------------------------------------
-CellDefinition parse_cell_definition(const std::string &dict_text, const std::string &source) {
-  tcl_ready();
-  ObjectHold object(Tcl_NewStringObj(dict_text.c_str(), -1));
-  return parse_cell_object(object.get(), source);
-}
-
-CellDefinition read_cell_definition(const std::string &path) {
-  tcl_ready();
-  if (!std::filesystem::exists(path)) throw Error(path + ": cannot be read");
-  Tcl_Interp *interp = Tcl_CreateInterp();
-  if (Tcl_EvalFile(interp, path.c_str()) != TCL_OK) {
-    std::string message = Tcl_GetStringResult(interp);
-    Tcl_DeleteInterp(interp);
-    throw Error(path + ": " + message);
-  }
-  Tcl_Obj *value = Tcl_GetVar2Ex(interp, "cell", nullptr, TCL_GLOBAL_ONLY);
-  if (!value) {
-    Tcl_DeleteInterp(interp);
-    throw Error(path + ": sets no variable 'cell'");
-  }
-  ObjectHold object(value);
-  Tcl_DeleteInterp(interp);
-  return parse_cell_object(object.get(), path);
-}
-
 ResultText read_result_text(const std::string &path) { return {path, read_file(path)}; }
 
 CellResults parse_results(const std::vector<ResultText> &results) {
@@ -779,16 +577,20 @@ CellResults parse_results(const std::vector<ResultText> &results) {
     std::string source = first.has("file") ? first.text("file") : result.source;
     DictView view(object.get(), source, "");
     std::string kind = view.text("kind");
-    if (kind == "clock_to_q")
-      parsed.clock_to_q.push_back(parse_clock_to_q(view));
-    else if (kind == "pin_capacitance")
-      parsed.pin_capacitance.push_back(parse_pin_capacitance(view));
-    else if (kConstraintKinds.count(kind))
-      parsed.constraints.push_back(parse_constraint(view, kind));
-    else if (kind == "min_pulse_width")
-      parsed.pulse_widths.push_back(parse_pulse_width(view));
-    else
-      throw Error(view.where("kind") + "'" + kind + "' is not a result kind that the writer knows");
+    try {
+      if (kind == "clock_to_q")
+        parsed.clock_to_q.push_back(parse_clock_to_q(view));
+      else if (kind == "pin_capacitance")
+        parsed.pin_capacitance.push_back(parse_pin_capacitance(view));
+      else if (kConstraintKinds.count(kind))
+        parsed.constraints.push_back(parse_constraint(view, kind));
+      else if (kind == "min_pulse_width")
+        parsed.pulse_widths.push_back(parse_pulse_width(view));
+      else
+        throw Error(view.where("kind") + "'" + kind + "' is not a result kind that the writer knows");
+    } catch (const ImpossibleResult &impossible) {
+      throw Error(std::string(impossible.what()) + ". " + remake_text(view));
+    }
   }
   return parsed;
 }
@@ -855,6 +657,7 @@ LibertyText render_liberty(const LibertyCell &input) {
 
   // Clock-to-Q arcs kept and left out
   std::vector<const ClockToQRecord *> kept;
+  std::vector<std::string> delay_lines, delay_reasons;
   for (const CellArc &arc : cell.arcs) {
     for (const ClockToQRecord &result : input.results.clock_to_q) {
       if (arc.kind != "clock_to_q" || result.related != arc.related || result.pin != arc.pin) continue;
@@ -864,9 +667,14 @@ LibertyText render_liberty(const LibertyCell &input) {
       }
       std::vector<std::string> misses;
       for (const std::string &name : result.misses) misses.push_back(name + " " + result.worst.at(name));
-      written.left_out.push_back(cell.name + " " + input.conditions + ": arc " + arc.related + " to " +
-                                 arc.pin + " " + arc.timing_type + " left out, " + join(misses, "; "));
+      std::string line = cell.name + " " + input.conditions + ": arc " + arc.related + " to " + arc.pin + " " +
+                         arc.timing_type + " left out, " + join(misses, "; ");
+      written.left_out.push_back(line);
       written.left_out_keys.push_back(cell.name + "/" + arc.pin + "/" + arc.timing_type);
+      if (!is_delay_arc(cell, arc)) continue;
+      delay_lines.push_back(line);
+      delay_reasons.push_back("delay arc " + arc.related + " to " + arc.pin + " " + arc.timing_type + " misses, " +
+                              join(misses, "; ") + ", in " + result.source);
     }
   }
 
@@ -912,11 +720,25 @@ LibertyText render_liberty(const LibertyCell &input) {
       if (arc.kind == "min_pulse_width" && result.related == arc.related && result.pin == arc.pin)
         pulses.push_back(&result);
 
-  if (kept.empty() && groups.empty() && pulses.empty())
-    throw CellLeftOut(cell.name,
-                      cell.name + " at " + input.conditions +
-                          " is not written, because every arc is left out: " + join(written.left_out, " | "),
-                      written.left_out_keys, written.left_out);
+  // A sequential cell with no launch delay would time as a path that starts
+  // at zero, so a delay arc left out takes its whole cell out
+  std::string because;
+  std::string row_reason;
+  if (!delay_lines.empty()) {
+    because = "a delay arc is left out: " + join(delay_lines, " | ");
+    row_reason = join(delay_reasons, " | ");
+  } else if (kept.empty() && groups.empty() && pulses.empty()) {
+    because = "every arc is left out: " + join(written.left_out, " | ");
+    row_reason = "every arc is left out, " + join(written.left_out, " | ");
+  }
+  if (!because.empty()) {
+    const PinCapacitanceRecord &run = input.results.pin_capacitance.front();
+    std::string key = signoff_name(run) + ":liberty:" + cell.kit_cell + "/" + run.corner + "/present";
+    std::string row = key + "  left out of the " + run.netlist + " library at " + input.conditions + ", because " +
+                      row_reason;
+    throw CellLeftOut(cell.name, cell.name + " at " + input.conditions + " is not written, because " + because,
+                      written.left_out_keys, written.left_out, row);
+  }
 
   // Limits from the written tables. Every input takes the largest slew that
   // any written table was characterised at.

@@ -10,37 +10,10 @@
 
 #include "common/error.h"
 #include "common/table.h"
+#include "liberty/cell_definition.h"
 #include "liberty/kit_header.h"
 
 namespace sneakpulse {
-
-// ----------------------------------------------------------------------------
-// Cell definition (cells/<cell>.tcl)
-// ----------------------------------------------------------------------------
-struct CellArc {
-  std::string kind;           // clock_to_q, setup, hold, min_pulse_width
-  std::string related;
-  std::string pin;
-  std::string data;
-  std::string timing_type;
-  std::string timing_sense;   // clock_to_q only
-};
-
-struct CellDefinition {
-  std::string source;
-  std::string name;
-  std::string kit_cell;
-  std::vector<std::string> ports;
-  std::vector<std::pair<std::string, std::string>> supplies;  // pin, power/ground/nwell/pwell
-  std::vector<std::string> inputs;
-  std::vector<std::string> outputs;
-  std::string clock;
-  std::string storage_group;                                   // ff or latch
-  std::pair<std::string, std::string> storage_variables;      // IQ, IQ_N
-  std::vector<std::pair<std::string, std::string>> storage_attributes;
-  std::map<std::string, std::string> functions;
-  std::vector<CellArc> arcs;
-};
 
 // ----------------------------------------------------------------------------
 // Characterisation results (build/results/<kind>/<corner>/<cell>/*.tcl)
@@ -159,25 +132,29 @@ struct LibertyText {
   std::vector<std::string> left_out_keys;
 };
 
-// Thrown when every arc of a cell is left out, so no file is written
+// Thrown when a delay arc or every arc of a cell is left out, so no file is
+// written. row is the line that lists the cell on signoff/pending, such as
+// "sneakpulse:liberty:sky130_fd_sc_hd__dfxtp_4/tt/present  left out ...".
 class CellLeftOut : public Error {
  public:
   CellLeftOut(const std::string &cell, const std::string &message, std::vector<std::string> keys,
-              std::vector<std::string> lines)
-      : Error(message), cell_(cell), keys_(std::move(keys)), lines_(std::move(lines)) {}
+              std::vector<std::string> lines, std::string row)
+      : Error(message), cell_(cell), keys_(std::move(keys)), lines_(std::move(lines)), row_(std::move(row)) {}
   const std::string &cell() const { return cell_; }
   const std::vector<std::string> &keys() const { return keys_; }
   const std::vector<std::string> &lines() const { return lines_; }
+  const std::string &row() const { return row_; }
 
  private:
   std::string cell_;
   std::vector<std::string> keys_;
   std::vector<std::string> lines_;
+  std::string row_;
 };
 
-// Parsing and reading; each throws Error naming the file and the key
-CellDefinition parse_cell_definition(const std::string &dict_text, const std::string &source);
-CellDefinition read_cell_definition(const std::string &path);
+// Parsing and reading; each throws Error naming the file and the key. A
+// result that is well formed but impossible also gives the commands that
+// remake it.
 CellResults parse_results(const std::vector<ResultText> &results);
 ResultText read_result_text(const std::string &path);
 double read_lef_area(const std::string &lef_path, const std::string &macro);
