@@ -32,12 +32,19 @@ Flows
       [-netlist FILE (build/netlist/KIND/CELL.spice)] [-run_root DIR (build/run)]
       [-cell_dir DIR (cells)] [-step_check_only 0|1 (0): grid corners at half
       the step, without the table]
+      -job unseen_setup_rise|unseen_setup_fall|unseen_hold_rise|unseen_hold_fall
+      -liberty FILE [-points {{RELATED CONSTRAINED} ...} (the five fixed
+      points)]: the written table at points off its grid, searched afresh
   flow/write_liberty.tcl   Liberty files of one corner from the results
       -cells "CELL ..." -out DIR [-corner tt] [-kind extracted]
       [-results DIR (build/results)] [-cell_dir DIR (cells)]
-  flow/check_unseen.tcl    written setup and hold tables at the unseen points
-      -cells "CELL ..." -liberty DIR [-corner tt] [-kind extracted]
-      [-results DIR (build/results)] [-cell_dir DIR (cells)]
+  flow/unseen_jobs.tcl     make file of the unseen-point jobs, one a table
+      -corner tt -kind extracted|plain -cells "CELL ..." -liberty DIR
+      -results DIR -out FILE [-jobs "JOB ..."] [-cell_dir DIR (cells)]
+      [-netlist_dir DIR (build/netlist/KIND)] [-run_root DIR (build/run)]
+  flow/check_unseen.tcl    report of the unseen-point jobs, worst error a table
+      -cells "CELL ..." -liberty DIR -results DIR [-corner tt]
+      [-kind extracted] [-jobs "JOB ..."] [-cell_dir DIR (cells)]
   flow/kit_histograms.tcl  error against the kit per arc class, run by tclsh
       tclsh flow/kit_histograms.tcl REFERENCE_CSV
   flow/plain_medians.tcl   plain cells left out by median error, run by tclsh
@@ -62,7 +69,8 @@ Tcl commands
   run_char_job -job JOB -name NAME -run_dir DIR
       -deck FILE -kit_lib FILE -spinit FILE -models FILE -section SECTION
       -netlist FILE -cell DICT -cell_file FILE -vdd V -temp C
-      [-step_check_only 0|1]
+      [-step_check_only 0|1] [-liberty FILE] [-points {{RELATED CONSTRAINED} ...}]
+  unseen_points   the five fixed points off every constraint grid, in ns
   user_spiceinit_files   ngspice start-up files that the jobs do not read
   read_cell_definition FILE [SHOWN]   dict of a cell file, read as data and
       checked whole; SHOWN names the file in messages
