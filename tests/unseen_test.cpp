@@ -73,6 +73,22 @@ TEST(Unseen, TwoRunsDecideAndSixMoreGiveTheError) {
   EXPECT_EQ(step.calls, 2 + 6);
 }
 
+TEST(Unseen, SearchEndsAtTheUsualResolution) {
+  // Six halvings of the 6 ps bracket leave 0.094 ps, so an error of 2.719 ps
+  // (29 steps of 0.094 ps) can be reported, which a search that stopped at
+  // 0.1875 ps could not give
+  for (double below : {2.70 * ps, 2.75 * ps}) {
+    Step step{lookup - below};
+    UnseenCheck check = run(step);
+    EXPECT_EQ(check.search.halvings, 6) << below;
+    EXPECT_LE(check.search.last.width(), 0.12 * ps) << below;
+    EXPECT_GE(check.simulated, step.at) << below;
+    EXPECT_LT(check.simulated - step.at, check.search.last.width()) << below;
+  }
+  Step odd{lookup - 2.75 * ps};
+  EXPECT_NEAR(run(odd).error(), 2.71875 * ps, 1e-9 * ps);
+}
+
 TEST(Unseen, FarMissFallsBackToTheColdBracket) {
   // The planted swap moves points by 51 to 273 ps, beyond three doublings of 6 ps
   for (double offset : {51 * ps, -273 * ps}) {
