@@ -253,3 +253,47 @@ TEST(ConstraintStepPoints, ShortAxesAndAnEmptyOne) {
   EXPECT_EQ(one[1], unseen_points().front());
   EXPECT_THROW(constraint_step_points({}, {0.01}), Error);
 }
+
+// ----------------------------------------------------------------------------
+// Written table at points off its grid
+// ----------------------------------------------------------------------------
+TEST(UnseenTable, PointOnTheWrittenIndexIsRefusedBeforeAnyRun) {
+  JobSetup setup;
+  setup.job = "extracted-tt-dfxtp_4-unseen_setup_rise";
+  setup.run_dir = "/nonexistent/unseen_table_test";
+  ConstraintArc arc;
+  arc.related = "CLK";
+  arc.pin = "D";
+  arc.timing_type = "setup_rising";
+  Table2D table;
+  table.index1 = {0.01, 0.02, 1.5};
+  table.index2 = {0.01, 0.5, 1.5};
+  table.values = {{0.07, 0.1, 0.2}, {0.07, 0.1, 0.2}, {0.05, 0.08, 0.15}};
+
+  // The first fixed point has a related slew of 0.02 ns, which the table holds
+  try {
+    run_unseen(setup, arc, table, unseen_points(), true);
+    FAIL() << "a point on index_1 was taken as unseen";
+  } catch (const Error &error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("point 0 (related 0.02 ns constrained 0.03 ns) lies on index_1"),
+              std::string::npos)
+        << message;
+  }
+
+  table.index1 = {0.01, 0.5, 1.5};
+  table.index2 = {0.01, 0.62, 1.5};
+  try {
+    run_unseen(setup, arc, table, unseen_points(), true);
+    FAIL() << "a point on index_2 was taken as unseen";
+  } catch (const Error &error) {
+    EXPECT_NE(std::string(error.what()).find("point 1 (related 0.18 ns constrained 0.62 ns) lies on index_2"),
+              std::string::npos)
+        << error.what();
+  }
+
+  EXPECT_THROW(run_unseen(setup, arc, table, {}, true), Error);
+  EXPECT_THROW(run_unseen(setup, arc, table, {{0.02, -0.03}}, false), Error);
+  EXPECT_TRUE(on_index({0.01, 0.5}, 0.5 * (1 + 1e-12)));
+  EXPECT_FALSE(on_index({0.01, 0.5}, 0.5 * (1 + 1e-6)));
+}
