@@ -175,17 +175,22 @@ the written transitions at small loads 1 to 2 ps too slow. With the
 tolerances of the table the control shortens the step on the edges, and the
 largest step only bounds the quiet stretches between them.
 
-Each clock-to-Q table is checked at half the step on the points where Q is
-fastest or slowest: the smallest load at every slew, and the largest load at
-the first and last slew. Each pin capacitance job runs its transient twice.
-The check run halves the largest step and takes an eighth of ``trtol`` and
+Each clock-to-Q table is checked at half the step on 11 points. Nine are the
+points where Q is fastest or slowest: the smallest load at every slew, and the
+largest load at the first and last slew. The tenth is the geometric midpoint
+of the first slew interval at the smallest load (0.01518 ns, 0.0005 pF on the
+kit's grid), which refinement also simulates. The eleventh lies a third of
+the way in log through the first interval of both axes (0.01321 ns,
+0.0006894 pF), off the grid and off every midpoint. A point that is not on
+the final grid is simulated at the job's step as well. Each pin capacitance
+job runs its transient twice. The check run halves the largest step and takes an eighth of ``trtol`` and
 ``chgtol``. ngspice sets a trapezoidal step from the square root of
 ``trtol`` times the tolerance, so on the Q edges the check run's steps are
 about a third of the job's (37 against 12 time points on dfxtp_4's rising Q
 at 0.01 ns and 0.0005 pF), and nowhere more than half. A figure may move by
 at most 0.5% or 0.1 ps, whichever is larger (0.5% for a capacitance). A
-figure that moves more stops the job with the figure named. The refinement
-midpoints are not checked again. ``flow/run_job.tcl -step_check_only 1``
+figure that moves more stops the job with the figure named.
+``flow/run_job.tcl -step_check_only 1``
 runs the settling calibration and the checked points alone, which the script
 test ``step_convergence`` does for both cells.
 
@@ -340,17 +345,97 @@ not straddle falls back to the cold one.
 
 The table starts on the kit's 3 by 3 grid with the arithmetic midpoint of each
 interval added, which gives 0.01, 0.255, 0.5, 1.0 and 1.5 ns on both axes. Its
-geometric and arithmetic midpoints are then checked against the 3 ps bound by
-two transients each. The lookup L is tried at L - 3 ps and L + 3 ps, and
-because a larger skew passes, the point lies within the bound exactly when the
-first fails and the second passes. Only a midpoint that misses is searched in
-full, and it then becomes an index point as in the clock-to-Q table, at most 4
-an axis. Five fixed points that lie off the starting grid and off all of its
+geometric and arithmetic midpoints are then held to 1.5 ps, half the
+specification's 3 ps, by two transients each. The lookup L is tried at
+L − 1.5 ps and L + 1.5 ps, and because a larger skew passes, the point lies
+within the bound exactly when the first fails and the second passes. Only a
+midpoint that misses is searched in full, and it then becomes an index point
+as in the clock-to-Q table, at most 4 an axis. The other half of the 3 ps is
+left for points between the checked midpoints and for the offset between
+this testbench and another, which the architecture (section 3) puts at about
+1.3 ps on dfxtp_1's hold fall table. On that committed table, which was
+built with its midpoints held to 3 ps, this method's own search found 2.8 ps
+at the arithmetic midpoint (0.01, 0.3775) ns of the data interval 0.255 to
+0.5 ns (``doc/results.rst``, section 7.1).
+A table that still misses 1.5 ps after its added points is left out of the
+written library (section 6).
+
+Five fixed points that lie off the starting grid and off all of its
 midpoints, (0.02, 0.03), (0.18, 0.62), (0.42, 0.09), (0.9, 1.1) and
 (1.37, 1.4) ns of related and constrained slew, are searched from cold
-brackets after the table is final. The writer and ``make unseen`` hold the
-table to them. The search at the first and the last grid point is repeated at
-half the step, and the two must agree within 0.3 ps, a tenth of the bound.
+brackets after the table is final. The writer holds the table to them, and
+``make unseen`` searches them again on the written file (section 4.2).
+
+The step check repeats four searches of every table at half the step. They
+are at the first and the last grid point (0.01, 0.01 and 1.5, 1.5 ns), at the
+arithmetic midpoint of the second constrained interval at the first related
+slew (0.01, 0.3775 ns, the refinement midpoint above), and at the first unseen
+point (0.02, 0.03 ns). A midpoint that two transients decided is searched at
+the job's step first, from a warm bracket around its lookup. Each half-step
+search starts from a warm bracket around the job's value, and the two must
+agree within 0.3 ps, a tenth of the bound. The pulse-width job repeats its
+first and last slew at half the step for both levels. It has no midpoints
+and no unseen points, so its step check has no such points to add.
+
+4.2 Unseen-point gate
+---------------------
+
+``make unseen`` holds every setup and hold table of the Liberty files in a
+folder to fresh ngspice searches at the five unseen points, within the
+specification's 3 ps. The folder is ``liberty/<corner>`` unless
+``LIBERTY_DIR`` names another, so the gate judges the committed library,
+including the cells that CI does not characterise again. Each table is read
+from its file with the project's own Liberty reader. Each table is one job
+with one ngspice worker, listed in a make file by ``flow/unseen_jobs.tcl``
+and run with ``make -j JOBS``. Its result is written under
+``build/unseen/<kind>-<corner>/<folder>/<cell>/``.
+
+At each point the job measures the reference clock-to-Q at the related slew
+and looks the table up (L). It then simulates L − 3 ps, which must fail, and
+L + 3 ps, which must pass, and these two transients decide the point. The
+search continues inside that bracket until the last interval is at most
+0.12 ps, which takes six halvings (0.094 ps), and the error is L less the
+least passing skew found. A bracket whose ends agree widens by doubling, at
+most 3 times, and then falls back to the cold bracket of section 4.1, so a
+far miss is reported as a miss with its error and never as a bracket error.
+A job makes 45 transients: a reference at each of the five related slews
+and 8 a point.
+
+``flow/check_unseen.tcl`` then prints one row a table, with its worst error,
+the point and PASS or MISS, and exits with 1 on any miss. A table that the
+file's banner or ``left_out.txt`` names as left out counts as a miss. A
+missing Liberty file or table, a garbled table, a missing result and a
+result whose lookups differ from the file's, because it was made from
+another table, stop the report with the file named. The following table
+gives the variables of ``make unseen``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Default
+     - Use
+   * - ``LIBERTY_DIR``
+     - ``liberty/$(CORNER)``
+     - folder of the Liberty files, such as ``build/liberty/extracted/tt``
+   * - ``CELLS``
+     - every ``.lib`` file of the folder
+     - cells to check
+   * - ``JOB_KINDS``
+     - every setup and hold job
+     - jobs to run, such as ``hold_fall``
+   * - ``CORNER``, ``KIND``
+     - ``tt``, ``extracted``
+     - conditions and netlists of the searches
+   * - ``JOBS``
+     - the number of cores
+     - jobs at once
+
+``make unseen`` builds the shell and the extracted netlists of its cells
+first. A missing folder or Liberty file stops it with a message that names
+``make lib`` and ``make liberty``, which write them. The job takes other
+points with ``-points``, which is how the points of section 7.1 of
+``doc/results.rst`` were searched.
 
 5 Rules for parts not built yet
 -------------------------------
@@ -479,13 +564,13 @@ written, and the cell is written with the rest. Each table left out is
 named with its error in the file's banner and in the corner's
 ``left_out.txt``, under the key ``cell/pin/timing_type/table``.
 
-``flow/check_unseen.tcl`` (``make unseen``) holds the written files to the
-same bound. It reads each setup and hold table from the Liberty file, looks
-it up at the unseen points of its result file and prints the worst error of
-each table. A table that is left out counts as a miss. The planted fault
+``make unseen`` (section 4.2) holds the written files to the same bound with
+searches of its own. The planted fault
 ``tests/faults/setup_rise_fall_swap.patch`` exchanges the two tables of
-dfxtp_4's ``setup_rising`` group in the writer, and the script test
-``unseen_fault`` shows that the check catches it.
+dfxtp_4's ``setup_rising`` group in the writer. The script test
+``unseen_fault`` shows that the report catches it on results that stand in
+for the jobs, and the fault's entry in ``signoff/sneakpulse.toml`` runs the
+jobs on the rewritten file.
 
 6.1 Cells left out
 ------------------

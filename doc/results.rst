@@ -75,6 +75,17 @@ of each job, from the ``step_check`` entry of its result. The script test
      - 0.00015 fF
      - 0.0102 fF
 
+From commit d1514b9 on, the step check covers more points (``doc/method.rst``,
+sections 3.1 and 4.1). Each clock-to-Q job adds the geometric midpoint of the
+first slew interval at the smallest load (0.01518 ns, 0.0005 pF) and a point
+off the grid and off its midpoints (0.01321 ns, 0.0006894 pF), so that it
+checks 11 points of each of its four tables. Each setup and hold job searches
+four points again at half the step: 0.01/0.01 ns and 1.5/1.5 ns as before,
+the refinement midpoint 0.01/0.3775 ns and the unseen point 0.02/0.03 ns of
+related and constrained slew. The figures of those points come from the next
+``make lib``, which has not been run with that code, so the table above and
+the step figures of section 7 are those of the earlier points.
+
 The review of the step control ran all 49 grid points of dfxtp_4 and
 102 small-load midpoints at half the step, with no point past its bound, and
 found the job's step within 0.107 ps of a 0.25 ps reference at 14 points
@@ -235,10 +246,14 @@ whose rising delay at its largest load (0.162 pF) is the farthest.
 -----------------------------
 
 The constraint tables were written by ``make lib JOBS=8`` on commit 63767e4,
-and ``make unseen`` on the same results gave the worst error of each table at
-its five unseen points, as the following table lists. Every table is within
-the specification's 3 ps, and none missed its bound between grid points after
-refinement.
+with their midpoints held to 3 ps, and none missed that bound after
+refinement. The unseen-point gate (``doc/method.rst``, section 4.2) searched
+the committed files afresh with ``make unseen JOBS=4`` on commit 705d37b,
+which took 48 s on 4 jobs for the 8 tables (45 transients a table). The
+following table gives its report, with each error as the table's value less
+the searched one. Every table is within the specification's 3 ps. The searches that the jobs of ``make lib`` made at the same points from
+cold brackets gave the same worst points, with errors that differ from these
+by at most 0.04 ps.
 
 .. list-table::
    :header-rows: 1
@@ -251,42 +266,42 @@ refinement.
    * - dfxtp_4
      - setup
      - rise
-     - +1.195
+     - +1.219
      - 0.18, 0.62
    * - dfxtp_4
      - setup
      - fall
-     - +1.873
+     - +1.875
      - 0.42, 0.09
    * - dfxtp_4
      - hold
      - rise
-     - +0.524
+     - +0.562
      - 0.42, 0.09
    * - dfxtp_4
      - hold
      - fall
-     - −1.430
+     - −1.406
      - 0.02, 0.03
    * - dfxtp_1
      - setup
      - rise
-     - +1.198
+     - +1.219
      - 0.18, 0.62
    * - dfxtp_1
      - setup
      - fall
-     - +2.070
+     - +2.062
      - 0.42, 0.09
    * - dfxtp_1
      - hold
      - rise
-     - +0.538
+     - +0.562
      - 0.42, 0.09
    * - dfxtp_1
      - hold
      - fall
-     - −1.492
+     - −1.500
      - 0.02, 0.03
 
 Refinement added index points to every table, mostly 0.1325 and 0.7071 ns of
@@ -358,3 +373,61 @@ dfxtp_4's rising setup as 72.9 ps at 0.0005 pF and 62.9 ps at 0.0547 pF, so
 part of the difference is the load at which the kit judged pushout, which its
 file does not give. The kit's tables are no pass mark for constraints, and
 signoff compares constraints only roughly (section 4).
+
+7.1 Midpoints held to 1.5 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold_rising ``fall_constraint`` table of both cells was searched at two
+points that its refinement had passed with midpoints held to 3 ps. The point
+(0.0141, 0.3908) ns of related and constrained slew lies inside the first
+cells of the grid, and (0.01, 0.3775) ns is the arithmetic midpoint of the
+data interval 0.255 to 0.5 ns. Each search started from the committed
+table's value ±3 ps, as the unseen-point gate does. The runs were made on
+commit 705d37b, on the files of ``liberty/tt`` that ``make lib`` wrote on
+commit 63767e4, with one command a cell::
+
+    build/cmake/sneakpulse flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_1 \
+      -job unseen_hold_fall -liberty liberty/tt/dfxtp_1.lib \
+      -points "{0.0141 0.3908} {0.01 0.3775}" -out build/probe/dfxtp_1-hold_fall.tcl
+
+Each run made 18 transients: a reference at each related slew and 8 a point.
+The following table gives the table's value, the search and the error, the
+table's value less the search. The errors are given to the search's last
+interval of 0.094 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Point (ns)
+     - Table (ps)
+     - Search (ps)
+     - Error (ps)
+   * - dfxtp_1
+     - 0.0141, 0.3908
+     - −194.11
+     - −196.73
+     - +2.63
+   * - dfxtp_1
+     - 0.01, 0.3775
+     - −190.25
+     - −193.06
+     - +2.81
+   * - dfxtp_4
+     - 0.0141, 0.3908
+     - −195.48
+     - −198.10
+     - +2.63
+   * - dfxtp_4
+     - 0.01, 0.3775
+     - −191.67
+     - −194.48
+     - +2.81
+
+Both points lie within 3 ps, so no table is left out for them, but both miss
+the 1.5 ps that midpoints are now held to. Refinement will therefore search
+the midpoint (0.01, 0.3775) ns and add 0.3775 ns to the constrained axis of
+both tables. The same commands after the next ``make lib`` give the figures
+of the new tables, and the ``transients`` of each result in
+``build/results/extracted/tt/`` beside the table of section 7 give what the
+change costs. Neither has been run yet.
