@@ -180,8 +180,9 @@ points where Q is fastest or slowest: the smallest load at every slew, and the
 largest load at the first and last slew. The tenth is the geometric midpoint
 of the first slew interval at the smallest load (0.01518 ns, 0.0005 pF on the
 kit's grid), which refinement also simulates. The eleventh lies a third of
-the way in log through the first interval of both axes (0.01321 ns,
-0.0006894 pF), off the grid and off every midpoint. A point that is not on
+the way in log through the first interval of both axes (0.01321 ns and
+0.0007375 pF for dfxtp_4, 0.0006894 pF for dfxtp_1), off the grid and off
+every midpoint. A point that is not on
 the final grid is simulated at the job's step as well. Each pin capacitance
 job runs its transient twice. The check run halves the largest step and takes an eighth of ``trtol`` and
 ``chgtol``. ngspice sets a trapezoidal step from the square root of

@@ -78,7 +78,8 @@ of each job, from the ``step_check`` entry of its result. The script test
 From commit d1514b9 on, the step check covers more points (``doc/method.rst``,
 sections 3.1 and 4.1). Each clock-to-Q job adds the geometric midpoint of the
 first slew interval at the smallest load (0.01518 ns, 0.0005 pF) and a point
-off the grid and off its midpoints (0.01321 ns, 0.0006894 pF), so that it
+off the grid and off its midpoints (0.01321 ns and 0.0007375 pF for dfxtp_4,
+0.0006894 pF for dfxtp_1), so that it
 checks 11 points of each of its four tables. Each setup and hold job searches
 four points again at half the step: 0.01/0.01 ns and 1.5/1.5 ns as before,
 the refinement midpoint 0.01/0.3775 ns and the unseen point 0.02/0.03 ns of

@@ -222,8 +222,12 @@ grep -q "^$work/unseen/dfxtp_4/unseen_hold_fall.tcl: \$(SNEAKPULSE) build/netlis
   && grep -q "flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 -job unseen_hold_fall -liberty $good/dfxtp_4.lib -out \$@$" \
     "$work/jobs_good.mk" \
   && pass "job list: rule of hold_fall" || { fail "job list: rule of hold_fall"; cat "$work/jobs_good.mk"; }
-make -f "$work/jobs_good.mk" --eval='parsed: ; @echo parsed' parsed 2>&1 | grep -qx parsed \
-  && pass "job list: make reads it" || fail "job list: make does not read it"
+# The output goes to a file first, because under make check the make below
+# prints a directory line after it, and with pipefail a grep -q that has quit
+# would fail the pipe
+make -f "$work/jobs_good.mk" --eval='parsed: ; @echo parsed' parsed > "$work/parsed.out" 2>&1
+grep -qx parsed "$work/parsed.out" && pass "job list: make reads it" \
+  || { fail "job list: make does not read it"; cat "$work/parsed.out"; }
 jobs "$libraries/left_out" jobs_left_out && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_left_out.mk") -eq 3 ]] \
   && pass "job list: no job for a table left out" || { fail "job list, left out"; cat "$work/jobs_left_out.out"; }
 jobs "$good" jobs_one hold_fall && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_one.mk") -eq 1 ]] \

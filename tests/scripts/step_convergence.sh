@@ -18,6 +18,10 @@ check() {
 }
 
 cells="dfxtp_4 dfxtp_1"
+
+# A third of the way in log through the first load interval, which differs
+# between the two cells' kit grids
+declare -A off_grid_load=([dfxtp_4]=0.0007375408 [dfxtp_1]=0.0006893718)
 for cell in $cells; do
   (
     bash extract/cell.sh "$cell" "$work/$cell.spice" > "$work/$cell.extract.out" 2>&1 \
@@ -42,7 +46,7 @@ for cell in $cells; do
   check "$cell at the slowest corner" grep -q '{{fall_transition at 1.5 ns' "$result"
   check "$cell inside the smallest-load column" grep -q '{{rise_transition at 0.122474 ns 0.0005 pF}' "$result"
   check "$cell at a refinement midpoint" grep -q '{{cell_rise at 0.01518242 ns 0.0005 pF}' "$result"
-  check "$cell off the grid and its midpoints" grep -q '{{cell_fall at 0.01320973 ns 0.0006893718 pF}' "$result"
+  check "$cell off the grid and its midpoints" grep -qF "{{cell_fall at 0.01320973 ns ${off_grid_load[$cell]} pF}" "$result"
   grep -o 'worst {[^}]*} change [^ ]* bound [^ ]*' "$result" | sed "s/^/$cell /"
 done
 
