@@ -425,10 +425,52 @@ interval of 0.094 ps.
      - −194.48
      - +2.81
 
-Both points lie within 3 ps, so no table is left out for them, but both miss
-the 1.5 ps that midpoints are now held to. Refinement will therefore search
-the midpoint (0.01, 0.3775) ns and add 0.3775 ns to the constrained axis of
-both tables. The same commands after the next ``make lib`` give the figures
-of the new tables, and the ``transients`` of each result in
+Both points lie within 3 ps, so no table is left out for them, but the
+midpoint (0.01, 0.3775) ns misses the 1.5 ps that midpoints are now held to.
+The same commands after the next ``make lib`` give the figures of the new
+tables, and the ``transients`` of each result in
 ``build/results/extracted/tt/`` beside the table of section 7 give what the
-change costs. Neither has been run yet.
+change costs. That ``make lib`` has not been run yet.
+
+``make sample JOBS=6`` on commit 705d37b rebuilt dfxtp_4 with its midpoints
+held to 1.5 ps into ``build/liberty/extracted/tt``. Every constraint table
+used its 4 added points on both axes and still missed 1.5 ps, so all four
+were left out of that file. The following table gives each table's work and
+its worst midpoint beside the ``make lib`` run of section 7, from the
+``transients`` and ``refinement`` entries of the results. The sample's counts
+also hold the two points that the step check gained, about 35 transients a
+table. The clock-to-Q job made 304 transients against 300.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dfxtp_4 table
+     - Transients, midpoints at 3 ps
+     - Transients, midpoints at 1.5 ps
+     - Worst midpoint after refinement (ps)
+     - At (ns)
+   * - setup rise
+     - 1,641
+     - 3,476
+     - 2.188
+     - 0.19375, 0.7071
+   * - setup fall
+     - 1,829
+     - 3,669
+     - 2.188
+     - 1.25, 0.03025
+   * - hold rise
+     - 1,621
+     - 3,214
+     - 1.875
+     - 0.01, 1.2247
+   * - hold fall
+     - 1,338
+     - 3,223
+     - 2.031
+     - 1.2247, 0.02247
+   * - four tables
+     - 6,429
+     - 13,582
+     -
+     -
