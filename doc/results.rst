@@ -256,6 +256,14 @@ the searched one. Every table is within the specification's 3 ps. The searches t
 cold brackets gave the same worst points, with errors that differ from these
 by at most 0.04 ps.
 
+A copy of the committed ``dfxtp_4.lib`` with the names ``rise_constraint``
+and ``fall_constraint`` of its ``setup_rising`` group exchanged, which is
+what the planted writer fault writes, was put in ``build/swap_check``. On
+commit bfdd9b0, ``make unseen CELLS=dfxtp_4 LIBERTY_DIR=build/swap_check
+JOB_KINDS="setup_rise setup_fall" JOBS=2`` reported both tables as MISS, at
++316.9 ps and −317.1 ps at (1.37, 1.4) ns. Every point fell back to its cold
+bracket, and each job made 100 transients.
+
 .. list-table::
    :header-rows: 1
 
