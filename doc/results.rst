@@ -261,8 +261,10 @@ and ``fall_constraint`` of its ``setup_rising`` group exchanged, which is
 what the planted writer fault writes, was put in ``build/swap_check``. On
 commit bfdd9b0, ``make unseen CELLS=dfxtp_4 LIBERTY_DIR=build/swap_check
 JOB_KINDS="setup_rise setup_fall" JOBS=2`` reported both tables as MISS, at
-+316.9 ps and −317.1 ps at (1.37, 1.4) ns. Every point fell back to its cold
-bracket, and each job made 100 transients.
++316.9 ps and −317.1 ps at (1.37, 1.4) ns. All ten points missed, by 24 to
+317 ps. The six that lay more than 45 ps off, beyond three doublings of the
+6 ps bracket, were found from their cold brackets, and each job made 100
+transients.
 
 .. list-table::
    :header-rows: 1
