@@ -79,8 +79,8 @@ From commit d1514b9 on, the step check covers more points (``doc/method.rst``,
 sections 3.1 and 4.1). Each clock-to-Q job adds the geometric midpoint of the
 first slew interval at the smallest load (0.01518 ns, 0.0005 pF) and a point
 off the grid and off its midpoints (0.01321 ns and 0.0007375 pF for dfxtp_4,
-0.0006894 pF for dfxtp_1), so that it
-checks 11 points of each of its four tables. Each setup and hold job searches
+0.0006894 pF for dfxtp_1), so that it checks 11 points of each of its four
+tables. Each setup and hold job searches
 four points again at half the step: 0.01/0.01 ns and 1.5/1.5 ns as before,
 the refinement midpoint 0.01/0.3775 ns and the unseen point 0.02/0.03 ns of
 related and constrained slew. The figures of those points come from the next
@@ -252,19 +252,7 @@ refinement. The unseen-point gate (``doc/method.rst``, section 4.2) searched
 the committed files afresh with ``make unseen JOBS=4`` on commit 705d37b,
 which took 48 s on 4 jobs for the 8 tables (45 transients a table). The
 following table gives its report, with each error as the table's value less
-the searched one. Every table is within the specification's 3 ps. The searches that the jobs of ``make lib`` made at the same points from
-cold brackets gave the same worst points, with errors that differ from these
-by at most 0.04 ps.
-
-A copy of the committed ``dfxtp_4.lib`` with the names ``rise_constraint``
-and ``fall_constraint`` of its ``setup_rising`` group exchanged, which is
-what the planted writer fault writes, was put in ``build/swap_check``. On
-commit bfdd9b0, ``make unseen CELLS=dfxtp_4 LIBERTY_DIR=build/swap_check
-JOB_KINDS="setup_rise setup_fall" JOBS=2`` reported both tables as MISS, at
-+316.9 ps and −317.1 ps at (1.37, 1.4) ns. All ten points missed, by 24 to
-317 ps. The six that lay more than 45 ps off, beyond three doublings of the
-6 ps bracket, were found from their cold brackets, and each job made 100
-transients.
+the searched one.
 
 .. list-table::
    :header-rows: 1
@@ -315,11 +303,26 @@ transients.
      - −1.500
      - 0.02, 0.03
 
+Every table is within the specification's 3 ps. The searches that the jobs
+of ``make lib`` made at the same points from cold brackets gave the same
+worst points, with errors that differ from these by at most 0.04 ps.
+
+A copy of the committed ``dfxtp_4.lib`` with the names ``rise_constraint``
+and ``fall_constraint`` of its ``setup_rising`` group exchanged, which is
+what the planted writer fault writes, was put in ``build/swap_check``. On
+commit bfdd9b0, ``make unseen CELLS=dfxtp_4 LIBERTY_DIR=build/swap_check
+JOB_KINDS="setup_rise setup_fall" JOBS=2`` reported both tables as MISS,
+with worst errors of 316.9 ps and −317.1 ps at (1.37, 1.4) ns. All ten
+points missed, by 24 to 317 ps. The six that lay more than 45 ps off, beyond
+three doublings of the 6 ps bracket, were found from their cold brackets,
+and each job made 100 transients.
+
 Refinement added index points to every table, mostly 0.1325 and 0.7071 ns of
 related slew, and both setup_fall tables used all 4 points of that axis
 (0.1325, 0.7071, 0.3571 and 0.0364 ns). The search at 0.01/0.01 ns and at
 1.5/1.5 ns moved by at most 0.078 ps at half the step, against 0.3 ps. The
-following table gives each job's work in the same run, in which 14 jobs
+following table gives each job's work in the ``make lib`` run of commit
+63767e4, in which 14 jobs
 shared 8 cores, so the wall times are longer than a job alone takes.
 
 .. list-table::
