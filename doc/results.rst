@@ -393,10 +393,11 @@ signoff compares constraints only roughly (section 4).
 
 The hold_rising ``fall_constraint`` table of both cells was searched at two
 points that its refinement had passed with midpoints held to 3 ps. The point
-(0.0141, 0.3908) ns of related and constrained slew lies inside the grid
-cell of 0.01 to 0.255 ns and 0.255 to 0.5 ns, and (0.01, 0.3775) ns is the
-arithmetic midpoint of the data interval 0.255 to 0.5 ns. Each search started from the committed
-table's value ±3 ps, as the unseen-point gate does. The runs were made on
+(0.0141, 0.3908) ns of related and constrained slew lies inside the cell of
+0.01 to 0.1325 ns and 0.255 to 0.5 ns of dfxtp_1's committed grid, and
+(0.01, 0.3775) ns is the arithmetic midpoint of the data interval 0.255 to
+0.5 ns. Each search started from the committed table's value ±3 ps, as the
+unseen-point gate does. The runs were made on
 commit 705d37b, on the files of ``liberty/tt`` that ``make lib`` wrote on
 commit 63767e4, with one command a cell::
 
