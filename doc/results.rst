@@ -75,6 +75,18 @@ of each job, from the ``step_check`` entry of its result. The script test
      - 0.00015 fF
      - 0.0102 fF
 
+From commit d1514b9 on, the step check covers more points (``doc/method.rst``,
+sections 3.1 and 4.1). Each clock-to-Q job adds the geometric midpoint of the
+first slew interval at the smallest load (0.01518 ns, 0.0005 pF) and a point
+off the grid and off its midpoints (0.01321 ns and 0.0007375 pF for dfxtp_4,
+0.0006894 pF for dfxtp_1), so that it checks 11 points of each of its four
+tables. Each setup and hold job searches
+four points again at half the step: 0.01/0.01 ns and 1.5/1.5 ns as before,
+the refinement midpoint 0.01/0.3775 ns and the unseen point 0.02/0.03 ns of
+related and constrained slew. The figures of those points come from the next
+``make lib``, which has not been run with that code, so the table above and
+the step figures of section 7 are those of the earlier points.
+
 The review of the step control ran all 49 grid points of dfxtp_4 and
 102 small-load midpoints at half the step, with no point past its bound, and
 found the job's step within 0.107 ps of a 0.25 ps reference at 14 points
@@ -235,10 +247,12 @@ whose rising delay at its largest load (0.162 pF) is the farthest.
 -----------------------------
 
 The constraint tables were written by ``make lib JOBS=8`` on commit 63767e4,
-and ``make unseen`` on the same results gave the worst error of each table at
-its five unseen points, as the following table lists. Every table is within
-the specification's 3 ps, and none missed its bound between grid points after
-refinement.
+with their midpoints held to 3 ps, and none missed that bound after
+refinement. The unseen-point gate (``doc/method.rst``, section 4.2) searched
+the committed files afresh with ``make unseen JOBS=4`` on commit 705d37b,
+which took 48 s on 4 jobs for the 8 tables (45 transients a table). The
+following table gives its report, with each error as the table's value less
+the searched one.
 
 .. list-table::
    :header-rows: 1
@@ -251,49 +265,64 @@ refinement.
    * - dfxtp_4
      - setup
      - rise
-     - +1.195
+     - +1.219
      - 0.18, 0.62
    * - dfxtp_4
      - setup
      - fall
-     - +1.873
+     - +1.875
      - 0.42, 0.09
    * - dfxtp_4
      - hold
      - rise
-     - +0.524
+     - +0.562
      - 0.42, 0.09
    * - dfxtp_4
      - hold
      - fall
-     - −1.430
+     - −1.406
      - 0.02, 0.03
    * - dfxtp_1
      - setup
      - rise
-     - +1.198
+     - +1.219
      - 0.18, 0.62
    * - dfxtp_1
      - setup
      - fall
-     - +2.070
+     - +2.062
      - 0.42, 0.09
    * - dfxtp_1
      - hold
      - rise
-     - +0.538
+     - +0.562
      - 0.42, 0.09
    * - dfxtp_1
      - hold
      - fall
-     - −1.492
+     - −1.500
      - 0.02, 0.03
+
+Every table is within the specification's 3 ps. The searches that the jobs
+of ``make lib`` made at the same points from cold brackets gave the same
+worst points, with errors that differ from these by at most 0.04 ps.
+
+A copy of the committed ``dfxtp_4.lib`` with the names ``rise_constraint``
+and ``fall_constraint`` of its ``setup_rising`` group exchanged, which is
+what the planted writer fault writes, was put in ``build/swap_check``. On
+commit bfdd9b0, ``make unseen CELLS=dfxtp_4 LIBERTY_DIR=build/swap_check
+JOB_KINDS="setup_rise setup_fall" JOBS=2`` reported both tables as MISS,
+with worst errors of 316.9 ps and −317.1 ps at (1.37, 1.4) ns. All ten
+points missed, by 24 to 317 ps. The six that lay more than 45 ps off, beyond
+three doublings of the 6 ps bracket, were found from their cold brackets,
+and each job made 100 transients.
 
 Refinement added index points to every table, mostly 0.1325 and 0.7071 ns of
 related slew, and both setup_fall tables used all 4 points of that axis
 (0.1325, 0.7071, 0.3571 and 0.0364 ns). The search at 0.01/0.01 ns and at
 1.5/1.5 ns moved by at most 0.078 ps at half the step, against 0.3 ps. The
-following table gives each job's work in the same run, in which 14 jobs
+following table gives each job's work in the ``make lib`` run of commit
+63767e4, in which 14 jobs
 shared 8 cores, so the wall times are longer than a job alone takes.
 
 .. list-table::
@@ -358,3 +387,104 @@ dfxtp_4's rising setup as 72.9 ps at 0.0005 pF and 62.9 ps at 0.0547 pF, so
 part of the difference is the load at which the kit judged pushout, which its
 file does not give. The kit's tables are no pass mark for constraints, and
 signoff compares constraints only roughly (section 4).
+
+7.1 Midpoints held to 1.5 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold_rising ``fall_constraint`` table of both cells was searched at two
+points that its refinement had passed with midpoints held to 3 ps. The point
+(0.0141, 0.3908) ns of related and constrained slew lies inside the cell of
+0.01 to 0.1325 ns and 0.255 to 0.5 ns of dfxtp_1's committed grid, and
+(0.01, 0.3775) ns is the arithmetic midpoint of the data interval 0.255 to
+0.5 ns. Each search started from the committed table's value ±3 ps, as the
+unseen-point gate does. The runs were made on
+commit 705d37b, on the files of ``liberty/tt`` that ``make lib`` wrote on
+commit 63767e4, with one command a cell::
+
+    build/cmake/sneakpulse flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_1 \
+      -job unseen_hold_fall -liberty liberty/tt/dfxtp_1.lib \
+      -points "{0.0141 0.3908} {0.01 0.3775}" -out build/probe/dfxtp_1-hold_fall.tcl
+
+Each run made 18 transients: a reference at each related slew and 8 a point.
+The following table gives the table's value, the search and the error, the
+table's value less the search. The errors are given to the search's last
+interval of 0.094 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Point (ns)
+     - Table (ps)
+     - Search (ps)
+     - Error (ps)
+   * - dfxtp_1
+     - 0.0141, 0.3908
+     - −194.11
+     - −196.73
+     - +2.63
+   * - dfxtp_1
+     - 0.01, 0.3775
+     - −190.25
+     - −193.06
+     - +2.81
+   * - dfxtp_4
+     - 0.0141, 0.3908
+     - −195.48
+     - −198.10
+     - +2.63
+   * - dfxtp_4
+     - 0.01, 0.3775
+     - −191.67
+     - −194.48
+     - +2.81
+
+Both points lie within 3 ps, so no table is left out for them, but the
+midpoint (0.01, 0.3775) ns misses the 1.5 ps that midpoints are now held to.
+The same commands after the next ``make lib`` give the figures of the new
+tables, and the ``transients`` of each result in
+``build/results/extracted/tt/`` beside the table of section 7 give what the
+change costs. That ``make lib`` has not been run yet.
+
+``make sample JOBS=6`` on commit 705d37b rebuilt dfxtp_4 with its midpoints
+held to 1.5 ps into ``build/liberty/extracted/tt``. Every constraint table
+used its 4 added points on both axes and still missed 1.5 ps, so all four
+were left out of that file. The following table gives each table's work and
+its worst midpoint beside the ``make lib`` run of section 7, from the
+``transients`` and ``refinement`` entries of the results. The sample's counts
+also hold the two points that the step check gained, about 35 transients a
+table. The clock-to-Q job made 304 transients against 300.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dfxtp_4 table
+     - Transients, midpoints at 3 ps
+     - Transients, midpoints at 1.5 ps
+     - Worst midpoint after refinement (ps)
+     - At (ns)
+   * - setup rise
+     - 1,641
+     - 3,476
+     - 2.188
+     - 0.19375, 0.7071
+   * - setup fall
+     - 1,829
+     - 3,669
+     - 2.188
+     - 1.25, 0.03025
+   * - hold rise
+     - 1,621
+     - 3,214
+     - 1.875
+     - 0.01, 1.2247
+   * - hold fall
+     - 1,338
+     - 3,223
+     - 2.031
+     - 1.2247, 0.02247
+   * - four tables
+     - 6,429
+     - 13,582
+     -
+     -
