@@ -477,6 +477,7 @@ RefineLimits constraint_refine_limits() {
   RefineLimits limits;
   limits.relative = 0;
   limits.floor = kMidpointBound;
+  limits.max_added_per_axis = 8;
   return limits;
 }
 
