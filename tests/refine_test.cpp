@@ -259,7 +259,13 @@ TEST(Refine, ConstraintLimitsHoldMidpointsToHalfTheUnseenBound) {
   EXPECT_EQ(limits.relative, 0);
   EXPECT_DOUBLE_EQ(limits.floor, 1.5e-3);
   EXPECT_DOUBLE_EQ(2 * kMidpointBound, kUnseenBound);
-  EXPECT_EQ(limits.max_added_per_axis, 4);
+  EXPECT_EQ(limits.max_added_per_axis, 8);
+  ASSERT_TRUE(limits.max_added_total.has_value());
+  EXPECT_EQ(*limits.max_added_total, 12);
+
+  // Clock-to-Q keeps the defaults: 4 an axis and no total
+  EXPECT_EQ(RefineLimits().max_added_per_axis, 4);
+  EXPECT_FALSE(RefineLimits().max_added_total.has_value());
 }
 
 TEST(Refine, ConstraintMidpointPastHalfTheBoundIsSearchedAndAdded) {
@@ -292,5 +298,129 @@ TEST(Refine, ConstraintMidpointPastHalfTheBoundIsSearchedAndAdded) {
       EXPECT_NEAR(result.added_2.front(), 0.3775, 1e-12);
     }
     EXPECT_TRUE(result.misses.empty()) << height;
+  }
+}
+
+// ----------------------------------------------------------------------------
+// Limits on the points added
+// ----------------------------------------------------------------------------
+namespace {
+
+// Kinks at the arithmetic midpoint of each interval of 1, 2, 3, ..., so each
+// kink needs exactly one added point. Slopes rise from 0.01 ns/ns by 5% a
+// kink, axis 2 half a step above axis 1, so every miss differs from the rest.
+struct Kinks {
+  int axis_1;
+  int axis_2;
+
+  std::vector<double> grid(int kinks) const {
+    std::vector<double> axis;
+    for (int k = 0; k <= std::max(kinks, 1); ++k) axis.push_back(1.0 + k);
+    return axis;
+  }
+  static double slope(int axis, int k) { return 0.01 * (1 + 0.05 * k + (axis == 2 ? 0.025 : 0)); }
+  double operator()(double x1, double x2) const {
+    double value = 0.1;
+    for (int k = 0; k < axis_1; ++k) value += kink(x1, 1.5 + k, slope(1, k));
+    for (int k = 0; k < axis_2; ++k) value += kink(x2, 1.5 + k, slope(2, k));
+    return value;
+  }
+  RefineResult refine(const RefineLimits &limits) const {
+    Kinks function = *this;
+    PointMeasure measure = [function](double x1, double x2) {
+      return PointValues{{"values", function(x1, x2)}};
+    };
+    return measure_and_refine(grid(axis_1), grid(axis_2), {"values"}, measure, limits);
+  }
+};
+
+// The smallest error a kink of the function leaves unrefined, ns
+double least_kink_error(int axis, int k) { return Kinks::slope(axis, k) / 4; }
+
+}  // namespace
+
+TEST(RefineLimits, EveryKinkMissesTheConstraintBound) {
+  // Unrefined, the least kink misses 1.5 ps at its midpoint
+  EXPECT_GT(least_kink_error(1, 0), kMidpointBound);
+  RefineLimits none = constraint_refine_limits();
+  none.max_added_per_axis = 0;
+  RefineResult result = Kinks{1, 0}.refine(none);
+  ASSERT_EQ(result.misses.size(), 1u);
+  EXPECT_NEAR(result.worst.at("values").error, least_kink_error(1, 0), 1e-12);
+}
+
+TEST(RefineLimits, AxisLimitJustReachedMeetsTheBound) {
+  RefineResult result = Kinks{8, 0}.refine(constraint_refine_limits());
+  EXPECT_EQ(result.added_1.size(), 8u);
+  EXPECT_TRUE(result.added_2.empty());
+  EXPECT_TRUE(result.misses.empty());
+}
+
+TEST(RefineLimits, AxisLimitJustPassedMissesAtTheLeastKink) {
+  RefineResult result = Kinks{9, 0}.refine(constraint_refine_limits());
+  EXPECT_EQ(result.added_1.size(), 8u);
+  ASSERT_EQ(result.misses, std::vector<std::string>{"values"});
+  const RefineError &worst = result.worst.at("values");
+  EXPECT_DOUBLE_EQ(worst.x1, 1.5);
+  EXPECT_NEAR(worst.error, least_kink_error(1, 0), 1e-12);
+}
+
+TEST(RefineLimits, TotalJustReachedMeetsTheBound) {
+  // 8 + 4 and 6 + 6 both need exactly 12 points
+  for (Kinks kinks : {Kinks{8, 4}, Kinks{6, 6}}) {
+    RefineResult result = kinks.refine(constraint_refine_limits());
+    EXPECT_EQ(result.added_1.size(), static_cast<size_t>(kinks.axis_1)) << kinks.axis_1;
+    EXPECT_EQ(result.added_2.size(), static_cast<size_t>(kinks.axis_2)) << kinks.axis_1;
+    EXPECT_TRUE(result.misses.empty()) << kinks.axis_1;
+  }
+}
+
+TEST(RefineLimits, TotalJustPassedMissesAtTheLeastKink) {
+  // 7 + 6 needs 13; the least kink of all, on axis 1, is the one left
+  RefineResult result = Kinks{7, 6}.refine(constraint_refine_limits());
+  EXPECT_EQ(result.added_1.size() + result.added_2.size(), 12u);
+  EXPECT_EQ(result.added_1.size(), 6u);
+  EXPECT_EQ(result.added_2.size(), 6u);
+  ASSERT_EQ(result.misses, std::vector<std::string>{"values"});
+  EXPECT_DOUBLE_EQ(result.worst.at("values").x1, 1.5);
+  EXPECT_NEAR(result.worst.at("values").error, least_kink_error(1, 0), 1e-12);
+}
+
+TEST(RefineLimits, EightAndEightStopAtTwelveAndListTheMiss) {
+  RefineResult result = Kinks{8, 8}.refine(constraint_refine_limits());
+  // The largest misses go first, and they alternate between the axes
+  EXPECT_EQ(result.added_1.size(), 6u);
+  EXPECT_EQ(result.added_2.size(), 6u);
+  EXPECT_EQ(result.index_1.size(), 15u);
+  EXPECT_EQ(result.index_2.size(), 15u);
+  ASSERT_EQ(result.misses, std::vector<std::string>{"values"});
+
+  // Two kinks are left on each axis, and the worst miss is the centre of the
+  // cell that holds the larger of each
+  const RefineError &worst = result.worst.at("values");
+  EXPECT_GT(worst.error, worst.bound);
+  EXPECT_DOUBLE_EQ(worst.x1, 2.5);
+  EXPECT_DOUBLE_EQ(worst.x2, 2.5);
+  EXPECT_NEAR(worst.error, least_kink_error(1, 1) + least_kink_error(2, 1), 1e-12);
+}
+
+TEST(RefineLimits, NoTotalAddsUpToEachAxisLimit) {
+  RefineLimits limits = constraint_refine_limits();
+  limits.max_added_total.reset();
+  RefineResult result = Kinks{8, 8}.refine(limits);
+  EXPECT_EQ(result.added_1.size(), 8u);
+  EXPECT_EQ(result.added_2.size(), 8u);
+  EXPECT_TRUE(result.misses.empty());
+}
+
+TEST(RefineLimits, NegativeTotalThrows) {
+  RefineLimits limits = constraint_refine_limits();
+  limits.max_added_total = -1;
+  try {
+    Kinks{1, 0}.refine(limits);
+    FAIL() << "a negative total was taken";
+  } catch (const Error &error) {
+    EXPECT_NE(std::string(error.what()).find("refinement limits are negative"), std::string::npos)
+        << error.what();
   }
 }

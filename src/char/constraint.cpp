@@ -478,6 +478,7 @@ RefineLimits constraint_refine_limits() {
   limits.relative = 0;
   limits.floor = kMidpointBound;
   limits.max_added_per_axis = 8;
+  limits.max_added_total = 12;
   return limits;
 }
 

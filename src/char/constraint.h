@@ -115,7 +115,8 @@ std::optional<double> predict_from(const std::map<std::pair<double, double>, dou
 // Fixed points off the grid, (related, constrained) in ns
 const std::vector<std::pair<double, double>> &unseen_points();
 
-// Absolute bound of kMidpointBound, at most 4 points an axis
+// Absolute bound of kMidpointBound, at most 8 points an axis and 12 in all,
+// so a table never holds more than 121 grid points
 RefineLimits constraint_refine_limits();
 
 // A larger skew passes, so the point lies within bound of the lookup exactly

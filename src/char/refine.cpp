@@ -229,7 +229,8 @@ RefineResult measure_and_refine(const std::vector<double> &index_1,
   check_axis(index_1, 1);
   check_axis(index_2, 2);
   if (names.empty()) throw Error("no table names to measure");
-  if (limits.max_added_per_axis < 0 || !(limits.relative >= 0) || !(limits.floor >= 0))
+  if (limits.max_added_per_axis < 0 || (limits.max_added_total && *limits.max_added_total < 0) ||
+      !(limits.relative >= 0) || !(limits.floor >= 0))
     throw Error("refinement limits are negative");
   if (check && limits.relative != 0)
     throw Error("a midpoint check needs an absolute bound, and the relative one is not zero");
@@ -253,6 +254,7 @@ RefineResult measure_and_refine(const std::vector<double> &index_1,
 
     int added[3] = {0, static_cast<int>(result.added_1.size()),
                     static_cast<int>(result.added_2.size())};
+    if (limits.max_added_total && added[1] + added[2] >= *limits.max_added_total) break;
     std::vector<Candidate> candidates;
     for (size_t k = 0; k < points.size(); ++k) {
       const Midpoint &point = points[k];

@@ -27,8 +27,11 @@ using RefineProgress = std::function<void(int done, int left)>;
 using PointCheck = std::function<std::optional<PointValues>(
     double x1, double x2, const PointValues &lookup, const PointValues &bound)>;
 
+// A total of added points bounds a table's run time; without one, the
+// per-axis limit alone applies
 struct RefineLimits {
   int max_added_per_axis = 4;
+  std::optional<int> max_added_total;
   double relative = 0.05;   // share of the simulated value
   double floor = 0.002;     // in table units (2 ps in ns)
 };
@@ -66,7 +69,7 @@ struct RefineResult {
 // Measures the whole grid, then checks the geometric and arithmetic midpoint
 // of every interval (on each grid line of the other axis, and at cell
 // centres) against lookup. A miss adds its off-grid coordinate as an index
-// point, worst miss first, up to the per-axis limit.
+// point, worst miss first, up to the per-axis and total limits.
 RefineResult measure_and_refine(const std::vector<double> &index_1,
                                 const std::vector<double> &index_2,
                                 const std::vector<std::string> &names,
