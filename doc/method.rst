@@ -272,8 +272,8 @@ The table starts on the kit's 7 by 7 grid of clock slew and Q load. Its value
 at the geometric and the arithmetic midpoint of every interval is then
 simulated directly. Where the interpolated value misses 5% or 2 ps, the
 specification's bound, the midpoint becomes an index point and its whole row
-or column is simulated, with at most 4 points added per axis. A table that
-still misses is left out of the written library and listed by name with its
+or column is simulated, with at most 4 points added per axis and no limit on
+their total. A table that still misses is left out of the written library and listed by name with its
 measured error.
 
 Pin capacitance is charge over swing. The charge that the pin's source
@@ -351,9 +351,11 @@ specification's 3 ps, by two transients each. The lookup L is tried at
 L − 1.5 ps and L + 1.5 ps, and because a larger skew passes, the point lies
 within the bound exactly when the first fails and the second passes. Only a
 midpoint that misses is searched in full, and it then becomes an index point
-as in the clock-to-Q table, at most 4 an axis. The other half of the 3 ps is
-left for points between the checked midpoints and for the offset between
-this testbench and another, which the architecture (section 3) puts at about
+as in the clock-to-Q table, at most 8 on one axis and 12 in all. A table
+therefore never holds more than 121 grid points (11 by 11, or 13 by 9), which
+bounds the run time of one job, because the transients grow with the product
+of the two axes. The other half of the 3 ps is left for points between the
+checked midpoints and for the offset between this testbench and another, which the architecture (section 3) puts at about
 1.3 ps on dfxtp_1's hold fall table. On that committed table, which was
 built with its midpoints held to 3 ps, this method's own search found 2.8 ps
 at the arithmetic midpoint (0.01, 0.3775) ns of the data interval 0.255 to
@@ -361,18 +363,61 @@ at the arithmetic midpoint (0.01, 0.3775) ns of the data interval 0.255 to
 A table that still misses 1.5 ps after its added points is left out of the
 written library (section 6).
 
-Five fixed points that lie off the starting grid and off all of its
-midpoints, (0.02, 0.03), (0.18, 0.62), (0.42, 0.09), (0.9, 1.1) and
-(1.37, 1.4) ns of related and constrained slew, are searched from cold
-brackets after the table is final. The writer holds the table to them, and
-``make unseen`` searches them again on the written file (section 4.2).
+Each table has five unseen points, taken from its own final grid. Five
+anchors, (0.02, 0.03), (0.18, 0.62), (0.42, 0.09), (0.9, 1.1) and
+(1.37, 1.4) ns of related and constrained slew, each pick the cell of the
+grid that holds them. The point is placed at 0.7 of the cell's related
+interval and at 0.65 of its constrained interval, both linear fractions.
+Both midpoints of an interval lie at fractions of at most 0.5 (the
+arithmetic one at 0.5, the geometric one at 1/(1 + sqrt(r)) for an interval
+whose ends have the ratio r). Every point is therefore at least 0.15 of its
+interval from each checked midpoint and 0.3 from each grid line. A curvature
+along one axis leaves a bilinear error proportional to t(1 − t) at the
+fraction t, so the points see 84% and 91% of the error at the arithmetic
+midpoint.
 
-The step check repeats four searches of every table at half the step. They
-are at the first and the last grid point (0.01, 0.01 and 1.5, 1.5 ns), at the
-arithmetic midpoint of the second constrained interval at the first related
-slew (0.01, 0.3775 ns, the refinement midpoint above), and at the first unseen
-point (0.02, 0.03 ns). A midpoint that two transients decided is searched at
-the job's step first, from a warm bracket around its lookup. Each half-step
+An anchor that falls in a cell that an earlier anchor holds moves up the
+related axis to the next free cell, and from the top cell down to the
+nearest free one. An anchor outside the grid takes the nearest end cell. An
+axis of fewer than two points, or a column with no free cell left, is an
+error. No two anchors share a cell of the starting grid, and added index
+points only split cells, so the rule acts only on grids coarser than the
+starting one. The following table gives the points of the starting grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Anchor (ns)
+     - Cell (ns)
+     - Unseen point (ns)
+   * - 0.02, 0.03
+     - 0.01 to 0.255, 0.01 to 0.255
+     - 0.1815, 0.16925
+   * - 0.18, 0.62
+     - 0.01 to 0.255, 0.5 to 1.0
+     - 0.1815, 0.825
+   * - 0.42, 0.09
+     - 0.255 to 0.5, 0.01 to 0.255
+     - 0.4265, 0.16925
+   * - 0.9, 1.1
+     - 0.5 to 1.0, 1.0 to 1.5
+     - 0.85, 1.325
+   * - 1.37, 1.4
+     - 1.0 to 1.5, 1.0 to 1.5
+     - 1.35, 1.325
+
+The job searches its points from cold brackets after the table is final. The
+writer holds the table to them within 3 ps, and it stops on a result whose
+points are not those of the grid that it writes. ``make unseen`` searches
+the same points again on the written file (section 4.2).
+
+The step check repeats four searches of every table at half the step, all
+on the final grid. They are at the first and the last grid point (0.01, 0.01
+and 1.5, 1.5 ns), at the arithmetic midpoint of the second constrained
+interval at the first related slew (0.01, 0.3775 ns on the starting grid),
+and at the first unseen point (0.1815, 0.16925 ns on the starting grid). A
+midpoint that two transients decided is searched at the job's step first,
+from a warm bracket around its lookup. Each half-step
 search starts from a warm bracket around the job's value, and the two must
 agree within 0.3 ps, a tenth of the bound. The pulse-width job repeats its
 first and last slew at half the step for both levels. It has no midpoints
@@ -382,13 +427,15 @@ and no unseen points, so its step check has no such points to add.
 ---------------------
 
 ``make unseen`` holds every setup and hold table of the Liberty files in a
-folder to fresh ngspice searches at the five unseen points, within the
-specification's 3 ps. The folder is ``liberty/<corner>`` unless
-``LIBERTY_DIR`` names another, so the gate judges the committed library,
-including the cells that CI does not characterise again. Each table is read
-from its file with the project's own Liberty reader. Each table is one job
-with one ngspice worker, listed in a make file by ``flow/unseen_jobs.tcl``
-and run with ``make -j JOBS``. Its result is written under
+folder to fresh ngspice searches at the table's five unseen points, within
+the specification's 3 ps. The job takes the points from ``index_1`` and
+``index_2`` of the written table by the rule of section 4.1, so it searches
+the points that the characterisation job searched. The folder is
+``liberty/<corner>`` unless ``LIBERTY_DIR`` names another, so the gate
+judges the committed library, including the cells that CI does not
+characterise again. Each table is read from its file with the project's own
+Liberty reader. Each table is one job with one ngspice worker, listed in a
+make file by ``flow/unseen_jobs.tcl`` and run with ``make -j JOBS``. Its result is written under
 ``build/unseen/<kind>-<corner>/<folder>/<cell>/``.
 
 At each point the job measures the reference clock-to-Q at the related slew
@@ -405,9 +452,10 @@ and 8 a point.
 ``flow/check_unseen.tcl`` then prints one row a table, with its worst error,
 the point and PASS or MISS, and exits with 1 on any miss. A table that the
 file's banner or ``left_out.txt`` names as left out counts as a miss. A
-missing Liberty file or table, a garbled table, a missing result and a
-result whose lookups differ from the file's, because it was made from
-another table, stop the report with the file named. The following table
+missing Liberty file or table, a garbled table, a missing result, a result
+whose points are not the unseen points of the table's grid and a result
+whose lookups differ from the file's, because it was made from another
+table, stop the report with the file named. The following table
 gives the variables of ``make unseen``.
 
 .. list-table::

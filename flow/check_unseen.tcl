@@ -44,8 +44,8 @@ proc same_number {a b} {
 # One job's result
 # ----------------------------------------------------------------------------
 # Points {related constrained lookup simulated error_ps verdict}, each checked
-# against the table as it is written now, so that a result of an older table
-# is refused
+# against the table as it is written now, at the unseen points of its grid, so
+# that a result of an older table is refused
 proc read_result {path entry} {
     if {![file isfile $path]} { error "$path is missing (make unseen writes it)" }
     set text [result_text [unseen_read_text $path]]
@@ -57,7 +57,7 @@ proc read_result {path entry} {
     set expected [dict create kind unseen_[dict get $entry job] corner $::corner netlist $::kind \
                       cell [dict get $entry cell] timing_type [dict get $entry timing_type] \
                       related [dict get $entry related] pin [dict get $entry pin] \
-                      edge [dict get $entry edge] table [dict get $entry table] point_set fixed \
+                      edge [dict get $entry edge] table [dict get $entry table] point_set grid \
                       bound_ps 3]
     dict for {key value} $expected {
         if {[dict get $text $key] ne $value} {
@@ -71,12 +71,12 @@ proc read_result {path entry} {
 
     set points [dict get $text points]
     if {[catch {llength $points}]} { error "$path: key points: not a well-formed Tcl list" }
-    set fixed [unseen_points]
-    if {[llength $points] != [llength $fixed]} {
-        error "$path: key points: holds [llength $points] points, the gate has [llength $fixed]"
+    set grid [unseen_points [dict get $entry index_1] [dict get $entry index_2]]
+    if {[llength $points] != [llength $grid]} {
+        error "$path: key points: holds [llength $points] points, the grid of $library has [llength $grid]"
     }
     set index 0
-    foreach point $points want $fixed {
+    foreach point $points want $grid {
         set where "$path: key points, point $index"
         if {[catch {llength $point} size]} { error "$where: not a well-formed Tcl list" }
         if {$size != 6} {
@@ -88,7 +88,7 @@ proc read_result {path entry} {
         }
         if {$verdict ni {PASS MISS}} { error "$where: verdict '$verdict' is not PASS or MISS" }
         if {![same_number $related [lindex $want 0]] || ![same_number $constrained [lindex $want 1]]} {
-            error "$where: ($related, $constrained) is not the gate's point ([join $want {, }])"
+            error "$where: ($related, $constrained) is not the unseen point ([join $want {, }]) of the grid in $library"
         }
         set now [lookup_table -index_1 [dict get $entry index_1] -index_2 [dict get $entry index_2] \
                      -values [dict get $entry values] -at [list $related $constrained]]

@@ -195,12 +195,15 @@ TEST(ConstraintVerdict, ZeroPushoutLimitIsAnError) {
 
 TEST(ConstraintVerdict, UnseenPointsLieOffTheGridAndItsMidpoints) {
   // The starting grid with the geometric and arithmetic midpoint of each interval
-  std::vector<double> avoided{0.01, 0.255, 0.5, 1.0, 1.5};
+  const std::vector<double> grid{0.01, 0.255, 0.5, 1.0, 1.5};
+  std::vector<double> avoided = grid;
   for (size_t i = 0; i + 1 < 5; ++i) {
     avoided.push_back(std::sqrt(avoided[i] * avoided[i + 1]));
     avoided.push_back(0.5 * (avoided[i] + avoided[i + 1]));
   }
-  for (const auto &[related, constrained] : unseen_points())
+  auto points = unseen_points(grid, grid);
+  ASSERT_EQ(points.size(), 5u);
+  for (const auto &[related, constrained] : points)
     for (double value : {related, constrained})
       for (double point : avoided) EXPECT_GT(std::fabs(value / point - 1), 0.05) << value << " " << point;
 }
@@ -241,17 +244,45 @@ TEST(ConstraintStepPoints, GridCornersAMidpointAndAnUnseenPoint) {
   // The arithmetic midpoint of 0.255 and 0.5 at the first related slew
   EXPECT_EQ(points[2].first, 0.01);
   EXPECT_NEAR(points[2].second, 0.3775, 1e-12);
-  EXPECT_EQ(points[3], unseen_points().front());
+
+  // The first unseen point, at 0.7 and 0.65 of the first cell
+  EXPECT_EQ(points[3], unseen_points(grid, grid).front());
+  EXPECT_NEAR(points[3].first, 0.1815, 1e-12);
+  EXPECT_NEAR(points[3].second, 0.16925, 1e-12);
+}
+
+TEST(ConstraintStepPoints, TakenFromTheFinalGrid) {
+  // dfxtp_4's hold rise grid of the exp results, where 0.3775 became an index
+  // point, so the step check's midpoint moves to the second interval's own
+  const std::vector<double> related{0.01, 0.07125, 0.1325, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.5};
+  const std::vector<double> constrained{0.01, 0.07125, 0.1325, 0.255, 0.3775, 0.5, 0.7071067812, 1, 1.224744871,
+                                        1.5};
+  auto points = constraint_step_points(related, constrained);
+  ASSERT_EQ(points.size(), 4u);
+  EXPECT_EQ(points[1], std::make_pair(1.5, 1.5));
+  EXPECT_NEAR(points[2].second, 0.101875, 1e-12);
+  EXPECT_EQ(points[3], unseen_points(related, constrained).front());
+  EXPECT_NEAR(points[3].first, 0.01 + 0.7 * 0.06125, 1e-12);
+  EXPECT_NEAR(points[3].second, 0.01 + 0.65 * 0.06125, 1e-12);
 }
 
 TEST(ConstraintStepPoints, ShortAxesAndAnEmptyOne) {
-  auto two = constraint_step_points({0.01, 1.5}, {0.01, 1.5});
+  // Two constrained points hold one interval, and five related cells take
+  // the five unseen points
+  auto two = constraint_step_points({0.01, 0.255, 0.5, 1.0, 1.25, 1.5}, {0.01, 1.5});
   ASSERT_EQ(two.size(), 4u);
   EXPECT_NEAR(two[2].second, 0.755, 1e-12);
-  auto one = constraint_step_points({0.01}, {0.01});
-  ASSERT_EQ(one.size(), 2u);
-  EXPECT_EQ(one[1], unseen_points().front());
-  EXPECT_THROW(constraint_step_points({}, {0.01}), Error);
+  for (const auto &[related, constrained] :
+       {std::make_pair(std::vector<double>{0.01}, std::vector<double>{0.01, 1.5}),
+        std::make_pair(std::vector<double>{0.01, 1.5}, std::vector<double>{}),
+        std::make_pair(std::vector<double>{}, std::vector<double>{0.01})}) {
+    try {
+      constraint_step_points(related, constrained);
+      FAIL() << "an axis of fewer than two points was taken";
+    } catch (const Error &error) {
+      EXPECT_NE(std::string(error.what()).find("has fewer than two points"), std::string::npos) << error.what();
+    }
+  }
 }
 
 // ----------------------------------------------------------------------------
@@ -270,9 +301,9 @@ TEST(UnseenTable, PointOnTheWrittenIndexIsRefusedBeforeAnyRun) {
   table.index2 = {0.01, 0.5, 1.5};
   table.values = {{0.07, 0.1, 0.2}, {0.07, 0.1, 0.2}, {0.05, 0.08, 0.15}};
 
-  // The first fixed point has a related slew of 0.02 ns, which the table holds
+  // The first anchor has a related slew of 0.02 ns, which the table holds
   try {
-    run_unseen(setup, arc, table, unseen_points(), true);
+    run_unseen(setup, arc, table, unseen_anchors(), true);
     FAIL() << "a point on index_1 was taken as unseen";
   } catch (const Error &error) {
     std::string message = error.what();
@@ -284,7 +315,7 @@ TEST(UnseenTable, PointOnTheWrittenIndexIsRefusedBeforeAnyRun) {
   table.index1 = {0.01, 0.5, 1.5};
   table.index2 = {0.01, 0.62, 1.5};
   try {
-    run_unseen(setup, arc, table, unseen_points(), true);
+    run_unseen(setup, arc, table, unseen_anchors(), true);
     FAIL() << "a point on index_2 was taken as unseen";
   } catch (const Error &error) {
     EXPECT_NE(std::string(error.what()).find("point 1 (related 0.18 ns constrained 0.62 ns) lies on index_2"),

@@ -409,13 +409,13 @@ TEST(LibertyWriter, CellWithEveryArcLeftOutIsNotWritten) {
                                        "0.3775 ns, 0.0775 ns (bound 2 ps)"),
               std::string::npos)
         << left_out.lines()[1];
-    EXPECT_NE(left_out.lines()[2].find("unseen point error 3.01 ps at 0.37 ns, 0.7 ns (bound 3 ps)"),
+    EXPECT_NE(left_out.lines()[2].find("unseen point error 3.01 ps at 0.1815 ns, 0.825 ns (bound 3 ps)"),
               std::string::npos)
         << left_out.lines()[2];
-    EXPECT_NE(left_out.lines()[3].find("unseen point error -4 ps at 0.62 ns, 1.2 ns"), std::string::npos)
+    EXPECT_NE(left_out.lines()[3].find("unseen point error -4 ps at 0.85 ns, 1.325 ns"), std::string::npos)
         << left_out.lines()[3];
     EXPECT_NE(left_out.lines()[4].find("refinement error 2.6 ps at 1.25 ns, 0.75 ns (bound 2 ps); unseen point "
-                                       "error 3.5 ps at 0.62 ns, 1.2 ns"),
+                                       "error 3.5 ps at 0.85 ns, 1.325 ns"),
               std::string::npos)
         << left_out.lines()[4];
   }
@@ -621,8 +621,8 @@ TEST(LibertyWriter, ImpossibleResultsNameFileKeyAndRemake) {
        "key pins D rise_capacitance: -0.0016219 pF is not positive"},
       {edit(setup, "{0.061551 0.0726005", "{nan 0.0726005"),
        "key values row 0 value 0 (0.01 ns, 0.01 ns): nan is not finite"},
-      {edit(hold, "{0.05 0.12 -0.060254}", "{0.05 0.12 -Inf}"), "key unseen point 0: -Inf is not finite"},
-      {edit(setup, "{0.05 0.12 0.06176}", "{0.05 0.12 NaN}"), "key unseen point 0: NaN is not finite"},
+      {edit(hold, "{0.1815 0.16925 -0.05011113}", "{0.1815 0.16925 -Inf}"), "key unseen point 0: -Inf is not finite"},
+      {edit(setup, "{0.1815 0.16925 0.05238844}", "{0.1815 0.16925 NaN}"), "key unseen point 0: NaN is not finite"},
       {edit(setup, "reference {0.31121", "reference {inf"), "key reference value 0 (0.01 ns): inf is not finite"},
       {edit(width, "high {0.2105", "high {NaN"), "key high value 0 (0.01 ns): NaN is not finite"},
       {edit(width, "low {0.1504", "low {-0.1504"),
@@ -913,7 +913,7 @@ TEST(LibertyWriter, UnseenBoundJustPastBothWays) {
     char error[40];
     std::snprintf(error, sizeof error, "unseen point error %.4g ps", item.error_ps);
     const std::string line = "dfxtp_4 tt_025C_1v80: arc CLK to D setup_rising fall_constraint left out, " +
-                             std::string(error) + " at 0.37 ns, 0.7 ns (bound 3 ps)";
+                             std::string(error) + " at 0.1815 ns, 0.825 ns (bound 3 ps)";
     EXPECT_EQ(written.left_out[0], line);
     EXPECT_EQ(written.left_out_keys.at(0), "dfxtp_4/D/setup_rising/fall_constraint");
     EXPECT_NE(written.text.find("Left out: " + line), std::string::npos);
@@ -999,32 +999,48 @@ TEST(LibertyWriter, UnseenWorstInBothOrders) {
   EXPECT_NE(error_of([&] { unseen_worst(table, {}); }).find("no unseen point"), std::string::npos);
 }
 
-TEST(LibertyWriter, UnseenPointOnTheGridFails) {
+TEST(LibertyWriter, UnseenPointsOtherThanTheGridsFail) {
   ResultText setup = tt_texts("dfxtp_4")[text_of_kind("setup_rise.tcl")];
+  const std::string block = "unseen {\n"
+                            "    {0.1815 0.16925 0.05238844}\n"
+                            "    {0.1815 0.825 0.08608737}\n"
+                            "    {0.4265 0.16925 0.0312531}\n"
+                            "    {0.925 1.325 0.05273125}\n"
+                            "    {1.35 1.325 0.0176125}\n"
+                            "}\n";
   struct Case {
     std::string from;
     std::string to;
     std::string message;
   };
   const std::vector<Case> cases = {
-      {"{0.37 0.7 0.06459}", "{0.75 0.7 0.06459}",
-       "key unseen point 1: related transition 0.75 is on index_1, so it is not unseen"},
-      {"{0.37 0.7 0.06459}", "{0.37 0.5 0.06459}",
-       "key unseen point 1: constrained transition 0.5 is on index_2, so it is not unseen"},
-      {"{0.05 0.12 0.06176}", "{0.05 0.12}", "key unseen point 0: holds 2 values, needs related, constrained"},
-      {"{0.05 0.12 0.06176}", "{0.05 0.12 0.06l76}", "key unseen point 0: '0.06l76' is not a number"},
-      {"{0.05 0.12 0.06176}", "{0.05 -0.12 0.06176}", "key unseen point 0: a transition is not positive"},
+      // The five anchors, as a job wrote them before the points came from the grid
+      {block, "unseen {{0.02 0.03 0.07} {0.18 0.62 0.08} {0.42 0.09 0.03} {0.9 1.1 0.05} {1.37 1.4 0.02}}\n",
+       "key unseen point 0: (0.02, 0.03) is not the grid's unseen point (0.1815, 0.16925)"},
+      // The points of the grid before 0.75 was added
+      {"{0.925 1.325 ", "{0.85 1.325 ", "key unseen point 3: (0.85, 1.325) is not the grid's unseen point (0.925, 1.325)"},
+      {"{0.4265 0.16925 ", "{0.5 0.16925 ", "key unseen point 2: (0.5, 0.16925) is not the grid's unseen point (0.4265, 0.16925)"},
+      {"{0.1815 0.825 ", "{0.1815 0.8251 ", "key unseen point 1: (0.1815, 0.8251) is not the grid's unseen point (0.1815, 0.825)"},
+      {"    {1.35 1.325 0.0176125}\n", "", "key unseen: holds 4 points, the grid has 5"},
+      {"{0.1815 0.16925 0.05238844}", "{0.1815 0.16925}", "key unseen point 0: holds 2 values, needs related, constrained"},
+      {"{0.1815 0.16925 0.05238844}", "{0.1815 0.16925 0.05z38844}", "key unseen point 0: '0.05z38844' is not a number"},
+      {"{0.1815 0.16925 0.05238844}", "{0.1815 -0.16925 0.05238844}", "key unseen point 0: a transition is not positive"},
   };
   for (const Case &item : cases) {
     ResultText text = setup;
     text.text = replaced(text.text, item.from, item.to);
     std::string message = error_of([&] { parse_results({text}); });
-    EXPECT_NE(message.find(setup.source + ": " + item.message), std::string::npos) << message;
+    EXPECT_EQ(message.rfind(setup.source + ": " + item.message, 0), 0u) << message;
   }
 
+  // A result of another grid is remade, not mended
+  ResultText other = setup;
+  other.text = replaced(other.text, "{0.925 1.325 ", "{0.85 1.325 ");
+  EXPECT_NE(error_of([&] { parse_results({other}); }).find("remake it from the project root with: rm " + setup.source),
+            std::string::npos);
+
   ResultText empty = setup;
-  size_t at = empty.text.find("unseen {");
-  empty.text = empty.text.substr(0, at) + "unseen {}\n";
+  empty.text = replaced(empty.text, block, "unseen {}\n");
   EXPECT_NE(error_of([&] { parse_results({empty}); }).find(setup.source + ": key unseen: holds no point"),
             std::string::npos);
 }

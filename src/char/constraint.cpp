@@ -266,12 +266,6 @@ Verdict judge_capture(const Waveform &clock, const Waveform &q, const Constraint
   return verdict;
 }
 
-const std::vector<std::pair<double, double>> &unseen_points() {
-  static const std::vector<std::pair<double, double>> points{
-      {0.02, 0.03}, {0.18, 0.62}, {0.42, 0.09}, {0.9, 1.1}, {1.37, 1.4}};
-  return points;
-}
-
 namespace {
 
 // ----------------------------------------------------------------------------
@@ -490,17 +484,12 @@ bool within_bound(const PassRule &rule, double lookup, double bound) {
 
 std::vector<std::pair<double, double>> constraint_step_points(const std::vector<double> &related,
                                                               const std::vector<double> &constrained) {
-  if (related.empty() || constrained.empty())
-    throw Error("step check points: a constraint grid axis is empty");
-  std::vector<std::pair<double, double>> points{{related.front(), constrained.front()}};
-  if (related.size() > 1 || constrained.size() > 1)
-    points.push_back({related.back(), constrained.back()});
-  if (constrained.size() > 1) {
-    size_t low = constrained.size() > 2 ? 1 : 0;
-    points.push_back({related.front(), 0.5 * (constrained[low] + constrained[low + 1])});
-  }
-  points.push_back(unseen_points().front());
-  return points;
+  std::pair<double, double> unseen = unseen_points(related, constrained).front();
+  size_t low = constrained.size() > 2 ? 1 : 0;
+  return {{related.front(), constrained.front()},
+          {related.back(), constrained.back()},
+          {related.front(), 0.5 * (constrained[low] + constrained[low + 1])},
+          unseen};
 }
 
 ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc) {
@@ -554,8 +543,16 @@ ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc)
   for (double related : result.table.index_1)
     result.reference.push_back(arcs.reference(related, false) / nano);
 
-  // Unseen points, from cold brackets
-  for (const auto &[related, constrained] : unseen_points()) {
+  // Unseen points of the final grid, from cold brackets
+  std::vector<std::pair<double, double>> unseen;
+  std::vector<std::pair<double, double>> step_points;
+  try {
+    unseen = unseen_points(result.table.index_1, result.table.index_2);
+    step_points = constraint_step_points(result.table.index_1, result.table.index_2);
+  } catch (const Error &error) {
+    worker.pass_on(arcs.name() + ", unseen points", error);
+  }
+  for (const auto &[related, constrained] : unseen) {
     double value = arcs.search(related, constrained, nullptr, false).value;
     result.unseen.push_back({related, constrained, value});
     std::printf("%s: unseen point %s: %s ns\n", setup.job.c_str(),
@@ -563,8 +560,8 @@ ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc)
     std::fflush(stdout);
   }
 
-  // Fixed points again at half the step. A point not searched at the job's
-  // step yet, such as a midpoint decided by two runs, is searched first.
+  // Step check points again at half the step. A point not searched at the
+  // job's step yet, such as a midpoint decided by two runs, is searched first.
   const Table2D &table = result.table.tables.at("values");
   auto full_step = [&](double related, double constrained) {
     auto found = solved.find({related, constrained});
@@ -577,8 +574,7 @@ ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc)
     return value;
   };
   result.step_check.control = StepControl().describe();
-  for (const auto &[related, constrained] :
-       constraint_step_points(arc.related_slews, arc.constrained_slews)) {
+  for (const auto &[related, constrained] : step_points) {
     double value = full_step(related, constrained);
     double halved = arcs.search(related, constrained, &value, true).value;
     std::string figure = std::string(edge_word(arc.data_rises)) + "_constraint at " +
@@ -692,7 +688,7 @@ UnseenTableResult run_unseen(const JobSetup &setup, const ConstraintArc &arc, co
 }
 
 std::string unseen_dict(const ConstraintArc &arc, const std::string &liberty,
-                        const UnseenTableResult &result, bool fixed) {
+                        const UnseenTableResult &result, bool grid) {
   std::ostringstream out;
   out << "timing_type " << arc.timing_type << "\n";
   out << "related " << arc.related << "\n";
@@ -701,7 +697,7 @@ std::string unseen_dict(const ConstraintArc &arc, const std::string &liberty,
   out << "liberty {" << liberty << "}\n";
   out << "table " << edge_word(arc.data_rises) << "_constraint\n";
   out << "bound_ps " << number(kUnseenBound * 1000, "%.4g") << "\n";
-  out << "point_set " << (fixed ? "fixed" : "given") << "\n";
+  out << "point_set " << (grid ? "grid" : "given") << "\n";
 
   // related, constrained, lookup and simulated in ns, error in ps, verdict
   out << "points {";

@@ -112,9 +112,6 @@ struct ConstraintArc {
 std::optional<double> predict_from(const std::map<std::pair<double, double>, double> &solved,
                                    double x1, double x2);
 
-// Fixed points off the grid, (related, constrained) in ns
-const std::vector<std::pair<double, double>> &unseen_points();
-
 // Absolute bound of kMidpointBound, at most 8 points an axis and 12 in all,
 // so a table never holds more than 121 grid points
 RefineLimits constraint_refine_limits();
@@ -123,9 +120,10 @@ RefineLimits constraint_refine_limits();
 // when lookup - bound fails and lookup + bound passes (two runs)
 bool within_bound(const PassRule &rule, double lookup, double bound);
 
-// Points run again at half the step, (related, constrained) in ns: the first
-// and last grid point, the arithmetic midpoint of the second constrained
-// interval at the first related slew, and the first unseen point
+// Points of the final grid run again at half the step, (related,
+// constrained) in ns: the first and last grid point, the arithmetic midpoint
+// of the second constrained interval at the first related slew, and the first
+// unseen point
 std::vector<std::pair<double, double>> constraint_step_points(const std::vector<double> &related,
                                                               const std::vector<double> &constrained);
 
@@ -167,9 +165,9 @@ struct UnseenTableResult {
 // off_grid, a point on an index value of the table is an error.
 UnseenTableResult run_unseen(const JobSetup &setup, const ConstraintArc &arc, const Table2D &table,
                              const std::vector<std::pair<double, double>> &points, bool off_grid);
-// point_set is fixed for the points of unseen_points(), else given
+// point_set is grid for the unseen points of the table's own grid, else given
 std::string unseen_dict(const ConstraintArc &arc, const std::string &liberty,
-                        const UnseenTableResult &result, bool fixed);
+                        const UnseenTableResult &result, bool grid);
 
 // A point lies on an index value within a relative 1e-9
 bool on_index(const std::vector<double> &index, double value);

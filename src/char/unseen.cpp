@@ -4,12 +4,96 @@
 #include "char/unseen.h"
 
 #include <cmath>
+#include <cstdio>
 #include <map>
 #include <memory>
+#include <set>
 
 #include "common/error.h"
 
 namespace sneakpulse {
+
+namespace {
+
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.10g", value);
+  return text;
+}
+
+void check_index(const std::vector<double> &index, const std::string &name) {
+  if (index.size() < 2)
+    throw Error("unseen points: " + name + " has fewer than two points, and a cell needs an interval on "
+                "each axis");
+  for (size_t i = 0; i < index.size(); ++i) {
+    if (!std::isfinite(index[i]))
+      throw Error("unseen points: " + name + " point " + std::to_string(i) + " is not finite");
+    if (i && !(index[i] > index[i - 1]))
+      throw Error("unseen points: " + name + " point " + std::to_string(i) + " (" + number(index[i]) +
+                  ") does not increase");
+  }
+}
+
+// Lower grid index of the interval that holds value
+size_t interval_of(const std::vector<double> &index, double value) {
+  size_t low = 0;
+  while (low + 2 < index.size() && index[low + 1] <= value) ++low;
+  return low;
+}
+
+double at_fraction(const std::vector<double> &index, size_t low, double fraction) {
+  return index[low] + fraction * (index[low + 1] - index[low]);
+}
+
+}  // namespace
+
+const std::vector<std::pair<double, double>> &unseen_anchors() {
+  static const std::vector<std::pair<double, double>> anchors{
+      {0.02, 0.03}, {0.18, 0.62}, {0.42, 0.09}, {0.9, 1.1}, {1.37, 1.4}};
+  return anchors;
+}
+
+std::vector<UnseenCell> unseen_cells(const std::vector<double> &index_1,
+                                     const std::vector<double> &index_2) {
+  check_index(index_1, "index_1");
+  check_index(index_2, "index_2");
+  size_t cells_1 = index_1.size() - 1;
+
+  std::vector<UnseenCell> cells;
+  std::set<std::pair<size_t, size_t>> held;
+  const auto &anchors = unseen_anchors();
+  for (size_t k = 0; k < anchors.size(); ++k) {
+    size_t own = interval_of(index_1, anchors[k].first);
+    size_t column = interval_of(index_2, anchors[k].second);
+
+    // Own cell, then up the related axis, then down from it
+    std::vector<size_t> order;
+    for (size_t i = own; i < cells_1; ++i) order.push_back(i);
+    for (size_t i = own; i-- > 0;) order.push_back(i);
+    bool placed = false;
+    for (size_t i : order) {
+      if (held.count({i, column})) continue;
+      held.insert({i, column});
+      cells.push_back({i, column});
+      placed = true;
+      break;
+    }
+    if (!placed)
+      throw Error("unseen points: anchor " + std::to_string(k) + " (" + number(anchors[k].first) + ", " +
+                  number(anchors[k].second) + ") finds every cell of its column held on a grid of " +
+                  std::to_string(index_1.size()) + " by " + std::to_string(index_2.size()) + " points");
+  }
+  return cells;
+}
+
+std::vector<std::pair<double, double>> unseen_points(const std::vector<double> &index_1,
+                                                     const std::vector<double> &index_2) {
+  std::vector<std::pair<double, double>> points;
+  for (const UnseenCell &cell : unseen_cells(index_1, index_2))
+    points.push_back({at_fraction(index_1, cell.related, kUnseenRelatedFraction),
+                      at_fraction(index_2, cell.constrained, kUnseenConstrainedFraction)});
+  return points;
+}
 
 PassRule remembered(const PassRule &rule) {
   auto verdicts = std::make_shared<std::map<double, bool>>();

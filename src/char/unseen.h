@@ -3,7 +3,10 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <cstddef>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "char/bisect.h"
 
@@ -22,6 +25,39 @@ struct UnseenCheck {
   double error() const { return lookup - simulated; }
 };
 
+// ----------------------------------------------------------------------------
+// Points of a grid
+// ----------------------------------------------------------------------------
+// Each anchor, (related, constrained) in ns, picks the cell of a grid that
+// holds it, and the unseen point is placed in that cell at linear fractions
+// of its intervals. Both midpoints of an interval lie at fractions of at
+// most 0.5, so a point is 0.15 of its interval from every checked midpoint.
+const std::vector<std::pair<double, double>> &unseen_anchors();
+
+constexpr double kUnseenRelatedFraction = 0.7;
+constexpr double kUnseenConstrainedFraction = 0.65;
+
+// Lower grid index of a cell on each axis
+struct UnseenCell {
+  size_t related = 0;
+  size_t constrained = 0;
+};
+
+// The cell of each anchor, in anchor order. An anchor outside the grid takes
+// the nearest end cell. An anchor whose cell an earlier one holds moves up the
+// related axis to the next free cell, or from the top to the nearest free one
+// below, and a column with no free cell is an error. An axis of fewer than two
+// points, or one that is not finite and increasing, is an error.
+std::vector<UnseenCell> unseen_cells(const std::vector<double> &index_1,
+                                     const std::vector<double> &index_2);
+
+// The points of those cells, (related, constrained) in ns
+std::vector<std::pair<double, double>> unseen_points(const std::vector<double> &index_1,
+                                                     const std::vector<double> &index_2);
+
+// ----------------------------------------------------------------------------
+// Decision and search
+// ----------------------------------------------------------------------------
 // Simulates each value once; a value asked for again gets the verdict found
 PassRule remembered(const PassRule &rule);
 

@@ -15,6 +15,7 @@
 #include <sstream>
 
 #include "char/step_check.h"
+#include "char/unseen.h"
 #include "liberty/lookup.h"
 
 namespace sneakpulse {
@@ -293,13 +294,29 @@ ConstraintRecord parse_constraint(const DictView &view, const std::string &kind)
       throw Error(label + ": holds " + std::to_string(values.size()) +
                   " values, needs related, constrained and simulated");
     if (!(values[0] > 0) || !(values[1] > 0)) throw Error(label + ": a transition is not positive");
-    if (on_axis(index_1, values[0]))
-      throw Error(label + ": related transition " + number_text(values[0]) +
-                  " is on index_1, so it is not unseen");
-    if (on_axis(index_2, values[1]))
-      throw Error(label + ": constrained transition " + number_text(values[1]) +
-                  " is on index_2, so it is not unseen");
     result.unseen.push_back({values[0], values[1], values[2]});
+  }
+
+  // The job's points must be those of the grid written. The tolerance allows
+  // for the 10 digits of the result file.
+  std::vector<std::pair<double, double>> grid_points;
+  try {
+    grid_points = unseen_points(index_1, index_2);
+  } catch (const Error &error) {
+    throw Error(view.where("unseen") + error.what());
+  }
+  if (result.unseen.size() != grid_points.size())
+    throw ImpossibleResult(view.where("unseen") + "holds " + std::to_string(result.unseen.size()) +
+                           " points, the grid has " + std::to_string(grid_points.size()));
+  auto same = [](double a, double b) { return std::fabs(a - b) <= 1e-7 * std::max(std::fabs(a), std::fabs(b)); };
+  for (size_t i = 0; i < grid_points.size(); ++i) {
+    const UnseenPoint &point = result.unseen[i];
+    const auto &[related, constrained] = grid_points[i];
+    if (!same(point.related, related) || !same(point.constrained, constrained))
+      throw ImpossibleResult(view.label("unseen point " + std::to_string(i)) + ": (" +
+                             number_text(point.related) + ", " + number_text(point.constrained) +
+                             ") is not the grid's unseen point (" + number_text(related) + ", " +
+                             number_text(constrained) + ")");
   }
   return result;
 }

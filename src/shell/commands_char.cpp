@@ -2,6 +2,7 @@
 // commands_char.cpp  characterisation commands
 // ----------------------------------------------------------------------------
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <exception>
 #include <map>
@@ -14,6 +15,7 @@
 #include "char/deck.h"
 #include "char/job.h"
 #include "char/pin_capacitance.h"
+#include "char/unseen.h"
 #include "common/error.h"
 #include "liberty/kit_header.h"
 #include "liberty/liberty_table.h"
@@ -239,6 +241,13 @@ ConstraintArc constraint_arc(const std::string &job, const CellPins &pins,
   return arc;
 }
 
+// A transition as the result files write it
+std::string point_number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.10g", value);
+  return text;
+}
+
 // {{related constrained} ...} in ns
 std::vector<std::pair<double, double>> read_points(const std::string &text) {
   Tcl_Obj *list = text_object(text);
@@ -343,10 +352,10 @@ int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *cons
       if (liberty.empty()) throw Error("run_char_job: job " + job + " needs -liberty");
       Table2D table = read_liberty_table(liberty, pins.kit_cell, arc.pin, arc.related, arc.timing_type,
                                          std::string(arc.data_rises ? "rise" : "fall") + "_constraint");
-      bool fixed = options["-points"].empty();
+      bool grid = options["-points"].empty();
       std::vector<std::pair<double, double>> points =
-          fixed ? unseen_points() : read_points(options["-points"]);
-      body = unseen_dict(arc, liberty, run_unseen(setup, arc, table, points, fixed), fixed);
+          grid ? unseen_points(table.index1, table.index2) : read_points(options["-points"]);
+      body = unseen_dict(arc, liberty, run_unseen(setup, arc, table, points, grid), grid);
     } else if (job == "min_pulse_width") {
       const KitTimingGroup &kit = constraint_group(groups, pins.clock, pins.clock, "min_pulse_width",
                                                    pins.kit_cell, options["-kit_lib"]);
@@ -387,19 +396,36 @@ int user_spiceinit_files_command(ClientData, Tcl_Interp *interp, int objc, Tcl_O
   return TCL_OK;
 }
 
-// unseen_points: the fixed points off every constraint grid, {related constrained} in ns
+// unseen_points INDEX_1 INDEX_2: the unseen points of a constraint grid,
+// {related constrained} in ns, written as the result files write them
 int unseen_points_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
-  if (objc != 1) {
-    Tcl_WrongNumArgs(interp, 1, objv, "");
+  if (objc != 3) {
+    Tcl_WrongNumArgs(interp, 1, objv, "INDEX_1 INDEX_2");
     return TCL_ERROR;
   }
-  Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
-  for (const auto &[related, constrained] : unseen_points()) {
-    Tcl_Obj *pair[2] = {Tcl_NewDoubleObj(related), Tcl_NewDoubleObj(constrained)};
-    Tcl_ListObjAppendElement(interp, list, Tcl_NewListObj(2, pair));
+  try {
+    std::vector<double> index[2];
+    for (int axis = 0; axis < 2; ++axis) {
+      std::string name = "unseen_points: index_" + std::to_string(axis + 1);
+      for (const std::string &word : read_list(objv[axis + 1], name)) {
+        char *end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (word.empty() || *end != '\0')
+          throw Error(name + ": '" + word + "' is not a number");
+        index[axis].push_back(value);
+      }
+    }
+    Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
+    for (const auto &[related, constrained] : unseen_points(index[0], index[1])) {
+      Tcl_Obj *pair[2] = {text_object(point_number(related)), text_object(point_number(constrained))};
+      Tcl_ListObjAppendElement(interp, list, Tcl_NewListObj(2, pair));
+    }
+    Tcl_SetObjResult(interp, list);
+    return TCL_OK;
+  } catch (const std::exception &error) {
+    Tcl_SetObjResult(interp, text_object(error.what()));
+    return TCL_ERROR;
   }
-  Tcl_SetObjResult(interp, list);
-  return TCL_OK;
 }
 
 }  // namespace

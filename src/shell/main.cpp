@@ -33,8 +33,9 @@ Flows
       [-cell_dir DIR (cells)] [-step_check_only 0|1 (0): grid corners at half
       the step, without the table]
       -job unseen_setup_rise|unseen_setup_fall|unseen_hold_rise|unseen_hold_fall
-      -liberty FILE [-points {{RELATED CONSTRAINED} ...} (the five fixed
-      points)]: the written table at points off its grid, searched afresh
+      -liberty FILE [-points {{RELATED CONSTRAINED} ...} (the five unseen
+      points of the table's grid)]: the written table at points off its grid,
+      searched afresh
   flow/write_liberty.tcl   Liberty files of one corner from the results
       -cells "CELL ..." -out DIR [-corner tt] [-kind extracted]
       [-results DIR (build/results)] [-cell_dir DIR (cells)]
@@ -70,7 +71,9 @@ Tcl commands
       -deck FILE -kit_lib FILE -spinit FILE -models FILE -section SECTION
       -netlist FILE -cell DICT -cell_file FILE -vdd V -temp C
       [-step_check_only 0|1] [-liberty FILE] [-points {{RELATED CONSTRAINED} ...}]
-  unseen_points   the five fixed points off every constraint grid, in ns
+  unseen_points INDEX_1 INDEX_2   the five unseen points of a constraint grid,
+      {RELATED CONSTRAINED} in ns, at 0.7 and 0.65 of the cells that hold
+      (0.02, 0.03), (0.18, 0.62), (0.42, 0.09), (0.9, 1.1) and (1.37, 1.4)
   user_spiceinit_files   ngspice start-up files that the jobs do not read
   read_cell_definition FILE [SHOWN]   dict of a cell file, read as data and
       checked whole; SHOWN names the file in messages

@@ -81,10 +81,10 @@ good=$libraries/good
 base=$(results base "$good" "$good" setup_rise "0 0 0 -2.5 0" setup_fall "0 0 0 1.7 0" \
   hold_rise "0 0 -1.3 0 0" hold_fall "2.2 0 0 0 0")
 check good 0 "$good" "$base"
-row good setup rise "5     -2.500  0.9, 1.1       PASS"
-row good setup fall "5     +1.700  0.9, 1.1       PASS"
-row good hold rise "5     -1.300  0.42, 0.09     PASS"
-row good hold fall "5     +2.200  0.02, 0.03     PASS"
+row good setup rise "5     -2.500  0.85, 1.325    PASS"
+row good setup fall "5     +1.700  0.85, 1.325    PASS"
+row good hold rise "5     -1.300  0.4265, 0.16925 PASS"
+row good hold fall "5     +2.200  0.1815, 0.16925 PASS"
 grep -q "^check_unseen: every one of 4 tables of $good within 3 ps" "$work/good.out" \
   && pass "good: summary" || fail "good: summary missing"
 
@@ -93,10 +93,10 @@ grep -q "^check_unseen: every one of 4 tables of $good within 3 ps" "$work/good.
 # ----------------------------------------------------------------------------
 check bound 1 "$good" "$(results bound "$good" "$good" setup_rise "0 2.99 0 0 0" \
   setup_fall "0 0 0 3.01 0" hold_rise "0 0 0 0 -3.01" hold_fall "0 -2.99 0 0 0")"
-row bound setup rise "+2.990  0.18, 0.62     PASS"
-row bound setup fall "+3.010  0.9, 1.1       MISS"
-row bound hold rise "-3.010  1.37, 1.4      MISS"
-row bound hold fall "-2.990  0.18, 0.62     PASS"
+row bound setup rise "+2.990  0.1815, 0.825  PASS"
+row bound setup fall "+3.010  0.85, 1.325    MISS"
+row bound hold rise "-3.010  1.35, 1.325    MISS"
+row bound hold fall "-2.990  0.1815, 0.825  PASS"
 grep -q "^check_unseen: 2 of 4 tables of $good miss the 3 ps bound" "$work/bound.out" \
   && pass "bound: summary" || fail "bound: summary missing"
 
@@ -104,11 +104,11 @@ grep -q "^check_unseen: 2 of 4 tables of $good miss the 3 ps bound" "$work/bound
 # Worst of unequal errors, in both orders
 # ----------------------------------------------------------------------------
 check order_a 0 "$good" "$(results order_a "$good" "$good" setup_rise "2.5 -2.4 0 0 0")"
-row order_a setup rise "+2.500  0.02, 0.03     PASS"
+row order_a setup rise "+2.500  0.1815, 0.16925 PASS"
 check order_b 0 "$good" "$(results order_b "$good" "$good" setup_rise "-2.4 2.5 0 0 0")"
-row order_b setup rise "+2.500  0.18, 0.62     PASS"
+row order_b setup rise "+2.500  0.1815, 0.825  PASS"
 check order_c 0 "$good" "$(results order_c "$good" "$good" setup_rise "0 0 0 2.4 -2.5")"
-row order_c setup rise "-2.500  1.37, 1.4      PASS"
+row order_c setup rise "-2.500  1.35, 1.325    PASS"
 
 # ----------------------------------------------------------------------------
 # Libraries that are wrong or incomplete
@@ -168,7 +168,7 @@ check unparsed_list 1 "$work/unparsed_list" "$base"
 message unparsed_list "left_out.txt:1: 'dfxtp_4/D/hold_rising/fall_constraint left out' is not 'key  message'"
 
 mkdir -p "$work/garbled_table"
-sed 's/"-0.012, -0.02, -0.036"/"-0.012, -0.0x2, -0.036"/' "$good/dfxtp_4.lib" > "$work/garbled_table/dfxtp_4.lib"
+sed 's/"-0.0102, -0.0151, -0.02,/"-0.0102, -0.0x151, -0.02,/' "$good/dfxtp_4.lib" > "$work/garbled_table/dfxtp_4.lib"
 check garbled_table 1 "$work/garbled_table" "$base"
 message garbled_table "$work/garbled_table/dfxtp_4.lib:"
 
@@ -196,8 +196,9 @@ garbled verdict hold_rise '/^points/s/ PASS}/ OK}/' "key points, point 0: verdic
 garbled no_points hold_fall '/^points/d' "key points is missing"
 garbled wrong_edge setup_fall 's/^edge fall/edge rise/' "key edge: 'rise' differs from 'fall'"
 garbled other_corner hold_rise 's/^corner tt/corner ss/' "key corner: 'ss' differs from 'tt'"
-garbled given_points setup_rise 's/^point_set fixed/point_set given/' "key point_set: 'given' differs from 'fixed'"
-garbled other_point setup_rise 's/^points {{0.02 /points {{0.025 /' "key points, point 0: (0.025, 0.03) is not the gate's point"
+garbled given_points setup_rise 's/^point_set grid/point_set given/' "key point_set: 'given' differs from 'grid'"
+garbled other_point setup_rise 's/^points {{0.1815 /points {{0.1816 /' \
+  "key points, point 0: (0.1816, 0.16925) is not the unseen point (0.1815, 0.16925) of the grid in $good/dfxtp_4.lib"
 garbled other_library hold_fall 's|^liberty .*|liberty liberty/tt/dfxtp_4.lib|' "key liberty: 'liberty/tt/dfxtp_4.lib' is not"
 garbled wrong_error setup_rise '/^points/s/ 0.0000 PASS}/ 0.5000 PASS}/' \
   "key points, point 0: error 0.5000 ps is not the lookup less the simulated value"

@@ -68,8 +68,8 @@ and the first line of the job list says so.
 `make sample` rebuilds the CI sample (every job of dfxtp_4) under
 `build/liberty/extracted/tt/`, and `make unseen` holds every setup and hold
 table of the committed files in `liberty/tt/` (or of `LIBERTY_DIR`) to fresh
-ngspice searches at five points that no grid used (3 ps, the specification's
-bound), one job a table. `make check` runs `make lib`
+ngspice searches at five points off each table's own grid (3 ps, the
+specification's bound), one job a table. `make check` runs `make lib`
 on a fresh clone with cell definitions that hold the clock-to-Q arc only
 (`tests/cases/fresh_clone/`), because the whole library of both cells takes
 about 85 core-minutes. Those files stay in `build/`, and the test checks that
