@@ -50,19 +50,19 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
   }
-  lu_table_template ("sneakpulse_constraint_7x6") {
+  lu_table_template ("sneakpulse_constraint_9x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
   }
-  lu_table_template ("sneakpulse_constraint_7x7") {
+  lu_table_template ("sneakpulse_constraint_10x9") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
   }
-  lu_table_template ("sneakpulse_constraint_8x7") {
+  lu_table_template ("sneakpulse_constraint_10x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
   }
-  lu_table_template ("sneakpulse_constraint_9x7") {
+  lu_table_template ("sneakpulse_constraint_11x10") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
   }
@@ -125,56 +125,65 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint ("sneakpulse_constraint_8x7") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
-          values ("0.07286425, 0.1126299, 0.142708, 0.1831768, 0.2067572, 0.2302973, 0.2545272", \
-                  "0.04903613, 0.08910448, 0.1189385, 0.1587112, 0.182048, 0.2052458, 0.2290121", \
-                  "0.033333, 0.07323534, 0.1015752, 0.1395439, 0.1615526, 0.1838129, 0.2065584", \
-                  "0.01630175, 0.05555956, 0.08262988, 0.1179424, 0.1383682, 0.1585785, 0.1790584", \
-                  "0.00036425, 0.03860644, 0.06481738, 0.098333, 0.1174052, 0.1360785, 0.1539803", \
-                  "-0.006016723, 0.03148328, 0.05730359, 0.09019421, 0.1086539, 0.1266898, 0.1437712", \
-                  "-0.009270635, 0.02748718, 0.05283874, 0.08510436, 0.1030953, 0.120428, 0.1366892", \
-                  "-0.005858645, 0.02988354, 0.05468823, 0.08625073, 0.1036134, 0.1202463, 0.1355699");
+        rise_constraint ("sneakpulse_constraint_10x10") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.19375, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.5");
+          index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.224744871, 1.5");
+          values ("0.07286425, 0.09430956, 0.1126299, 0.142708, 0.161443, 0.1831768, 0.2067572, 0.2302973, 0.2431415, 0.2545272", \
+                  "0.04903613, 0.07059374, 0.08910448, 0.1189385, 0.1378493, 0.1587041, 0.1820455, 0.2052582, 0.2179093, 0.2290584", \
+                  "0.033333, 0.05508105, 0.07323534, 0.1015752, 0.119503, 0.1395439, 0.1615526, 0.1838129, 0.1959118, 0.2065584", \
+                  "0.023333, 0.04499804, 0.06291308, 0.09046191, 0.1076411, 0.12679, 0.147851, 0.1690082, 0.1805628, 0.1905428", \
+                  "0.01630175, 0.03780566, 0.05555956, 0.08262988, 0.09937295, 0.1179424, 0.1383682, 0.1585785, 0.1695809, 0.1790584", \
+                  "0.00794315, 0.02931362, 0.04677783, 0.07341199, 0.08974554, 0.1077415, 0.1274471, 0.1467828, 0.1570486, 0.1657979", \
+                  "0.00036425, 0.02136034, 0.03860644, 0.06481738, 0.08081184, 0.098333, 0.1174052, 0.1360785, 0.145844, 0.1539803", \
+                  "-0.006048525, 0.01460108, 0.03150069, 0.05735566, 0.07306932, 0.09019727, 0.1086653, 0.1266271, 0.136052, 0.1437712", \
+                  "-0.009270635, 0.01098327, 0.02748718, 0.05283874, 0.06839056, 0.08510436, 0.1030953, 0.120428, 0.1293779, 0.1366892", \
+                  "-0.005858645, 0.01388745, 0.02988354, 0.05468823, 0.07002524, 0.08625073, 0.1036134, 0.1202463, 0.1286966, 0.1355699");
         }
-        fall_constraint ("sneakpulse_constraint_9x7") {
-          index_1 ("0.01, 0.03640054945, 0.1325, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.5");
-          index_2 ("0.01, 0.255, 0.5, 0.7071067812, 1, 1.224744871, 1.5");
-          values ("0.1136295, 0.2249576, 0.3353482, 0.4168099, 0.5180571, 0.587962, 0.6666253", \
-                  "0.1033165, 0.2154187, 0.325028, 0.4064116, 0.5075716, 0.5775058, 0.656205", \
-                  "0.07437165, 0.1867545, 0.2944498, 0.3750082, 0.4751664, 0.5446579, 0.623305", \
-                  "0.04605133, 0.1579263, 0.2644888, 0.3443626, 0.4443071, 0.5138766, 0.5927972", \
-                  "0.0281943, 0.1399163, 0.2456194, 0.3251807, 0.4248908, 0.4943822, 0.573459", \
-                  "0.007926333, 0.1198795, 0.2246451, 0.3038772, 0.4032914, 0.4726266, 0.5517034", \
-                  "-0.01486792, 0.09771346, 0.2013899, 0.2801899, 0.3792273, 0.4484844, 0.5274585", \
-                  "-0.03823916, 0.07504209, 0.1779327, 0.2561214, 0.354626, 0.4236486, 0.5024129", \
-                  "-0.06237341, 0.05090784, 0.1529391, 0.2305643, 0.3284605, 0.3970925, 0.4754662");
+        fall_constraint ("sneakpulse_constraint_11x10") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.1838137644, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.25, 1.5");
+          index_2 ("0.01, 0.05049752469, 0.255, 0.3570714214, 0.5, 0.7071067812, 0.8408964153, 1, 1.224744871, 1.5");
+          values ("0.1136295, 0.1304691, 0.2249576, 0.2729796, 0.3353482, 0.4168099, 0.4646989, 0.5180571, 0.587962, 0.6666253", \
+                  "0.09220368, 0.1091304, 0.2047916, 0.2514562, 0.3134734, 0.3943466, 0.441873, 0.4949711, 0.5646623, 0.6433245", \
+                  "0.07437165, 0.09107308, 0.1867545, 0.2334191, 0.2944498, 0.3750082, 0.4223216, 0.4751664, 0.5446438, 0.623305", \
+                  "0.0613797, 0.07808113, 0.1734233, 0.2198504, 0.2807248, 0.3608958, 0.4082161, 0.460898, 0.5304553, 0.6092319", \
+                  "0.04605133, 0.06282507, 0.1579263, 0.2039628, 0.2644888, 0.3443626, 0.3915784, 0.4443071, 0.5138644, 0.5927972", \
+                  "0.02821464, 0.04507189, 0.1398878, 0.185658, 0.2456236, 0.325217, 0.3722249, 0.4248755, 0.4944532, 0.5734112", \
+                  "0.007926333, 0.02517421, 0.1198795, 0.1650892, 0.2246451, 0.3038772, 0.350807, 0.4032914, 0.4726574, 0.5517034", \
+                  "-0.01486792, 0.002712797, 0.09771346, 0.1424434, 0.2013899, 0.2801899, 0.3268351, 0.3792273, 0.448512, 0.5274585", \
+                  "-0.03823916, -0.0203736, 0.07504209, 0.1194707, 0.1779327, 0.2561214, 0.3025462, 0.354626, 0.4236328, 0.5024129", \
+                  "-0.05225941, -0.03435479, 0.06117809, 0.1053723, 0.1635609, 0.2414679, 0.2877252, 0.3395901, 0.4083823, 0.4869864", \
+                  "-0.06237341, -0.04442972, 0.05090784, 0.09486768, 0.1529391, 0.2305643, 0.2766542, 0.3284605, 0.397038, 0.4754662");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint ("sneakpulse_constraint_7x7") {
-          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.5, 1, 1.5");
-          index_2 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
-          values ("-0.03151595, -0.07069563, -0.09550032, -0.1262034, -0.1421412, -0.155816, -0.1646473", \
-                  "-0.01426985, -0.05327376, -0.07735579, -0.1071605, -0.1228974, -0.1365387, -0.14576", \
-                  "-0.00311751, -0.04171126, -0.06546126, -0.09468001, -0.1100598, -0.1235113, -0.1328114", \
-                  "0.01059343, -0.02725813, -0.05089095, -0.07971907, -0.09474848, -0.1080816, -0.1173817", \
-                  "0.02449968, -0.01221907, -0.03581282, -0.06432845, -0.07922841, -0.09237851, -0.1018348", \
-                  "0.03123915, -0.004073345, -0.02751085, -0.05602647, -0.07089408, -0.08399841, -0.09361097", \
-                  "0.02508801, -0.009482306, -0.03280262, -0.06139637, -0.07626397, -0.08936831, -0.099059");
+        rise_constraint ("sneakpulse_constraint_9x10") {
+          index_1 ("0.01, 0.07125, 0.1325, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.5");
+          index_2 ("0.01, 0.07125, 0.1325, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.224744871, 1.5");
+          values ("-0.03151595, -0.05290267, -0.07069563, -0.09550032, -0.1104793, -0.1262034, -0.1421412, -0.155816, -0.1616606, -0.1646473", \
+                  "-0.01426985, -0.03595931, -0.05327376, -0.07735579, -0.09180421, -0.1071605, -0.1228974, -0.1365387, -0.1424807, -0.1457606", \
+                  "-0.00311751, -0.02460188, -0.04171126, -0.06546126, -0.07966557, -0.09468001, -0.1100598, -0.1235113, -0.1294104, -0.1328114", \
+                  "0.01059343, -0.01044173, -0.02725813, -0.05089095, -0.06493251, -0.07971907, -0.09474848, -0.1080816, -0.1139025, -0.1173817", \
+                  "0.01779585, -0.002926807, -0.01950884, -0.04307051, -0.05703395, -0.07174456, -0.08672004, -0.09989881, -0.105749, -0.1093421", \
+                  "0.02449968, 0.004109053, -0.01221907, -0.03581282, -0.0497242, -0.06432845, -0.07922841, -0.09237851, -0.09826965, -0.1018348", \
+                  "0.02963501, 0.009652817, -0.006423127, -0.02995216, -0.04386353, -0.05846778, -0.07327622, -0.08640736, -0.09224947, -0.09592839", \
+                  "0.03123915, 0.01162978, -0.004073345, -0.02751085, -0.04142222, -0.05602647, -0.07089408, -0.08399841, -0.08988166, -0.09361097", \
+                  "0.02508801, 0.005849725, -0.009482306, -0.03280262, -0.04674654, -0.06139637, -0.07626397, -0.08936831, -0.09528667, -0.099059");
         }
-        fall_constraint ("sneakpulse_constraint_7x6") {
-          index_1 ("0.01, 0.1325, 0.255, 0.5, 0.7071067812, 1, 1.5");
-          index_2 ("0.01, 0.255, 0.5, 0.7071067812, 1, 1.5");
-          values ("-0.0335265, -0.1435265, -0.236964, -0.3026094, -0.382809, -0.4984978", \
-                  "0.001981317, -0.1063781, -0.2014952, -0.2692496, -0.352809, -0.4752165", \
-                  "0.02983288, -0.08001087, -0.1755577, -0.2440998, -0.3295278, -0.4556072", \
-                  "0.06725475, -0.04469837, -0.1404015, -0.2098173, -0.2964809, -0.4253728", \
-                  "0.08841354, -0.02397597, -0.1197762, -0.189124, -0.2766548, -0.4064842", \
-                  "0.1090947, -0.002780322, -0.09871782, -0.1679695, -0.2553441, -0.386736", \
-                  "0.1291377, 0.01898148, -0.07640915, -0.1456877, -0.2327229, -0.3637242");
+        fall_constraint ("sneakpulse_constraint_10x9") {
+          index_1 ("0.01, 0.03640054945, 0.1325, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.224744871, 1.5");
+          index_2 ("0.01, 0.05049752469, 0.255, 0.3570714214, 0.5, 0.7071067812, 1, 1.224744871, 1.5");
+          values ("-0.0335265, -0.05045479, -0.1435265, -0.1852667, -0.236964, -0.3026094, -0.382809, -0.4375443, -0.4984978", \
+                  "-0.02488236, -0.04165441, -0.1346063, -0.176474, -0.2283925, -0.2943598, -0.3751118, -0.4302377, -0.4919094", \
+                  "0.001981317, -0.0147126, -0.1063781, -0.1485837, -0.2014952, -0.2692496, -0.352809, -0.4103905, -0.4751775", \
+                  "0.02983288, 0.01207776, -0.08001087, -0.1223174, -0.1755577, -0.2440998, -0.3295278, -0.388621, -0.4556072", \
+                  "0.04761101, 0.02938714, -0.06334592, -0.1055819, -0.1591141, -0.2280984, -0.3141973, -0.3739156, -0.4417611", \
+                  "0.06725475, 0.04879651, -0.04469837, -0.08683564, -0.1404015, -0.2098173, -0.2964809, -0.3568384, -0.4253728", \
+                  "0.08841354, 0.06999161, -0.02397597, -0.06615369, -0.1197762, -0.189124, -0.276629, -0.3373387, -0.4064783", \
+                  "0.1090947, 0.09088614, -0.002780322, -0.04493712, -0.09871782, -0.1679695, -0.2553441, -0.3169815, -0.386736", \
+                  "0.1199007, 0.1019265, 0.008876383, -0.03318589, -0.08697155, -0.1562432, -0.2434574, -0.3046489, -0.3752628", \
+                  "0.1291377, 0.1112417, 0.01898148, -0.02279123, -0.07640915, -0.1456877, -0.2327229, -0.293716, -0.3637242");
         }
       }
     }
