@@ -681,3 +681,97 @@ findings are listed below.
        file's lines are placed by shape.
      - ``RcNetBuild.CouplingFollowsTheLengthBesideTheAggressor``,
        ``RcNetBuild.CouplingToNoNetIsGrounded``.
+
+10 Review of the constraint refinement
+--------------------------------------
+
+A held-out draw found a fault in the plan's section 3 that no reviewer had
+named. Constraint midpoints were held to the full 3 ps, so a midpoint just
+under 3 ps passed with no room for the points between the checked midpoints
+or for a second testbench. dfxtp_1's hold_rising ``fall_constraint`` lay
+4.2 ps from an independent bisection at (0.0141, 0.3908) ns, of which about
+1.3 ps was the difference between the two testbenches. The midpoints are now
+held to 1.5 ps (``doc/method.rst``, section 4.1). With at most 4 added points
+an axis, every setup and hold table of dfxtp_4 then still missed by 1.88 to
+2.19 ps (``make sample`` at commit 705d37b), so the plan was amended to allow
+8 points an axis. One fresh reviewer read the amendment against the
+specification and the plan's sections 3, 4, 12 and 13, with the 14 result
+files of ``make lib`` at commit c3ff10d, and recomputed its budgets without
+running ngspice. Termination, stability (the two builds agree within 0.072 ps
+at shared grid points), the curvature argument, the unseen errors (within
+1.12 ps), the transient totals and OpenSTA's reading of the larger tables were
+found sound. The findings are listed below, after the draw as H1. With G3
+and G5 built, ``make lib`` on commit 68ecacd met the midpoint bound in every
+table of both cells with at most 6 points an axis (``doc/results.rst``,
+section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - H1
+     - A midpoint just under 3 ps passed, leaving no margin: dfxtp_1's hold
+       ``fall_constraint`` table of commit 63767e4 lay 2.63 ps above the
+       project's own search at (0.0141, 0.3908) ns and 2.81 ps at the
+       midpoint (0.01, 0.3775) ns.
+     - high
+     - Midpoints are held to 1.5 ps, half the specification's bound.
+     - ``Refine.ConstraintMidpointPastHalfTheBoundIsSearchedAndAdded``; the
+       before and after searches of ``doc/results.rst``, section 7.1.
+   * - G1
+     - The two runs that decide a midpoint cost more than the plan's whole
+       target: dfxtp_4's setup_fall table (11 by 10) checked 822 midpoints,
+       714 of them decided by two runs (13 transients a grid point), and
+       244 checks lay on intervals that were split later.
+     - high
+     - Not fixed here. Checking only the final grid's midpoints, and one
+       midpoint where an interval's ends differ by a factor of 1.5 or less,
+       belongs to the cheaper search of the plan's section 4, which is not
+       built yet.
+     - The transient count of every result file, given per table in
+       ``doc/results.rst``, section 7.
+   * - G2
+     - The CI sample no longer fits the plan's budget: at run E's 0.282 s a
+       transient on 2 cores the sample takes about 2,220 s against 1,102 s,
+       the two-cell run about 49 minutes, and Table 11's seven-cell column
+       about 79 minutes.
+     - high
+     - Not fixed here. The two-cell run stays under 60 minutes; the seven
+       cells need the cheaper search and a timed run on 2 cores, which the
+       constraint-cost work takes up.
+     - The step times of the CI run of this change (``doc/ci_times.rst``).
+   * - G3
+     - With 8 points on both axes a table can reach 13 by 13, about 6,600
+       transients or 31 minutes a job, and nothing stops it before the CI
+       time-out.
+     - medium
+     - At most 8 points on one axis and 12 in all, so a table holds at most
+       121 grid points; a table that still misses is left out and listed.
+     - ``RefineLimits.EightAndEightStopAtTwelveAndListTheMiss``,
+       ``RefineLimits.TotalJustReachedMeetsTheBound`` and
+       ``RefineLimits.TotalJustPassedMissesAtTheLeastKink``.
+   * - G4
+     - At about 3,700 transients a table the 46 tables of the seven cells
+       cost about 13 core-hours, against the plan's 5.
+     - medium
+     - Not fixed here, for the reason of G1; the measured cost per table
+       replaces the plan's figure in ``doc/results.rst``.
+     - ``make lib`` of each cell, with its transient count.
+   * - G5
+     - The five fixed unseen points can lie next to added grid points:
+       (0.18, 0.62) sat at fractions 0.926 and 0.055 of its cell in
+       dfxtp_4's setup_fall table and saw about 28% of a midpoint's
+       interpolation error.
+     - low
+     - Each table's five points are taken from its own final grid, at
+       fractions 0.7 and 0.65 of the cell that holds each fixed point, at
+       least 0.15 of the interval from every checked midpoint.
+     - ``UnseenPoints.SetupFallGridOfDfxtp4``,
+       ``UnseenPoints.SameCellMovesUpTheRelatedAxis``,
+       ``LibertyWriter.UnseenPointsOtherThanTheGridsFail``; ``make unseen``
+       on every committed table.

@@ -43,13 +43,18 @@ gives from a comparison of the two sets of files.
 2 Time step
 -----------
 
-Every clock-to-Q job of the ``make lib`` run on commit d7699e8 ran its step
-check on the smallest load at every slew and on the largest load at the first
-and last slew, and every pin capacitance job ran its transient twice. No
-checked figure moved by more than its bound of 0.5% or 0.1 ps. The refinement
-midpoints were not checked again. The following table gives the worst figure
-of each job, from the ``step_check`` entry of its result. The script test
-``step_convergence`` gives the same clock-to-Q figures.
+Every job of the ``make lib JOBS=8`` run on commit 68ecacd ran its step check
+(``doc/method.rst``, sections 3.1 and 4.1), and no checked figure moved by
+more than its bound. Each clock-to-Q job checked 11 points of each of its
+four tables: the smallest load at every slew, the largest load at the first
+and last slew, the refinement midpoint (0.01518 ns, 0.0005 pF) and a point
+off the grid and off its midpoints (0.01321 ns with 0.0007375 pF for
+dfxtp_4 and 0.0006894 pF for dfxtp_1). Each setup and hold job searched four
+points again at half the step: 0.01/0.01 ns, 1.5/1.5 ns, the arithmetic
+midpoint of the second constrained interval of the final grid at 0.01 ns, and
+the first of the table's own unseen points. Each pin capacitance job ran its
+transient twice. The following table gives the worst figure of each kind of
+job, from the ``step_check`` entry of its result.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +71,11 @@ of each job, from the ``step_check`` entry of its result. The script test
      - rise_transition at 0.282311 ns, 0.0005 pF
      - 0.069 ps
      - 0.128 ps
+   * - dfxtp_4 and dfxtp_1 setup and hold
+     - 11 of 32 searched points, among them the unseen points
+       (0.052875, 0.0498125) ns of both setup_rise tables
+     - 0.078 ps
+     - 0.3 ps
    * - dfxtp_4 pin capacitance
      - CLK rise_capacitance
      - 0.00014 fF
@@ -75,17 +85,12 @@ of each job, from the ``step_check`` entry of its result. The script test
      - 0.00015 fF
      - 0.0102 fF
 
-From commit d1514b9 on, the step check covers more points (``doc/method.rst``,
-sections 3.1 and 4.1). Each clock-to-Q job adds the geometric midpoint of the
-first slew interval at the smallest load (0.01518 ns, 0.0005 pF) and a point
-off the grid and off its midpoints (0.01321 ns and 0.0007375 pF for dfxtp_4,
-0.0006894 pF for dfxtp_1), so that it checks 11 points of each of its four
-tables. Each setup and hold job searches
-four points again at half the step: 0.01/0.01 ns and 1.5/1.5 ns as before,
-the refinement midpoint 0.01/0.3775 ns and the unseen point 0.02/0.03 ns of
-related and constrained slew. The figures of those points come from the next
-``make lib``, which has not been run with that code, so the table above and
-the step figures of section 7 are those of the earlier points.
+The new clock-to-Q points moved by at most 0.081 ps (dfxtp_4's
+rise_transition at 0.01321 ns, bound 0.129 ps). Every constrained search
+moved by 0 or 0.078 ps, which is one step of the search's last interval, so
+the half-step check of a constraint resolves the search's interval and not
+less. The refinement midpoints of the constraint tables other than the one
+above were not searched again.
 
 The review of the step control ran all 49 grid points of dfxtp_4 and
 102 small-load midpoints at half the step, with no point past its bound, and
@@ -246,13 +251,80 @@ whose rising delay at its largest load (0.162 pF) is the farthest.
 7 Setup, hold and pulse width
 -----------------------------
 
-The constraint tables were written by ``make lib JOBS=8`` on commit 63767e4,
-with their midpoints held to 3 ps, and none missed that bound after
-refinement. The unseen-point gate (``doc/method.rst``, section 4.2) searched
-the committed files afresh with ``make unseen JOBS=4`` on commit 705d37b,
-which took 48 s on 4 jobs for the 8 tables (45 transients a table). The
-following table gives its report, with each error as the table's value less
-the searched one.
+The constraint tables were written by ``make lib JOBS=8`` on commit 68ecacd,
+with their midpoints held to 1.5 ps and at most 8 index points added to an
+axis and 12 in all (``doc/method.rst``, section 4.1). The run took about 30
+minutes on 8 cores. Every table met the midpoint bound, and no table used
+more than 6 added points on an axis. Both cells gained the same grids
+(setup_rise 10 by 10; setup_fall 11 by 10; hold_rise 9 by 10; hold_fall 10 by 9), and the tables of the two cells were written to
+``liberty/tt`` in commit 0af8362. Every table gained 0.1325, 0.3571 and
+0.7071 ns of related slew, with 0.07125 or 0.0364 ns, and the setup tables and
+hold_fall one or two more (0.1838, 0.19375, 1.2247 or 1.25 ns).
+
+The following table gives each job's transients in that run beside the first
+build (``make lib JOBS=8`` on commit 63767e4, midpoints held to 3 ps and at
+most 4 points an axis). The four setup and hold tables of dfxtp_4 cost
+14,966 transients against 6,429, and those of dfxtp_1 14,861 against
+6,943. Each of those jobs now also searches four points at half the step
+(section 2) against two. In both runs 14 jobs shared 8 cores, so the
+core-minutes are longer than a job alone takes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - dfxtp_4, first build
+     - dfxtp_4, 1.5 ps
+     - dfxtp_1, first build
+     - dfxtp_1, 1.5 ps
+   * - clock_to_q
+     - 300
+     - 304
+     - 300
+     - 304
+   * - pin_capacitance
+     - 2
+     - 2
+     - 2
+     - 2
+   * - setup_rise
+     - 1,641
+     - 3,823
+     - 1,828
+     - 3,825
+   * - setup_fall
+     - 1,829
+     - 4,334
+     - 2,136
+     - 4,219
+   * - hold_rise
+     - 1,621
+     - 3,394
+     - 1,621
+     - 3,433
+   * - hold_fall
+     - 1,338
+     - 3,415
+     - 1,358
+     - 3,384
+   * - min_pulse_width
+     - 115
+     - 115
+     - 115
+     - 115
+   * - whole cell
+     - 6,846
+     - 15,387 (118.3 core-minutes)
+     - 7,360
+     - 15,282 (97.0 core-minutes)
+
+The unseen-point gate (``doc/method.rst``, section 4.2) searched the
+committed files of commit 0af8362 afresh at each table's own five points with
+``make unseen JOBS=4`` on commit 0af8362. It took 44 s for the 8 tables, 45
+transients a table. The following table gives its report, with each error as
+the table's value less the searched one. Every table lies within the
+specification's 3 ps, the worst by 0.94 ps, where the earlier tables lay
+within 2.06 ps at the fixed points of the first build.
 
 .. list-table::
    :header-rows: 1
@@ -265,114 +337,55 @@ the searched one.
    * - dfxtp_4
      - setup
      - rise
-     - +1.219
-     - 0.18, 0.62
+     - +0.656
+     - 1.35, 1.4037
    * - dfxtp_4
      - setup
      - fall
-     - +1.875
-     - 0.42, 0.09
+     - +0.562
+     - 0.0285, 0.0363
    * - dfxtp_4
      - hold
+     - rise
+     - −0.469
+     - 1.35, 1.4037
+   * - dfxtp_4
+     - hold
+     - fall
+     - +0.750
+     - 0.4571, 0.1834
+   * - dfxtp_1
+     - setup
      - rise
      - +0.562
-     - 0.42, 0.09
-   * - dfxtp_4
-     - hold
-     - fall
-     - −1.406
-     - 0.02, 0.03
-   * - dfxtp_1
-     - setup
-     - rise
-     - +1.219
-     - 0.18, 0.62
+     - 0.0529, 0.0498
    * - dfxtp_1
      - setup
      - fall
-     - +2.062
-     - 0.42, 0.09
+     - +0.938
+     - 0.0529, 0.0363
    * - dfxtp_1
      - hold
      - rise
-     - +0.562
-     - 0.42, 0.09
+     - −0.562
+     - 1.35, 1.4037
    * - dfxtp_1
      - hold
      - fall
-     - −1.500
-     - 0.02, 0.03
+     - +0.656
+     - 0.4571, 0.1834
 
-Every table is within the specification's 3 ps. The searches that the jobs
-of ``make lib`` made at the same points from cold brackets gave the same
-worst points, with errors that differ from these by at most 0.04 ps.
-
-A copy of the committed ``dfxtp_4.lib`` with the names ``rise_constraint``
-and ``fall_constraint`` of its ``setup_rising`` group exchanged, which is
-what the planted writer fault writes, was put in ``build/swap_check``. On
-commit bfdd9b0, ``make unseen CELLS=dfxtp_4 LIBERTY_DIR=build/swap_check
-JOB_KINDS="setup_rise setup_fall" JOBS=2`` reported both tables as MISS,
-with worst errors of 316.9 ps and −317.1 ps at (1.37, 1.4) ns. All ten
-points missed, by 24 to 317 ps. The six that lay more than 45 ps off, beyond
-three doublings of the 6 ps bracket, were found from their cold brackets,
-and each job made 100 transients.
-
-Refinement added index points to every table, mostly 0.1325 and 0.7071 ns of
-related slew, and both setup_fall tables used all 4 points of that axis
-(0.1325, 0.7071, 0.3571 and 0.0364 ns). The search at 0.01/0.01 ns and at
-1.5/1.5 ns moved by at most 0.078 ps at half the step, against 0.3 ps. The
-following table gives each job's work in the ``make lib`` run of commit
-63767e4, in which 14 jobs
-shared 8 cores, so the wall times are longer than a job alone takes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Job
-     - dfxtp_4 transients
-     - dfxtp_4 wall (s)
-     - dfxtp_1 transients
-     - dfxtp_1 wall (s)
-   * - clock_to_q
-     - 300
-     - 236
-     - 300
-     - 185
-   * - pin_capacitance
-     - 2
-     - 8
-     - 2
-     - 7
-   * - setup_rise
-     - 1,641
-     - 612
-     - 1,828
-     - 537
-   * - setup_fall
-     - 1,829
-     - 647
-     - 2,136
-     - 604
-   * - hold_rise
-     - 1,621
-     - 632
-     - 1,621
-     - 519
-   * - hold_fall
-     - 1,338
-     - 549
-     - 1,358
-     - 433
-   * - min_pulse_width
-     - 115
-     - 61
-     - 115
-     - 52
-   * - whole cell
-     - 6,846
-     - 2,745 (45.8 core-minutes)
-     - 7,360
-     - 2,337 (39.0 core-minutes)
+A copy of the earlier committed ``dfxtp_4.lib`` with the names
+``rise_constraint`` and ``fall_constraint`` of its ``setup_rising`` group
+exchanged, which is what the planted writer fault writes, was put in
+``build/swap_check``. On commit bfdd9b0, ``make unseen CELLS=dfxtp_4
+LIBERTY_DIR=build/swap_check JOB_KINDS="setup_rise setup_fall" JOBS=2``
+reported both tables as MISS, with worst errors of 316.9 ps and −317.1 ps at
+(1.37, 1.4) ns. All ten points missed, by 24 to 317 ps. The six that lay more
+than 45 ps off, beyond three doublings of the 6 ps bracket, were found from
+their cold brackets, and each job made 100 transients. ``signoff run
+signoff/sneakpulse.toml -j 8`` on commit 0af8362 caught the same fault on the
+rebuilt file and ended in SIGNOFF PASS.
 
 The minimum pulse width is 0.176 ns high and 0.225 ns low for dfxtp_4 and
 0.161 ns high and 0.234 ns low for dfxtp_1 at 0.01 ns. From 0.255 ns on, the
@@ -441,16 +454,48 @@ interval of 0.094 ps.
 
 Both points lie within 3 ps, so no table is left out for them, but the
 midpoint (0.01, 0.3775) ns misses the 1.5 ps that midpoints are now held to.
-The same commands after the next ``make lib`` give the figures of the new
-tables, and the ``transients`` of each result in
-``build/results/extracted/tt/`` beside the table of section 7 give what the
-change costs. That ``make lib`` has not been run yet.
+
+The same commands on commit 0af8362, on the files that ``make lib`` wrote on
+commit 68ecacd, gave the figures of the following table. Each run again made
+18 transients. In dfxtp_1's new table (0.0141, 0.3908) ns lies in the cell of
+0.01 to 0.03640 ns and 0.3571 to 0.5 ns, and (0.01, 0.3775) ns on its first
+row between 0.3571 and 0.5 ns. Both errors fell below 0.6 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Point (ns)
+     - Table (ps)
+     - Search (ps)
+     - Error (ps)
+   * - dfxtp_1
+     - 0.0141, 0.3908
+     - −196.11
+     - −196.67
+     - +0.56
+   * - dfxtp_1
+     - 0.01, 0.3775
+     - −192.66
+     - −193.03
+     - +0.38
+   * - dfxtp_4
+     - 0.0141, 0.3908
+     - −197.47
+     - −198.03
+     - +0.56
+   * - dfxtp_4
+     - 0.01, 0.3775
+     - −194.08
+     - −194.46
+     - +0.38
 
 ``make sample JOBS=6`` on commit 705d37b rebuilt dfxtp_4 with its midpoints
 held to 1.5 ps into ``build/liberty/extracted/tt``. Every constraint table
 used its 4 added points on both axes and still missed 1.5 ps, so all four
-were left out of that file. The following table gives each table's work and
-its worst midpoint beside the ``make lib`` run of section 7, from the
+were left out of that file. That led to the limit of 8 points an axis and
+12 in all (``doc/design_review.rst``, section 10). The following table gives each table's work and
+its worst midpoint beside the ``make lib`` run of commit 63767e4, from the
 ``transients`` and ``refinement`` entries of the results. The sample's counts
 also hold the two points that the step check gained, about 35 transients a
 table. The clock-to-Q job made 304 transients against 300.

@@ -67,7 +67,7 @@ constraints beside itself.
 ---------------
 
 ``sta -no_init -no_splash -exit sta/tradeoff.tcl`` on the
-``liberty/tt/dfxtp_1.lib`` of commit 63767e4 gave the figures in the following
+``liberty/tt/dfxtp_1.lib`` of commit 0af8362 gave the figures in the following
 table. The worst path ends with a falling D in both runs, and the slew at r2/D
 is 0.0241 ns. CI runs the same command on every commit.
 
@@ -83,24 +83,29 @@ is 0.0241 ns. CI runs the same command on every commit.
    * - ideal
      - fall
      - 0.2914
-     - 0.1239
-     - 1.5847
+     - 0.1230
+     - 1.5856
    * - 0.5 ns transition
      - fall
      - 0.4150
-     - 0.0144
-     - 1.5706
+     - 0.0139
+     - 1.5710
    * - change
      -
      - +0.1237
-     - −0.1096
-     - −0.0141
+     - −0.1091
+     - −0.0146
 
-Clock-to-Q rises and setup falls, and the slack gets 14.1 ps worse, because
-the delay grows by more than the setup time shrinks. The hand calculation of
+Clock-to-Q rises and setup falls, and the slack gets 14.6 ps worse, because
+the delay grows by more than the setup time shrinks. The library of commit
+63767e4, whose setup tables held their midpoints to 3 ps, gave a setup of
+0.1239 and 0.0144 ns and a change of −14.1 ps on the same path, so the finer
+grid moved the result by 0.5 ps. The hand calculation of
 ``tests/cases/tradeoff/expected.tcl`` (the project's lookup of the written
 tables, with the ideal clock's zero slew extrapolated below the first row)
-gave −0.014096 ns on the same file, equal to OpenSTA's to the printed digit.
+gave −0.014599 ns on the same file, equal to OpenSTA's to the printed
+digit (``build/cmake/sneakpulse tests/cases/tradeoff/expected.tcl
+liberty/tt/dfxtp_1.lib`` on commit 0af8362).
 
 The article gives 0.2874 ns rising to 0.4191 ns for clock-to-Q and 0.1174 ns
 falling to 0.0007 ns for setup, with a net change in slack of −0.0149 ns, on

@@ -34,11 +34,10 @@ ends, and a table job prints its points done and left every 25 points.
 
 Each cell has seven jobs: clock-to-Q, pin capacitance, the rising and
 falling setup and hold tables and min_pulse_width. A setup or hold table takes
-7 to 11 minutes on one core and the clock-to-Q table about 3 minutes, so
-`make lib` on 8 cores takes about 12 minutes (`doc/results.rst`, section 7).
-On a fresh clone of commit 9e6f6ae with an empty home folder, pinned to 6
-cores of this machine, `make lib` took 887 s and wrote both files exactly as
-committed, and `make check` then took 275 s.
+about 3,400 to 4,300 transients, 18 to 25 minutes on one core, and the
+clock-to-Q table about 5 minutes, so `make lib` of both cells on 8 cores
+takes about 30 minutes (`make lib JOBS=8` on commit 68ecacd,
+`doc/results.rst`, section 7).
 
 ngspice would read a `.spiceinit` from the working folder or the user's home
 folder at start-up. Every job reads an empty one of its own run folder
@@ -72,7 +71,7 @@ ngspice searches at five points off each table's own grid (3 ps, the
 specification's bound), one job a table. `make check` runs `make lib`
 on a fresh clone with cell definitions that hold the clock-to-Q arc only
 (`tests/cases/fresh_clone/`), because the whole library of both cells takes
-about 85 core-minutes. Those files stay in `build/`, and the test checks that
+about 3.6 core-hours. Those files stay in `build/`, and the test checks that
 the clone's `liberty/` is left exactly as committed.
 
 ### 1.1 Plain library and reports
