@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 set cells_root [file dirname [file dirname [file normalize [info script]]]]
 
-# Path as the user knows it, relative to the project root where it lies below
-proc cell_file_name {path} {
+# Path relative to the project root where it lies below, as the user and the
+# make files, which run there, name it
+proc relative {path} {
     set path [file normalize $path]
     set prefix $::cells_root/
     if {[string first $prefix $path] == 0} { return [string range $path [string length $prefix] end] }
@@ -16,7 +17,7 @@ proc cell_file_name {path} {
 # file and, where the fault sits on one line, that line.
 proc read_cell_file {folder name} {
     set path [file normalize [file join $folder $name.tcl]]
-    set shown [cell_file_name $path]
+    set shown [relative $path]
     if {![file isfile $path]} { error "no cell definition $shown" }
 
     set cell [read_cell_definition $path $shown]

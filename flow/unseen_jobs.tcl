@@ -6,18 +6,11 @@
 #     [-jobs "hold_fall ..."] [-cell_dir DIR] [-netlist_dir DIR] [-run_root DIR]
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
+source [file join $flow_dir cells.tcl]
 
 proc fail {message} {
     puts stderr "unseen_jobs: $message"
     exit 1
-}
-
-# Paths in the make file are relative to the project root, where make runs
-proc relative {path} {
-    set path [file normalize $path]
-    set prefix [file normalize $::root]/
-    if {[string first $prefix $path] == 0} { return [string range $path [string length $prefix] end] }
-    return $path
 }
 
 set options [dict create -jobs {} -cell_dir [file join $root cells] -netlist_dir {} -run_root {}]
@@ -39,7 +32,6 @@ set out         [dict get $options -out]
 set cell_dir    [relative [dict get $options -cell_dir]]
 
 source [file join $flow_dir corners.tcl]
-source [file join $flow_dir cells.tcl]
 source [file join $flow_dir unseen.tcl]
 if {[catch {corner_info $corner_name} message]} { fail $message }
 if {$kind ni {extracted plain}} { fail "unknown netlist kind '$kind'" }

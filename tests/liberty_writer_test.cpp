@@ -72,6 +72,17 @@ std::string replaced(std::string text, const std::string &from, const std::strin
   return text;
 }
 
+// A result text with its first `from` replaced, and the message it must give
+ResultText edit(ResultText text, const std::string &from, const std::string &to) {
+  text.text = replaced(text.text, from, to);
+  return text;
+}
+
+struct Case {
+  ResultText text;
+  std::string message;
+};
+
 const std::vector<std::string> kResultFiles = {"clock_to_q.tcl", "pin_capacitance.tcl", "setup_rise.tcl",
                                                "setup_fall.tcl",  "hold_rise.tcl",       "hold_fall.tcl",
                                                "min_pulse_width.tcl"};
@@ -555,14 +566,6 @@ TEST(LibertyWriter, GarbledResultsFailNamingFileAndKey) {
 TEST(LibertyWriter, EditedResultsFailNamingKey) {
   ResultText clock_to_q = read_result_text(tt_results("dfxtp_4", "clock_to_q.tcl"));
   ResultText capacitance = read_result_text(tt_results("dfxtp_4", "pin_capacitance.tcl"));
-  struct Case {
-    ResultText text;
-    std::string message;
-  };
-  auto edit = [](ResultText text, const std::string &from, const std::string &to) {
-    text.text = replaced(text.text, from, to);
-    return text;
-  };
   const std::vector<Case> cases = {
       {edit(clock_to_q, "misses {}", "misses {cell_fall}\n    worst {}"), "key refinement worst cell_fall is missing"},
       {edit(clock_to_q, "index_1 {0.02 0.3 1.2}", "index_1 {0.02 1.2 0.3}"), "key index_1: point 2 does not increase"},
@@ -597,14 +600,6 @@ TEST(LibertyWriter, ImpossibleResultsNameFileKeyAndRemake) {
   const ResultText setup = texts[text_of_kind("setup_rise.tcl")];
   const ResultText hold = texts[text_of_kind("hold_fall.tcl")];
   const ResultText width = texts[text_of_kind("min_pulse_width.tcl")];
-  auto edit = [](ResultText text, const std::string &from, const std::string &to) {
-    text.text = replaced(text.text, from, to);
-    return text;
-  };
-  struct Case {
-    ResultText text;
-    std::string message;
-  };
   const std::vector<Case> cases = {
       {edit(clock_to_q, "{0.2811 0.3054", "{-0.2811 0.3054"),
        "key cell_rise row 0 value 0 (0.02 ns, 0.001 pF): -0.2811 ns is not a positive delay"},
@@ -1050,14 +1045,6 @@ TEST(LibertyWriter, GarbledConstraintResultsFailNamingFileAndKey) {
   const ResultText setup = texts[text_of_kind("setup_rise.tcl")];
   const ResultText hold = texts[text_of_kind("hold_fall.tcl")];
   const ResultText width = texts[text_of_kind("min_pulse_width.tcl")];
-  auto edit = [](ResultText text, const std::string &from, const std::string &to) {
-    text.text = replaced(text.text, from, to);
-    return text;
-  };
-  struct Case {
-    ResultText text;
-    std::string message;
-  };
   const std::vector<Case> cases = {
       {edit(setup, "edge rise", "edge fall"), "key edge: 'fall' is not the edge of kind setup_rise"},
       {edit(setup, "timing_type setup_rising", "timing_type hold_rising"),
