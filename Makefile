@@ -97,8 +97,8 @@ else
 	done
 endif
 
-# Every setup and hold table of the Liberty files in LIBERTY_DIR simulated
-# afresh at its unseen points, one job a table. Without CELLS on the command
+# Every setup, hold and pulse-width table of the Liberty files in LIBERTY_DIR
+# simulated afresh at its unseen points, one job a table. Without CELLS on the command
 # line the cells are those whose files the folder holds.
 LIBERTY_DIR  ?= liberty/$(CORNER)
 UNSEEN_CELLS  = $(if $(filter file,$(origin CELLS)),$(sort $(basename $(notdir \

@@ -428,7 +428,8 @@ and no unseen points, so its step check has no such points to add.
 
 ``make unseen`` holds every setup and hold table of the Liberty files in a
 folder to fresh ngspice searches at the table's five unseen points, within
-the specification's 3 ps. The job takes the points from ``index_1`` and
+the specification's 3 ps, and every pulse-width table at its unseen slews
+within 5% or 2 ps. The job takes the points from ``index_1`` and
 ``index_2`` of the written table by the rule of section 4.1, so it searches
 the points that the characterisation job searched. The folder is
 ``liberty/<corner>`` unless ``LIBERTY_DIR`` names another, so the gate
@@ -449,13 +450,45 @@ far miss is reported as a miss with its error and never as a bracket error.
 A job makes 45 transients: a reference at each of the five related slews
 and 8 a point.
 
+A pulse-width table (``rise_constraint`` for the high pulse,
+``fall_constraint`` for the low one) is one job as well. Its unseen slews
+are taken from its written ``index_1`` and are listed in the following
+table. The points at 0.7 of an interval lie at least 0.2 of it from both of
+its midpoints. The four fixed slews lie in the first interval of the kit's
+grid, where the race limit of the cell meets the narrowest full-swing pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew (ns)
+     - Looked up
+     - Simulated
+   * - 0 (ideal clock)
+     - below the first row, linearly from the first interval, as OpenSTA
+       does
+     - with a clock ramp of 1 ps
+   * - 0.7 of every interval of ``index_1``
+     - between index points
+     - at that slew
+   * - 0.03, 0.06, 0.1 and 0.18
+     - between index points
+     - at that slew
+
+At each slew both data levels are searched as the characterisation job
+searches them, each from a warm bracket around the table's value, and the
+wider pulse is kept. A point passes where the table lies within 5% of that
+width or 2 ps of it, whichever is larger, the specification's bound on
+points that the fit never saw. A slew that lies on ``index_1`` stops the job
+with an error.
+
 ``flow/check_unseen.tcl`` then prints one row a table, with its worst error,
 the point and PASS or MISS, and exits with 1 on any miss. A table that the
 file's banner or ``left_out.txt`` names as left out counts as a miss. A
 missing Liberty file or table, a garbled table, a missing result, a result
 whose points are not the unseen points of the table's grid and a result
 whose lookups differ from the file's, because it was made from another
-table, stop the report with the file named. The following table
+table, stop the report with the file named, as does a pulse-width verdict
+that its error and bound do not give. The following table
 gives the variables of ``make unseen``.
 
 .. list-table::
@@ -471,8 +504,8 @@ gives the variables of ``make unseen``.
      - every ``.lib`` file of the folder
      - cells to check
    * - ``JOB_KINDS``
-     - every setup and hold job
-     - jobs to run, such as ``hold_fall``
+     - every setup, hold and pulse-width job
+     - jobs to run, such as ``hold_fall`` or ``min_pulse_width_rise``
    * - ``CORNER``, ``KIND``
      - ``tt``, ``extracted``
      - conditions and netlists of the searches

@@ -44,7 +44,8 @@ proc cell_jobs {cell} {
 proc job_deck {job} {
     switch -- $job {
         setup_rise - setup_fall - hold_rise - hold_fall - min_pulse_width -
-        unseen_setup_rise - unseen_setup_fall - unseen_hold_rise - unseen_hold_fall {
+        unseen_setup_rise - unseen_setup_fall - unseen_hold_rise - unseen_hold_fall -
+        unseen_min_pulse_width_rise - unseen_min_pulse_width_fall {
             return decks/constraint.sp
         }
         default { return decks/$job.sp }

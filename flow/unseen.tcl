@@ -42,11 +42,13 @@ proc unseen_banner_left_out {path} {
     return $listed
 }
 
-# One entry a setup or hold table of every cell: cell kind edge job key library
-# kit_cell pin related timing_type table state message. state is written or
+# One entry a setup, hold or pulse-width table of every cell: cell kind edge
+# job key library kit_cell pin related timing_type table state message. kind
+# is setup, hold or min_pulse_width, and edge names the table (rise for
+# rise_constraint, the high pulse of a pulse width). state is written or
 # left_out. A table that is neither written nor listed as left out, a file
 # that is missing and not listed, or a garbled table stops with the file named.
-# jobs narrows the tables to jobs such as hold_fall.
+# jobs narrows the tables to jobs such as hold_fall or min_pulse_width_rise.
 proc unseen_tables {liberty cells cell_dir jobs} {
     if {![llength $cells]} {
         error "no cells to check: $liberty holds no Liberty file\
@@ -71,7 +73,7 @@ proc unseen_tables {liberty cells cell_dir jobs} {
         set found 0
         foreach arc [dict get $cell arcs] {
             set kind [dict get $arc kind]
-            if {$kind ni {setup hold}} { continue }
+            if {$kind ni {setup hold min_pulse_width}} { continue }
             set found 1
             foreach edge {rise fall} {
                 set job ${kind}_$edge
@@ -118,7 +120,7 @@ proc unseen_tables {liberty cells cell_dir jobs} {
                 lappend tables $entry
             }
         }
-        if {!$found} { error "$name has no setup or hold arc, so nothing can be checked" }
+        if {!$found} { error "$name has no setup, hold or min_pulse_width arc, so nothing can be checked" }
     }
     if {![llength $tables]} { error "no table of [join $cells {, }] is one of the jobs $jobs" }
     return $tables

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # sneakpulse flow/unseen_jobs.tcl -corner tt -kind extracted -cells "dfxtp_4 dfxtp_1"
 #     -liberty liberty/tt -results build/unseen/extracted-tt/liberty_tt -out FILE
-#     [-jobs "hold_fall ..."] [-cell_dir DIR] [-netlist_dir DIR] [-run_root DIR]
+#     [-jobs "hold_fall min_pulse_width_rise ..."] [-cell_dir DIR] [-netlist_dir DIR]
+#     [-run_root DIR]
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
 source [file join $flow_dir cells.tcl]
@@ -39,7 +40,9 @@ if {![file isdirectory $liberty]} {
     fail "no Liberty folder $liberty (make lib writes liberty/CORNER, make liberty writes build/liberty/KIND/CORNER)"
 }
 foreach job [dict get $options -jobs] {
-    if {$job ni {setup_rise setup_fall hold_rise hold_fall}} { fail "'$job' is not a setup or hold job" }
+    if {$job ni {setup_rise setup_fall hold_rise hold_fall min_pulse_width_rise min_pulse_width_fall}} {
+        fail "'$job' is not a setup, hold or pulse-width job"
+    }
 }
 if {[catch {unseen_tables $liberty [dict get $options -cells] [file join $root $cell_dir] \
                 [dict get $options -jobs]} tables]} {

@@ -309,7 +309,11 @@ class Bench {
   // Clock-to-Q with the data edge far ahead of the capturing edge, s
   double reference(bool q_rises, double related, double constrained, const std::string &context,
                    const StepControl &control) {
-    Ramps edge_ramps = ramps(related, constrained);
+    return reference(q_rises, ramps(related, constrained), context, control);
+  }
+
+  double reference(bool q_rises, const Ramps &edge_ramps, const std::string &context,
+                   const StepControl &control) {
     Verdict verdict = run(ConstraintTest::setup, q_rises, far_lead(edge_ramps, q_rises), edge_ramps,
                           reference_guess, context + ", reference", control);
     if (!verdict.passes)
@@ -718,6 +722,128 @@ std::string unseen_dict(const ConstraintArc &arc, const std::string &liberty,
 // ----------------------------------------------------------------------------
 // Pulse widths
 // ----------------------------------------------------------------------------
+double pulse_bound(double simulated) {
+  return std::max(kPulseBoundShare * std::fabs(simulated), kPulseBoundFloor);
+}
+
+bool PulseUnseenPoint::passes() const { return std::fabs(error()) <= pulse_bound(simulated); }
+
+const std::vector<double> &pulse_fixed_slews() {
+  static const std::vector<double> slews{0.03, 0.06, 0.1, 0.18};
+  return slews;
+}
+
+std::vector<double> pulse_unseen_slews(const std::vector<double> &index) {
+  if (index.size() < 2)
+    throw Error("pulse-width unseen points: the index has fewer than two points, so it has no interval");
+  for (size_t i = 0; i < index.size(); ++i) {
+    if (!(index[i] > 0) || !std::isfinite(index[i]))
+      throw Error("pulse-width unseen points: index point " + std::to_string(i) + " (" + number(index[i]) +
+                  ") is not a positive number");
+    if (i && !(index[i] > index[i - 1]))
+      throw Error("pulse-width unseen points: index point " + std::to_string(i) + " (" + number(index[i]) +
+                  ") does not increase");
+  }
+  std::vector<double> slews{0};
+  for (size_t i = 0; i + 1 < index.size(); ++i)
+    slews.push_back(index[i] + kPulseUnseenFraction * (index[i + 1] - index[i]));
+  slews.insert(slews.end(), pulse_fixed_slews().begin(), pulse_fixed_slews().end());
+  std::sort(slews.begin(), slews.end());
+  std::vector<double> distinct;
+  for (double slew : slews)
+    if (distinct.empty() || !on_index({distinct.back()}, slew)) distinct.push_back(slew);
+  return distinct;
+}
+
+namespace {
+
+// Searches of the pulse widths of one clock pin, at the job's step or at half
+// of it
+class PulseSearch {
+ public:
+  struct Width {
+    double value = 0;          // ns
+    bool data_rises = false;   // the wider level
+  };
+
+  PulseSearch(Bench &bench, SpiceWorker &worker, const PulseArc &arc)
+      : bench_(bench), worker_(worker), arc_(arc) {}
+
+  int searches() const { return searches_; }
+
+  Ramps ramps(double slew) const {
+    if (slew > 0) return bench_.ramps(slew, arc_.data_slew);
+    Ramps ideal = bench_.ramps(arc_.data_slew, arc_.data_slew);
+    ideal.clock_rise = ideal.clock_fall = kIdealClockRamp * nano;
+    return ideal;
+  }
+
+  // The narrowest full-swing pulse, ns
+  double floor(double slew) const {
+    Ramps edges = ramps(slew);
+    return (edges.clock_rise + edges.clock_fall) / 2 / nano;
+  }
+
+  static std::string slew_text(double slew) {
+    return slew > 0 ? "slew " + number(slew) + " ns" : "ideal clock (" + number(kIdealClockRamp * 1e3) + " ps ramp)";
+  }
+
+  // Least passing width of one data level, ns. The narrowest full-swing
+  // pulse is tried first and taken when it passes.
+  double level(double slew, bool high, bool data_rises, const double *neighbour, bool halved) {
+    StepControl control = halved ? StepControl().halved() : StepControl();
+    std::string what = "arc " + arc_.related + " min_pulse_width " + (high ? "high" : "low") + ", " +
+                       slew_text(slew) + ", D " + edge_word(data_rises);
+    try {
+      Ramps edges = ramps(slew);
+      auto key = std::make_tuple(slew, data_rises, halved);
+      if (!references_.count(key)) references_[key] = bench_.reference(data_rises, edges, what, control);
+      double ref = references_[key];
+      ConstraintTest test = high ? ConstraintTest::pulse_high : ConstraintTest::pulse_low;
+      Bench &bench = bench_;
+      PassRule rule = remembered([&bench, test, data_rises, edges, ref, what, control](double width) {
+        return bench.run(test, data_rises, width * nano, edges, ref, what + ", width " + number(width) + " ns",
+                         control)
+            .passes;
+      });
+
+      double narrowest = floor(slew);
+      ++searches_;
+      if (rule(narrowest)) return narrowest;
+      Bracket cold = cold_bracket(edges.clock_rise / nano, data_ramp(edges, data_rises) / nano, ref / nano);
+      cold.failing = narrowest;
+      SearchResult found = neighbour && *neighbour > narrowest
+                               ? bisect_from(what, *neighbour, cold, rule, SearchLimits(), &narrowest)
+                               : bisect(what, cold, rule, SearchLimits(), &narrowest);
+      return found.value;
+    } catch (const Error &error) {
+      worker_.pass_on(what, error);
+    }
+  }
+
+  // Both data levels; the wider pulse is kept, the rising level where they tie
+  Width width(double slew, bool high, const double *neighbour, bool halved) {
+    Width wider;
+    for (bool data_rises : {true, false}) {
+      double value = level(slew, high, data_rises, neighbour, halved);
+      if (data_rises || value > wider.value) wider = {value, data_rises};
+    }
+    return wider;
+  }
+
+  // Q rising, s
+  double reference(double slew) const { return references_.at(std::make_tuple(slew, true, false)); }
+
+ private:
+  Bench &bench_;
+  SpiceWorker &worker_;
+  const PulseArc &arc_;
+  std::map<std::tuple<double, bool, bool>, double> references_;
+  int searches_ = 0;
+};
+
+}  // namespace
+
 PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
   if (arc.slews.empty()) throw Error("job " + setup.job + ": min_pulse_width has no slews");
   SpiceWorker worker(setup.job, setup.run_dir);
@@ -725,72 +851,27 @@ PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
   render_deck(setup.deck_template, setup.placeholders, deck);
   worker.load(deck, setup.settings);
   Bench bench(setup, worker, arc.load, arc.degrade_pct);
+  PulseSearch pulses(bench, worker, arc);
   PulseResult result;
 
-  // Both data levels at each slew and level; the wider pulse is written
-  struct Solved {
-    double value;
-    bool data_rises;
-  };
-  std::map<std::pair<size_t, bool>, Solved> worst;
-  std::map<std::tuple<size_t, bool, bool>, double> references;
-  auto search = [&](size_t index, bool high, bool data_rises, const double *neighbour,
-                    bool halved) {
-    double slew = arc.slews[index];
-    StepControl control = halved ? StepControl().halved() : StepControl();
-    std::string what = "arc " + arc.related + " min_pulse_width " + (high ? "high" : "low") +
-                       ", slew " + number(slew) + " ns, D " + edge_word(data_rises);
-    try {
-      Ramps ramps = bench.ramps(slew, arc.data_slew);
-      auto key = std::make_tuple(index, data_rises, halved);
-      if (!references.count(key))
-        references[key] = bench.reference(data_rises, slew, arc.data_slew, what, control);
-      double ref = references[key];
-      ConstraintTest test = high ? ConstraintTest::pulse_high : ConstraintTest::pulse_low;
-      PassRule rule = [&, ramps, ref, test](double width) {
-        return bench.run(test, data_rises, width * nano, ramps, ref,
-                         what + ", width " + number(width) + " ns", control)
-            .passes;
-      };
-
-      // The narrowest full-swing pulse is tried first and written if it passes
-      double floor = (ramps.clock_rise + ramps.clock_fall) / 2 / nano;
-      ++result.searches;
-      if (rule(floor)) {
-        // At the smallest slew the ramp is far narrower than any real
-        // pulse width, so a pass there means the level has no race
-        if (index == 0)
-          throw Error("the narrowest full-swing pulse (" + number(floor) +
-                      " ns) passes at the smallest slew, so the level has no race to find");
-        SearchResult at_floor;
-        at_floor.value = floor;
-        at_floor.runs = 1;
-        return at_floor;
-      }
-      Bracket cold = cold_bracket(ramps.clock_rise / nano, data_ramp(ramps, data_rises) / nano,
-                                  ref / nano);
-      cold.failing = floor;
-      return neighbour && *neighbour > floor
-                 ? bisect_from(what, *neighbour, cold, rule, SearchLimits(), &floor)
-                 : bisect(what, cold, rule, SearchLimits(), &floor);
-    } catch (const Error &error) {
-      worker.pass_on(what, error);
-    }
-  };
-
+  std::map<std::pair<size_t, bool>, PulseSearch::Width> worst;
   for (size_t index = 0; index < arc.slews.size(); ++index) {
+    double slew = arc.slews[index];
     for (bool high : {true, false}) {
-      for (bool data_rises : {true, false}) {
-        double value = search(index, high, data_rises, nullptr, false).value;
-        auto key = std::make_pair(index, high);
-        if (!worst.count(key) || value > worst[key].value) worst[key] = {value, data_rises};
-      }
-      (high ? result.high : result.low).push_back(worst[{index, high}].value);
+      PulseSearch::Width wider = pulses.width(slew, high, nullptr, false);
+
+      // At the smallest slew the ramp is far narrower than any real pulse
+      // width, so a pass there means the level has no race
+      if (index == 0 && wider.value <= pulses.floor(slew))
+        worker.fail("arc " + arc.related + " min_pulse_width " + (high ? "high" : "low"),
+                    "the narrowest full-swing pulse (" + number(pulses.floor(slew)) +
+                        " ns) passes at the smallest slew, so the level has no race to find");
+      worst[{index, high}] = wider;
+      (high ? result.high : result.low).push_back(wider.value);
     }
-    result.reference.push_back(references[std::make_tuple(index, true, false)] / nano);
-    std::printf("%s: slew %s ns: high %s ns, low %s ns\n", setup.job.c_str(),
-                number(arc.slews[index]).c_str(), number(result.high.back()).c_str(),
-                number(result.low.back()).c_str());
+    result.reference.push_back(pulses.reference(slew) / nano);
+    std::printf("%s: slew %s ns: high %s ns, low %s ns\n", setup.job.c_str(), number(slew).c_str(),
+                number(result.high.back()).c_str(), number(result.low.back()).c_str());
     std::fflush(stdout);
   }
 
@@ -798,13 +879,11 @@ PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
   result.step_check.control = StepControl().describe();
   for (size_t index : {size_t(0), arc.slews.size() - 1}) {
     for (bool high : {true, false}) {
-      const Solved &solved = worst[{index, high}];
-      double halved = search(index, high, solved.data_rises, &solved.value, true).value;
-      std::string figure = std::string(high ? "high" : "low") + " pulse at " +
-                           number(arc.slews[index]) + " ns";
+      const PulseSearch::Width &solved = worst[{index, high}];
+      double halved = pulses.level(arc.slews[index], high, solved.data_rises, &solved.value, true);
+      std::string figure = std::string(high ? "high" : "low") + " pulse at " + number(arc.slews[index]) + " ns";
       try {
-        result.step_check.figures.push_back(
-            judge_step(figure, solved.value, halved, kConstraintStepBound));
+        result.step_check.figures.push_back(judge_step(figure, solved.value, halved, kConstraintStepBound));
       } catch (const Error &error) {
         worker.fail("arc " + arc.related + " min_pulse_width, step check", error.what());
       }
@@ -814,6 +893,7 @@ PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
   std::string missed = step_miss_text(result.step_check, "ps");
   if (!missed.empty()) worker.fail("arc " + arc.related + " min_pulse_width, step check", missed);
 
+  result.searches = pulses.searches();
   result.stats = worker.stats();
   result.wall_seconds = worker.wall_seconds();
   return result;
@@ -830,6 +910,79 @@ std::string pulse_dict(const PulseArc &arc, const PulseResult &result) {
   out << "reference " << list(result.reference) << "\n";
   out << step_check_dict(result.step_check);
   out << "searches " << result.searches << "\n";
+  out << "transients " << result.stats.transients << "\n";
+  out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
+  out << "analysis_seconds " << number(result.stats.analysis_seconds, "%.1f") << "\n";
+  return out.str();
+}
+
+// ----------------------------------------------------------------------------
+// Written pulse-width table at points off its grid
+// ----------------------------------------------------------------------------
+PulseUnseenResult run_unseen_pulse(const JobSetup &setup, const PulseArc &arc, bool high,
+                                   const Table2D &table, const std::vector<double> &slews,
+                                   bool off_grid) {
+  check_table(table);
+  if (!table.index2.empty()) throw Error("job " + setup.job + ": a pulse-width table has one axis");
+  if (slews.empty()) throw Error("job " + setup.job + ": no point to check");
+  for (size_t k = 0; k < slews.size(); ++k) {
+    std::string where = "job " + setup.job + ": point " + std::to_string(k) + " (" + number(slews[k]) + " ns)";
+    if (!(slews[k] >= 0) || !std::isfinite(slews[k]))
+      throw Error(where + " is not a slew of zero or more");
+    if (off_grid && on_index(table.index1, slews[k]))
+      throw Error(where + " lies on index_1 of the table, so it is not unseen");
+  }
+
+  SpiceWorker worker(setup.job, setup.run_dir);
+  std::string deck = rendered_deck_path(setup);
+  render_deck(setup.deck_template, setup.placeholders, deck);
+  worker.load(deck, setup.settings);
+  Bench bench(setup, worker, arc.load, arc.degrade_pct);
+  PulseSearch pulses(bench, worker, arc);
+  PulseUnseenResult result;
+
+  for (double slew : slews) {
+    PulseUnseenPoint point;
+    point.slew = slew;
+    point.lookup = lookup(table, slew, 0);
+    PulseSearch::Width wider = pulses.width(slew, high, &point.lookup, false);
+    point.simulated = wider.value;
+    point.data_rises = wider.data_rises;
+    result.points.push_back(point);
+    std::printf("%s: %s: table %s ns, simulated %s ns, error %+.3f ps, %s\n", setup.job.c_str(),
+                PulseSearch::slew_text(slew).c_str(), number(point.lookup).c_str(),
+                number(point.simulated).c_str(), point.error() * 1e3, point.passes() ? "PASS" : "MISS");
+    std::fflush(stdout);
+  }
+
+  result.stats = worker.stats();
+  result.wall_seconds = worker.wall_seconds();
+  return result;
+}
+
+std::string unseen_pulse_dict(const PulseArc &arc, bool high, const std::string &liberty,
+                              const PulseUnseenResult &result, bool grid) {
+  std::ostringstream out;
+  out << "timing_type min_pulse_width\n";
+  out << "related " << arc.related << "\n";
+  out << "pin " << arc.related << "\n";
+  out << "edge " << edge_word(high) << "\n";
+  out << "liberty {" << liberty << "}\n";
+  out << "table " << edge_word(high) << "_constraint\n";
+  out << "bound_pct " << number(kPulseBoundShare * 100, "%.4g") << "\n";
+  out << "bound_ps " << number(kPulseBoundFloor * 1000, "%.4g") << "\n";
+  out << "ideal_ramp_ps " << number(kIdealClockRamp * 1000, "%.4g") << "\n";
+  out << "point_set " << (grid ? "grid" : "given") << "\n";
+
+  // slew, lookup and simulated in ns, error in ps, verdict
+  out << "points {";
+  for (size_t k = 0; k < result.points.size(); ++k) {
+    const PulseUnseenPoint &point = result.points[k];
+    out << (k ? " " : "") << "{" << number(point.slew, "%.10g") << " " << number(point.lookup) << " "
+        << number(point.simulated) << " " << number(point.error() * 1000, "%.4f") << " "
+        << (point.passes() ? "PASS" : "MISS") << "}";
+  }
+  out << "}\n";
   out << "transients " << result.stats.transients << "\n";
   out << "wall_seconds " << number(result.wall_seconds, "%.1f") << "\n";
   out << "analysis_seconds " << number(result.stats.analysis_seconds, "%.1f") << "\n";

@@ -172,6 +172,9 @@ std::string unseen_dict(const ConstraintArc &arc, const std::string &liberty,
 // A point lies on an index value within a relative 1e-9
 bool on_index(const std::vector<double> &index, double value);
 
+// ----------------------------------------------------------------------------
+// Pulse widths
+// ----------------------------------------------------------------------------
 struct PulseArc {
   std::string related;         // CLK
   std::string output;          // Q
@@ -180,6 +183,25 @@ struct PulseArc {
   double load = 0;             // pF
   double degrade_pct = 0;
 };
+
+// Slew 0 stands for an ideal clock. The table is looked up there below its
+// first row, and the cell is simulated with a clock ramp of 1 ps.
+constexpr double kIdealClockRamp = 1e-3;   // ns, full swing
+
+// The specification's bound at points that the fit never saw: 5% of the
+// simulated width or 2 ps, whichever is larger
+constexpr double kPulseBoundShare = 0.05;
+constexpr double kPulseBoundFloor = 2e-3;  // ns
+double pulse_bound(double simulated);
+
+// Unseen slews of a pulse-width table, ascending (ns): the ideal clock, 0.7
+// of every interval of its grid, and the fixed slews of the first interval
+// of the kit's grid, where the race limit meets the full-swing floor. An
+// index of fewer than two points, or one that is not positive and
+// increasing, is an error.
+constexpr double kPulseUnseenFraction = 0.7;
+const std::vector<double> &pulse_fixed_slews();
+std::vector<double> pulse_unseen_slews(const std::vector<double> &index);
 
 struct PulseResult {
   std::vector<double> high;    // ns, worse of the two data levels
@@ -193,5 +215,31 @@ struct PulseResult {
 
 PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc);
 std::string pulse_dict(const PulseArc &arc, const PulseResult &result);
+
+// ----------------------------------------------------------------------------
+// Written pulse-width table at points off its grid
+// ----------------------------------------------------------------------------
+struct PulseUnseenPoint {
+  double slew = 0;             // ns, 0 for the ideal clock
+  double lookup = 0;           // ns
+  double simulated = 0;        // ns, wider of the two data levels
+  bool data_rises = false;     // level of the wider pulse
+  double error() const { return lookup - simulated; }
+  bool passes() const;
+};
+
+struct PulseUnseenResult {
+  std::vector<PulseUnseenPoint> points;
+  WorkerStats stats;
+  double wall_seconds = 0;
+};
+
+// high picks the rise_constraint table (the high pulse), else the
+// fall_constraint one. With off_grid, a slew on the table's index is an error.
+PulseUnseenResult run_unseen_pulse(const JobSetup &setup, const PulseArc &arc, bool high,
+                                   const Table2D &table, const std::vector<double> &slews,
+                                   bool off_grid);
+std::string unseen_pulse_dict(const PulseArc &arc, bool high, const std::string &liberty,
+                              const PulseUnseenResult &result, bool grid);
 
 }  // namespace sneakpulse

@@ -241,6 +241,26 @@ ConstraintArc constraint_arc(const std::string &job, const CellPins &pins,
   return arc;
 }
 
+// Pulse-width arc of the clock pin, on the kit's slews with their midpoints.
+// The data edge takes the first constrained slew of the kit's setup table.
+PulseArc pulse_arc(const CellPins &pins, const std::vector<KitTimingGroup> &groups,
+                   const KitTimingGroup &group, const std::string &kit_lib) {
+  const KitTimingGroup &kit =
+      constraint_group(groups, pins.clock, pins.clock, "min_pulse_width", pins.kit_cell, kit_lib);
+  const KitTimingGroup &setup_kit =
+      constraint_group(groups, pins.data, pins.clock, "setup_rising", pins.kit_cell, kit_lib);
+  if (!setup_kit.index_2.count("rise_constraint"))
+    throw Error(kit_lib + ": cell " + pins.kit_cell + " setup_rising has no constrained_pin_transition index");
+  PulseArc arc;
+  arc.related = pins.clock;
+  arc.output = pins.output;
+  arc.slews = with_midpoints(kit.index_1.at("rise_constraint"));
+  arc.data_slew = setup_kit.index_2.at("rise_constraint").front();
+  arc.load = group.index_2.at("cell_rise").front();
+  arc.degrade_pct = kit.violation_delay_degrade_pct;
+  return arc;
+}
+
 // A transition as the result files write it
 std::string point_number(double value) {
   char text[32];
@@ -284,12 +304,38 @@ std::vector<std::pair<double, double>> read_points(const std::string &text) {
   return points;
 }
 
+// {slew ...} in ns; 0 is the ideal clock
+std::vector<double> read_slews(const std::string &text) {
+  Tcl_Obj *list = text_object(text);
+  Tcl_IncrRefCount(list);
+  std::vector<double> slews;
+  try {
+    std::vector<std::string> items = read_list(list, "-points");
+    for (size_t k = 0; k < items.size(); ++k) {
+      char *end = nullptr;
+      double number = std::strtod(items[k].c_str(), &end);
+      if (items[k].empty() || *end != '\0' || !std::isfinite(number) || number < 0)
+        throw Error("run_char_job: -points entry " + std::to_string(k) + " '" + items[k] +
+                    "' is not a slew of zero or more");
+      slews.push_back(number);
+    }
+  } catch (...) {
+    Tcl_DecrRefCount(list);
+    throw;
+  }
+  Tcl_DecrRefCount(list);
+  if (slews.empty()) throw Error("run_char_job: -points holds no point");
+  return slews;
+}
+
 // ----------------------------------------------------------------------------
 // run_char_job -job clock_to_q|pin_capacitance|setup_rise|setup_fall|hold_rise|
-//   hold_fall|min_pulse_width|unseen_setup_rise|..|unseen_hold_fall -name NAME
+//   hold_fall|min_pulse_width|unseen_setup_rise|..|unseen_hold_fall|
+//   unseen_min_pulse_width_rise|unseen_min_pulse_width_fall -name NAME
 //   -run_dir DIR -deck TEMPLATE -kit_lib FILE -spinit FILE -models FILE
 //   -section S -netlist FILE -cell DICT -cell_file FILE -vdd V -temp T
 //   ?-step_check_only 0|1? ?-liberty FILE? ?-points {{related constrained} ..}?
+//   (a pulse-width job's -points is {slew ..}, with 0 for the ideal clock)
 // ----------------------------------------------------------------------------
 int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
   try {
@@ -357,21 +403,18 @@ int run_char_job_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *cons
           grid ? unseen_points(table.index1, table.index2) : read_points(options["-points"]);
       body = unseen_dict(arc, liberty, run_unseen(setup, arc, table, points, grid), grid);
     } else if (job == "min_pulse_width") {
-      const KitTimingGroup &kit = constraint_group(groups, pins.clock, pins.clock, "min_pulse_width",
-                                                   pins.kit_cell, options["-kit_lib"]);
-      const KitTimingGroup &setup_kit = constraint_group(
-          groups, pins.data, pins.clock, "setup_rising", pins.kit_cell, options["-kit_lib"]);
-      PulseArc arc;
-      arc.related = pins.clock;
-      arc.output = pins.output;
-      arc.slews = with_midpoints(kit.index_1.at("rise_constraint"));
-      arc.data_slew = setup_kit.index_2.count("rise_constraint")
-                          ? setup_kit.index_2.at("rise_constraint").front()
-                          : throw Error(options["-kit_lib"] + ": cell " + pins.kit_cell +
-                                        " setup_rising has no constrained_pin_transition index");
-      arc.load = group.index_2.at("cell_rise").front();
-      arc.degrade_pct = kit.violation_delay_degrade_pct;
+      PulseArc arc = pulse_arc(pins, groups, group, options["-kit_lib"]);
       body = pulse_dict(arc, run_min_pulse_width(setup, arc));
+    } else if (job == "unseen_min_pulse_width_rise" || job == "unseen_min_pulse_width_fall") {
+      PulseArc arc = pulse_arc(pins, groups, group, options["-kit_lib"]);
+      bool high = job == "unseen_min_pulse_width_rise";
+      const std::string &liberty = options["-liberty"];
+      if (liberty.empty()) throw Error("run_char_job: job " + job + " needs -liberty");
+      Table2D table = read_liberty_table(liberty, pins.kit_cell, arc.related, arc.related, "min_pulse_width",
+                                         high ? "rise_constraint" : "fall_constraint");
+      bool grid = options["-points"].empty();
+      std::vector<double> slews = grid ? pulse_unseen_slews(table.index1) : read_slews(options["-points"]);
+      body = unseen_pulse_dict(arc, high, liberty, run_unseen_pulse(setup, arc, high, table, slews, grid), grid);
     } else {
       throw Error("run_char_job: unknown job '" + job + "'");
     }
@@ -428,9 +471,36 @@ int unseen_points_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
   }
 }
 
+// pulse_unseen_points INDEX_1: the unseen slews of a pulse-width table in ns,
+// 0 for the ideal clock, written as the result files write them
+int pulse_unseen_points_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
+  if (objc != 2) {
+    Tcl_WrongNumArgs(interp, 1, objv, "INDEX_1");
+    return TCL_ERROR;
+  }
+  try {
+    std::vector<double> index;
+    for (const std::string &word : read_list(objv[1], "pulse_unseen_points: index_1")) {
+      char *end = nullptr;
+      double value = std::strtod(word.c_str(), &end);
+      if (word.empty() || *end != '\0') throw Error("pulse_unseen_points: index_1: '" + word + "' is not a number");
+      index.push_back(value);
+    }
+    Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
+    for (double slew : pulse_unseen_slews(index))
+      Tcl_ListObjAppendElement(interp, list, text_object(point_number(slew)));
+    Tcl_SetObjResult(interp, list);
+    return TCL_OK;
+  } catch (const std::exception &error) {
+    Tcl_SetObjResult(interp, text_object(error.what()));
+    return TCL_ERROR;
+  }
+}
+
 }  // namespace
 
 int register_char_commands(Tcl_Interp *interp) {
+  Tcl_CreateObjCommand(interp, "pulse_unseen_points", pulse_unseen_points_command, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "run_char_job", run_char_job_command, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "unseen_points", unseen_points_command, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "user_spiceinit_files", user_spiceinit_files_command, nullptr,

@@ -36,6 +36,10 @@ Flows
       -liberty FILE [-points {{RELATED CONSTRAINED} ...} (the five unseen
       points of the table's grid)]: the written table at points off its grid,
       searched afresh
+      -job unseen_min_pulse_width_rise|unseen_min_pulse_width_fall
+      -liberty FILE [-points {SLEW ...} (the unseen slews of the table's grid,
+      0 for the ideal clock)]: the written high or low pulse width, searched
+      afresh
   flow/write_liberty.tcl   Liberty files of one corner from the results
       -cells "CELL ..." -out DIR [-corner tt] [-kind extracted]
       [-results DIR (build/results)] [-cell_dir DIR (cells)]
@@ -70,10 +74,14 @@ Tcl commands
   run_char_job -job JOB -name NAME -run_dir DIR
       -deck FILE -kit_lib FILE -spinit FILE -models FILE -section SECTION
       -netlist FILE -cell DICT -cell_file FILE -vdd V -temp C
-      [-step_check_only 0|1] [-liberty FILE] [-points {{RELATED CONSTRAINED} ...}]
+      [-step_check_only 0|1] [-liberty FILE] [-points {{RELATED CONSTRAINED} ...}
+      or, for a pulse width, {SLEW ...}]
   unseen_points INDEX_1 INDEX_2   the five unseen points of a constraint grid,
       {RELATED CONSTRAINED} in ns, at 0.7 and 0.65 of the cells that hold
       (0.02, 0.03), (0.18, 0.62), (0.42, 0.09), (0.9, 1.1) and (1.37, 1.4)
+  pulse_unseen_points INDEX_1   the unseen slews of a pulse-width table in
+      ns: 0 (the ideal clock, a 1 ps ramp), 0.7 of every interval, and
+      0.03, 0.06, 0.1 and 0.18
   user_spiceinit_files   ngspice start-up files that the jobs do not read
   read_cell_definition FILE [SHOWN]   dict of a cell file, read as data and
       checked whole; SHOWN names the file in messages

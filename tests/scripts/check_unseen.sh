@@ -21,7 +21,8 @@ fail() {
 
 # results NAME LIBRARY TRUTH [JOB ERRORS]...: a result folder for every
 # table of LIBRARY against the tables of TRUTH, each with no error unless
-# ERRORS (five, in ps) are given
+# ERRORS (in ps, five for a setup or hold table, nine for a pulse width on
+# the starting grid) are given
 results() {
   local name=$1 library=$2 truth=$3
   shift 3
@@ -29,8 +30,8 @@ results() {
   rm -rf "$folder"
   declare -A given=()
   while (($# >= 2)); do given[$1]=$2; shift 2; done
-  for job in setup_rise setup_fall hold_rise hold_fall; do
-    errors=${given[$job]:-0 0 0 0 0}
+  for job in $unseen_jobs; do
+    errors=${given[$job]:-}
     "$SNEAKPULSE" tests/scripts/lib/unseen_result.tcl -liberty "$library" -truth "$truth" -cell dfxtp_4 \
       -job "$job" -errors "$errors" -out "$folder/dfxtp_4/unseen_$job.tcl" 2> /dev/null
   done
@@ -74,31 +75,45 @@ message() {
 }
 
 good=$libraries/good
+unseen_jobs="setup_rise setup_fall hold_rise hold_fall min_pulse_width_rise min_pulse_width_fall"
 
 # ----------------------------------------------------------------------------
 # Tables within the bound, the worst point of each
 # ----------------------------------------------------------------------------
 base=$(results base "$good" "$good" setup_rise "0 0 0 -2.5 0" setup_fall "0 0 0 1.7 0" \
-  hold_rise "0 0 -1.3 0 0" hold_fall "2.2 0 0 0 0")
+  hold_rise "0 0 -1.3 0 0" hold_fall "2.2 0 0 0 0" min_pulse_width_rise "0 0 0 5.5 0 0 0 0 0" \
+  min_pulse_width_fall "0 0 0 0 0 0 0 0 -3.25")
 check good 0 "$good" "$base"
 row good setup rise "5     -2.500  0.85, 1.325    PASS"
 row good setup fall "5     +1.700  0.85, 1.325    PASS"
 row good hold rise "5     -1.300  0.4265, 0.16925 PASS"
 row good hold fall "5     +2.200  0.1815, 0.16925 PASS"
-grep -q "^check_unseen: every one of 4 tables of $good within 3 ps" "$work/good.out" \
-  && pass "good: summary" || fail "good: summary missing"
+row good min_pulse_width rise "9     +5.500  0.1            PASS"
+row good min_pulse_width fall "9     -3.250  1.35           PASS"
+grep -q "^check_unseen: every one of 6 tables of $good within its bound at its unseen points (3 ps for setup and hold, 5% or 2 ps for pulse widths)" \
+  "$work/good.out" && pass "good: summary" || fail "good: summary missing"
 
 # ----------------------------------------------------------------------------
 # A point that misses makes its table a miss
 # ----------------------------------------------------------------------------
 check bound 1 "$good" "$(results bound "$good" "$good" setup_rise "0 2.99 0 0 0" \
-  setup_fall "0 0 0 3.01 0" hold_rise "0 0 0 0 -3.01" hold_fall "0 -2.99 0 0 0")"
+  setup_fall "0 0 0 3.01 0" hold_rise "0 0 0 0 -3.01" hold_fall "0 -2.99 0 0 0" \
+  min_pulse_width_rise "7.17 0 0 0 0 0 0 0 0" min_pulse_width_fall "0 0 0 -16.15 0 0 0 0 0")"
 row bound setup rise "+2.990  0.1815, 0.825  PASS"
 row bound setup fall "+3.010  0.85, 1.325    MISS"
 row bound hold rise "-3.010  1.35, 1.325    MISS"
 row bound hold fall "-2.990  0.1815, 0.825  PASS"
-grep -q "^check_unseen: 2 of 4 tables of $good miss the 3 ps bound" "$work/bound.out" \
+row bound min_pulse_width rise "+7.170  0              PASS"
+row bound min_pulse_width fall "-16.150  0.1            MISS"
+grep -q "^check_unseen: 3 of 6 tables of $good miss their bound at unseen points" "$work/bound.out" \
   && pass "bound: summary" || fail "bound: summary missing"
+
+# A pulse width's bound is 5% of the simulated width: 7.17 ps of 143.47 ps at
+# the ideal clock, 16.14 ps of 322.77 ps at 0.1 ns
+check bound_pulse 1 "$good" "$(results bound_pulse "$good" "$good" \
+  min_pulse_width_rise "7.18 0 0 0 0 0 0 0 0" min_pulse_width_fall "0 0 0 -16.13 0 0 0 0 0")"
+row bound_pulse min_pulse_width rise "+7.180  0              MISS"
+row bound_pulse min_pulse_width fall "-16.130  0.1            PASS"
 
 # ----------------------------------------------------------------------------
 # Worst of unequal errors, in both orders
@@ -109,6 +124,10 @@ check order_b 0 "$good" "$(results order_b "$good" "$good" setup_rise "-2.4 2.5 
 row order_b setup rise "+2.500  0.1815, 0.825  PASS"
 check order_c 0 "$good" "$(results order_c "$good" "$good" setup_rise "0 0 0 2.4 -2.5")"
 row order_c setup rise "-2.500  1.35, 1.325    PASS"
+check order_d 0 "$good" "$(results order_d "$good" "$good" min_pulse_width_rise "5 -4.9 0 0 0 0 0 0 0")"
+row order_d min_pulse_width rise "+5.000  0              PASS"
+check order_e 0 "$good" "$(results order_e "$good" "$good" min_pulse_width_rise "-4.9 5 0 0 0 0 0 0 0")"
+row order_e min_pulse_width rise "+5.000  0.03           PASS"
 
 # ----------------------------------------------------------------------------
 # Libraries that are wrong or incomplete
@@ -119,6 +138,8 @@ row swapped setup rise "MISS"
 row swapped setup fall "MISS"
 row swapped hold rise "PASS"
 row swapped hold fall "PASS"
+row swapped min_pulse_width rise "MISS"
+row swapped min_pulse_width fall "MISS"
 
 check missing_group 1 "$libraries/missing_group" "$base"
 message missing_group "dfxtp_4/D/hold_rising/rise_constraint: no written table"
@@ -127,13 +148,17 @@ message missing_group "no timing group for sky130_fd_sc_hd__dfxtp_4 D from CLK h
 check left_out 1 "$libraries/left_out" "$(results left_out "$libraries/left_out" "$good")"
 row left_out hold fall "MISS    left out: unseen point error 3.4 ps at 0.3 ns, 0.2 ns (bound 3 ps)"
 row left_out hold rise "PASS"
+row left_out min_pulse_width fall "MISS    left out: unseen point error 12.5 ps at 0.1 ns (bound 11.2 ps)"
+row left_out min_pulse_width rise "PASS"
 
 # A committed file has no left_out.txt beside it, so its banner names the table
 mkdir -p "$work/banner"
-sed '/^   left_out: hold_rising/a\   Left out: dfxtp_4 tt_025C_1v80: arc CLK to D hold_rising fall_constraint left out, unseen point error 3.3 ps at 0.02 ns, 0.03 ns (bound 3 ps)' \
+sed -e '/^   left_out: hold_rising/a\   Left out: dfxtp_4 tt_025C_1v80: arc CLK to D hold_rising fall_constraint left out, unseen point error 3.3 ps at 0.02 ns, 0.03 ns (bound 3 ps)' \
+    -e '/^   left_out: hold_rising/a\   Left out: dfxtp_4 tt_025C_1v80: arc CLK to CLK min_pulse_width fall_constraint left out, unseen point error 12.6 ps at 0.1 ns (bound 11.2 ps)' \
   "$libraries/left_out/dfxtp_4.lib" > "$work/banner/dfxtp_4.lib"
 check banner 1 "$work/banner" "$(results banner "$work/banner" "$good")"
 row banner hold fall "MISS    left out: unseen point error 3.3 ps at 0.02 ns, 0.03 ns (bound 3 ps)"
+row banner min_pulse_width fall "MISS    left out: unseen point error 12.6 ps at 0.1 ns (bound 11.2 ps)"
 row banner setup rise "PASS"
 
 check cell_left_out 1 "$libraries/cell_left_out" "$base"
@@ -202,6 +227,15 @@ garbled other_point setup_rise 's/^points {{0.1815 /points {{0.1816 /' \
 garbled other_library hold_fall 's|^liberty .*|liberty liberty/tt/dfxtp_4.lib|' "key liberty: 'liberty/tt/dfxtp_4.lib' is not"
 garbled wrong_error setup_rise '/^points/s/ 0.0000 PASS}/ 0.5000 PASS}/' \
   "key points, point 0: error 0.5000 ps is not the lookup less the simulated value"
+garbled pulse_four_values min_pulse_width_rise '/^points/s/ PASS}/}/' "key points, point 0: holds 4 values, needs slew"
+garbled pulse_verdict min_pulse_width_fall '/^points/s/ PASS}/ MISS}/' \
+  "key points, point 0: verdict MISS differs from PASS, which the error of 0.0000 ps gives against its bound of 11.313 ps"
+garbled pulse_other_point min_pulse_width_rise 's/^points {{0 /points {{0.001 /' \
+  "key points, point 0: (0.001) is not the unseen point (0) of the grid in $good/dfxtp_4.lib"
+garbled pulse_no_ramp min_pulse_width_fall '/^ideal_ramp_ps/d' "key ideal_ramp_ps is missing"
+garbled pulse_bound min_pulse_width_rise 's/^bound_pct 5/bound_pct 10/' "key bound_pct: '10' differs from '5'"
+garbled pulse_table min_pulse_width_rise 's/^table rise_constraint/table fall_constraint/' \
+  "key table: 'fall_constraint' differs from 'rise_constraint'"
 
 # A result of the swapped table is refused for the table as it stands now
 stale=$(results stale "$libraries/swapped" "$good")
@@ -216,8 +250,11 @@ jobs() {
   "$SNEAKPULSE" flow/unseen_jobs.tcl -corner tt -kind extracted -cells dfxtp_4 -liberty "$1" \
     -results "$work/unseen" -out "$work/$2.mk" ${3:+-jobs "$3"} > "$work/$2.out" 2>&1
 }
-jobs "$good" jobs_good && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_good.mk") -eq 4 ]] \
+jobs "$good" jobs_good && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_good.mk") -eq 6 ]] \
   && pass "job list: one rule a table" || { fail "job list"; cat "$work/jobs_good.out"; }
+grep -q "flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 -job unseen_min_pulse_width_fall -liberty $good/dfxtp_4.lib -out \$@$" \
+    "$work/jobs_good.mk" \
+  && pass "job list: rule of the low pulse width" || { fail "job list: rule of the low pulse width"; cat "$work/jobs_good.mk"; }
 grep -q "^$work/unseen/dfxtp_4/unseen_hold_fall.tcl: \$(SNEAKPULSE) build/netlist/extracted/dfxtp_4.spice decks/constraint.sp cells/dfxtp_4.tcl $good/dfxtp_4.lib \$(FLOW)$" \
     "$work/jobs_good.mk" \
   && grep -q "flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 -job unseen_hold_fall -liberty $good/dfxtp_4.lib -out \$@$" \
@@ -229,10 +266,14 @@ grep -q "^$work/unseen/dfxtp_4/unseen_hold_fall.tcl: \$(SNEAKPULSE) build/netlis
 make -f "$work/jobs_good.mk" --eval='parsed: ; @echo parsed' parsed > "$work/parsed.out" 2>&1
 grep -qx parsed "$work/parsed.out" && pass "job list: make reads it" \
   || { fail "job list: make does not read it"; cat "$work/parsed.out"; }
-jobs "$libraries/left_out" jobs_left_out && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_left_out.mk") -eq 3 ]] \
+jobs "$libraries/left_out" jobs_left_out && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_left_out.mk") -eq 4 ]] \
   && pass "job list: no job for a table left out" || { fail "job list, left out"; cat "$work/jobs_left_out.out"; }
 jobs "$good" jobs_one hold_fall && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_" "$work/jobs_one.mk") -eq 1 ]] \
   && pass "job list: one job asked for" || { fail "job list, one job"; cat "$work/jobs_one.out"; }
+jobs "$good" jobs_pulse min_pulse_width_rise && [[ $(grep -c "^$work/unseen/dfxtp_4/unseen_min_pulse_width_rise" "$work/jobs_pulse.mk") -eq 1 ]] \
+  && pass "job list: one pulse-width job asked for" || { fail "job list, one pulse-width job"; cat "$work/jobs_pulse.out"; }
+! jobs "$good" jobs_unknown min_pulse_width && grep -q "'min_pulse_width' is not a setup, hold or pulse-width job" "$work/jobs_unknown.out" \
+  && pass "job list: an unknown job is refused" || { fail "job list, unknown job"; cat "$work/jobs_unknown.out"; }
 ! jobs "$libraries/missing_group" jobs_missing && grep -q 'no written table' "$work/jobs_missing.out" \
   && [[ ! -e $work/jobs_missing.mk ]] && pass "job list: a table not written stops it" \
   || { fail "job list, missing table"; cat "$work/jobs_missing.out"; }
@@ -260,15 +301,15 @@ writer_cases=tests/cases/liberty_writer
   -out "$work/written" > "$work/written.log" 2>&1 || fail "write_liberty.tcl on the writer cases"
 written_results=$work/results_written
 for cell in dfxtp_4 dfxtp_1; do
-  for job in setup_rise setup_fall hold_rise hold_fall; do
+  for job in $unseen_jobs; do
     "$SNEAKPULSE" tests/scripts/lib/unseen_result.tcl -liberty "$work/written" -cell $cell -job $job \
       -out "$written_results/$cell/unseen_$job.tcl"
   done
 done
 "$SNEAKPULSE" flow/check_unseen.tcl -cells "dfxtp_4 dfxtp_1" -liberty "$work/written" \
   -results "$written_results" > "$work/written.out" 2>&1 \
-  && [[ $(grep -c ' PASS$' "$work/written.out") -eq 8 ]] \
-  && pass "written library: 8 tables pass" || { fail "written library"; cat "$work/written.out"; }
+  && [[ $(grep -c ' PASS$' "$work/written.out") -eq 12 ]] \
+  && pass "written library: 12 tables pass" || { fail "written library"; cat "$work/written.out"; }
 
 "$SNEAKPULSE" flow/write_liberty.tcl -cells dfxtp_4 -results "$writer_cases/missed" \
   -cell_dir "$writer_cases/missed/cells" -out "$work/missed" > "$work/missed.log" 2>&1 \

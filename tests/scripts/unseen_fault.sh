@@ -48,7 +48,7 @@ git ls-files -z --cached --others --exclude-standard | tar --null -cf - -T - | t
   -out "$work/unpatched" > "$work/unpatched.log" 2>&1 \
   || { cat "$work/unpatched.log"; fail "writer stopped"; }
 for cell in dfxtp_4 dfxtp_1; do
-  for job in setup_rise setup_fall hold_rise hold_fall; do
+  for job in setup_rise setup_fall hold_rise hold_fall min_pulse_width_rise min_pulse_width_fall; do
     "$SNEAKPULSE" tests/scripts/lib/unseen_result.tcl -liberty "$work/liberty" -truth "$work/unpatched" \
       -cell $cell -job $job -out "$work/results/$cell/unseen_$job.tcl" \
       || fail "stand-in result of $cell $job"
@@ -66,10 +66,14 @@ expected="dfxtp_4 setup rise MISS
 dfxtp_4 setup fall MISS
 dfxtp_4 hold rise PASS
 dfxtp_4 hold fall PASS
+dfxtp_4 min_pulse_width rise PASS
+dfxtp_4 min_pulse_width fall PASS
 dfxtp_1 setup rise PASS
 dfxtp_1 setup fall PASS
 dfxtp_1 hold rise PASS
-dfxtp_1 hold fall PASS"
+dfxtp_1 hold fall PASS
+dfxtp_1 min_pulse_width rise PASS
+dfxtp_1 min_pulse_width fall PASS"
 verdicts=$(awk '$1 ~ /^dfxtp_/ { print $1, $2, $3, $NF }' "$work/check.out")
 [[ $verdicts == "$expected" ]] || fail "verdicts differ from the swap of dfxtp_4's setup table alone"
 

@@ -65,10 +65,12 @@ and the first line of the job list says so.
 
 `sneakpulse --help` lists the flows and the Tcl commands with their options.
 `make sample` rebuilds the CI sample (every job of dfxtp_4) under
-`build/liberty/extracted/tt/`, and `make unseen` holds every setup and hold
-table of the committed files in `liberty/tt/` (or of `LIBERTY_DIR`) to fresh
-ngspice searches at five points off each table's own grid (3 ps, the
-specification's bound), one job a table. `make check` runs `make lib`
+`build/liberty/extracted/tt/`, and `make unseen` holds every setup, hold and
+pulse-width table of the committed files in `liberty/tt/` (or of
+`LIBERTY_DIR`) to fresh ngspice searches at points off each table's own grid,
+one job a table. A setup or hold table is held at five points to 3 ps, and a
+pulse-width table at the ideal clock and between its index points to 5% or
+2 ps, the specification's bounds (`doc/method.rst`, section 4.2). `make check` runs `make lib`
 on a fresh clone with cell definitions that hold the clock-to-Q arc only
 (`tests/cases/fresh_clone/`), because the whole library of both cells takes
 about 3.6 core-hours. Those files stay in `build/`, and the test checks that
