@@ -411,17 +411,42 @@ writer holds the table to them within 3 ps, and it stops on a result whose
 points are not those of the grid that it writes. ``make unseen`` searches
 the same points again on the written file (section 4.2).
 
-The step check repeats four searches of every table at half the step, all
-on the final grid. They are at the first and the last grid point (0.01, 0.01
+The pulse-width table starts on the kit's slews with the arithmetic
+midpoint of each interval added (0.01, 0.255, 0.5, 1.0 and 1.5 ns), and its
+data edge takes the first constrained slew of the kit's setup table. Up to
+about 0.11 ns for the high pulse and 0.18 ns for the low one, the width is
+the cell's own race limit, which rises slowly with the clock slew. Above
+that the narrowest full-swing pulse, slew / 0.6, passes. The curve therefore
+bends inside the kit's first interval, and a straight line over that
+interval lies far above the cell. The high and low tables share one
+``index_1`` and are refined together as the clock-to-Q table is. The
+geometric and the arithmetic midpoint of every interval are searched, and a
+midpoint at which either table misses half the specification's bound, 2.5%
+of the searched width or 1 ps, whichever is larger, becomes an index point,
+worst miss first. Half the bound is used because a bend inside an interval
+leaves, at the bend, at most twice the error found at the interval's
+arithmetic midpoint. The ideal clock is held to the same half bound. Slew 0
+is looked up below the first row, linearly from the first interval as
+OpenSTA does, and simulated with a clock ramp of 1 ps. A miss there adds the
+geometric midpoint of the first interval, which moves the slope of the
+extrapolation toward the first row. At most 8 index points are added. After
+the table is final the job searches its unseen slews (section 4.2) from
+warm brackets around its values, and the writer holds the table to them
+within 5% or 2 ps.
+
+The step check repeats four searches of every setup and hold table at half
+the step, all on the final grid. They are at the first and the last grid point (0.01, 0.01
 and 1.5, 1.5 ns), at the arithmetic midpoint of the second constrained
 interval at the first related slew (0.01, 0.3775 ns on the starting grid),
 and at the first unseen point (0.1815, 0.16925 ns on the starting grid). A
 midpoint that two transients decided is searched at the job's step first,
 from a warm bracket around its lookup. Each half-step
 search starts from a warm bracket around the job's value, and the two must
-agree within 0.3 ps, a tenth of the bound. The pulse-width job repeats its
-first and last slew at half the step for both levels. It has no midpoints
-and no unseen points, so its step check has no such points to add.
+agree within 0.3 ps, a tenth of the bound. The pulse-width job repeats five
+slews at half the step for both levels, on the data level written, each
+within the same 0.3 ps. They are the first and the last index point, the
+ideal clock, the arithmetic midpoint of the first interval of the final grid
+(a refinement midpoint) and 0.1 ns (an unseen slew).
 
 4.2 Unseen-point gate
 ---------------------
@@ -454,8 +479,10 @@ A pulse-width table (``rise_constraint`` for the high pulse,
 ``fall_constraint`` for the low one) is one job as well. Its unseen slews
 are taken from its written ``index_1`` and are listed in the following
 table. The points at 0.7 of an interval lie at least 0.2 of it from both of
-its midpoints. The four fixed slews lie in the first interval of the kit's
-grid, where the race limit of the cell meets the narrowest full-swing pulse.
+its midpoints. The refinement of section 4.1 also holds the ideal clock, so
+half the first index point is the point below the first row that the job's
+refinement never searched. At 0.1 ns, inside the kit's first interval, the
+first committed tables lay 80 ps above the cell.
 
 .. list-table::
    :header-rows: 1
@@ -467,10 +494,13 @@ grid, where the race limit of the cell meets the narrowest full-swing pulse.
      - below the first row, linearly from the first interval, as OpenSTA
        does
      - with a clock ramp of 1 ps
+   * - half the first index point (0.005)
+     - below the first row, as for the ideal clock
+     - at that slew
    * - 0.7 of every interval of ``index_1``
      - between index points
      - at that slew
-   * - 0.03, 0.06, 0.1 and 0.18
+   * - 0.1
      - between index points
      - at that slew
 
@@ -640,9 +670,11 @@ CLK, 0.7 ns on D), within 0.1 ps.
 A setup or hold table is left out of the file when its refinement still
 misses between grid points, or when its lookup at any unseen point differs
 from the direct bisection there by more than 3 ps, the specification's bound.
-An unseen point that lies on an index value of the final grid stops the
-writer with an error. A group whose two tables are both left out is not
-written, and the cell is written with the rest. Each table left out is
+A pulse-width table is left out by the same rules, when its refinement
+still misses half its bound or when it lies more than 5% or 2 ps from the
+job's search at any unseen slew. An unseen point that lies on an index value
+of the final grid stops the writer with an error. A group whose two tables
+are both left out is not written, and the cell is written with the rest. Each table left out is
 named with its error in the file's banner and in the corner's
 ``left_out.txt``, under the key ``cell/pin/timing_type/table``.
 
@@ -703,7 +735,7 @@ The following table gives the rule of each value that it reads.
      - ``reference``
      - positive
    * - ``min_pulse_width``
-     - ``high``, ``low``
+     - ``high``, ``low``, ``reference``, the widths of each unseen slew
      - positive
 
 Every number must also be finite, so a NaN or an infinity fails wherever it

@@ -1155,3 +1155,171 @@ TEST(LibertyWriter, ConstraintArcDefinitions) {
               std::string::npos)
         << item.message;
 }
+
+// ----------------------------------------------------------------------------
+// Pulse-width tables left out
+// ----------------------------------------------------------------------------
+namespace {
+
+PulseWidthRecord &pulse_of(LibertyCell &input) { return input.results.pulse_widths.at(0); }
+
+// The min_pulse_width group of CLK, or none
+const LibertyGroup *pulse_group(const LibertyFile &file) {
+  for (const LibertyGroup *timing : pin_group(file, "sky130_fd_sc_hd__dfxtp_4", "CLK").groups_of("timing"))
+    if (timing->attribute("timing_type")->values.at(0) == "min_pulse_width") return timing;
+  return nullptr;
+}
+
+}  // namespace
+
+TEST(LibertyWriter, PulseUnseenBoundJustPastBothWays) {
+  // At 0.1 ns the table's high pulse is 0.215 ns; the bound is 5% of the
+  // simulated width, so its edges are +10.238 ps and -11.316 ps
+  struct Case {
+    double error_ps;
+    bool kept;
+  };
+  for (const Case &item : {Case{10.23, true}, Case{10.24, false}, Case{-11.31, true}, Case{-11.32, false}}) {
+    LibertyCell input = dfxtp_4_input();
+    PulseWidthRecord &record = pulse_of(input);
+    PulseUnseenWidths &point = record.unseen.at(2);
+    ASSERT_EQ(point.slew, 0.1);
+    point.high = 0.215 - item.error_ps * 1e-3;
+
+    LibertyText written = render_liberty(input);
+    LibertyFile file = parse_liberty(written.text, "pulse case", LibertyReadOptions{});
+    const LibertyGroup *group = pulse_group(file);
+    ASSERT_NE(group, nullptr);
+    EXPECT_EQ(group->groups_of("rise_constraint").size(), item.kept ? 1u : 0u) << item.error_ps;
+    EXPECT_EQ(group->groups_of("fall_constraint").size(), 1u) << item.error_ps;
+    if (item.kept) {
+      EXPECT_TRUE(written.left_out.empty()) << item.error_ps;
+      continue;
+    }
+    ASSERT_EQ(written.left_out.size(), 1u);
+    char error[120];
+    std::snprintf(error, sizeof error, "unseen point error %.4g ps at 0.1 ns (bound %.4g ps)", item.error_ps,
+                  0.05 * (215 - item.error_ps));
+    const std::string line =
+        "dfxtp_4 tt_025C_1v80: arc CLK to CLK min_pulse_width rise_constraint left out, " + std::string(error);
+    EXPECT_EQ(written.left_out[0], line);
+    EXPECT_EQ(written.left_out_keys.at(0), "dfxtp_4/CLK/min_pulse_width/rise_constraint");
+    EXPECT_NE(written.text.find("Left out: " + line), std::string::npos);
+  }
+}
+
+TEST(LibertyWriter, PulseTwoPicosecondFloorAndTheIdealClock) {
+  // Widths of 30 ps have a bound of 2 ps; at the ideal clock the table is
+  // looked up below its first row
+  LibertyCell input = dfxtp_4_input();
+  PulseWidthRecord &record = pulse_of(input);
+  record.low = {0.03, 0.04, 0.05, 0.07, 0.09};
+  Table2D low;
+  low.index1 = record.index_1;
+  for (double value : record.low) low.values.push_back({value});
+  for (PulseUnseenWidths &point : record.unseen) point.low = lookup(low, point.slew, 0);
+  double at_ideal = lookup(low, 0, 0);
+  EXPECT_NEAR(at_ideal, 0.03 - 0.01 * 0.01 / 0.245, 1e-12);
+
+  record.unseen.at(0).low = at_ideal - 0.00199;
+  EXPECT_TRUE(render_liberty(input).left_out.empty());
+  record.unseen.at(0).low = at_ideal + 0.00201;
+  LibertyText written = render_liberty(input);
+  ASSERT_EQ(written.left_out.size(), 1u);
+  EXPECT_EQ(written.left_out[0], "dfxtp_4 tt_025C_1v80: arc CLK to CLK min_pulse_width fall_constraint left out, "
+                                 "unseen point error -2.01 ps at the ideal clock (bound 2 ps)");
+}
+
+TEST(LibertyWriter, PulseUnseenWorstByItsBoundInBothOrders) {
+  LibertyCell input = dfxtp_4_input();
+  PulseWidthRecord &record = pulse_of(input);
+  record.low = {0.03, 0.032, 0.05, 0.07, 0.28};
+  Table2D low;
+  low.index1 = record.index_1;
+  for (double value : record.low) low.values.push_back({value});
+  for (PulseUnseenWidths &point : record.unseen) point.low = lookup(low, point.slew, 0);
+  const std::vector<PulseUnseenWidths> exact = record.unseen;
+
+  // Unequal errors on the 2 ps floor at 0.005 and 0.1 ns, in both orders
+  for (const auto &[first, second] : {std::pair{0.003, -0.0025}, std::pair{-0.0025, 0.003}}) {
+    record.unseen = exact;
+    record.unseen.at(1).low -= first;
+    record.unseen.at(2).low -= second;
+    PulseUnseenWorst worst = pulse_unseen_worst(record, false);
+    EXPECT_EQ(worst.slew, first > 0 ? 0.005 : 0.1);
+    EXPECT_NEAR(worst.error, 0.003, 1e-12);
+    EXPECT_DOUBLE_EQ(worst.bound, 0.002);
+  }
+
+  // 3 ps over a 2 ps bound is worse than -9 ps over about 11 ps at 1.35 ns
+  record.unseen = exact;
+  record.unseen.at(1).low -= 0.003;
+  record.unseen.at(6).low += 0.009;
+  PulseUnseenWorst worst = pulse_unseen_worst(record, false);
+  EXPECT_EQ(worst.slew, 0.005);
+  EXPECT_NEAR(worst.ratio, 1.5, 1e-9);
+
+  record.unseen.clear();
+  EXPECT_NE(error_of([&] { pulse_unseen_worst(record, true); }).find("no unseen point"), std::string::npos);
+}
+
+TEST(LibertyWriter, PulseRefinementMissLeavesItsTableOut) {
+  std::vector<ResultText> texts = tt_texts("dfxtp_4");
+  ResultText &width = texts[text_of_kind("min_pulse_width.tcl")];
+  width.text = replaced(width.text, "misses {} worst {high {error_ps 0.2 bound_ps 5.1 at 0.1325}",
+                        "misses {low} worst {high {error_ps 0.2 bound_ps 5.1 at 0.1325}");
+  width.text = replaced(width.text, "low {error_ps 0.1 bound_ps 3.7 at 0.1325}",
+                        "low {error_ps 4.2 bound_ps 3.7 at 0}");
+  LibertyCell input = dfxtp_4_input();
+  input.results = parse_results(texts);
+  LibertyText written = render_liberty(input);
+  ASSERT_EQ(written.left_out.size(), 1u);
+  EXPECT_EQ(written.left_out[0], "dfxtp_4 tt_025C_1v80: arc CLK to CLK min_pulse_width fall_constraint left out, "
+                                 "refinement error 4.2 ps at the ideal clock (bound 3.7 ps)");
+  LibertyFile file = parse_liberty(written.text, "pulse refinement", LibertyReadOptions{});
+  const LibertyGroup *group = pulse_group(file);
+  ASSERT_NE(group, nullptr);
+  EXPECT_EQ(group->groups_of("rise_constraint").size(), 1u);
+  EXPECT_TRUE(group->groups_of("fall_constraint").empty());
+}
+
+TEST(LibertyWriter, PulseGroupWithBothTablesOutIsNotWritten) {
+  LibertyCell input = dfxtp_4_input();
+  PulseWidthRecord &record = pulse_of(input);
+  record.unseen.at(3).high += 0.02;
+  record.unseen.at(3).low -= 0.02;
+  LibertyText written = render_liberty(input);
+  EXPECT_EQ(written.left_out.size(), 2u);
+  LibertyFile file = parse_liberty(written.text, "both pulses out", LibertyReadOptions{});
+  EXPECT_EQ(pulse_group(file), nullptr);
+  EXPECT_EQ(file.library.group("lu_table_template", "sneakpulse_pulse_5"), nullptr);
+  EXPECT_EQ(pin_group(file, "sky130_fd_sc_hd__dfxtp_4", "D").groups_of("timing").size(), 2u);
+}
+
+TEST(LibertyWriter, GarbledPulseResultsFailNamingFileAndKey) {
+  const ResultText width = tt_texts("dfxtp_4")[text_of_kind("min_pulse_width.tcl")];
+  const std::vector<Case> cases = {
+      {edit(width, "misses {}", "misses {middle}"), "key refinement misses: middle is not high or low"},
+      {edit(width, "misses {}", "misses {high high}"), "key refinement misses: high is listed twice"},
+      {edit(edit(width, "misses {}", "misses {high}"), "worst {high {error_ps 0.2 bound_ps 5.1 at 0.1325} ", "worst {"),
+       "key refinement worst high is missing"},
+      {edit(width, "added {}", "added {0.3}"), "key refinement added: point 0.3 is not on index_1"},
+      {edit(width, "bound_pct 2.5", "bound_pct 0"), "the bound is not positive"},
+      {edit(width, "ideal_ramp_ps 1", "ideal_ramp_ps 2"), "key ideal_ramp_ps: 2 ps is not the 1 ps ramp"},
+      {edit(width, "ideal_ramp_ps 1\n", ""), "key ideal_ramp_ps is missing"},
+      {edit(width, "    {0.1 0.2147 0.1537}\n", ""), "key unseen: holds 6 points, the grid has 7"},
+      {edit(width, "{0.1 0.2147 0.1537}", "{0.11 0.2147 0.1537}"),
+       "key unseen point 2: 0.11 ns is not the grid's unseen slew 0.1 ns"},
+      {edit(width, "{0.1 0.2147 0.1537}", "{0.1 0.2147}"), "key unseen point 2: holds 2 values, needs slew, high and low"},
+      {edit(width, "{0.1 0.2147 0.1537}", "{0.1 0.2147 -0.1537}"),
+       "key unseen point 2 low: -0.1537 ns is not a positive pulse width"},
+      {edit(width, "{0.1 0.2147 0.1537}", "{0.1 0.2l47 0.1537}"), "key unseen point 2: '0.2l47' is not a number"},
+      {edit(width, "reference {0.301 ", "reference {-0.301 "),
+       "key reference value 0 (0.01 ns): -0.301 ns is not a positive clock-to-Q"},
+  };
+  for (const Case &item : cases) {
+    std::string message = error_of([&] { parse_results({item.text}); });
+    EXPECT_NE(message.find(item.text.source), std::string::npos) << message;
+    EXPECT_NE(message.find(item.message), std::string::npos) << item.message << " | " << message;
+  }
+}

@@ -67,7 +67,7 @@ TEST(PulseBound, JustInsideAndJustPastInBothSenses) {
 // ----------------------------------------------------------------------------
 TEST(PulseUnseenSlews, StartingGrid) {
   std::vector<double> slews = pulse_unseen_slews({0.01, 0.255, 0.5, 1, 1.5});
-  std::vector<double> expected{0, 0.03, 0.06, 0.1, 0.18, 0.1815, 0.4265, 0.85, 1.35};
+  std::vector<double> expected{0, 0.005, 0.1, 0.1815, 0.4265, 0.85, 1.35};
   ASSERT_EQ(slews.size(), expected.size());
   for (size_t k = 0; k < expected.size(); ++k) EXPECT_NEAR(slews[k], expected[k], 1e-12) << k;
 }
@@ -75,8 +75,9 @@ TEST(PulseUnseenSlews, StartingGrid) {
 TEST(PulseUnseenSlews, EveryIntervalOfARefinedGridAtSevenTenths) {
   std::vector<double> index{0.01, 0.07125, 0.1019, 0.1325, 0.1838, 0.255, 0.5, 1, 1.5};
   std::vector<double> slews = pulse_unseen_slews(index);
-  EXPECT_EQ(slews.front(), 0);
-  EXPECT_EQ(slews.size(), 1 + (index.size() - 1) + pulse_fixed_slews().size());
+  ASSERT_EQ(slews.size(), 3 + (index.size() - 1));
+  EXPECT_EQ(slews[0], 0);
+  EXPECT_DOUBLE_EQ(slews[1], 0.005);
   for (size_t i = 0; i + 1 < index.size(); ++i) {
     double wanted = index[i] + 0.7 * (index[i + 1] - index[i]);
     bool found = false;
@@ -92,6 +93,7 @@ TEST(PulseUnseenSlews, FixedSlewThatMeetsAnIntervalPointIsListedOnce) {
   int count = 0;
   for (double slew : slews) count += std::fabs(slew - 0.1) < 1e-12;
   EXPECT_EQ(count, 1);
+  EXPECT_EQ(slews.size(), 5u);
 }
 
 TEST(PulseUnseenSlews, ShortOrGarbledIndexFails) {

@@ -10,6 +10,7 @@
 #include "char/constraint.h"
 #include "char/refine.h"
 #include "common/error.h"
+#include "liberty/lookup.h"
 
 using namespace sneakpulse;
 
@@ -423,4 +424,82 @@ TEST(RefineLimits, NegativeTotalThrows) {
     EXPECT_NE(std::string(error.what()).find("refinement limits are negative"), std::string::npos)
         << error.what();
   }
+}
+
+// ----------------------------------------------------------------------------
+// A point below the first row, looked up by extrapolation
+// ----------------------------------------------------------------------------
+namespace {
+
+// Linear in x1 on the grid and its midpoints; at x1 = 0 it stands off the
+// line by `offset`, so only the point below the first row can miss
+PointMeasure offset_at_zero(double base, double offset) {
+  return all_tables([base, offset](double x1, double x2) {
+    return base + 0.05 * x1 + 0.1 * x2 + (x1 == 0 ? offset : 0);
+  });
+}
+
+RefineLimits half_pulse_bound() {
+  RefineLimits limits;
+  limits.relative = 0.025;
+  limits.floor = 0.001;
+  limits.max_added_per_axis = 3;
+  return limits;
+}
+
+RefineResult below_zero(double base, double offset) {
+  return measure_and_refine({0.01, 0.255, 0.5}, {0.01}, names, offset_at_zero(base, offset), half_pulse_bound(),
+                            nullptr, nullptr, 0.0);
+}
+
+}  // namespace
+
+TEST(RefineBelow, JustInsideTheBoundAddsNothing) {
+  // At 0.201 ns the bound is 2.5% of the simulated width: +5.154 ps and
+  // -4.902 ps are its edges. At 0.021 ns the 1 ps floor holds.
+  for (auto [base, offset] : {std::pair{0.2, 0.00515}, {0.2, -0.00490}, {0.02, 0.00099}, {0.02, -0.00099}}) {
+    RefineResult result = below_zero(base, offset);
+    EXPECT_TRUE(result.added_1.empty()) << base << " " << offset;
+    EXPECT_TRUE(result.misses.empty()) << base << " " << offset;
+    EXPECT_NEAR(result.worst.at("cell_rise").error, std::fabs(offset), 1e-12);
+    EXPECT_EQ(result.worst.at("cell_rise").x1, 0.0);
+  }
+}
+
+TEST(RefineBelow, JustPastTheBoundAddsTheFirstGeometricMidpointAndListsTheMiss) {
+  // The line stays, so each added point leaves the miss where it was
+  for (auto [base, offset] : {std::pair{0.2, 0.00516}, {0.2, -0.00491}, {0.02, 0.00101}, {0.02, -0.00101}}) {
+    RefineResult result = below_zero(base, offset);
+    ASSERT_EQ(result.added_1.size(), 3u) << base << " " << offset;
+    EXPECT_DOUBLE_EQ(result.added_1[0], std::sqrt(0.01 * 0.255));
+    EXPECT_DOUBLE_EQ(result.added_1[1], std::sqrt(0.01 * result.added_1[0]));
+    EXPECT_EQ(result.misses, names);
+    EXPECT_EQ(result.worst.at("cell_fall").x1, 0.0);
+    EXPECT_NEAR(result.worst.at("cell_fall").error, std::fabs(offset), 1e-12);
+  }
+}
+
+TEST(RefineBelow, SteepFirstIntervalIsMendedByItsMidpoints) {
+  // The flat race limit meets a steep floor inside the first interval; the
+  // first interval's slope carried the extrapolation far below it
+  auto width = [](double x1, double) { return std::max(0.16 + 0.05 * x1, x1 / 0.6); };
+  RefineLimits limits = half_pulse_bound();
+  limits.max_added_per_axis = 8;
+  RefineResult result = measure_and_refine({0.01, 0.255, 0.5, 1, 1.5}, {0.01}, names, all_tables(width),
+                                           limits, nullptr, nullptr, 0.0);
+  EXPECT_TRUE(result.misses.empty());
+  const Table2D &table = result.tables.at("rise_transition");
+  EXPECT_LT(std::fabs(lookup(table, 0, 0.01) - width(0, 0)), 0.001);
+  for (double x1 = 0.01; x1 < 1.5; x1 += 0.001)
+    EXPECT_LT(std::fabs(lookup(table, x1, 0.01) - width(x1, 0)), std::max(0.05 * width(x1, 0), 0.002)) << x1;
+}
+
+TEST(RefineBelow, PointNotBelowTheFirstRowIsRefused) {
+  PointMeasure line = offset_at_zero(0.2, 0);
+  EXPECT_THROW(measure_and_refine({0.01, 0.255}, {0.01}, names, line, half_pulse_bound(), nullptr, nullptr, 0.01),
+               Error);
+  EXPECT_THROW(measure_and_refine({0.01}, {0.01}, names, line, half_pulse_bound(), nullptr, nullptr, 0.0), Error);
+  EXPECT_THROW(measure_and_refine({0.01, 0.255}, {0.01}, names, line, half_pulse_bound(), nullptr, nullptr,
+                                  std::nan("")),
+               Error);
 }

@@ -722,38 +722,7 @@ std::string unseen_dict(const ConstraintArc &arc, const std::string &liberty,
 // ----------------------------------------------------------------------------
 // Pulse widths
 // ----------------------------------------------------------------------------
-double pulse_bound(double simulated) {
-  return std::max(kPulseBoundShare * std::fabs(simulated), kPulseBoundFloor);
-}
-
 bool PulseUnseenPoint::passes() const { return std::fabs(error()) <= pulse_bound(simulated); }
-
-const std::vector<double> &pulse_fixed_slews() {
-  static const std::vector<double> slews{0.03, 0.06, 0.1, 0.18};
-  return slews;
-}
-
-std::vector<double> pulse_unseen_slews(const std::vector<double> &index) {
-  if (index.size() < 2)
-    throw Error("pulse-width unseen points: the index has fewer than two points, so it has no interval");
-  for (size_t i = 0; i < index.size(); ++i) {
-    if (!(index[i] > 0) || !std::isfinite(index[i]))
-      throw Error("pulse-width unseen points: index point " + std::to_string(i) + " (" + number(index[i]) +
-                  ") is not a positive number");
-    if (i && !(index[i] > index[i - 1]))
-      throw Error("pulse-width unseen points: index point " + std::to_string(i) + " (" + number(index[i]) +
-                  ") does not increase");
-  }
-  std::vector<double> slews{0};
-  for (size_t i = 0; i + 1 < index.size(); ++i)
-    slews.push_back(index[i] + kPulseUnseenFraction * (index[i + 1] - index[i]));
-  slews.insert(slews.end(), pulse_fixed_slews().begin(), pulse_fixed_slews().end());
-  std::sort(slews.begin(), slews.end());
-  std::vector<double> distinct;
-  for (double slew : slews)
-    if (distinct.empty() || !on_index({distinct.back()}, slew)) distinct.push_back(slew);
-  return distinct;
-}
 
 namespace {
 
@@ -844,8 +813,23 @@ class PulseSearch {
 
 }  // namespace
 
+RefineLimits pulse_refine_limits() {
+  RefineLimits limits;
+  limits.relative = kPulseBoundShare / 2;
+  limits.floor = kPulseBoundFloor / 2;
+  limits.max_added_per_axis = 8;
+  return limits;
+}
+
+std::vector<double> pulse_step_slews(const std::vector<double> &index) {
+  if (index.size() < 2) throw Error("pulse-width step check: the index has fewer than two points");
+  std::vector<double> slews{0, index.front(), 0.5 * (index[0] + index[1]), 0.1, index.back()};
+  std::sort(slews.begin(), slews.end());
+  return slews;
+}
+
 PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
-  if (arc.slews.empty()) throw Error("job " + setup.job + ": min_pulse_width has no slews");
+  if (arc.slews.size() < 2) throw Error("job " + setup.job + ": min_pulse_width needs two slews or more");
   SpiceWorker worker(setup.job, setup.run_dir);
   std::string deck = rendered_deck_path(setup);
   render_deck(setup.deck_template, setup.placeholders, deck);
@@ -853,45 +837,107 @@ PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
   Bench bench(setup, worker, arc.load, arc.degrade_pct);
   PulseSearch pulses(bench, worker, arc);
   PulseResult result;
+  std::string name = "arc " + arc.related + " min_pulse_width";
 
-  std::map<std::pair<size_t, bool>, PulseSearch::Width> worst;
-  for (size_t index = 0; index < arc.slews.size(); ++index) {
-    double slew = arc.slews[index];
+  // Every slew searched, by level; a new slew starts from the line through
+  // its solved neighbours
+  std::map<double, PulseSearch::Width> solved[2];
+  auto predict = [&](bool high, double slew) -> std::optional<double> {
+    const auto &widths = solved[high];
+    if (widths.empty()) return std::nullopt;
+    auto above = widths.upper_bound(slew);
+    if (above == widths.begin()) return above->second.value;
+    auto below = std::prev(above);
+    if (above == widths.end() || below->first == slew) return below->second.value;
+    double share = (slew - below->first) / (above->first - below->first);
+    return below->second.value + share * (above->second.value - below->second.value);
+  };
+  auto search = [&](double slew, bool high, const double *neighbour) -> const PulseSearch::Width & {
+    auto found = solved[high].find(slew);
+    if (found != solved[high].end()) return found->second;
+    PulseSearch::Width wider = pulses.width(slew, high, neighbour, false);
+
+    // At the smallest slew the ramp is far narrower than any real pulse
+    // width, so a pass there means the level has no race
+    if (slew == arc.slews.front() && wider.value <= pulses.floor(slew))
+      worker.fail(name + " " + (high ? "high" : "low"),
+                  "the narrowest full-swing pulse (" + number(pulses.floor(slew)) +
+                      " ns) passes at the smallest slew, so the level has no race to find");
+    return solved[high].emplace(slew, wider).first->second;
+  };
+  PointMeasure measure = [&](double slew, double) {
+    PointValues values;
     for (bool high : {true, false}) {
-      PulseSearch::Width wider = pulses.width(slew, high, nullptr, false);
-
-      // At the smallest slew the ramp is far narrower than any real pulse
-      // width, so a pass there means the level has no race
-      if (index == 0 && wider.value <= pulses.floor(slew))
-        worker.fail("arc " + arc.related + " min_pulse_width " + (high ? "high" : "low"),
-                    "the narrowest full-swing pulse (" + number(pulses.floor(slew)) +
-                        " ns) passes at the smallest slew, so the level has no race to find");
-      worst[{index, high}] = wider;
-      (high ? result.high : result.low).push_back(wider.value);
+      std::optional<double> guess = predict(high, slew);
+      values[high ? "high" : "low"] = search(slew, high, guess ? &*guess : nullptr).value;
     }
+    return values;
+  };
+  RefineProgress progress = [&](int done, int left) {
+    if (done % progress_every == 0 || left == 0) {
+      std::printf("%s: %d points done, %d left\n", setup.job.c_str(), done, left);
+      std::fflush(stdout);
+    }
+  };
+
+  // Kit's slews, refined between them and below the first for the ideal clock
+  try {
+    result.table = measure_and_refine(arc.slews, {arc.data_slew}, {"high", "low"}, measure, pulse_refine_limits(),
+                                      progress, nullptr, 0.0);
+  } catch (const Error &error) {
+    worker.pass_on(name + ", refinement", error);
+  }
+  const std::vector<double> &index = result.table.index_1;
+  auto looked_up = [&](bool high, double slew) {
+    return lookup(result.table.tables.at(high ? "high" : "low"), slew, arc.data_slew);
+  };
+  for (double slew : index) {
     result.reference.push_back(pulses.reference(slew) / nano);
     std::printf("%s: slew %s ns: high %s ns, low %s ns\n", setup.job.c_str(), number(slew).c_str(),
-                number(result.high.back()).c_str(), number(result.low.back()).c_str());
+                number(solved[1].at(slew).value).c_str(), number(solved[0].at(slew).value).c_str());
+  }
+
+  // Unseen slews of the final grid, each from a bracket around its lookup
+  std::vector<double> unseen;
+  std::vector<double> step_slews;
+  try {
+    unseen = pulse_unseen_slews(index);
+    step_slews = pulse_step_slews(index);
+  } catch (const Error &error) {
+    worker.pass_on(name + ", unseen points", error);
+  }
+  for (double slew : unseen) {
+    if (on_index(index, slew))
+      worker.fail(name + ", unseen points", "slew " + number(slew) + " ns lies on the final index_1");
+    PulseWidths widths{slew, 0, 0};
+    for (bool high : {true, false}) {
+      double value = looked_up(high, slew);
+      (high ? widths.high : widths.low) = search(slew, high, &value).value;
+    }
+    result.unseen.push_back(widths);
+    std::printf("%s: unseen %s: high %s ns, low %s ns\n", setup.job.c_str(),
+                PulseSearch::slew_text(slew).c_str(), number(widths.high).c_str(), number(widths.low).c_str());
     std::fflush(stdout);
   }
 
-  // First and last slew again at half the step, on the data level written
+  // Step check slews again at half the step, on the data level written
   result.step_check.control = StepControl().describe();
-  for (size_t index : {size_t(0), arc.slews.size() - 1}) {
+  for (double slew : step_slews) {
     for (bool high : {true, false}) {
-      const PulseSearch::Width &solved = worst[{index, high}];
-      double halved = pulses.level(arc.slews[index], high, solved.data_rises, &solved.value, true);
-      std::string figure = std::string(high ? "high" : "low") + " pulse at " + number(arc.slews[index]) + " ns";
+      double value = looked_up(high, slew);
+      const PulseSearch::Width &width = search(slew, high, &value);
+      double halved = pulses.level(slew, high, width.data_rises, &width.value, true);
+      std::string figure = std::string(high ? "high" : "low") + " pulse at " +
+                           (slew > 0 ? number(slew) + " ns" : "the ideal clock");
       try {
-        result.step_check.figures.push_back(judge_step(figure, solved.value, halved, kConstraintStepBound));
+        result.step_check.figures.push_back(judge_step(figure, width.value, halved, kConstraintStepBound));
       } catch (const Error &error) {
-        worker.fail("arc " + arc.related + " min_pulse_width, step check", error.what());
+        worker.fail(name + ", step check", error.what());
       }
     }
-    if (arc.slews.size() == 1) break;
   }
   std::string missed = step_miss_text(result.step_check, "ps");
-  if (!missed.empty()) worker.fail("arc " + arc.related + " min_pulse_width, step check", missed);
+  if (!missed.empty()) worker.fail(name + ", step check", missed);
 
   result.searches = pulses.searches();
   result.stats = worker.stats();
@@ -900,14 +946,46 @@ PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
 }
 
 std::string pulse_dict(const PulseArc &arc, const PulseResult &result) {
+  const RefineResult &refined = result.table;
   std::ostringstream out;
   out << "timing_type min_pulse_width\n";
   out << "related " << arc.related << "\n";
   out << "pin " << arc.related << "\n";
-  out << "index_1 " << list(arc.slews, "%.10g") << "\n";
-  out << "high " << list(result.high) << "\n";
-  out << "low " << list(result.low) << "\n";
+  out << "index_1 " << list(refined.index_1, "%.10g") << "\n";
+  for (const char *level : {"high", "low"}) {
+    std::vector<double> row;
+    for (const auto &values : refined.tables.at(level).values) row.push_back(values.front());
+    out << level << " " << list(row) << "\n";
+  }
   out << "reference " << list(result.reference) << "\n";
+
+  // Worst error of each table against its bound, at a midpoint of the final
+  // grid or at the ideal clock (slew 0)
+  RefineLimits limits = pulse_refine_limits();
+  out << "refinement {added " << list(refined.added_1, "%.10g") << " checked " << refined.checked << " measured "
+      << refined.measured << " bound_pct " << number(limits.relative * 100, "%.4g") << " bound_ps "
+      << number(limits.floor * 1000, "%.4g") << " misses {";
+  for (size_t k = 0; k < refined.misses.size(); ++k) out << (k ? " " : "") << refined.misses[k];
+  out << "} worst {";
+  bool first = true;
+  for (const char *level : {"high", "low"}) {
+    auto worst = refined.worst.find(level);
+    if (worst == refined.worst.end()) continue;
+    const RefineError &error = worst->second;
+    out << (first ? "" : " ") << level << " {error_ps " << number(error.error * 1000, "%.4g") << " bound_ps "
+        << number(error.bound * 1000, "%.4g") << " at " << number(error.x1, "%.10g") << "}";
+    first = false;
+  }
+  out << "}}\n";
+
+  out << "ideal_ramp_ps " << number(kIdealClockRamp * 1000, "%.4g") << "\n";
+  out << "unseen {";
+  for (size_t k = 0; k < result.unseen.size(); ++k) {
+    const PulseWidths &widths = result.unseen[k];
+    out << (k ? " " : "") << "{" << number(widths.slew, "%.10g") << " " << number(widths.high) << " "
+        << number(widths.low) << "}";
+  }
+  out << "}\n";
   out << step_check_dict(result.step_check);
   out << "searches " << result.searches << "\n";
   out << "transients " << result.stats.transients << "\n";

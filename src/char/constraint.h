@@ -184,29 +184,27 @@ struct PulseArc {
   double degrade_pct = 0;
 };
 
-// Slew 0 stands for an ideal clock. The table is looked up there below its
-// first row, and the cell is simulated with a clock ramp of 1 ps.
-constexpr double kIdealClockRamp = 1e-3;   // ns, full swing
+// Midpoints and the ideal clock are held to half the bound, 2.5% or 1 ps,
+// with at most 8 index points added. A bend inside an interval leaves at
+// most twice the error of its arithmetic midpoint.
+RefineLimits pulse_refine_limits();
 
-// The specification's bound at points that the fit never saw: 5% of the
-// simulated width or 2 ps, whichever is larger
-constexpr double kPulseBoundShare = 0.05;
-constexpr double kPulseBoundFloor = 2e-3;  // ns
-double pulse_bound(double simulated);
+// Slews of the final grid run again at half the step (ns): the first and
+// last index point, the ideal clock, the arithmetic midpoint of the first
+// interval and the fixed unseen slew 0.1 ns
+std::vector<double> pulse_step_slews(const std::vector<double> &index);
 
-// Unseen slews of a pulse-width table, ascending (ns): the ideal clock, 0.7
-// of every interval of its grid, and the fixed slews of the first interval
-// of the kit's grid, where the race limit meets the full-swing floor. An
-// index of fewer than two points, or one that is not positive and
-// increasing, is an error.
-constexpr double kPulseUnseenFraction = 0.7;
-const std::vector<double> &pulse_fixed_slews();
-std::vector<double> pulse_unseen_slews(const std::vector<double> &index);
+// Widths at an unseen slew (ns)
+struct PulseWidths {
+  double slew = 0;
+  double high = 0;
+  double low = 0;
+};
 
 struct PulseResult {
-  std::vector<double> high;    // ns, worse of the two data levels
-  std::vector<double> low;
-  std::vector<double> reference;   // ns, Q rising
+  RefineResult table;          // tables "high" and "low", index_2 the data slew
+  std::vector<double> reference;   // ns, Q rising, at each slew of the final grid
+  std::vector<PulseWidths> unseen;
   StepCheck step_check;
   int searches = 0;
   WorkerStats stats;

@@ -225,9 +225,13 @@ RefineResult measure_and_refine(const std::vector<double> &index_1,
                                 const std::vector<std::string> &names,
                                 const PointMeasure &measure, const RefineLimits &limits,
                                 const RefineProgress &progress,
-                                const PointCheck &check) {
+                                const PointCheck &check,
+                                std::optional<double> below) {
   check_axis(index_1, 1);
   check_axis(index_2, 2);
+  if (below && (!std::isfinite(*below) || !(*below < index_1.front()) || index_1.size() < 2))
+    throw Error("the point below the first row (" + number(*below) + ") must lie below index_1 entry 1 (" +
+                number(index_1.front()) + ") of an axis of two points or more");
   if (names.empty()) throw Error("no table names to measure");
   if (limits.max_added_per_axis < 0 || (limits.max_added_total && *limits.max_added_total < 0) ||
       !(limits.relative >= 0) || !(limits.floor >= 0))
@@ -251,6 +255,9 @@ RefineResult measure_and_refine(const std::vector<double> &index_1,
     std::vector<Verdict> verdicts;
     for (const Midpoint &point : points)
       verdicts.push_back(refiner.judge(point.x1, point.x2, &worst, &worst_ratio));
+    std::vector<Verdict> below_verdicts;
+    if (below)
+      for (double x2 : result.index_2) below_verdicts.push_back(refiner.judge(*below, x2, &worst, &worst_ratio));
 
     int added[3] = {0, static_cast<int>(result.added_1.size()),
                     static_cast<int>(result.added_2.size())};
@@ -275,6 +282,11 @@ RefineResult measure_and_refine(const std::vector<double> &index_1,
       if (added[axis] >= limits.max_added_per_axis) continue;
       candidates.push_back({verdicts[k].ratio, point.off1 && point.off2, k, axis,
                             axis == 1 ? point.x1 : point.x2, verdicts[k]});
+    }
+    for (size_t j = 0; j < below_verdicts.size(); ++j) {
+      if (!(below_verdicts[j].ratio > 1) || added[1] >= limits.max_added_per_axis) continue;
+      candidates.push_back({below_verdicts[j].ratio, false, points.size() + j, 1,
+                            midpoint(result.index_1[0], result.index_1[1], 0), below_verdicts[j]});
     }
     if (candidates.empty()) break;
 

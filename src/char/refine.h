@@ -70,11 +70,18 @@ struct RefineResult {
 // of every interval (on each grid line of the other axis, and at cell
 // centres) against lookup. A miss adds its off-grid coordinate as an index
 // point, worst miss first, up to the per-axis and total limits.
+//
+// With below, the point x1 = below on each grid line of axis 2, which lies
+// below the first index_1 entry and is looked up there by extrapolation from
+// the first interval, is held to the same bound. Its miss adds the geometric
+// midpoint of the first interval of axis 1, which moves the extrapolated
+// slope toward the first row.
 RefineResult measure_and_refine(const std::vector<double> &index_1,
                                 const std::vector<double> &index_2,
                                 const std::vector<std::string> &names,
                                 const PointMeasure &measure, const RefineLimits &limits,
                                 const RefineProgress &progress = nullptr,
-                                const PointCheck &check = nullptr);
+                                const PointCheck &check = nullptr,
+                                std::optional<double> below = std::nullopt);
 
 }  // namespace sneakpulse

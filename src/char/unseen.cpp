@@ -95,6 +95,34 @@ std::vector<std::pair<double, double>> unseen_points(const std::vector<double> &
   return points;
 }
 
+double pulse_bound(double simulated) {
+  return std::max(kPulseBoundShare * std::fabs(simulated), kPulseBoundFloor);
+}
+
+
+std::vector<double> pulse_unseen_slews(const std::vector<double> &index) {
+  if (index.size() < 2)
+    throw Error("pulse-width unseen points: the index has fewer than two points, so it has no interval");
+  for (size_t i = 0; i < index.size(); ++i) {
+    if (!(index[i] > 0) || !std::isfinite(index[i]))
+      throw Error("pulse-width unseen points: index point " + std::to_string(i) + " (" + number(index[i]) +
+                  ") is not a positive number");
+    if (i && !(index[i] > index[i - 1]))
+      throw Error("pulse-width unseen points: index point " + std::to_string(i) + " (" + number(index[i]) +
+                  ") does not increase");
+  }
+  std::vector<double> slews{0, index.front() / 2, kPulseFixedSlew};
+  for (size_t i = 0; i + 1 < index.size(); ++i)
+    slews.push_back(index[i] + kPulseUnseenFraction * (index[i + 1] - index[i]));
+  std::sort(slews.begin(), slews.end());
+  std::vector<double> distinct;
+  for (double slew : slews) {
+    double last = distinct.empty() ? -1 : distinct.back();
+    if (std::fabs(slew - last) > 1e-9 * std::max(std::fabs(slew), std::fabs(last))) distinct.push_back(slew);
+  }
+  return distinct;
+}
+
 PassRule remembered(const PassRule &rule) {
   auto verdicts = std::make_shared<std::map<double, bool>>();
   return [rule, verdicts](double value) {

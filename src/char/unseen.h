@@ -56,6 +56,29 @@ std::vector<std::pair<double, double>> unseen_points(const std::vector<double> &
                                                      const std::vector<double> &index_2);
 
 // ----------------------------------------------------------------------------
+// Slews of a pulse-width table
+// ----------------------------------------------------------------------------
+// Slew 0 stands for an ideal clock. The table is looked up there below its
+// first row, and the cell is simulated with a clock ramp of 1 ps.
+constexpr double kIdealClockRamp = 1e-3;   // ns, full swing
+
+// The specification's bound at points that the fit never saw: 5% of the
+// simulated width or 2 ps, whichever is larger
+constexpr double kPulseBoundShare = 0.05;
+constexpr double kPulseBoundFloor = 2e-3;  // ns
+double pulse_bound(double simulated);
+
+// Unseen slews of a pulse-width table, ascending (ns): the ideal clock, half
+// the first index point (below the first row, where the refinement never
+// searches), 0.7 of every interval of the grid, and 0.1 ns, where a straight
+// first interval of the kit's grid once lay 80 ps above the cell. An index
+// of fewer than two points, or one that is not positive and increasing, is
+// an error.
+constexpr double kPulseUnseenFraction = 0.7;
+constexpr double kPulseFixedSlew = 0.1;
+std::vector<double> pulse_unseen_slews(const std::vector<double> &index);
+
+// ----------------------------------------------------------------------------
 // Decision and search
 // ----------------------------------------------------------------------------
 // Simulates each value once; a value asked for again gets the verdict found

@@ -336,7 +336,55 @@ PulseWidthRecord parse_pulse_width(const DictView &view) {
   const ValueRule width{"pulse width", kNs, 0};
   result.high = read_row(view, "high", result.index_1, width);
   result.low = read_row(view, "low", result.index_1, width);
-  view.get("reference");
+  read_row(view, "reference", result.index_1, {"clock-to-Q", kNs, 0});
+
+  // Refinement: the worst midpoint or ideal-clock error of each table
+  DictView refinement = view.dict("refinement");
+  for (double point : refinement.numbers("added"))
+    if (!on_axis(result.index_1, point))
+      throw Error(refinement.where("added") + "point " + number_text(point) + " is not on index_1");
+  double bound_pct = refinement.number("bound_pct");
+  double bound_ps = refinement.number("bound_ps");
+  if (!(bound_pct > 0) || !(bound_ps > 0))
+    throw Error(refinement.where("bound_pct") + "the bound is not positive");
+  for (const std::string &level : refinement.words("misses")) {
+    if (level != "high" && level != "low")
+      throw Error(refinement.where("misses") + level + " is not high or low");
+    if (result.refinement_misses.count(level)) throw Error(refinement.where("misses") + level + " is listed twice");
+    DictView worst = refinement.dict("worst").dict(level);
+    double at = worst.number("at");
+    char text[200];
+    std::snprintf(text, sizeof text, "refinement error %.4g ps at %s (bound %.4g ps)", worst.number("error_ps"),
+                  at > 0 ? (number_text(at) + " ns").c_str() : "the ideal clock", worst.number("bound_ps"));
+    result.refinement_misses[level] = text;
+  }
+
+  // Points off the final grid, which must be those of the grid written
+  std::vector<double> slews;
+  try {
+    slews = pulse_unseen_slews(result.index_1);
+  } catch (const Error &error) {
+    throw Error(view.where("unseen") + error.what());
+  }
+  std::vector<Tcl_Obj *> points = list_elements(view.get("unseen"), view.label("unseen"));
+  if (points.size() != slews.size())
+    throw ImpossibleResult(view.where("unseen") + "holds " + std::to_string(points.size()) + " points, the grid has " +
+                           std::to_string(slews.size()));
+  for (size_t i = 0; i < points.size(); ++i) {
+    std::string label = view.label("unseen point " + std::to_string(i));
+    std::vector<double> values;
+    for (Tcl_Obj *element : list_elements(points[i], label)) values.push_back(DictView::to_number(element, label + ": "));
+    if (values.size() != 3) throw Error(label + ": holds " + std::to_string(values.size()) + " values, needs slew, high and low");
+    if (std::fabs(values[0] - slews[i]) > 1e-7 * std::max(std::fabs(values[0]), std::fabs(slews[i])))
+      throw ImpossibleResult(label + ": " + number_text(values[0]) + " ns is not the grid's unseen slew " +
+                             number_text(slews[i]) + " ns");
+    check_value(values[1], width, label + " high: ");
+    check_value(values[2], width, label + " low: ");
+    result.unseen.push_back({slews[i], values[1], values[2]});
+  }
+  if (view.number("ideal_ramp_ps") != kIdealClockRamp * 1000)
+    throw Error(view.where("ideal_ramp_ps") + number_text(view.number("ideal_ramp_ps")) + " ps is not the " +
+                number_text(kIdealClockRamp * 1000) + " ps ramp of the ideal clock");
   return result;
 }
 
@@ -547,6 +595,13 @@ struct ConstraintGroup {
   std::vector<const ConstraintRecord *> tables;
 };
 
+// A min_pulse_width group and the levels of it that are written, true for
+// the high pulse (rise_constraint)
+struct PulseGroup {
+  const PulseWidthRecord *result;
+  std::vector<bool> tables;
+};
+
 // Liberty table of a constrained-pin edge
 std::string constraint_table_name(const ConstraintRecord &result) {
   return result.edge == "rise" ? "rise_constraint" : "fall_constraint";
@@ -655,6 +710,24 @@ UnseenWorst unseen_worst(const Table2D &table, const std::vector<UnseenPoint> &p
   return worst;
 }
 
+PulseUnseenWorst pulse_unseen_worst(const PulseWidthRecord &result, bool high) {
+  if (result.unseen.empty()) throw Error(result.source + ": no unseen point to check");
+  Table2D table;
+  table.index1 = result.index_1;
+  for (double value : high ? result.high : result.low) table.values.push_back({value});
+  PulseUnseenWorst worst;
+  bool first = true;
+  for (const PulseUnseenWidths &point : result.unseen) {
+    double simulated = high ? point.high : point.low;
+    double error = lookup(table, point.slew, 0) - simulated;
+    double bound = pulse_bound(simulated);
+    double ratio = std::fabs(error) / bound;
+    if (first || ratio > worst.ratio) worst = {error, bound, ratio, point.slew};
+    first = false;
+  }
+  return worst;
+}
+
 // ----------------------------------------------------------------------------
 // Writing
 // ----------------------------------------------------------------------------
@@ -730,12 +803,38 @@ LibertyText render_liberty(const LibertyCell &input) {
     if (!group.tables.empty()) groups.push_back(group);
   }
 
-  // Pulse widths have no gate of their own, so each is kept
-  std::vector<const PulseWidthRecord *> pulses;
-  for (const CellArc &arc : cell.arcs)
-    for (const PulseWidthRecord &result : input.results.pulse_widths)
-      if (arc.kind == "min_pulse_width" && result.related == arc.related && result.pin == arc.pin)
-        pulses.push_back(&result);
+  // Pulse-width tables kept and left out by the same rules, the unseen bound
+  // being the specification's 5% or 2 ps
+  std::vector<PulseGroup> pulses;
+  for (const CellArc &arc : cell.arcs) {
+    for (const PulseWidthRecord &result : input.results.pulse_widths) {
+      if (arc.kind != "min_pulse_width" || result.related != arc.related || result.pin != arc.pin) continue;
+      PulseGroup group{&result, {}};
+      for (bool high : {true, false}) {
+        const char *level = high ? "high" : "low";
+        std::vector<std::string> misses;
+        auto refinement = result.refinement_misses.find(level);
+        if (refinement != result.refinement_misses.end()) misses.push_back(refinement->second);
+        PulseUnseenWorst worst = pulse_unseen_worst(result, high);
+        if (worst.ratio > 1) {
+          char text[200];
+          std::snprintf(text, sizeof text, "unseen point error %.4g ps at %s (bound %.4g ps)", worst.error * 1e3,
+                        worst.slew > 0 ? (number_text(worst.slew) + " ns").c_str() : "the ideal clock",
+                        worst.bound * 1e3);
+          misses.push_back(text);
+        }
+        std::string table = high ? "rise_constraint" : "fall_constraint";
+        if (misses.empty()) {
+          group.tables.push_back(high);
+          continue;
+        }
+        written.left_out.push_back(cell.name + " " + input.conditions + ": arc " + arc.related + " to " + arc.pin +
+                                   " " + arc.timing_type + " " + table + " left out, " + join(misses, "; "));
+        written.left_out_keys.push_back(cell.name + "/" + arc.pin + "/" + arc.timing_type + "/" + table);
+      }
+      if (!group.tables.empty()) pulses.push_back(group);
+    }
+  }
 
   // A sequential cell with no launch delay would time as a path that starts
   // at zero, so a delay arc left out takes its whole cell out
@@ -779,9 +878,9 @@ LibertyText render_liberty(const LibertyCell &input) {
       largest_slew = std::max({largest_slew, result->table.index1.back(), result->table.index2.back()});
       constraint_sizes.insert({result->table.index1.size(), result->table.index2.size()});
     }
-  for (const PulseWidthRecord *result : pulses) {
-    largest_slew = std::max(largest_slew, result->index_1.back());
-    pulse_sizes.insert(result->index_1.size());
+  for (const PulseGroup &group : pulses) {
+    largest_slew = std::max(largest_slew, group.result->index_1.back());
+    pulse_sizes.insert(group.result->index_1.size());
   }
 
   LibertyStream out;
@@ -907,13 +1006,14 @@ LibertyText render_liberty(const LibertyCell &input) {
         out.table(4, constraint_table_name(*result), "constraint", result->table);
       out.close(3);
     }
-    for (const PulseWidthRecord *result : pulses) {
-      if (result->pin != pin) continue;
+    for (const PulseGroup &group : pulses) {
+      const PulseWidthRecord &result = *group.result;
+      if (result.pin != pin) continue;
       out.open(3, "timing ()");
-      out.attribute(4, "related_pin", in_quotes(result->related));
-      out.attribute(4, "timing_type", result->timing_type);
-      out.row(4, "rise_constraint", result->index_1, result->high);
-      out.row(4, "fall_constraint", result->index_1, result->low);
+      out.attribute(4, "related_pin", in_quotes(result.related));
+      out.attribute(4, "timing_type", result.timing_type);
+      for (bool high : group.tables)
+        out.row(4, high ? "rise_constraint" : "fall_constraint", result.index_1, high ? result.high : result.low);
       out.close(3);
     }
     out.close(2);

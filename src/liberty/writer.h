@@ -71,6 +71,14 @@ struct ConstraintRecord {
   std::vector<UnseenPoint> unseen;
 };
 
+// Direct searches of both pulses at a slew off the grid (ns); slew 0 is the
+// ideal clock
+struct PulseUnseenWidths {
+  double slew = 0;
+  double high = 0;
+  double low = 0;
+};
+
 struct PulseWidthRecord {
   std::string source;
   std::string corner;
@@ -82,6 +90,8 @@ struct PulseWidthRecord {
   std::vector<double> index_1;            // related transition (ns)
   std::vector<double> high;               // ns
   std::vector<double> low;                // ns
+  std::map<std::string, std::string> refinement_misses;   // high or low -> worst error
+  std::vector<PulseUnseenWidths> unseen;
 };
 
 struct CellResults {
@@ -105,6 +115,17 @@ struct UnseenWorst {
 // First point of largest |lookup - simulated|; throws Error on an empty list
 UnseenWorst unseen_worst(const Table2D &table, const std::vector<UnseenPoint> &points);
 
+// A pulse-width table's unseen point of largest error over its bound, 5% of
+// the simulated width or 2 ps (ns), the first where two are equal
+struct PulseUnseenWorst {
+  double error = 0;           // lookup less simulated
+  double bound = 0;
+  double ratio = 0;           // |error| over bound
+  double slew = 0;            // 0 for the ideal clock
+};
+
+PulseUnseenWorst pulse_unseen_worst(const PulseWidthRecord &result, bool high);
+
 // A result text is a Tcl dict; source names it in messages. A dict that
 // carries a `file` key is named by that key instead.
 struct ResultText {
@@ -124,7 +145,8 @@ struct LibertyCell {
 };
 
 // left_out_keys[i] names the table of left_out[i]: cell/pin/timing_type for
-// a clock-to-Q arc, cell/pin/timing_type/rise_constraint for a constraint
+// a clock-to-Q arc, cell/pin/timing_type/rise_constraint for a constraint or
+// a pulse width
 struct LibertyText {
   std::string library_name;
   std::string text;

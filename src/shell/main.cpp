@@ -80,8 +80,8 @@ Tcl commands
       {RELATED CONSTRAINED} in ns, at 0.7 and 0.65 of the cells that hold
       (0.02, 0.03), (0.18, 0.62), (0.42, 0.09), (0.9, 1.1) and (1.37, 1.4)
   pulse_unseen_points INDEX_1   the unseen slews of a pulse-width table in
-      ns: 0 (the ideal clock, a 1 ps ramp), 0.7 of every interval, and
-      0.03, 0.06, 0.1 and 0.18
+      ns: 0 (the ideal clock, a 1 ps ramp), half the first index point,
+      0.7 of every interval, and 0.1
   user_spiceinit_files   ngspice start-up files that the jobs do not read
   read_cell_definition FILE [SHOWN]   dict of a cell file, read as data and
       checked whole; SHOWN names the file in messages

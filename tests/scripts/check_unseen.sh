@@ -21,7 +21,7 @@ fail() {
 
 # results NAME LIBRARY TRUTH [JOB ERRORS]...: a result folder for every
 # table of LIBRARY against the tables of TRUTH, each with no error unless
-# ERRORS (in ps, five for a setup or hold table, nine for a pulse width on
+# ERRORS (in ps, five for a setup or hold table, seven for a pulse width on
 # the starting grid) are given
 results() {
   local name=$1 library=$2 truth=$3
@@ -81,15 +81,15 @@ unseen_jobs="setup_rise setup_fall hold_rise hold_fall min_pulse_width_rise min_
 # Tables within the bound, the worst point of each
 # ----------------------------------------------------------------------------
 base=$(results base "$good" "$good" setup_rise "0 0 0 -2.5 0" setup_fall "0 0 0 1.7 0" \
-  hold_rise "0 0 -1.3 0 0" hold_fall "2.2 0 0 0 0" min_pulse_width_rise "0 0 0 5.5 0 0 0 0 0" \
-  min_pulse_width_fall "0 0 0 0 0 0 0 0 -3.25")
+  hold_rise "0 0 -1.3 0 0" hold_fall "2.2 0 0 0 0" min_pulse_width_rise "0 0 5.5 0 0 0 0" \
+  min_pulse_width_fall "0 0 0 0 0 0 -3.25")
 check good 0 "$good" "$base"
 row good setup rise "5     -2.500  0.85, 1.325    PASS"
 row good setup fall "5     +1.700  0.85, 1.325    PASS"
 row good hold rise "5     -1.300  0.4265, 0.16925 PASS"
 row good hold fall "5     +2.200  0.1815, 0.16925 PASS"
-row good min_pulse_width rise "9     +5.500  0.1            PASS"
-row good min_pulse_width fall "9     -3.250  1.35           PASS"
+row good min_pulse_width rise "7     +5.500  0.1            PASS"
+row good min_pulse_width fall "7     -3.250  1.35           PASS"
 grep -q "^check_unseen: every one of 6 tables of $good within its bound at its unseen points (3 ps for setup and hold, 5% or 2 ps for pulse widths)" \
   "$work/good.out" && pass "good: summary" || fail "good: summary missing"
 
@@ -98,7 +98,7 @@ grep -q "^check_unseen: every one of 6 tables of $good within its bound at its u
 # ----------------------------------------------------------------------------
 check bound 1 "$good" "$(results bound "$good" "$good" setup_rise "0 2.99 0 0 0" \
   setup_fall "0 0 0 3.01 0" hold_rise "0 0 0 0 -3.01" hold_fall "0 -2.99 0 0 0" \
-  min_pulse_width_rise "7.17 0 0 0 0 0 0 0 0" min_pulse_width_fall "0 0 0 -16.15 0 0 0 0 0")"
+  min_pulse_width_rise "7.17 0 0 0 0 0 0" min_pulse_width_fall "0 0 -16.15 0 0 0 0")"
 row bound setup rise "+2.990  0.1815, 0.825  PASS"
 row bound setup fall "+3.010  0.85, 1.325    MISS"
 row bound hold rise "-3.010  1.35, 1.325    MISS"
@@ -111,7 +111,7 @@ grep -q "^check_unseen: 3 of 6 tables of $good miss their bound at unseen points
 # A pulse width's bound is 5% of the simulated width: 7.17 ps of 143.47 ps at
 # the ideal clock, 16.14 ps of 322.77 ps at 0.1 ns
 check bound_pulse 1 "$good" "$(results bound_pulse "$good" "$good" \
-  min_pulse_width_rise "7.18 0 0 0 0 0 0 0 0" min_pulse_width_fall "0 0 0 -16.13 0 0 0 0 0")"
+  min_pulse_width_rise "7.18 0 0 0 0 0 0" min_pulse_width_fall "0 0 -16.13 0 0 0 0")"
 row bound_pulse min_pulse_width rise "+7.180  0              MISS"
 row bound_pulse min_pulse_width fall "-16.130  0.1            PASS"
 
@@ -124,10 +124,10 @@ check order_b 0 "$good" "$(results order_b "$good" "$good" setup_rise "-2.4 2.5 
 row order_b setup rise "+2.500  0.1815, 0.825  PASS"
 check order_c 0 "$good" "$(results order_c "$good" "$good" setup_rise "0 0 0 2.4 -2.5")"
 row order_c setup rise "-2.500  1.35, 1.325    PASS"
-check order_d 0 "$good" "$(results order_d "$good" "$good" min_pulse_width_rise "5 -4.9 0 0 0 0 0 0 0")"
+check order_d 0 "$good" "$(results order_d "$good" "$good" min_pulse_width_rise "5 -4.9 0 0 0 0 0")"
 row order_d min_pulse_width rise "+5.000  0              PASS"
-check order_e 0 "$good" "$(results order_e "$good" "$good" min_pulse_width_rise "-4.9 5 0 0 0 0 0 0 0")"
-row order_e min_pulse_width rise "+5.000  0.03           PASS"
+check order_e 0 "$good" "$(results order_e "$good" "$good" min_pulse_width_rise "-4.9 5 0 0 0 0 0")"
+row order_e min_pulse_width rise "+5.000  0.005          PASS"
 
 # ----------------------------------------------------------------------------
 # Libraries that are wrong or incomplete
