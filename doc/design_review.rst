@@ -775,3 +775,58 @@ section 7).
        ``UnseenPoints.SameCellMovesUpTheRelatedAxis``,
        ``LibertyWriter.UnseenPointsOtherThanTheGridsFail``; ``make unseen``
        on every committed table.
+
+11 Review of the pulse-width refinement
+---------------------------------------
+
+The amendment of ``doc/method.rst``, sections 4.1 and 4.2, that mends M1
+refines the pulse-width table between its slews and at the ideal clock, and
+holds it to its unseen slews in the job and in ``make unseen``. One fresh reviewer read it against the specification and
+the plan's sections 3, 4, 5, 12 and 13, with the gate's searches of the
+committed files and dense searches of both cells (0 to 0.3 ns), modelled its
+refinement on them without running ngspice, and ran OpenSTA on the committed
+``dfxtp_1.lib``. The order of the added points, the factor of two at a bend,
+the floor of the narrowest full-swing pulse, OpenSTA's lookup below the
+first row and the brackets were found sound. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - M1
+     - A straight first interval put dfxtp_4's high pulse 83 ps above the
+       cell at 0.1 ns and 10 ps below it at the ideal clock.
+     - high
+     - Refinement between slews and at the ideal clock.
+     - ``make unseen`` in CI.
+   * - W1
+     - The ideal clock is held by the refinement, so the gate's search there
+       repeats a point that the fit saw. dfxtp_1's low pulse is accepted up
+       to 5.87 ps there by the refinement and then held to 11.73 ps by the
+       same search, and no point below the first row is unseen.
+     - medium
+     - Half the first index point (0.005 ns) is an unseen slew, below the
+       first row and never searched by the refinement.
+     - ``PulseUnseenSlews.StartingGrid``; ``make unseen`` at 0.005 ns.
+   * - W2
+     - At about 1,700 transients a job and 130 to 400 a gate table, the
+       seven cells of the plan would take Table 11's 50 minutes to about 66.
+     - low
+     - Not fixed here. The two committed cells stay within 60 minutes; the
+       gate's decision by two runs a data level belongs to the cheaper
+       search of the plan's section 4, with the cells that need it.
+     - The step times of the CI run of this change (``doc/ci_times.rst``).
+   * - W3
+     - Gate points on the floor at both ends of their interval cannot miss,
+       and the fixed slews 0.03, 0.06 and 0.18 ns sit beside the added
+       points; 0.18 ns sees 3.1 ps of dfxtp_4's low pulse, where 0.17 ns
+       sees 7.1 ps.
+     - low
+     - The fixed slews but 0.1 ns are dropped; 0.7 of every interval stays.
+       A floor point costs one run a data level.
+     - ``PulseUnseenSlews.EveryIntervalOfARefinedGridAtSevenTenths``.

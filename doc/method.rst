@@ -481,8 +481,8 @@ are taken from its written ``index_1`` and are listed in the following
 table. The points at 0.7 of an interval lie at least 0.2 of it from both of
 its midpoints. The refinement of section 4.1 also holds the ideal clock, so
 half the first index point is the point below the first row that the job's
-refinement never searched. At 0.1 ns, inside the kit's first interval, the
-first committed tables lay 80 ps above the cell.
+refinement never searched. 0.1 ns lies inside the kit's first interval,
+near the bend of the high pulse.
 
 .. list-table::
    :header-rows: 1

@@ -1316,6 +1316,12 @@ TEST(LibertyWriter, GarbledPulseResultsFailNamingFileAndKey) {
       {edit(width, "{0.1 0.2147 0.1537}", "{0.1 0.2l47 0.1537}"), "key unseen point 2: '0.2l47' is not a number"},
       {edit(width, "reference {0.301 ", "reference {-0.301 "),
        "key reference value 0 (0.01 ns): -0.301 ns is not a positive clock-to-Q"},
+      // 0.1 ns made an index point, with the unseen slews of that grid
+      {edit(edit(edit(width, "index_1 {0.01 0.255 ", "index_1 {0.01 0.1 "),
+                 "    {0.1 0.2147 0.1537}\n    {0.1815 0.218775 0.15696}\n",
+                 "    {0.073 0.2147 0.1537}\n    {0.1 0.2147 0.1537}\n"),
+            "{0.4265 ", "{0.38 "),
+       "key unseen point 3: 0.1 ns lies on index_1, so it is not unseen"},
   };
   for (const Case &item : cases) {
     std::string message = error_of([&] { parse_results({item.text}); });

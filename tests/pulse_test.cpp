@@ -150,3 +150,26 @@ TEST(PulseUnseenTable, BadInputsAreRefusedBeforeAnyRun) {
   garbled.values.pop_back();
   EXPECT_THROW(run_unseen_pulse(setup, arc, true, garbled, {0.03}, true), Error);
 }
+
+// ----------------------------------------------------------------------------
+// Refinement and step check of the job
+// ----------------------------------------------------------------------------
+TEST(PulseRefine, HalfTheBoundWithEightPoints) {
+  RefineLimits limits = pulse_refine_limits();
+  EXPECT_DOUBLE_EQ(limits.relative, 0.025);
+  EXPECT_DOUBLE_EQ(limits.floor, 0.001);
+  EXPECT_EQ(limits.max_added_per_axis, 8);
+  EXPECT_FALSE(limits.max_added_total);
+}
+
+TEST(PulseStepSlews, IdealClockEndsAMidpointAndAnUnseenSlew) {
+  std::vector<double> slews = pulse_step_slews({0.01, 0.07125, 0.101875, 0.255, 1.5});
+  std::vector<double> expected{0, 0.01, 0.040625, 0.1, 1.5};
+  ASSERT_EQ(slews.size(), expected.size());
+  for (size_t k = 0; k < expected.size(); ++k) EXPECT_DOUBLE_EQ(slews[k], expected[k]) << k;
+
+  // On the starting grid the first interval's midpoint lies above 0.1 ns
+  slews = pulse_step_slews({0.01, 0.255, 0.5, 1, 1.5});
+  EXPECT_EQ(slews, (std::vector<double>{0, 0.01, 0.1, 0.1325, 1.5}));
+  EXPECT_THROW(pulse_step_slews({0.01}), Error);
+}

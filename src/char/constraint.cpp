@@ -823,8 +823,9 @@ RefineLimits pulse_refine_limits() {
 
 std::vector<double> pulse_step_slews(const std::vector<double> &index) {
   if (index.size() < 2) throw Error("pulse-width step check: the index has fewer than two points");
-  std::vector<double> slews{0, index.front(), 0.5 * (index[0] + index[1]), 0.1, index.back()};
+  std::vector<double> slews{0, index.front(), 0.5 * (index[0] + index[1]), kPulseFixedSlew, index.back()};
   std::sort(slews.begin(), slews.end());
+  slews.erase(std::unique(slews.begin(), slews.end()), slews.end());
   return slews;
 }
 

@@ -189,9 +189,9 @@ struct PulseArc {
 // most twice the error of its arithmetic midpoint.
 RefineLimits pulse_refine_limits();
 
-// Slews of the final grid run again at half the step (ns): the first and
-// last index point, the ideal clock, the arithmetic midpoint of the first
-// interval and the fixed unseen slew 0.1 ns
+// Slews run again at half the step (ns): the first and last index point,
+// the ideal clock, the arithmetic midpoint of the first interval and the
+// fixed unseen slew
 std::vector<double> pulse_step_slews(const std::vector<double> &index);
 
 // Widths at an unseen slew (ns)

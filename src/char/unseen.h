@@ -70,10 +70,9 @@ double pulse_bound(double simulated);
 
 // Unseen slews of a pulse-width table, ascending (ns): the ideal clock, half
 // the first index point (below the first row, where the refinement never
-// searches), 0.7 of every interval of the grid, and 0.1 ns, where a straight
-// first interval of the kit's grid once lay 80 ps above the cell. An index
-// of fewer than two points, or one that is not positive and increasing, is
-// an error.
+// searches), 0.7 of every interval of the grid, and 0.1 ns, inside the kit's
+// first interval near the bend of the high pulse. An index of fewer than two
+// points, or one that is not positive and increasing, is an error.
 constexpr double kPulseUnseenFraction = 0.7;
 constexpr double kPulseFixedSlew = 0.1;
 std::vector<double> pulse_unseen_slews(const std::vector<double> &index);

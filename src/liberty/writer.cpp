@@ -378,6 +378,8 @@ PulseWidthRecord parse_pulse_width(const DictView &view) {
     if (std::fabs(values[0] - slews[i]) > 1e-7 * std::max(std::fabs(values[0]), std::fabs(slews[i])))
       throw ImpossibleResult(label + ": " + number_text(values[0]) + " ns is not the grid's unseen slew " +
                              number_text(slews[i]) + " ns");
+    if (on_axis(result.index_1, slews[i]))
+      throw Error(label + ": " + number_text(slews[i]) + " ns lies on index_1, so it is not unseen");
     check_value(values[1], width, label + " high: ");
     check_value(values[2], width, label + " low: ");
     result.unseen.push_back({slews[i], values[1], values[2]});
