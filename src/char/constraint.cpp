@@ -329,6 +329,13 @@ class Bench {
   double degrade_pct_;
 };
 
+// The job's deck rendered into its run folder and loaded once
+void load_deck(const JobSetup &setup, SpiceWorker &worker) {
+  std::string deck = rendered_deck_path(setup);
+  render_deck(setup.deck_template, setup.placeholders, deck);
+  worker.load(deck, setup.settings);
+}
+
 std::string point_text(double related, double constrained) {
   return "related " + number(related) + " ns constrained " + number(constrained) + " ns";
 }
@@ -501,9 +508,7 @@ ConstraintResult run_constraint(const JobSetup &setup, const ConstraintArc &arc)
     throw Error("job " + setup.job + ": a constraint table is a setup or a hold");
 
   SpiceWorker worker(setup.job, setup.run_dir);
-  std::string deck = rendered_deck_path(setup);
-  render_deck(setup.deck_template, setup.placeholders, deck);
-  worker.load(deck, setup.settings);
+  load_deck(setup, worker);
   Bench bench(setup, worker, arc.load, arc.degrade_pct);
   ArcSearch arcs(bench, worker, arc);
   ConstraintResult result;
@@ -669,9 +674,7 @@ UnseenTableResult run_unseen(const JobSetup &setup, const ConstraintArc &arc, co
   }
 
   SpiceWorker worker(setup.job, setup.run_dir);
-  std::string deck = rendered_deck_path(setup);
-  render_deck(setup.deck_template, setup.placeholders, deck);
-  worker.load(deck, setup.settings);
+  load_deck(setup, worker);
   Bench bench(setup, worker, arc.load, arc.degrade_pct);
   ArcSearch arcs(bench, worker, arc);
   UnseenTableResult result;
@@ -832,9 +835,7 @@ std::vector<double> pulse_step_slews(const std::vector<double> &index) {
 PulseResult run_min_pulse_width(const JobSetup &setup, const PulseArc &arc) {
   if (arc.slews.size() < 2) throw Error("job " + setup.job + ": min_pulse_width needs two slews or more");
   SpiceWorker worker(setup.job, setup.run_dir);
-  std::string deck = rendered_deck_path(setup);
-  render_deck(setup.deck_template, setup.placeholders, deck);
-  worker.load(deck, setup.settings);
+  load_deck(setup, worker);
   Bench bench(setup, worker, arc.load, arc.degrade_pct);
   PulseSearch pulses(bench, worker, arc);
   PulseResult result;
@@ -1013,9 +1014,7 @@ PulseUnseenResult run_unseen_pulse(const JobSetup &setup, const PulseArc &arc, b
   }
 
   SpiceWorker worker(setup.job, setup.run_dir);
-  std::string deck = rendered_deck_path(setup);
-  render_deck(setup.deck_template, setup.placeholders, deck);
-  worker.load(deck, setup.settings);
+  load_deck(setup, worker);
   Bench bench(setup, worker, arc.load, arc.degrade_pct);
   PulseSearch pulses(bench, worker, arc);
   PulseUnseenResult result;
