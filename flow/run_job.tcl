@@ -7,6 +7,8 @@
 #     [-cell_dir DIR] [-step_check_only 1]
 # sneakpulse flow/run_job.tcl ... -job unseen_setup_rise|..|unseen_hold_fall -liberty FILE
 #     [-points {{related constrained} ..}] -out FILE
+# sneakpulse flow/run_job.tcl ... -job unseen_min_pulse_width_rise|unseen_min_pulse_width_fall
+#     -liberty FILE [-points {slew ..}] -out FILE
 
 set flow_dir [file dirname [file normalize [info script]]]
 set root [file dirname $flow_dir]
@@ -106,6 +108,15 @@ if {$job eq "clock_to_q" && !$step_check_only} {
         set worst [dict get $refinement worst $table]
         puts "$name: $table misses the arc bound by [dict get $worst error_ps] ps\
               ([dict get $worst error_pct]%) at [dict get $worst at] and stays out of the library"
+    }
+}
+if {$job eq "min_pulse_width" && !$step_check_only} {
+    set refinement [dict get $body refinement]
+    foreach level [dict get $refinement misses] {
+        set worst [dict get $refinement worst $level]
+        set at [expr {[dict get $worst at] > 0 ? "[dict get $worst at] ns" : "the ideal clock"}]
+        puts "$name: the $level pulse misses half its bound by [dict get $worst error_ps] ps\
+              (bound [dict get $worst bound_ps] ps) at $at and stays out of the library"
     }
 }
 if {$job in {setup_rise setup_fall hold_rise hold_fall}} {
