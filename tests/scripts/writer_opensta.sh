@@ -28,14 +28,15 @@ if grep -E -q 'Warning|Error' "$work/sta.log"; then
   fail "sta reported an error or warning"
 fi
 
-# Setup is printed as the required time it takes away, hold as the time it adds
+# Setup is printed as the required time it takes away, hold as the time it
+# adds. Clock 0.37 ns and data 0.7 ns, and an ideal clock for pulse_ideal.
 awk '
   /^point / { name = $2 "_" $3; next }
   /library setup time/ { print name, -$1; next }
   /library hold time/ { print name, $1; next }
   /required pulse width/ { print name, $1; next }
 ' "$work/sta.log" > "$work/opensta"
-[ "$(wc -l < "$work/opensta")" -eq 6 ] || { cat "$work/sta.log" >&2; fail "could not read six values from sta"; }
+[ "$(wc -l < "$work/opensta")" -eq 8 ] || { cat "$work/sta.log" >&2; fail "could not read eight values from sta"; }
 
 # The project's lookup of the result tables at the same slews
 cat > "$work/ours.tcl" <<EOF
@@ -51,9 +52,9 @@ foreach name {setup_rise setup_fall hold_rise hold_fall} {
                       -values [dict get \$table values] -at {0.37 0.7}]"
 }
 set width [result min_pulse_width]
-foreach {name level} {pulse_high high pulse_low low} {
+foreach {name level slew} {pulse_high high 0.37 pulse_low low 0.37 pulse_ideal_high high 0 pulse_ideal_low low 0} {
     puts "\$name [lookup_table -index_1 [dict get \$width index_1] \
-                      -values [lmap value [dict get \$width \$level] {list \$value}] -at 0.37]"
+                      -values [lmap value [dict get \$width \$level] {list \$value}] -at \$slew]"
 }
 EOF
 "$SNEAKPULSE" "$work/ours.tcl" > "$work/ours" || fail "sneakpulse lookup failed"
@@ -63,9 +64,9 @@ while read -r name opensta; do
   ours=$(awk -v name="$name" '$1 == name { print $2 }' "$work/ours")
   [[ -n $ours ]] || fail "no project lookup for $name"
   if awk -v a="$ours" -v b="$opensta" -v t="$tolerance" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= t) }'; then
-    echo "PASS: $name at clock 0.37 ns, data 0.7 ns: sneakpulse $ours ns, OpenSTA $opensta ns"
+    echo "PASS: $name: sneakpulse $ours ns, OpenSTA $opensta ns"
   else
-    echo "FAIL: $name at clock 0.37 ns, data 0.7 ns: sneakpulse $ours ns, OpenSTA $opensta ns"
+    echo "FAIL: $name: sneakpulse $ours ns, OpenSTA $opensta ns"
     status=1
   fi
 done < "$work/opensta"

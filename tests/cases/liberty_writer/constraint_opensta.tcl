@@ -27,3 +27,11 @@ foreach {level waveform} {high {0 0.6} low {0 1.4}} {
     puts "point pulse $level"
     report_check_types -min_pulse_width -verbose -digits 6
 }
+
+# With an ideal clock each pulse table is looked up below its first row
+foreach {level waveform} {high {0 0.6} low {0 1.4}} {
+    create_clock -name clk -period 2 -waveform $waveform [get_ports clk]
+    set_clock_transition 0 [get_clocks clk]
+    puts "point pulse_ideal $level"
+    report_check_types -min_pulse_width -verbose -digits 6
+}
