@@ -12,7 +12,10 @@ control of ``doc/method.rst``, section 3.1, and ``make lib`` on commit d7699e8,
 whose step check covers more points, wrote them again unchanged. ``make lib``
 on commit 63767e4 added the setup_rising and hold_rising groups of D and the
 min_pulse_width group of CLK (``doc/method.rst``, section 4.1) and wrote the
-clock-to-Q tables again unchanged. Section 7 gives the constraint results.
+clock-to-Q tables again unchanged. ``make lib JOBS=8`` on commit 09d1076, on
+a fresh clone with an empty ``HOME``, wrote the min_pulse_width tables with
+their refined grids and every other table of both files again unchanged.
+Section 7 gives the constraint results.
 
 The earlier files were written by ``make lib JOBS=4`` on commit 8bb3631,
 with a 10 ps largest step and ngspice's default tolerances. Their figures are
@@ -387,10 +390,8 @@ their cold brackets, and each job made 100 transients. ``signoff run
 signoff/sneakpulse.toml -j 8`` on commit 0af8362 caught the same fault on the
 rebuilt file and ended in SIGNOFF PASS.
 
-The minimum pulse width is 0.176 ns high and 0.225 ns low for dfxtp_4 and
-0.161 ns high and 0.234 ns low for dfxtp_1 at 0.01 ns. From 0.255 ns on, the
-narrowest full-swing pulse (slew / 0.6) passes at every slew, so that width
-is written, as the kit writes it at 0.5 and 1.5 ns.
+The min_pulse_width tables are given in section 7.2, and ``make unseen``
+holds them beside the setup and hold tables.
 
 The project's setup times lie above the kit's at the smallest slews: dfxtp_1
 at 0.01/0.01 ns is 72.9 ps rising and 113.6 ps falling, where the kit gives
@@ -533,3 +534,122 @@ table. The clock-to-Q job made 304 transients against 300.
      - 13,582
      -
      -
+
+7.2 Pulse widths
+~~~~~~~~~~~~~~~~
+
+The min_pulse_width tables of ``liberty/tt`` were written by ``make lib
+JOBS=8`` on commit 09d1076, which took 20 minutes on 8 cores. Below the bend
+the width is each cell's race limit, and above it the narrowest full-swing
+pulse (slew / 0.6), which the kit also writes at 0.5 and 1.5 ns. The
+refinement (``doc/method.rst``, section 4.1) added the following index
+points to the kit's slews and their midpoints. No midpoint or ideal-clock
+check missed its half bound after them, and no table was left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Added slews (ns)
+     - Worst check, high (ps)
+     - Worst check, low (ps)
+     - Transients
+   * - dfxtp_1
+     - 0.07125, 0.101875, 0.1325, 0.18381
+     - 4.45 of 4.84 at 0.1162
+     - 2.09 of 5.87 at the ideal clock
+     - 1,133
+   * - dfxtp_4
+     - 0.07125, 0.101875, 0.11618, 0.1325, 0.18381
+     - 2.78 of 4.66 at 0.1090
+     - 5.37 of 6.98 at 0.1582
+     - 1,282
+
+The following table gives the written widths at the ideal clock (the lookup
+below the first row) and at the first slews, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew (ns)
+     - dfxtp_1 high
+     - dfxtp_1 low
+     - dfxtp_4 high
+     - dfxtp_4 low
+   * - 0 (lookup)
+     - 0.1601
+     - 0.2326
+     - 0.1750
+     - 0.2231
+   * - 0.01
+     - 0.1614
+     - 0.2343
+     - 0.1756
+     - 0.2249
+   * - 0.07125
+     - 0.1696
+     - 0.2452
+     - 0.1794
+     - 0.2356
+   * - 0.101875
+     - 0.1781
+     - 0.2562
+     - 0.1847
+     - 0.2468
+   * - 0.1325
+     - 0.2208
+     - 0.2716
+     - 0.2208
+     - 0.2626
+   * - 0.18381
+     - 0.3064
+     - 0.3064
+     - 0.3064
+     - 0.3064
+
+``make unseen JOBS=4`` on the files of commit 09d1076 searched each table
+afresh at its unseen slews and passed all 12 tables of both cells, the
+setup and hold ones with the figures of section 7. The following table
+gives the pulse-width tables, each error as the table's value less the
+search. The step check of both jobs moved no figure by more than 0.044 ps,
+against 0.3 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Table
+     - Slews
+     - Worst error (ps)
+     - At (ns)
+     - At the ideal clock (ps)
+     - Transients
+   * - dfxtp_1
+     - rise_constraint (high)
+     - 11
+     - +2.50 of 10.28
+     - 0.1233
+     - −0.86 of 8.05
+     - 134
+   * - dfxtp_1
+     - fall_constraint (low)
+     - 11
+     - −2.11 of 11.73
+     - 0 (ideal clock)
+     - −2.11 of 11.73
+     - 192
+   * - dfxtp_4
+     - rise_constraint (high)
+     - 12
+     - +3.79 of 9.36
+     - 0.1119
+     - −0.47 of 8.77
+     - 147
+   * - dfxtp_4
+     - fall_constraint (low)
+     - 12
+     - +6.87 of 14.32
+     - 0.1684
+     - −2.19 of 11.27
+     - 219
+

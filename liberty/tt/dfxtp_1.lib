@@ -66,7 +66,7 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
   }
-  lu_table_template ("sneakpulse_pulse_5") {
+  lu_table_template ("sneakpulse_pulse_9") {
     variable_1 : related_pin_transition;
   }
 
@@ -104,13 +104,13 @@ library ("sneakpulse_dfxtp_1_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint ("sneakpulse_pulse_5") {
-          index_1 ("0.01, 0.255, 0.5, 1, 1.5");
-          values ("0.1614092, 0.425, 0.8333333, 1.666667, 2.5");
+        rise_constraint ("sneakpulse_pulse_9") {
+          index_1 ("0.01, 0.07125, 0.101875, 0.1325, 0.1838137644, 0.255, 0.5, 1, 1.5");
+          values ("0.1614092, 0.1695617, 0.178135, 0.2208333, 0.3063563, 0.425, 0.8333333, 1.666667, 2.5");
         }
-        fall_constraint ("sneakpulse_pulse_5") {
-          index_1 ("0.01, 0.255, 0.5, 1, 1.5");
-          values ("0.2343251, 0.425, 0.8333333, 1.666667, 2.5");
+        fall_constraint ("sneakpulse_pulse_9") {
+          index_1 ("0.01, 0.07125, 0.101875, 0.1325, 0.1838137644, 0.255, 0.5, 1, 1.5");
+          values ("0.2343251, 0.2451837, 0.2561938, 0.2716414, 0.3063563, 0.425, 0.8333333, 1.666667, 2.5");
         }
       }
     }

@@ -66,7 +66,7 @@ library ("sneakpulse_dfxtp_4_tt_025C_1v80") {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
   }
-  lu_table_template ("sneakpulse_pulse_5") {
+  lu_table_template ("sneakpulse_pulse_10") {
     variable_1 : related_pin_transition;
   }
 
@@ -104,13 +104,13 @@ library ("sneakpulse_dfxtp_4_tt_025C_1v80") {
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint ("sneakpulse_pulse_5") {
-          index_1 ("0.01, 0.255, 0.5, 1, 1.5");
-          values ("0.1756299, 0.425, 0.8333333, 1.666667, 2.5");
+        rise_constraint ("sneakpulse_pulse_10") {
+          index_1 ("0.01, 0.07125, 0.101875, 0.1161827763, 0.1325, 0.1838137644, 0.255, 0.5, 1, 1.5");
+          values ("0.1756299, 0.1794246, 0.1846552, 0.193638, 0.2208333, 0.3063563, 0.425, 0.8333333, 1.666667, 2.5");
         }
-        fall_constraint ("sneakpulse_pulse_5") {
-          index_1 ("0.01, 0.255, 0.5, 1, 1.5");
-          values ("0.2248996, 0.425, 0.8333333, 1.666667, 2.5");
+        fall_constraint ("sneakpulse_pulse_10") {
+          index_1 ("0.01, 0.07125, 0.101875, 0.1161827763, 0.1325, 0.1838137644, 0.255, 0.5, 1, 1.5");
+          values ("0.2248996, 0.235634, 0.2468239, 0.2535631, 0.2625866, 0.3063563, 0.425, 0.8333333, 1.666667, 2.5");
         }
       }
     }

@@ -34,10 +34,11 @@ ends, and a table job prints its points done and left every 25 points.
 
 Each cell has seven jobs: clock-to-Q, pin capacitance, the rising and
 falling setup and hold tables and min_pulse_width. A setup or hold table takes
-about 3,400 to 4,300 transients, 18 to 25 minutes on one core, and the
-clock-to-Q table about 5 minutes, so `make lib` of both cells on 8 cores
-takes about 30 minutes (`make lib JOBS=8` on commit 68ecacd,
-`doc/results.rst`, section 7).
+about 3,400 to 4,300 transients, 13 to 18 minutes on one core, the
+min_pulse_width table about 1,100 to 1,300 transients and 5 to 7 minutes, and
+the clock-to-Q table about 3 minutes, so `make lib` of both cells on 8 cores
+takes about 20 minutes (`make lib JOBS=8` on commit 09d1076,
+`doc/results.rst`, section 7.2).
 
 ngspice would read a `.spiceinit` from the working folder or the user's home
 folder at start-up. Every job reads an empty one of its own run folder
@@ -73,7 +74,7 @@ pulse-width table at the ideal clock and between its index points to 5% or
 2 ps, the specification's bounds (`doc/method.rst`, section 4.2). `make check` runs `make lib`
 on a fresh clone with cell definitions that hold the clock-to-Q arc only
 (`tests/cases/fresh_clone/`), because the whole library of both cells takes
-about 3.6 core-hours. Those files stay in `build/`, and the test checks that
+about 2.3 core-hours (the job times of `make lib` on commit 09d1076). Those files stay in `build/`, and the test checks that
 the clone's `liberty/` is left exactly as committed.
 
 ### 1.1 Plain library and reports
