@@ -236,3 +236,44 @@ step's wall time from the run's step-time list.
      - 187
    * - whole run
      - 1140
+
+5 Run with the pulse-width gate
+-------------------------------
+
+Run H was made on a clean clone of commit b9f8878 on 2026-12-24, with an
+empty ``HOME`` and all 8 cores, with no other work beside it. Its sample
+holds every job of dfxtp_4 with the refined min_pulse_width job, its
+``make unseen`` holds the four pulse-width tables of both cells beside the
+eight setup and hold tables, and ``signoff run`` made four faults, the
+setup swap on the two setup tables alone. It ended with exit 0 and SIGNOFF
+PASS. The following table gives each step's wall time from the run's
+step-time list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - H (s)
+   * - install (``tools/install-deps.sh``)
+     - 0
+   * - build (``make build``)
+     - 38
+   * - unit and script tests (``make check``)
+     - 347
+   * - RC nets of the routed block (``make rcnets``)
+     - 20
+   * - sample characterisation (``make sample``)
+     - 1102
+   * - unseen-point gate (``make unseen``)
+     - 94
+   * - OpenSTA, Yosys and the trade-off on the written files
+     - 0
+   * - ``signoff run``, with its faults
+     - 221
+   * - whole run
+     - 1822
+
+The sample's min_pulse_width job made 1,282 transients in 362 s, within
+the 18 minutes of the setup tables that set the sample's time. The four
+pulse-width jobs of ``make unseen`` made 134 to 219 transients each. Run H
+was not repeated on 2 cores.
