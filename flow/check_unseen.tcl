@@ -121,10 +121,11 @@ proc read_result {path entry} {
             error "$where: error $error_ps ps is not the lookup less the simulated value"
         }
 
-        # A pulse width's verdict follows from its error, except within the
-        # rounding of the written figures
+        # A pulse width's verdict follows from its error and the bounds
+        # checked above, except within the rounding of the written figures
         if {$pulse} {
-            set bound_ps [expr {max(0.05 * abs($simulated) * 1e3, 2.0)}]
+            set bound_ps [expr {max([dict get $text bound_pct] / 100.0 * abs($simulated) * 1e3,
+                                    double([dict get $text bound_ps]))}]
             set margin [expr {abs(abs($error_ps) - $bound_ps)}]
             set rule [expr {abs($error_ps) <= $bound_ps ? "PASS" : "MISS"}]
             if {$rule ne $verdict && $margin > 1e-3} {

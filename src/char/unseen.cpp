@@ -99,7 +99,6 @@ double pulse_bound(double simulated) {
   return std::max(kPulseBoundShare * std::fabs(simulated), kPulseBoundFloor);
 }
 
-
 std::vector<double> pulse_unseen_slews(const std::vector<double> &index) {
   if (index.size() < 2)
     throw Error("pulse-width unseen points: the index has fewer than two points, so it has no interval");

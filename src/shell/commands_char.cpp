@@ -439,6 +439,18 @@ int user_spiceinit_files_command(ClientData, Tcl_Interp *interp, int objc, Tcl_O
   return TCL_OK;
 }
 
+// Numbers of an index list given to a command; name leads each message
+std::vector<double> index_numbers(Tcl_Obj *list, const std::string &name) {
+  std::vector<double> index;
+  for (const std::string &word : read_list(list, name)) {
+    char *end = nullptr;
+    double value = std::strtod(word.c_str(), &end);
+    if (word.empty() || *end != '\0') throw Error(name + ": '" + word + "' is not a number");
+    index.push_back(value);
+  }
+  return index;
+}
+
 // unseen_points INDEX_1 INDEX_2: the unseen points of a constraint grid,
 // {related constrained} in ns, written as the result files write them
 int unseen_points_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[]) {
@@ -448,16 +460,8 @@ int unseen_points_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *con
   }
   try {
     std::vector<double> index[2];
-    for (int axis = 0; axis < 2; ++axis) {
-      std::string name = "unseen_points: index_" + std::to_string(axis + 1);
-      for (const std::string &word : read_list(objv[axis + 1], name)) {
-        char *end = nullptr;
-        double value = std::strtod(word.c_str(), &end);
-        if (word.empty() || *end != '\0')
-          throw Error(name + ": '" + word + "' is not a number");
-        index[axis].push_back(value);
-      }
-    }
+    for (int axis = 0; axis < 2; ++axis)
+      index[axis] = index_numbers(objv[axis + 1], "unseen_points: index_" + std::to_string(axis + 1));
     Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
     for (const auto &[related, constrained] : unseen_points(index[0], index[1])) {
       Tcl_Obj *pair[2] = {text_object(point_number(related)), text_object(point_number(constrained))};
@@ -479,13 +483,7 @@ int pulse_unseen_points_command(ClientData, Tcl_Interp *interp, int objc, Tcl_Ob
     return TCL_ERROR;
   }
   try {
-    std::vector<double> index;
-    for (const std::string &word : read_list(objv[1], "pulse_unseen_points: index_1")) {
-      char *end = nullptr;
-      double value = std::strtod(word.c_str(), &end);
-      if (word.empty() || *end != '\0') throw Error("pulse_unseen_points: index_1: '" + word + "' is not a number");
-      index.push_back(value);
-    }
+    std::vector<double> index = index_numbers(objv[1], "pulse_unseen_points: index_1");
     Tcl_Obj *list = Tcl_NewListObj(0, nullptr);
     for (double slew : pulse_unseen_slews(index))
       Tcl_ListObjAppendElement(interp, list, text_object(point_number(slew)));
