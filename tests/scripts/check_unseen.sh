@@ -293,6 +293,18 @@ job() {
 ! job -liberty "$work/no_such.lib" -netlist "$good/dfxtp_4.lib" && grep -q "missing input $work/no_such.lib" "$work/job.out" \
   && pass "job: a missing Liberty file is named" || { fail "job: missing Liberty file"; cat "$work/job.out"; }
 
+# A pulse-width job's slews are read before any run; the netlist is only
+# checked to exist there, so the Liberty file stands in for it
+pulse_job() {
+  "$SNEAKPULSE" flow/run_job.tcl -corner tt -kind extracted -cell dfxtp_4 -job unseen_min_pulse_width_rise \
+    -liberty "$good/dfxtp_4.lib" -netlist "$good/dfxtp_4.lib" -run_root "$work/run" -out "$work/pulse_job.tcl" \
+    -points "$1" > "$work/pulse_job.out" 2>&1
+}
+! pulse_job "0 0.1x" && grep -q "\-points entry 1 '0.1x' is not a slew of zero or more" "$work/pulse_job.out" \
+  && pass "pulse job: a garbled slew is refused" || { fail "pulse job: garbled slew"; cat "$work/pulse_job.out"; }
+! pulse_job "0.03 -0.01" && grep -q "\-points entry 1 '-0.01' is not a slew of zero or more" "$work/pulse_job.out" \
+  && pass "pulse job: a negative slew is refused" || { fail "pulse job: negative slew"; cat "$work/pulse_job.out"; }
+
 # ----------------------------------------------------------------------------
 # Libraries from the writer
 # ----------------------------------------------------------------------------
