@@ -783,8 +783,10 @@ The amendment of ``doc/method.rst``, sections 4.1 and 4.2, that mends M1
 refines the pulse-width table between its slews and at the ideal clock, and
 holds it to its unseen slews in the job and in ``make unseen``. One fresh reviewer read it against the specification and
 the plan's sections 3, 4, 5, 12 and 13, with the gate's searches of the
-committed files and dense searches of both cells (0 to 0.3 ns), modelled its
-refinement on them without running ngspice, and ran OpenSTA on the committed
+files of commit fc93c59 and dense searches of both cells from 0 to 0.3 ns
+(``flow/run_job.tcl`` with ``-points``, both on commit af57e39). The
+reviewer modelled the refinement on those searches without running ngspice,
+which gave the figures of W1 to W3, and ran OpenSTA on the committed
 ``dfxtp_1.lib``. The order of the added points, the factor of two at a bend,
 the floor of the narrowest full-swing pulse, OpenSTA's lookup below the
 first row and the brackets were found sound. The findings are listed below.
@@ -800,10 +802,10 @@ first row and the brackets were found sound. The findings are listed below.
      - Test or run
    * - M1
      - A straight first interval put dfxtp_4's high pulse 83 ps above the
-       cell at 0.1 ns and 10 ps below it at the ideal clock.
+       cell at 0.1 ns, 10 ps below at the ideal clock.
      - high
      - Refinement between slews and at the ideal clock.
-     - ``make unseen`` in CI.
+     - ``make unseen``, on commit af57e39 and in CI.
    * - W1
      - The ideal clock is held by the refinement, so the gate's search there
        repeats a point that the fit saw. dfxtp_1's low pulse is accepted up

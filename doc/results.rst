@@ -607,12 +607,13 @@ below the first row) and at the first slews, in ns.
      - 0.3064
      - 0.3064
 
-``make unseen JOBS=4`` on the files of commit 09d1076 searched each table
-afresh at its unseen slews and passed all 12 tables of both cells, the
-setup and hold ones with the figures of section 7. The following table
+``make unseen`` in CI run H (``doc/ci_times.rst``, section 5), on the
+committed files of commit b9f8878, searched each table afresh at its unseen
+slews and passed all 12 tables of both cells, the setup and hold ones with
+the figures of section 7. The following table
 gives the pulse-width tables, each error as the table's value less the
-search. The step check of both jobs moved no figure by more than 0.044 ps,
-against 0.3 ps.
+search. In ``make lib`` on commit 09d1076 the step check of both pulse-width
+jobs moved no figure by more than 0.044 ps, against 0.3 ps.
 
 .. list-table::
    :header-rows: 1
