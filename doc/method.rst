@@ -414,8 +414,9 @@ the same points again on the written file (section 4.2).
 The pulse-width table starts on the kit's slews with the arithmetic
 midpoint of each interval added (0.01, 0.255, 0.5, 1.0 and 1.5 ns), and its
 data edge takes the first constrained slew of the kit's setup table. Up to
-about 0.11 ns for the high pulse and 0.18 ns for the low one, the width is
-the cell's own race limit, which rises slowly with the clock slew. Above
+about 0.11 ns for the high pulse and 0.18 ns for the low one (searches of
+both cells from 0 to 0.3 ns on commit af57e39), the width is the cell's own
+race limit, which rises slowly with the clock slew. Above
 that the narrowest full-swing pulse, slew / 0.6, passes. The curve therefore
 bends inside the kit's first interval, and a straight line over that
 interval lies far above the cell. The high and low tables share one
